@@ -1,0 +1,33 @@
+SIZES ?= sizes/tha.tcl
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
+CELLS = tha_sampler
+
+export BOLSIZ_SIZES := $(abspath $(SIZES))
+
+.PHONY: all netlist layout signoff test clean
+
+all: netlist layout signoff
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/netlist/%.spice: xschem/%.sch $(SIZES) lib/bolsiz/sizes.tcl lib/bolsiz/xschem.tcl
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@grep -q '^.subckt $*' $@ || { echo "netlist of $* not written"; rm -f $@; exit 1; }
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES) lib/bolsiz/sizes.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "layout of $* not written"; exit 1; }
+
+signoff: netlist layout
+	signoff run signoff/tha.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
