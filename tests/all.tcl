@@ -37,7 +37,7 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
             if {$name in $misses} {
                 puts "note: $name is listed in tests/misses but passed"
             }
-        } elseif {[regexp {^==== (\S+) .*FAILED} $line -> name]} {
+        } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
             incr ran
             if {$name in $misses} {
                 incr missed

@@ -1,0 +1,62 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib bolsiz sizes.tcl]
+
+proc deck_params {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set params [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> body]} continue
+        foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $body] {
+            dict set params $name $value
+        }
+    }
+    return $params
+}
+
+proc deck_model {path instance} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string match -nocase "$instance *" $line]} {
+            return [lindex $line 4]
+        }
+    }
+    error "no instance $instance in $path"
+}
+
+set sizes [::bolsiz::sizes::load [file join $root sizes tha.tcl]]
+set deck [file join $root benches sampler.sp]
+set params [deck_params $deck]
+
+test benches-1.1 {sampler deck level equals the plan} -body {
+    expr {[dict get $params level] == [dict get $sizes plan buffer_level]}
+} -result 1
+
+test benches-1.2 {sampler deck swing equals the plan} -body {
+    expr {[dict get $params swing] == [dict get $sizes plan swing_pp]}
+} -result 1
+
+test benches-1.3 {sampler deck bias current equals the plan} -body {
+    expr {[string trimright [dict get $params ibias] u] == [dict get $sizes plan ibias]}
+} -result 1
+
+test benches-1.4 {sampler deck load resistor length equals the plan} -body {
+    expr {[dict get $params r2len] == [dict get $sizes plan source_resistor l]}
+} -result 1
+
+test benches-1.5 {sampler deck load resistor model equals the plan} -body {
+    list [deck_model $deck XR2P] [deck_model $deck XR2N]
+} -result [lrepeat 2 sky130_fd_pr__[dict get $sizes plan source_resistor model]]
+
+test benches-1.6 {sampler deck amplitude is half the per-side swing} -body {
+    regexp {alterparam amp=(\S+)} [read [set channel [open $deck r]]][close $channel] -> amplitude
+    expr {$amplitude == [dict get $sizes plan swing_pp] / 2.0}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,30 @@
+# Bolsiz
+
+Bolsiz sizes, draws and signs off a low-noise open-loop track-and-hold and its sampling-clock driver on SKY130 at 1.2 V, for the front end of an 8-bit, 200 MS/s converter. From a specification it builds gm/ID tables with ngspice, solves the design equations, writes the sizes into xschem schematics, draws the layouts with Magic Tcl and signs them off after extraction over corners and mismatch. When the specification moves, the flow is run again.
+
+The design is described in doc/tha.rst. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | device tables and every testbench |
+| xschem | schematics and their netlists |
+| Magic | layout generators, extraction |
+| Netgen, KLayout | LVS and DRC, run by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every bench at every corner |
+| tclsh 8.6 with tcllib | the tool and its tests |
+| Python 3 with NumPy | post-processing of the benches |
+
+The SKY130 process kit (sky130A) must be installed under `PDK_ROOT`. xschem needs the folder `$HOME/.xschem` to exist.
+
+## Use
+
+    make          # netlists, layouts, then signoff run signoff/tha.toml
+    make test     # the tests of the tool, ending with 'N passed, N failed'
+
+The sizes are read from sizes/tha.tcl (`make SIZES=other.tcl` takes another file).
+
+## Sign-off
+
+`make` ends with the output of `signoff run signoff/tha.toml`. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which is not a sign-off.
