@@ -1,0 +1,152 @@
+Design review table
+===================
+
+This table carries every failing case found against the plan of the track-and-hold, with its severity, the fix or the reason there is none, and the test or run that covers it. DR-1 to DR-13 are the findings of the first review of the architecture. R2-1 to R2-5 are the cases of the second review of the plan, each checked here with the shortest simulation that shows it. S-1 onwards were found while building the sampler.
+
+A covering test that belongs to a part not yet built is named as such, and the part stands in signoff/pending.
+
+Severity is *serious* where a row of the specification would be missed or passed falsely, and *minor* otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - In hold, I_S drawn through R_G and the buffer load crushed the buffer output to 0.1 to 0.25 V, so M1 left saturation.
+     - serious
+     - S_G in parallel with R_G feeds G, a separate hold sink I_H pulls G down by I_H (R2 + R_G), I_S is steered to a dummy branch on VDDA.
+     - Sampler goal ``buffer_step_mv`` (at most 50 mV, all corners). The hold-state headroom checks of the sizing step are not built yet.
+   * - DR-2
+     - The 1.8 V gate drive was justified by the steering switches, which need none. A 1.2 V drive leaves an lvt S_G off over the signal range.
+     - serious
+     - 1.8 V phases serve S_G alone. S_G is an lvt device, chosen against the binding rows (doc/tha.rst, Sampler).
+     - Sampler figures ``sg_ron_ratio_18`` and ``sg_ron_ratio_12``. The fault ``level_shifter_bypassed`` against ``spec:sfdr`` needs the clock driver and the tha, not built yet. Its predicted effect is in doc/tha.rst.
+   * - DR-3
+     - The noise budget lay below the physical floor at 125 degrees C.
+     - serious
+     - Lower R, 0.5 pF of output capacitance, a 0.45 GHz track bandwidth, noise and current solved together by the sizing step.
+     - The ``noise`` bench, the kT/C comparison and the infeasible-specification test. None is built yet.
+   * - DR-4
+     - Short native followers ran out of headroom at ff hot.
+     - serious
+     - A long sampler follower (L = 0.9 um) and a short output follower, both on VDDA.
+     - The sampler follower is drawn at L = 0.9 um. Its track Vgs of 0.30 to 0.40 V is given in doc/tha.rst. The headroom checks of the sizing step and ``sfdr`` at ff hot are not built yet.
+   * - DR-5
+     - With 0.35 V across R2 the compensation branches have nothing to cancel.
+     - serious
+     - The sizing step chooses the drop from the binding rows and prints both third-harmonic figures.
+     - The buffer level chosen for the sampler (0.85 V) sets a drop near 0.35 V, so the fault ``comp_quartered`` is predicted to be missed (doc/tha.rst). The ``comp`` bench and the fault need the input buffer, not built yet.
+   * - DR-6
+     - Regenerative stages have no valid static noise point.
+     - serious
+     - The loop is opened at the crossing voltage from a clocked transient.
+     - The ``jitter`` bench with ``trnoise_match`` and a test of the stage list. The clock driver is not built yet.
+   * - DR-7
+     - A MIM C_FF cannot track the follower's hold capacitance over corners.
+     - serious
+     - C_FF is a native replica of the follower in the same hold bias, gate on the opposite G.
+     - Sampler goal ``feedthrough_db`` at every corner and the fault ``ff_cap_removed`` (both in signoff/tha.toml). ``spec:feedthrough`` on the tha is not built yet.
+   * - DR-8
+     - Interpolator edges at twice the span give steps of 0.6 to 2.2 times span/32.
+     - serious
+     - tau of at least 3.5 times the span, with the delay expression at every corner.
+     - The ``trim`` bench and a test of the expression. The clock driver is not built yet.
+   * - DR-9
+     - CI would overrun 60 minutes on two cores.
+     - serious
+     - Short benches bounded by counts, run times measured.
+     - doc/runtime.rst and the time of each CI run.
+   * - DR-10
+     - The offset budget left no room for a 40-sample estimate.
+     - minor
+     - A design target of 8.4 mV.
+     - The ``offset`` bench and the Pelgrom comparison test. Not built yet.
+   * - DR-11
+     - The model was written after the run that judges it.
+     - minor
+     - Gain and offset are characterised on the extracted netlist before the sign-off run.
+     - Rows ``model_gain`` and ``model_offset``. Not built yet.
+   * - DR-12
+     - A non-overlap gap on the I_S steering pair lets the tail collapse.
+     - minor
+     - The steering pair takes PHIT and PHITB, which cross without a gap.
+     - The sampler bench drives the pair with complementary phases. The ``sfdr`` and ``offset`` benches are not built yet.
+   * - DR-13
+     - The native follower does not cut off with a 0.45 V drop at ff hot.
+     - serious
+     - The hold drop I_H (R2 + R_G) is sized for at least 0.75 V at ff hot.
+     - Sampler goals ``hold_droop_mv`` and ``hold_step_mv``. ``sfdr`` at ff hot is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Case and what the simulation showed
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - An ``.ac`` or ``.noise`` run with the clock stopped in hold floats H to its leakage balance, above the real held level. On the sampler schematic without C_FF, the operating point puts H at 0.74 V at ff hot, and ``.ac`` reads -46.6 dB where a transient after a tracked sample reads -43.3 dB. The case holds, with 3 dB of error here rather than 20 dB, because the follower's hold Cgs is mostly overlap capacitance (see S-1).
+     - serious
+     - The sampler bench measures feedthrough in a transient after a real sampling edge, with the clock then stopped in hold.
+     - Sampler goal ``feedthrough_db``. The tha ``feedthrough`` and ``noise`` benches, not built yet, must use the same method. Their pending rows say so.
+   * - R2-2
+     - No bench covers the input common-mode range of 0.95 to 1.05 V. Not simulated, because the input buffer is not built.
+     - serious
+     - The ``sfdr`` bench will run at 0.95 V and 1.05 V common mode at every corner and report the lower SFDR.
+     - The pending row of ``spec:sfdr`` carries the rule.
+   * - R2-3
+     - Choosing the largest NT that matches the static noise can drop the noise above 1/(2 NT), which a clocked edge still sees. Not simulated, because the clock driver is not built.
+     - serious
+     - NT will also be held to a quarter of the fastest stage's edge time, and halving NT must change the clocked jitter by less than 10%.
+     - The pending row of ``spec:jitter`` carries the rule.
+   * - R2-4
+     - The noise frozen on G when S_G opens is missed by ``.noise`` in track and in hold. On the sampler schematic a charge step on G at the opening edge reaches the held difference with a transfer of 3 to 7%, and G holds 112 to 117 fF, so the term is 7 to 21 uV against a budget of 250 uV. The case does not hold for this sampler.
+     - minor
+     - None needed at these sizes. The ``noise`` bench will still measure the transfer with the same charge step and add the term.
+     - The pending row of ``spec:hold_noise`` carries the rule.
+   * - R2-5
+     - The trim row passes whatever the span is. Not simulated, because the clock driver is not built.
+     - serious
+     - The specification file will give a minimum span and a maximum step, and the ``trim`` bench will measure both in ps at every corner.
+     - The pending row of ``spec:trim_step`` carries the rule.
+
+Sampler
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - The plan's hold Cgs of 0.14 to 4 fF for the follower leaves out its overlap capacitance. A 36 um follower of L = 0.9 um has 9.3 to 25.6 fF with G 0.1 to 0.7 V below H, so the uncancelled feedthrough is near -40 dB at every corner, not only at ff hot. A replica of equal width, with both overlaps on H, cancels twice that.
+     - serious
+     - The replica is 16 um against the 36 um follower, which leaves a residual of -59 to -85 dB before layout.
+     - Sampler goal ``feedthrough_db`` and the fault ``ff_cap_removed``.
+   * - S-2
+     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7 to 9 mV (differential, full-scale input) during the hold phase. The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
+     - serious
+     - None within the architecture, because the charge is set by the replica area that hold matching needs. A replica gate fed from a level-shifted copy of the input removed the inversion (2.8 mV of movement) but cost 10 dB of feedthrough margin (-53 dB at ff cold). The goal ``hold_droop_mv`` stands as a listed miss, and ``hold_step_mv`` shows the cut-off apart from this term.
+     - Sampler figures ``hold_droop_mv``, ``hold_settle_mv`` and ``hold_step_mv``.
+   * - S-3
+     - With the buffer level at 0.85 V the hold sink leaves saturation at the trough at every corner, because the drop that ff hot needs exceeds the headroom. G then rests near the sink's floor (0.08 to 0.19 V) instead of a fixed drop below the input.
+     - minor
+     - Accepted. The follower is cut off deepest at the trough, and the buffer step stays under 50 mV.
+     - Sampler goals ``buffer_step_mv`` and ``hold_step_mv``.
