@@ -3,12 +3,13 @@ package require tcltest 2.5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+set folder [expr {[llength $argv] ? [lindex $argv 0] : "tests"}]
 
-# tests listed in tests/misses are known to fail; they run and are printed,
+# tests listed in the misses file are known to fail; they run and are printed,
 # but do not fail the suite
 set misses {}
-if {[file exists tests/misses]} {
-    set channel [open tests/misses r]
+if {[file exists $folder/misses]} {
+    set channel [open $folder/misses r]
     foreach line [split [read $channel] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
@@ -22,8 +23,14 @@ set failed 0
 set missed 0
 set failures {}
 
-foreach file [lsort [glob -nocomplain tests/*.test]] {
-    set log [file join build tests [file rootname [file tail $file]].out]
+set files [lsort [glob -nocomplain $folder/*.test]]
+if {![llength $files]} {
+    incr failed
+    lappend failures "$folder holds no test file"
+}
+
+foreach file $files {
+    set log [file join build tests [file tail $folder] [file rootname [file tail $file]].out]
     file mkdir [file dirname $log]
     set result [catch {exec [info nameofexecutable] $file -verbose {pass error} >& $log} message]
     set channel [open $log r]
@@ -35,7 +42,7 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
             incr passed
             incr ran
             if {$name in $misses} {
-                puts "note: $name is listed in tests/misses but passed"
+                puts "note: $name is listed as a miss but passed"
             }
         } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
             incr ran

@@ -1,0 +1,3 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+error "the suite stops before its summary"
