@@ -141,9 +141,9 @@ Sampler
      - The replica is 16 um against the 36 um follower, which leaves a residual of -59 to -85 dB before layout.
      - Sampler goal ``feedthrough_db`` and the fault ``ff_cap_removed``.
    * - S-2
-     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7 to 9 mV (differential, full-scale input) during the hold phase. The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
+     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7.6 to 8.9 mV (differential, full-scale input) during the hold phase on the schematic. The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
      - serious
-     - None within the architecture, because the charge is set by the replica area that hold matching needs. A replica gate fed from a level-shifted copy of the input removed the inversion (2.8 mV of movement) but cost 10 dB of feedthrough margin (-53 dB at ff cold). The goal ``hold_droop_mv`` stands as a listed miss, and ``hold_step_mv`` shows the cut-off apart from this term.
+     - None within the architecture, because the charge is set by the replica area that hold matching needs. A replica gate fed from a level-shifted copy of the input removed the inversion (2.2 to 3.1 mV of movement) but cost 9 dB of feedthrough margin (-52.6 dB at ff cold, ``bolsiz study benches/study/replica_variants.sp``). The goal ``hold_droop_mv`` stands as a listed miss, and ``hold_step_mv`` shows the cut-off apart from this term.
      - Sampler figures ``hold_droop_mv``, ``hold_settle_mv`` and ``hold_step_mv``.
    * - S-3
      - With the buffer level at 0.85 V the hold sink leaves saturation at the trough at every corner, because the drop that ff hot needs exceeds the headroom. G then rests near the sink's floor (0.08 to 0.19 V) instead of a fixed drop below the input.

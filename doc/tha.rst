@@ -181,25 +181,25 @@ Hold-phase movement
 
 H moves by 7 to 9 mV (differential, full-scale input) while G is pulled down, in the schematic and after extraction alike. In track the replica's gate sits 0.16 to 0.5 V above its channel, so it is inverted, and its inversion charge depends on the held difference. As G falls the replica is depleted and that charge reaches H. The move is nearly linear in the held value (a gain term near 5%), and it settles within about 1.4 ns of the PHIH rise. The step itself adds 0.1 to 0.6 mV and the last nanosecond of hold moves by 0.2 mV at most, so the follower is cut off. ``hold_droop_mv`` misses its bound because of the settling term, and stands in signoff/pending.
 
-Three designs were tried on the schematic (tt, ff hot, ss cold, full-scale input).
+Three replica designs were run on the first-cut schematic at the five corners, with a full-scale input (``bolsiz study benches/study/replica_variants.sp``).
 
-.. list-table:: Hold-phase movement by replica design (mV)
+.. list-table:: Hold-phase settling move and hold feedthrough by replica design
    :header-rows: 1
 
    * - Replica
-     - Settling move
-     - Hold feedthrough
+     - Settling move (mV)
+     - Hold feedthrough (dB)
    * - 16 um, gate on the opposite G (built)
-     - -7.9 to -8.6
-     - -62 to -76 dB
+     - -7.6 to -8.9
+     - -61.7 to -75.2
    * - 24 um, gate on the opposite G
-     - -14.4 to -15.9
-     - not run
+     - -13.8 to -16.4
+     - -50.4 to -61.0
    * - 16 um, gate on a level-shifted copy of the opposite input
-     - +2.7 to +3.0
-     - -53 to -63 dB
+     - +2.2 to +3.1
+     - -52.6 to -62.4
 
-A replica that is never inverted in track needs a gate node of its own and loses 10 dB of feedthrough margin, and the term it removes is a gain error that the converter's gain trim absorbs. The built design keeps the architecture's replica.
+A replica that is never inverted in track needs a gate node of its own and loses 9 dB of feedthrough margin at ff cold, and the term it removes is a gain error that the converter's gain trim absorbs. The built design keeps the architecture's replica.
 
 Faults
 ~~~~~~
