@@ -129,12 +129,19 @@ proc ::bolsiz::layout::pin {name layer x1 y1 x2 y2 index} {
 
 # generated cells
 
-# bounding box of the whole cell and of some of its layers
+# box that getcell places by, and bounding boxes of some layers
+#
+# getcell aligns a cell's FIXED_BBOX where it has one (the capacitor does),
+# and that box is smaller than the cell's drawn extent.
 proc ::bolsiz::layout::measure {cell types} {
     variable top
     load $cell
     select top cell
-    set result [list [box values]]
+    set drawn [box values]
+    if {[catch {property FIXED_BBOX} fixed] || [llength $fixed] != 4} {
+        set fixed $drawn
+    }
+    set result [list $fixed $drawn]
     foreach type $types {
         select clear
         select area $type
@@ -162,7 +169,7 @@ proc ::bolsiz::layout::mosfet {model w l nf} {
     }
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$parameters]
     set diffusion [expr {[string match *nvt $model] ? "mvndiff" : "ndiff"}]
-    lassign [measure $name [list $diffusion m1]] whole diff metal
+    lassign [measure $name [list $diffusion m1]] whole drawn diff metal
     lassign $diff x1 y1 x2 y2
     set span [expr {$x2 - $x1 - 58}]
     if {$span % $nf != 0} {
@@ -301,6 +308,18 @@ proc ::bolsiz::layout::row {islands y dir padlanes stripelanes} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
         hline m2 $ly $x1 $x2 $lane_width
         dict set lanes $key [list $ly $x1 $x2]
+    }
+
+    # a lane that nothing in the row taps is left to the caller, as a shield
+    foreach side {gate stripe} list [list $padlanes $stripelanes] {
+        for {set k 0} {$k < [llength $list]} {incr k} {
+            foreach net [lindex $list $k] {
+                if {![dict exists $lanes [list $side $net]]} {
+                    set offset [expr {$side eq "gate" ? $pad + $lane_clearance + $k * $lane_pitch : -$lane_clearance - $k * $lane_pitch}]
+                    dict set lanes [list $side $net] [list [expr {$y + $dir * $offset}] $left $right]
+                }
+            }
+        }
     }
     return $lanes
 }

@@ -80,19 +80,19 @@ proc ::bolsiz::sampler::draw {sizes} {
     set replica_n [pick $sizes replica [fingers HN [list [list HN GP $m(replica)]]]]
     set row_c [spread [list $replica_p $followers $replica_n] [list 240 240]]
     set lanes_c_pad {GP GN}
-    set lanes_c_stripe {VSS VDDA HP HN}
+    set lanes_c_stripe {VDDA HP HN VSS}
 
     # row D: steering pairs and track sinks, gate contacts facing down
     set steer_p [pick $sizes steer [fingers XSP [list [list VDDA PHITB $m(steer)] [list HP PHIT $m(steer)]]]]
     set steer_n [pick $sizes steer [mirrored [fingers XSN [list [list VDDA PHITB $m(steer)] [list HN PHIT $m(steer)]]]]]
     set sinks [pick $sizes sink [fingers VSS [list [list XSP IBIAS $track_units] [list XSN IBIAS $track_units]]]]
     set row_d [spread [list $steer_p $sinks $steer_n] [list 400 400]]
-    set lanes_d_pad {IBIAS PHIT PHITB}
+    set lanes_d_pad {IBIAS VSS PHIT PHITB}
     set lanes_d_stripe {XSP XSN VSS VDDA {HP HN}}
 
     # hold resistor and hold capacitor units
     set resistor [magic::gencell_makecell sky130::sky130_fd_pr__$res_model l $res_length nx 1 m 1 guard 0]
-    lassign [measure $resistor {m1}] res_box res_metal
+    lassign [measure $resistor {m1}] res_box res_drawn res_metal
     # The top plate contact leaves a 2 um band of each unit free, because
     # Magic refuses a via4 that overlaps or abuts the contact of another cell.
     set cap_width [expr {$cap_w - 0.4}]
@@ -101,7 +101,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     }
     set coverage [expr {100.0 * ($cap_width - 2.0) / $cap_width}]
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1 ccov +$coverage]
-    lassign [measure $cap {mimcap mimcc}] cap_box cap_plate cap_contact
+    lassign [measure $cap {mimcap mimcc}] cap_box cap_drawn cap_plate cap_contact
 
     # heights
     lassign [reach $row_a $lanes_a_pad $lanes_a_stripe] pad_a above_a below_a
@@ -112,7 +112,8 @@ proc ::bolsiz::sampler::draw {sizes} {
 
     # capacitor array
     lassign [centroid $cap_m] cap_rows cap_columns cap_places
-    lassign $cap_box cx1 cy1 cx2 cy2
+    lassign $cap_drawn cx1 cy1 cx2 cy2
+    lassign $cap_box fx1 fy1 fx2 fy2
     lassign $cap_plate px1 py1 px2 py2
     set plate_half [expr {($py2 - $py1) / 2 - 39}]
     if {$plate_half < [$um 2.2]} {
@@ -149,8 +150,10 @@ proc ::bolsiz::sampler::draw {sizes} {
         set core [expr {max($core, -$left, $right)}]
     }
     set core [expr {max($core + [$um 1.0], -$res_x + $res_half + [$um 1.5], $vdda_trunk + [$um 0.4])}]
+    # a grounded metal3 line runs between the bias and clock trunks
     set ibias_trunk [expr {$core + [$um 1.0]}]
-    set phit_trunk [expr {$ibias_trunk + [$um 1.2]}]
+    set shield [expr {$ibias_trunk + [$um 1.5]}]
+    set phit_trunk [expr {$shield + [$um 1.5]}]
     set ring_inner [expr {$phit_trunk + [$um 1.0]}]
 
     # rows
@@ -211,20 +214,34 @@ proc ::bolsiz::sampler::draw {sizes} {
         lassign $place r c side
         set ux [expr {$unit_x0 + $c * $cap_pitch_x}]
         set uy [expr {$unit_y0 + $r * $cap_pitch_y}]
-        box values [expr {$ux + $cx1}] [expr {$uy + $cy1}] [expr {$ux + $cx1}] [expr {$uy + $cy1}]
-        getcell $cap
+        set left_edge [expr {$ux + $cx1}]
         set plate_y [expr {$uy + ($py1 + $py2) / 2}]
-        set strap_y [expr {$plate_y + (($r + $side) % 2 ? -1 : 1) * [$um 1.6]}]
-        set band_left [expr {$ux + [lindex $cap_contact 2]}]
-        set band_right [expr {$ux + $px2 - 40}]
-        rect m4 [expr {$band_left - 20}] [expr {$strap_y - 150}] $band_right [expr {$strap_y + 150}]
+        set strap_y [expr {$plate_y + ($side ? 1 : -1) * [$um 1.6]}]
+        set band_inner [lindex $cap_contact 2]
+        set band_outer [expr {$px2 - 40}]
+
+        # the left half is mirrored, so that the lower plate contacts face outward on both sides
+        if {2 * $c + 1 < $cap_columns} {
+            set origin [expr {$left_edge + $cx2}]
+            box values [expr {$origin - $fx2}] [expr {$uy + $fy1}] [expr {$origin - $fx2}] [expr {$uy + $fy1}]
+            getcell $cap h
+            set band_left [expr {$origin - $band_outer}]
+            set band_right [expr {$origin - $band_inner}]
+            rect m4 $band_left [expr {$strap_y - 150}] [expr {$band_right + 20}] [expr {$strap_y + 150}]
+        } else {
+            box values [expr {$ux + $fx1}] [expr {$uy + $fy1}] [expr {$ux + $fx1}] [expr {$uy + $fy1}]
+            getcell $cap
+            set band_left [expr {$ux + $band_inner}]
+            set band_right [expr {$ux + $band_outer}]
+            rect m4 [expr {$band_left - 20}] [expr {$strap_y - 150}] $band_right [expr {$strap_y + 150}]
+        }
         via 4 [expr {($band_left + $band_right) / 2}] $strap_y
     }
     rect m3 [expr {-$array_half}] [expr {$array_bottom - [$um 1.0]}] [expr {-$array_half + $array_width}] [expr {$array_top + [$um 1.0]}]
     for {set r 0} {$r < $cap_rows} {incr r} {
         set plate_y [expr {$unit_y0 + $r * $cap_pitch_y + ($py1 + $py2) / 2}]
         foreach side {0 1} {
-            set strap_y [expr {$plate_y + (($r + $side) % 2 ? -1 : 1) * [$um 1.6]}]
+            set strap_y [expr {$plate_y + ($side ? 1 : -1) * [$um 1.6]}]
             if {$side == 0} {
                 hline m5 $strap_y [expr {-$h_trunk - [$um 0.8]}] [expr {$array_half}] [$um 1.6]
                 via 4 [expr {-$h_trunk}] $strap_y
@@ -308,11 +325,13 @@ proc ::bolsiz::sampler::draw {sizes} {
 
     # VSS lanes and the array's lower plates reach the ring on metal2
     set ring_x [expr {$ring_inner + $ring_width / 2}]
-    foreach lanes [list $lanes_a $lanes_d] {
+    set grounds {}
+    foreach lanes [list $lanes_a $lanes_b $lanes_c $lanes_d $lanes_d] key {{stripe VSS} {stripe VSS} {stripe VSS} {stripe VSS} {gate VSS}} {
         foreach side {-1 1} {
-            set y [stretch $lanes {stripe VSS} [expr {$side * $ring_x}]]
+            set y [stretch $lanes $key [expr {$side * $ring_x}]]
             via 1 [expr {$side * $ring_x}] $y
         }
+        lappend grounds $y
     }
     foreach y [list [expr {$array_bottom - [$um 0.5]}] [expr {$array_top + [$um 0.5]}]] {
         hline m2 $y [expr {-$ring_x - 40}] [expr {$ring_x + 40}] [$um 0.5]
@@ -322,6 +341,21 @@ proc ::bolsiz::sampler::draw {sizes} {
         for {set x [expr {-$array_half + [$um 0.5]}]} {$x < $array_half - [$um 0.5]} {incr x [$um 1.0]} {
             via 2 $x $y
         }
+        lappend grounds $y
+    }
+    foreach side {-1 1} {
+        set x [expr {$side * $shield}]
+        foreach y $grounds {
+            via 2 $x $y
+        }
+        foreach end [list $y1 $y2] inward {1 -1} {
+            set y [expr {$end + $inward * $ring_width / 2}]
+            set inside [expr {$y + $inward * 120}]
+            vline m2 $x [expr {$y - 40 * $inward}] [expr {$inside + 40 * $inward}] 80
+            via 1 $x $y
+            via 2 $x $inside
+        }
+        vline m3 $x [expr {$y1 + $ring_width / 2 + 120}] [expr {$y2 - $ring_width / 2 - 120}] [$um 0.4]
     }
 
     # ports
