@@ -281,8 +281,11 @@ proc ::bolsiz::layout::row {islands y dir padlanes stripelanes} {
 
     # substrate tap along the stripe edge, tied at both ends to the VSS lane
     lassign [extent $islands] left right
-    set thick [string match *nvt [dict get [lindex $islands 0] device model]]
-    lassign [expr {$thick ? {100 200 mvpsd mvpsc} : {80 180 psd psc}}] near far diffusion contact
+    if {[string match *nvt [dict get [lindex $islands 0] device model]]} {
+        lassign {100 200 mvpsd mvpsc} near far diffusion contact
+    } else {
+        lassign {80 180 psd psc} near far diffusion contact
+    }
     set inner [expr {$y - $dir * $near}]
     set outer [expr {$y - $dir * $far}]
     set middle [expr {($inner + $outer) / 2}]

@@ -15,6 +15,9 @@ proc ::bolsiz::sampler::nmos {sizes name} {
     if {![string match nfet_* $model]} {
         fail "sampler $name model: only n-channel devices are drawn, not $model"
     }
+    if {[string match *nvt $model] && $name ni {follower replica}} {
+        fail "sampler $name model: thick-oxide devices are drawn only in the follower row, not $model"
+    }
     return $model
 }
 
@@ -27,14 +30,10 @@ proc ::bolsiz::sampler::mirrored {pattern} {
     return [list [lreverse $stripes] [lreverse $gates]]
 }
 
-proc ::bolsiz::sampler::span {lanes key} {
-    return [dict get $lanes $key]
-}
-
 # widen a lane segment so that it reaches x
 proc ::bolsiz::sampler::stretch {lanes key x} {
     lassign [dict get $lanes $key] y x1 x2
-    hline m2 $y [expr {min($x1, $x - 40)}] [expr {max($x2, $x + 40)}] 80
+    hline m2 $y [expr {min($x1, $x - 40)}] [expr {max($x2, $x + 40)}] $::bolsiz::layout::lane_width
     return $y
 }
 
@@ -61,7 +60,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     # row A: hold sinks and bias diode
     set hold_sinks [pick $sizes sink [fingers VSS [list [list XHP IBIAS $hold_units] [list XHN IBIAS $hold_units]]]]
     set diode [pick $sizes sink [fingers VSS [list [list IBIAS IBIAS $bias_units]]]]
-    set row_a [spread [list $hold_sinks $diode] [list 240]]
+    set row_a [spread [list $hold_sinks $diode] [list [$um 1.2]]]
     set lanes_a_pad {IBIAS}
     set lanes_a_stripe {VSS XHP XHN IBIAS}
 
@@ -70,7 +69,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     set switch_n [pick $sizes track_switch [mirrored [fingers INN [list [list GN PHIT $m(track_switch)]]]]]
     set hold_p [pick $sizes hold_switch [fingers XHP [list [list GP PHIH $m(hold_switch)]]]]
     set hold_n [pick $sizes hold_switch [mirrored [fingers XHN [list [list GN PHIH $m(hold_switch)]]]]]
-    set row_b [spread [list $switch_p $hold_p $hold_n $switch_n] [list 400 1200 400]]
+    set row_b [spread [list $switch_p $hold_p $hold_n $switch_n] [list [$um 2.0] [$um 6.0] [$um 2.0]]]
     set lanes_b_pad {PHIT PHIH}
     set lanes_b_stripe {VSS {XHP XHN} {INP INN} {GP GN}}
 
@@ -78,7 +77,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     set followers [pick $sizes follower [fingers VDDA [list [list HP GP $m(follower)] [list HN GN $m(follower)]]]]
     set replica_p [pick $sizes replica [fingers HP [list [list HP GN $m(replica)]]]]
     set replica_n [pick $sizes replica [fingers HN [list [list HN GP $m(replica)]]]]
-    set row_c [spread [list $replica_p $followers $replica_n] [list 240 240]]
+    set row_c [spread [list $replica_p $followers $replica_n] [list [$um 1.2] [$um 1.2]]]
     set lanes_c_pad {GP GN}
     set lanes_c_stripe {VDDA HP HN VSS}
 
@@ -86,7 +85,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     set steer_p [pick $sizes steer [fingers XSP [list [list VDDA PHITB $m(steer)] [list HP PHIT $m(steer)]]]]
     set steer_n [pick $sizes steer [mirrored [fingers XSN [list [list VDDA PHITB $m(steer)] [list HN PHIT $m(steer)]]]]]
     set sinks [pick $sizes sink [fingers VSS [list [list XSP IBIAS $track_units] [list XSN IBIAS $track_units]]]]
-    set row_d [spread [list $steer_p $sinks $steer_n] [list 400 400]]
+    set row_d [spread [list $steer_p $sinks $steer_n] [list [$um 2.0] [$um 2.0]]]
     set lanes_d_pad {IBIAS VSS PHIT PHITB}
     set lanes_d_stripe {XSP XSN VSS VDDA {HP HN}}
 
@@ -109,6 +108,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     lassign [reach $row_c $lanes_c_pad $lanes_c_stripe] pad_c above_c below_c
     lassign [reach $row_d $lanes_d_pad $lanes_d_stripe] pad_d above_d below_d
     set gap [$um 2.0]
+    set lane_gap [$um 0.4]
 
     # capacitor array
     lassign [centroid $cap_m] cap_rows cap_columns cap_places
@@ -130,8 +130,8 @@ proc ::bolsiz::sampler::draw {sizes} {
     set array_bottom [expr {$y_d + $below_d + $gap}]
     set array_top [expr {$array_bottom + $array_height}]
     set y_c [expr {$array_top + $gap + $below_c}]
-    set y_b [expr {$y_c + $above_c + 80 + $below_b}]
-    set y_a [expr {$y_b + $above_b + 80 + $below_a}]
+    set y_b [expr {$y_c + $above_c + $lane_gap + $below_b}]
+    set y_a [expr {$y_b + $above_b + $lane_gap + $below_a}]
     set res_bottom $y_b
     set res_top [expr {$res_bottom + [lindex $res_box 3] - [lindex $res_box 1]}]
     set top [expr {max($y_a + $above_a, $res_top) + $gap}]
@@ -150,6 +150,7 @@ proc ::bolsiz::sampler::draw {sizes} {
         set core [expr {max($core, -$left, $right)}]
     }
     set core [expr {max($core + [$um 1.0], -$res_x + $res_half + [$um 1.5], $vdda_trunk + [$um 0.4])}]
+
     # a grounded metal3 line runs between the bias and clock trunks
     set ibias_trunk [expr {$core + [$um 1.0]}]
     set shield [expr {$ibias_trunk + [$um 1.5]}]
@@ -185,7 +186,7 @@ proc ::bolsiz::sampler::draw {sizes} {
 
     # G lanes of rows B and C are joined in the gaps beside the followers
     lassign [extent [lrange $row_c 0 0]] mxp_left mxp_right
-    set jump [expr {$mxp_right + 120}]
+    set jump [expr {$mxp_right + [$um 0.6]}]
     foreach sign {1 -1} g {GP GN} {
         set x [expr {$sign * $jump}]
         set lower [stretch $lanes_c [list gate $g] $x]
@@ -198,7 +199,7 @@ proc ::bolsiz::sampler::draw {sizes} {
     # XH lanes of rows A and B are joined beside the hold switches
     set hold_left [dict get [lindex $row_b 1] x]
     foreach side {1 -1} xh {XHP XHN} {
-        set x [expr {$side * ($hold_left - 200)}]
+        set x [expr {$side * ($hold_left - [$um 1.0])}]
         set lower [stretch $lanes_b [list stripe $xh] $x]
         set upper [stretch $lanes_a [list stripe $xh] $x]
         via 2 $x $lower
@@ -372,12 +373,12 @@ proc ::bolsiz::sampler::draw {sizes} {
         pin $name m3 [expr {-$x - 30}] [expr {$y - 30}] [expr {-$x + 30}] [expr {$y + 30}] [incr index]
     }
     foreach name {INP INN} {
-        lassign [span $lanes_b [list stripe $name]] ly lx1 lx2
+        lassign [dict get $lanes_b [list stripe $name]] ly lx1 lx2
         pin $name m2 $lx1 [expr {$ly - 40}] [expr {$lx1 + 80}] [expr {$ly + 40}] [incr index]
     }
-    lassign [span $lanes_b {gate PHIH}] ly lx1 lx2
+    lassign [dict get $lanes_b {gate PHIH}] ly lx1 lx2
     pin PHIH m2 $lx1 [expr {$ly - 40}] [expr {$lx1 + 80}] [expr {$ly + 40}] [incr index]
-    lassign [span $lanes_d {gate PHITB}] ly lx1 lx2
+    lassign [dict get $lanes_d {gate PHITB}] ly lx1 lx2
     pin PHITB m2 $lx1 [expr {$ly - 40}] [expr {$lx1 + 80}] [expr {$ly + 40}] [incr index]
 
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]

@@ -22,14 +22,16 @@ proc generate {sizes} {
     return [list $status $output]
 }
 
-# committed sizes with one value changed or one key removed, as a file
-proc damaged {name change path {value {}}} {
+# committed sizes with one key removed or some values changed, as a file
+proc damaged {name change args} {
     global root work
     set sizes [::bolsiz::sizes::load [file join $root sizes tha.tcl]]
     if {$change eq "unset"} {
-        dict unset sizes {*}$path
+        dict unset sizes {*}[lindex $args 0]
     } else {
-        dict set sizes {*}$path $value
+        foreach {path value} $args {
+            dict set sizes {*}$path $value
+        }
     }
     set file [file join $work $name.tcl]
     set channel [open $file w]
@@ -132,6 +134,10 @@ test layout-3.4 {a capacitor model the generator cannot draw fails} -body {
 test layout-3.5 {a unit too short for its straps fails} -body {
     generate [damaged short_cap set {sampler hold_cap l} 4]
 } -match glob -result {1 {*hold_cap l = 4 is too short*}}
+
+test layout-3.6 {a thick-oxide switch is refused outside the follower row} -body {
+    generate [damaged thick_switch set {sampler track_switch model} nfet_03v3_nvt {sampler track_switch l} 0.5]
+} -match glob -result {1 {*sampler track_switch model: thick-oxide devices are drawn only in the follower row*}}
 
 test layout-4.1 {committed sizes give a layout} -body {
     file delete [file join $work tha_sampler.gds]
