@@ -30,8 +30,8 @@ proc ::bolsiz::layout::fail {message} {
 
 # finger pattern of one diffusion island
 #
-# Every finger has one stripe on the common net and one on its owner's net.
-# With two owners the owner stripes alternate, which gives the fingers the
+# every finger has one stripe on the common net and one on its owner's net;
+# with two owners the owner stripes alternate, which gives the fingers the
 # order A B B A A B B A, and both owners need the same count.
 proc ::bolsiz::layout::fingers {common owners} {
     set stripes {}
@@ -67,9 +67,9 @@ proc ::bolsiz::layout::fingers {common owners} {
 
 # common-centroid places of two sides of count units each: {row column side}
 #
-# Row pairs are stacked until the array is no more than about twice as wide
-# as it is high. In each pair the second row is the complement of the first,
-# so every column holds one unit of each side.
+# row pairs are stacked until the array is no more than about twice as wide
+# as it is high, and in each pair the second row is the complement of the
+# first, so every column holds one unit of each side
 proc ::bolsiz::layout::centroid {count} {
     set pairs 1
     for {set p 1} {2 * $p * $p <= $count} {incr p} {
@@ -132,7 +132,7 @@ proc ::bolsiz::layout::pin {name layer x1 y1 x2 y2 index} {
 # box that getcell places by, and bounding boxes of some layers
 #
 # getcell aligns a cell's FIXED_BBOX where it has one (the capacitor does),
-# and that box is smaller than the cell's drawn extent.
+# and that box is smaller than the cell's drawn extent
 proc ::bolsiz::layout::measure {cell types} {
     variable top
     load $cell
@@ -154,9 +154,9 @@ proc ::bolsiz::layout::measure {cell types} {
 
 # transistor of nf fingers with every gate contact on one side
 #
-# The kit's generator staggers the gate contacts of short fingers between the
-# two sides. min_allc 0 keeps them on one side, and min_effl widens the finger
-# pitch so that neighbouring contacts keep the poly spacing.
+# the kit's generator staggers the gate contacts of short fingers between the
+# two sides; min_allc 0 keeps them on one side, and min_effl widens the finger
+# pitch so that neighbouring contacts keep the poly spacing
 proc ::bolsiz::layout::mosfet {model w l nf} {
     variable devices
     set key [list $model $w $l $nf]
@@ -238,10 +238,9 @@ proc ::bolsiz::layout::reach {islands padlanes stripelanes} {
     return [list $pad $above $below]
 }
 
-# Draw a row of islands whose stripe edges lie at y. Each gate contact gets a
-# metal1 stub out to its net's lane on the gate side, and each stripe a
-# metal1 extension out to its lane on the other side. Returns
-# {gate|stripe net} -> {y x1 x2} of every lane segment.
+# row of islands whose stripe edges lie at y, with a metal1 stub from each
+# gate contact to its lane on the gate side and from each stripe to its lane
+# on the other side; returns {gate|stripe net} -> {y x1 x2} of every lane
 proc ::bolsiz::layout::row {islands y dir padlanes stripelanes} {
     variable lane_width
     variable lane_pitch

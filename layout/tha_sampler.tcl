@@ -92,8 +92,8 @@ proc ::bolsiz::sampler::draw {sizes} {
     # hold resistor and hold capacitor units
     set resistor [magic::gencell_makecell sky130::sky130_fd_pr__$res_model l $res_length nx 1 m 1 guard 0]
     lassign [measure $resistor {m1}] res_box res_drawn res_metal
-    # The top plate contact leaves a 2 um band of each unit free, because
-    # Magic refuses a via4 that overlaps or abuts the contact of another cell.
+    # the top plate contact leaves a 2 um band of each unit free, because
+    # Magic refuses a via4 that overlaps or abuts the contact of another cell
     set cap_width [expr {$cap_w - 0.4}]
     if {$cap_width < 3.0} {
         fail "sampler hold_cap w = $cap_w leaves no room for the strap via (at least 3.4 um)"
@@ -221,7 +221,7 @@ proc ::bolsiz::sampler::draw {sizes} {
         set band_inner [lindex $cap_contact 2]
         set band_outer [expr {$px2 - 40}]
 
-        # the left half is mirrored, so that the lower plate contacts face outward on both sides
+        # left half mirrored, so the lower plate contacts face outward
         if {2 * $c + 1 < $cap_columns} {
             set origin [expr {$left_edge + $cx2}]
             box values [expr {$origin - $fx2}] [expr {$uy + $fy1}] [expr {$origin - $fx2}] [expr {$uy + $fy1}]
