@@ -13,7 +13,7 @@ netlist: $(CELLS:%=build/netlist/%.spice)
 
 layout: $(CELLS:%=build/layout/%.gds)
 
-build/netlist/%.spice: xschem/%.sch $(SIZES) lib/bolsiz/sizes.tcl lib/bolsiz/xschem.tcl
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SIZES) lib/bolsiz/sizes.tcl lib/bolsiz/xschem.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* not written"; rm -f $@; exit 1; }

@@ -60,3 +60,36 @@ test benches-1.6 {sampler deck amplitude is half the per-side swing} -body {
 } -result 1
 
 cleanupTests
+
+# port order of a fresh netlist, which xschem takes from the symbol when one exists
+proc netlist_ports {cell} {
+    set folder [file join $::root build tests netlist]
+    file mkdir $folder [file join $::env(HOME) .xschem]
+    file delete -force [file join $folder $cell.spice]
+    exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] \
+        --tcl {set lvs_netlist 1; set top_subckt 1; set undo_type memory} \
+        -o $folder -N $cell.spice [file join $::root xschem $cell.sch] >& [file join $folder $cell.log]
+    set channel [open [file join $folder $cell.spice] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} {
+        error "no .subckt line for $cell"
+    }
+    return [string tolower $ports]
+}
+
+proc deck_instance {path name} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase "^$name (.*)$" $text -> rest]} {
+        error "no instance $name in $path"
+    }
+    return [lrange $rest 0 end-1]
+}
+
+test benches-2.1 {sampler deck connects the cell in its netlist port order} -body {
+    set ports [netlist_ports tha_sampler]
+    set nodes [deck_instance $deck XDUT]
+    list [llength $ports] [expr {[lreplace $nodes 0 1 vdda vss] eq $ports}]
+} -result {10 1}
