@@ -95,8 +95,9 @@ alterparam pwh=1
 alterparam perh=2
 reset
 tran 10p 51n 0 10p
-linearize v(hp) v(hn) v(phit) v(inp) v(inn)
-wrdata sampler_ft.txt v(hp) v(hn) v(phit) v(inp) v(inn)
+meas tran hold_gate_v avg v(xdut.gp) from=30n to=50n
+linearize v(hp) v(hn) v(phit) v(inp) v(inn) v(xdut.gp) v(xdut.gn)
+wrdata sampler_ft.txt v(hp) v(hn) v(phit) v(inp) v(inn) v(xdut.gp) v(xdut.gn)
 destroy all
 
 * hold droop and buffer step: clocked, steady inputs, then a full-swing step

@@ -75,6 +75,7 @@ def main():
     parser.add_argument("--track-guard", type=float, default=1e-9)
     parser.add_argument("--hold-guard", type=float, default=3e-9)
     parser.add_argument("--data", default=None)
+    parser.add_argument("--gate", action="store_true")
     arguments = parser.parse_args()
 
     path = arguments.data
@@ -98,6 +99,17 @@ def main():
         fail("no tone at fin in track")
     if hold <= 0:
         fail("no tone at fin in hold")
+
+    # share of the input that still reaches G with the clock stopped in hold
+    gate_columns = ["v(xdut.gp)", "v(xdut.gn)", "v(inp)", "v(inn)"]
+    if arguments.gate:
+        gates = read_columns(path, gate_columns)
+        start = instant + arguments.hold_guard
+        gate = tone_amplitude(time, gates["v(xdut.gp)"] - gates["v(xdut.gn)"], arguments.fin, start, start + span)
+        source = tone_amplitude(time, gates["v(inp)"] - gates["v(inn)"], arguments.fin, start, start + span)
+        if source <= 0:
+            fail("no tone at fin on the inputs in hold")
+        print(f"hold_gate_ratio = {gate / source:.6g}")
 
     print(f"track_tone_mv = {1000 * track:.6g}")
     print(f"hold_tone_mv = {1000 * hold:.6g}")

@@ -13,12 +13,12 @@ sampler {
     follower      {model nfet_03v3_nvt w 4 l 0.9 m 9}
     replica       {model nfet_03v3_nvt w 4 l 0.9 m 4}
     track_switch  {model nfet_01v8_lvt w 5 l 0.15 m 8}
-    hold_resistor {model res_high_po_0p35 l 9.5}
+    hold_resistor {model res_high_po_0p35 l 12}
     steer         {model nfet_01v8 w 5 l 0.15 m 2}
     hold_switch   {model nfet_01v8 w 4 l 0.15 m 1}
     sink          {model nfet_01v8 w 4 l 1}
     bias_units    2
     track_units   35
-    hold_units    8
+    hold_units    10
     hold_cap      {model cap_mim_m3_1 w 11 l 11 m 4}
 }

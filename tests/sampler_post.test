@@ -159,4 +159,36 @@ test post-3.8 {no SIGNOFF_DIR and no data file named fails} -body {
     }
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
 
+# network table with inputs and a gate pair that carries a known share of them
+proc with_gates {name share} {
+    return [rewrite $name [string map [list @share@ $share] {
+        set omega [expr {2 * acos(-1) * 96.875e6}]
+        set out [list "[lindex $lines 0] v(inp) v(inn) v(xdut.gp) v(xdut.gn)"]
+        foreach line [lrange $lines 1 end] {
+            lassign $line time hp hn phit
+            set input [expr {0.1 * sin($omega * $time)}]
+            set inp [expr {0.85 + $input}]
+            set inn [expr {0.85 - $input}]
+            set gp [expr {0.07 + @share@ * $input}]
+            set gn [expr {0.07 - @share@ * $input}]
+            lappend out "$time $hp $hn $phit $inp $inn $gp $gn"
+        }
+        return $out
+    }]]
+}
+
+test post-4.1 {gate share in hold agrees with the share written in} -body {
+    set figures [post --gate --data [with_gates gates.txt 0.1]]
+    format %.4f [dict get $figures hold_gate_ratio]
+} -result 0.1000
+
+test post-4.2 {gate share is not inverted} -body {
+    set figures [post --gate --data [with_gates gates_small.txt 0.02]]
+    format %.4f [dict get $figures hold_gate_ratio]
+} -result 0.0200
+
+test post-4.3 {gate share without gate columns fails} -body {
+    post --gate --data [network]
+} -returnCodes error -match glob -result {*has no column v(xdut.gp) v(xdut.gn) v(inp) v(inn)*}
+
 cleanupTests

@@ -3,7 +3,7 @@ replica variants of the sampler: hold-phase settling move and hold feedthrough
 * three copies of the first-cut sampler netlist that xschem wrote from
 * sizes/tha.tcl, kept as a record of the study and differing only in the replica:
 * g16 as built, g24 with a wider replica, f16 with the replica gate on a
-* level-shifted copy of the opposite input (R 29 um, sink 30 uA)
+* level-shifted copy of the opposite input (R 36 um, sink 30 uA)
 .option scale=1e-6
 .param level=0.85 r2len=2.3 fin=96.875e6 gap=100p edge=50p
 .param amp=0 pstep=0 tdt={gap} pwt={2.5n-gap-edge} pert=5n tdh={2.5n+gap} pwh={2.5n-gap-edge} perh=5n
@@ -37,7 +37,7 @@ CLNf16 hnf16 0 20f
 .subckt replica_g16 VDDA VSS INP INN HP HN PHIT PHITB PHIH IBIAS
 *.PININFO VDDA:B VSS:B INP:I INN:I HP:O HN:O PHIT:I PHITB:I PHIH:I IBIAS:I
 XMSGP INP PHIT GP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=8
-XRGP GP INP VSS sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XRGP GP INP VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XMFP VDDA GP HP VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=9
 XMXP HP GN HP VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=4
 XCHP HP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 m=4
@@ -45,9 +45,9 @@ XMTP HP PHIT XSP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMDP VDDA PHITB XSP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMSP XSP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=35
 XMHP GP PHIH XHP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XMHSP XHP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
+XMHSP XHP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=10
 XMSGN INN PHIT GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=8
-XRGN GN INN VSS sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XRGN GN INN VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XMFN VDDA GN HN VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=9
 XMXN HN GP HN VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=4
 XCHN HN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 m=4
@@ -55,14 +55,14 @@ XMTN HN PHIT XSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMDN VDDA PHITB XSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMSN XSN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=35
 XMHN GN PHIH XHN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XMHSN XHN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
+XMHSN XHN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=10
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=2
 .ends replica_g16
 
 .subckt replica_g24 VDDA VSS INP INN HP HN PHIT PHITB PHIH IBIAS
 *.PININFO VDDA:B VSS:B INP:I INN:I HP:O HN:O PHIT:I PHITB:I PHIH:I IBIAS:I
 XMSGP INP PHIT GP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=8
-XRGP GP INP VSS sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XRGP GP INP VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XMFP VDDA GP HP VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=9
 XMXP HP GN HP VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=6
 XCHP HP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 m=4
@@ -70,9 +70,9 @@ XMTP HP PHIT XSP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMDP VDDA PHITB XSP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMSP XSP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=35
 XMHP GP PHIH XHP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XMHSP XHP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
+XMHSP XHP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=10
 XMSGN INN PHIT GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=8
-XRGN GN INN VSS sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XRGN GN INN VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XMFN VDDA GN HN VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=9
 XMXN HN GP HN VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=6
 XCHN HN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 m=4
@@ -80,14 +80,14 @@ XMTN HN PHIT XSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMDN VDDA PHITB XSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMSN XSN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=35
 XMHN GN PHIH XHN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XMHSN XHN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
+XMHSN XHN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=10
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=2
 .ends replica_g24
 
 .subckt replica_f16 VDDA VSS INP INN HP HN PHIT PHITB PHIH IBIAS
 *.PININFO VDDA:B VSS:B INP:I INN:I HP:O HN:O PHIT:I PHITB:I PHIH:I IBIAS:I
 XMSGP INP PHIT GP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=8
-XRGP GP INP VSS sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XRGP GP INP VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XMFP VDDA GP HP VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=9
 XMXP HP FN HP VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=4
 XCHP HP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 m=4
@@ -95,9 +95,9 @@ XMTP HP PHIT XSP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMDP VDDA PHITB XSP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMSP XSP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=35
 XMHP GP PHIH XHP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XMHSP XHP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
+XMHSP XHP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=10
 XMSGN INN PHIT GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=8
-XRGN GN INN VSS sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XRGN GN INN VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XMFN VDDA GN HN VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=9
 XMXN HN FP HN VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=4 nf=1 m=4
 XCHN HN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 m=4
@@ -105,13 +105,14 @@ XMTN HN PHIT XSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMDN VDDA PHITB XSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMSN XSN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=35
 XMHN GN PHIH XHN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XMHSN XHN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
+XMHSN XHN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=10
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=2
-XRFP FP INP VSS sky130_fd_pr__res_high_po_0p35 L=29 mult=1 m=1
+XRFP FP INP VSS sky130_fd_pr__res_high_po_0p35 L=36 mult=1 m=1
 XMFSP FP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=3
-XRFN FN INN VSS sky130_fd_pr__res_high_po_0p35 L=29 mult=1 m=1
+XRFN FN INN VSS sky130_fd_pr__res_high_po_0p35 L=36 mult=1 m=1
 XMFSN FN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=3
 .ends replica_f16
+
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
