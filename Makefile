@@ -5,7 +5,7 @@ CELLS = tha_sampler
 
 export BOLSIZ_SIZES := $(abspath $(SIZES))
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout signoff test clean study
 
 all: netlist layout signoff
 
@@ -31,3 +31,9 @@ test:
 
 clean:
 	rm -rf build
+
+STUDY = $(wildcard benches/study/*.sp)
+
+study: netlist
+	tclsh benches/study/variants.tcl build/netlist/tha_sampler.spice build/study/variants
+	bin/bolsiz study $(STUDY)

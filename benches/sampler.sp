@@ -81,7 +81,9 @@ end
 print ron18 ron12 rhold
 let sg_ron_ratio_18 = vecmax(ron18)/vecmin(ron18)
 let sg_ron_ratio_12 = vecmax(ron12)/vecmin(ron12)
-print sg_ron_ratio_18 sg_ron_ratio_12
+let sg_ron_max_18_ohm = vecmax(ron18)
+let sg_ron_min_12_kohm = vecmin(ron12)/1000
+print sg_ron_ratio_18 sg_ron_ratio_12 sg_ron_max_18_ohm sg_ron_min_12_kohm
 
 * feedthrough: clock stopped in track, then one sampling edge and stopped in hold
 alterparam ibias=20u

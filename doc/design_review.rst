@@ -23,7 +23,7 @@ First review
      - In hold, I_S drawn through R_G and the buffer load crushed the buffer output to 0.1 to 0.25 V, so M1 left saturation.
      - serious
      - S_G in parallel with R_G feeds G, a separate hold sink I_H pulls G down by I_H (R2 + R_G), I_S is steered to a dummy branch on VDDA.
-     - Sampler goal ``buffer_step_mv`` (at most 50 mV, all corners). The hold-state headroom checks of the sizing step are not built yet.
+     - Sampler row ``sampler_buffer_step`` (at most 50 mV, every corner). The hold-state headroom checks of the sizing step are not built yet.
    * - DR-2
      - The 1.8 V gate drive was justified by the steering switches, which need none. A 1.2 V drive leaves an lvt S_G off over the signal range.
      - serious
@@ -53,7 +53,7 @@ First review
      - A MIM C_FF cannot track the follower's hold capacitance over corners.
      - serious
      - C_FF is a native replica of the follower in the same hold bias, gate on the opposite G.
-     - Sampler goal ``feedthrough_db`` at every corner and the fault ``ff_cap_removed`` (both in signoff/tha.toml). ``spec:feedthrough`` on the tha is not built yet.
+     - Sampler row ``sampler_feedthrough`` at every corner. The fault ``ff_cap_removed`` is planted but not caught (S-4). ``spec:feedthrough`` on the tha is not built yet.
    * - DR-8
      - Interpolator edges at twice the span give steps of 0.6 to 2.2 times span/32.
      - serious
@@ -82,8 +82,8 @@ First review
    * - DR-13
      - The native follower does not cut off with a 0.45 V drop at ff hot.
      - serious
-     - The hold drop I_H (R2 + R_G) is sized for at least 0.75 V at ff hot.
-     - Sampler goals ``hold_droop_mv`` and ``hold_step_mv``. ``sfdr`` at ff hot is not built yet.
+     - The hold drop I_H (R2 + R_G) exceeds the buffer level, so G rests on the hold sink's floor (S-3).
+     - Sampler rows ``sampler_hold_step`` and ``sampler_hold_droop``. ``sfdr`` at ff hot is not built yet.
 
 Second review
 -------------
@@ -98,10 +98,10 @@ Second review
      - Fix
      - Covered by
    * - R2-1
-     - An ``.ac`` or ``.noise`` run with the clock stopped in hold floats H to its leakage balance, above the real held level. On the sampler schematic without C_FF, the operating point puts H at 0.74 V at ff hot, and ``.ac`` reads -46.6 dB where a transient after a tracked sample reads -43.3 dB. The case holds, with 3 dB of error here rather than 20 dB, because the follower's hold Cgs is mostly overlap capacitance (see S-1).
+     - An ``.ac`` or ``.noise`` run with the clock stopped in hold floats H to its leakage balance instead of its held level. On the sampler schematic (``bolsiz study benches/study/feedthrough_method.sp``) the operating point puts H at 0.30 to 0.69 V, and ``.ac`` reads the feedthrough 1.5 to 2.9 dB lower than a transient after a real sampling edge with the replica, and 1.1 to 3.9 dB lower without it (-55.1 against -51.5 dB at ff hot). The case holds, with a few dB of error here rather than 20 dB, because the follower's hold coupling is mostly overlap capacitance (S-1) and G rests on the sink's floor (S-3).
      - serious
      - The sampler bench measures feedthrough in a transient after a real sampling edge, with the clock then stopped in hold.
-     - Sampler goal ``feedthrough_db``. The tha ``feedthrough`` and ``noise`` benches, not built yet, must use the same method. Their pending rows say so.
+     - Sampler row ``sampler_feedthrough``. The tha ``feedthrough`` and ``noise`` benches, not built yet, must use the same method. Their pending rows say so.
    * - R2-2
      - No bench covers the input common-mode range of 0.95 to 1.05 V. Not simulated, because the input buffer is not built.
      - serious
@@ -113,7 +113,7 @@ Second review
      - NT will also be held to a quarter of the fastest stage's edge time, and halving NT must change the clocked jitter by less than 10%.
      - The pending row of ``spec:jitter`` carries the rule.
    * - R2-4
-     - The noise frozen on G when S_G opens is missed by ``.noise`` in track and in hold. On the sampler schematic a charge step on G at the opening edge reaches the held difference with a transfer of 3 to 7%, and G holds 112 to 117 fF, so the term is 7 to 21 uV against a budget of 250 uV. The case does not hold for this sampler.
+     - The noise frozen on G when S_G opens is missed by ``.noise`` in track and in hold. On the sampler schematic a charge step on G near the opening edge reaches the held difference with a transfer of 2.9 to 6.9%, and G holds 112 to 126 fF (``bolsiz study benches/study/gate_charge.sp``). With sqrt(kT/C_G) on each side the term is at most 22 uV differential (ff hot), against a budget of 250 uV. The case does not hold for this sampler, because C_G is four times the plan's 30 fF and the follower's sink is steered away at nearly the same edge.
      - minor
      - None needed at these sizes. The ``noise`` bench will still measure the transfer with the same charge step and add the term.
      - The pending row of ``spec:hold_noise`` carries the rule.
@@ -138,15 +138,25 @@ Sampler
    * - S-1
      - The plan's hold Cgs of 0.14 to 4 fF for the follower leaves out its overlap capacitance. A 36 um follower of L = 0.9 um has 9.3 to 25.6 fF with G 0.1 to 0.7 V below H, so the uncancelled feedthrough is near -40 dB at every corner, not only at ff hot. A replica of equal width, with both overlaps on H, cancels twice that.
      - serious
-     - The replica is 16 um against the 36 um follower, which leaves a residual of -59 to -85 dB before layout.
-     - Sampler goal ``feedthrough_db`` and the fault ``ff_cap_removed``.
+     - The replica is 16 um against the 36 um follower, which leaves a residual of -59 to -85 dB before layout (``bolsiz study benches/study/hold_cap.sp``).
+     - Sampler row ``sampler_feedthrough``.
    * - S-2
-     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7.6 to 8.9 mV (differential, full-scale input) during the hold phase on the schematic. The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
+     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7 to 9 mV (differential, full-scale input) during the hold phase, on the schematic and after extraction. The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
      - serious
-     - None within the architecture, because the charge is set by the replica area that hold matching needs. A replica gate fed from a level-shifted copy of the input removed the inversion (2.2 to 3.1 mV of movement) but cost 9 dB of feedthrough margin (-52.6 dB at ff cold, ``bolsiz study benches/study/replica_variants.sp``). The goal ``hold_droop_mv`` stands as a listed miss, and ``hold_step_mv`` shows the cut-off apart from this term.
-     - Sampler figures ``hold_droop_mv``, ``hold_settle_mv`` and ``hold_step_mv``.
+     - None within the architecture, because the charge is set by the replica area that hold matching needs. A replica gate fed from a level-shifted copy of the input removed the inversion but still moved H by 3.3 to 4.0 mV and cost 9 dB of feedthrough margin at ff cold (``bolsiz study benches/study/replica_variants.sp``). The row ``sampler_hold_droop`` stands as a listed miss, and ``sampler_hold_step`` shows the cut-off apart from this term.
+     - Sampler rows ``sampler_hold_droop`` and ``sampler_hold_step``, figure ``hold_settle_mv``.
    * - S-3
-     - With the buffer level at 0.85 V the hold sink leaves saturation at the trough at every corner, because the drop that ff hot needs exceeds the headroom. G then rests near the sink's floor (0.08 to 0.19 V) instead of a fixed drop below the input.
+     - With the buffer level at 0.85 V, a hold sink in saturation cannot give the 0.75 V drop that ff hot needs. A first cut with a 0.81 V drop left the sink in saturation only near the peak, pulled G down with R_G C_G of about 1.2 ns, and let H move by 1.1 mV at ff hot when the input stepped.
+     - serious
+     - I_H (R2 + R_G) is made larger than the level (1.14 to 1.55 V), so the sink pulls G at the full 100 uA and then leaves saturation, and G rests on its floor (0.06 to 0.09 V) in every hold phase. The step now moves H by at most 0.37 mV.
+     - Sampler rows ``sampler_hold_step`` and ``sampler_buffer_step``, figure ``hold_gate_v``.
+   * - S-4
+     - Because G rests on the sink's floor in hold, it carries only 9 to 14% of the input, and the follower's coupling reaches H about 18 dB lower than the plan assumed. Without C_FF the feedthrough is -52.2 dB at worst, which meets -50 dB, so the fault ``ff_cap_removed`` is not caught.
      - minor
-     - Accepted. The follower is cut off deepest at the trough, and the buffer step stays under 50 mV.
-     - Sampler goals ``buffer_step_mv`` and ``hold_step_mv``.
+     - None. The replica still gains 22 dB of margin, and the design is not weakened to make the fault visible. The fault stays planted and listed as a miss.
+     - The fault ``ff_cap_removed`` against ``sampler_feedthrough``, listed in signoff/pending.
+   * - S-5
+     - xschem takes the port order of a netlist from the cell's symbol when one exists, so a symbol drawn with another pin order reorders the ports and silently miswires the bench.
+     - serious
+     - The symbol's pins follow the schematic's port order, and the netlist depends on the symbol in the Makefile.
+     - tests/benches.test (benches-2.1) netlists the schematic afresh and compares its ports with the bench's connection.

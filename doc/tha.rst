@@ -27,7 +27,7 @@ Each side is a switched source follower. The track switch S_G connects the buffe
      - buffer output, through the buffer load R2
    * - ``HP``, ``HN``
      - output
-     - 0.34 to 0.64 V
+     - G less the follower's Vgs
      - hold nodes, to the output buffer
    * - ``PHIT``, ``PHITB``
      - input
@@ -89,12 +89,62 @@ The buffer output rests at 0.85 V, so the drop across R2 is 0.35 V. S_G is an ``
 
 *Noise.* A drop of 0.35 V with R2 = 0.4 kOhm needs 0.875 mA per side in the input pair, 0.45 mA more than the budget's 0.65 mA. The alternative, R2 = 0.54 kOhm at 0.65 mA, raises the R1 and R2 noise by 16%. The sizing step, not built yet, chooses between them. The sampler bench takes R2 = 0.4 kOhm (``res_high_po_2p85``, L = 2.3 um).
 
-The drop of 0.35 V has two consequences for later blocks. The input buffer's uncompensated third harmonic is near -56 to -64 dB at unity gain (design review DR-5), so the compensation branches carry little of the linearity. The hold sink also leaves saturation at the trough of the swing (design review S-3), because the drop that cuts the follower off at ff hot exceeds the headroom left below the level.
+The drop of 0.35 V has two consequences for later blocks. The input buffer's uncompensated third harmonic is near -56 to -64 dB at unity gain (design review DR-5), so the compensation branches carry little of the linearity. The level also leaves too little headroom for a hold sink in saturation below a 0.75 V drop, which the next section resolves by letting G rest on the sink's floor (design review S-3).
 
 Hold drop and cut-off
 ~~~~~~~~~~~~~~~~~~~~~
 
-The follower is cut off when G lies at least 0.25 to 0.3 V below H at ff hot, where its hold current is 442 nA at 0.2 V below H and 36 nA at 0.3 V below (``bolsiz study benches/study/hold_cap.sp``). The worst case is a full-swing step up at the start of hold from a sample taken at the trough. There G - H = Vgs(track) + 0.2 V - drop, with a track Vgs of 0.26 to 0.30 V at ff hot, so the drop I_H (R2 + R_G) must be at least 0.75 V at ff hot. With I_H = 80 uA and R_G = 10.4 kOhm (``res_high_po_0p35``, L = 9.5 um) the drop is 0.81 V at ff hot and 0.74 V at ff cold, where the leakage is four decades lower (``bolsiz study benches/study/hold_drop.sp``). The buffer step I_H R2 is 27 to 38 mV, under the 50 mV bound. ``res_high_po`` is used for R_G because its temperature coefficient is +0.5e-3/K, while that of ``res_xhigh_po`` is -2.5e-3/K, which would lower the drop by a quarter at 125 degrees C.
+The follower is cut off when G lies at least 0.25 to 0.3 V below H at ff hot, where its hold current is 442 nA at 0.2 V below H and 36 nA at 0.3 V below (``bolsiz study benches/study/hold_cap.sp``). The worst case is a full-swing step up at the start of hold from a sample taken at the trough, where G - H = Vgs(track) + 0.2 V - drop with a track Vgs of 0.26 to 0.30 V at ff hot. A drop of 0.75 V would meet that once G has settled, but G settles with R_G C_G, about 1.2 ns after extraction, and the follower leaks while G passes through the region near its threshold. A first cut with I_H = 80 uA and R_G = 10.4 kOhm moved H by 1.1 mV at ff hot when the input stepped, against 0.8 mV. The hold sizes below were each run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec,goals`` on commit 4989088 with sizes/tha.tcl changed as listed). The worst corner is given.
+
+.. list-table:: Hold sizes tried after extraction
+   :header-rows: 1
+
+   * - I_H (uA)
+     - R_G length (um)
+     - S_G (um)
+     - ``hold_step_mv``
+     - ``buffer_step_mv``
+     - ``feedthrough_db``
+   * - 80
+     - 9.5
+     - 40
+     - 1.11
+     - 30.7
+     - -63.1
+   * - 110
+     - 7.2
+     - 40
+     - 0.53
+     - 41.0
+     - -65.6
+   * - 110
+     - 7.2
+     - 30
+     - 0.66
+     - 41.1
+     - -65.5
+   * - 80
+     - 14
+     - 40
+     - 0.61
+     - 23.8
+     - -72.7
+   * - 80
+     - 19
+     - 40
+     - 0.47
+     - 18.5
+     - -77.5
+   * - 100 (built)
+     - 12
+     - 40
+     - 0.37
+     - 27.7
+     - -74.3
+
+The built point leaves the most margin on ``hold_step_mv``, the figure that the cut-off sets.
+
+I_H is therefore 100 uA and R_G 12.9 kOhm (``res_high_po_0p35``, L = 12 um). I_H (R2 + R_G) is then 1.14 to 1.55 V (``bolsiz study benches/study/hold_drop.sp``), more than the buffer level, so the hold sink leaves saturation in every hold phase and G rests on its floor, 0.06 to 0.09 V (``hold_gate_v`` in the sign-off run). The pull-down starts at the full 100 uA, which passes G through the follower's threshold quickly, and it ends at a resistive floor, which is the resistive pull-down that the architecture names as one way to close the level gap. With the clock stopped in hold, G carries 9 to 14% of the input (``hold_gate_ratio``). The current that flows through R2 in hold is below I_H, so the buffer step is 25 to 28 mV. ``res_high_po`` is used for R_G because its temperature coefficient is +0.5e-3/K, while that of ``res_xhigh_po`` is -2.5e-3/K, which would lower the resistance by a quarter at 125 degrees C.
 
 Replica sizing
 ~~~~~~~~~~~~~~
@@ -131,8 +181,8 @@ The sizes are held in sizes/tha.tcl, which the schematic, the layout generator a
      - on-resistance small against R2 over the swing
    * - R_G
      - ``res_high_po_0p35``
-     - L = 9.5 um, 10.4 kOhm
-     - hold drop of 0.81 V at ff hot with I_H
+     - L = 12 um, 12.9 kOhm
+     - with I_H, a drop larger than the buffer level, so G rests on the sink's floor
    * - MT, MD steering
      - ``nfet_01v8``
      - 2 x 5 um, L = 0.15 um
@@ -143,8 +193,8 @@ The sizes are held in sizes/tha.tcl, which the schematic, the layout generator a
      - triode at 1.8 V gate
    * - I_S, I_H sinks and bias diode
      - ``nfet_01v8``
-     - units of 4 um, L = 1 um, 10 uA each: 35, 8 and 2 units
-     - I_S = 350 uA, I_H = 80 uA from IBIAS = 20 uA
+     - units of 4 um, L = 1 um, 10 uA each: 35, 10 and 2 units
+     - I_S = 350 uA, I_H = 100 uA from IBIAS = 20 uA
 
 The track bandwidth is gm / (2 pi C_H), with gm / ID of 5.0 to 8.1 for the follower at 350 uA, which gives 0.27 to 0.44 GHz before the body effect.
 
@@ -157,33 +207,135 @@ The bench ``sampler`` (benches/sampler.sp) drives the extracted cell from an ide
 * Feedthrough. The clock is stopped in track for two input periods, then PHIT falls once and the clock stays in hold. The differential hold voltage is fitted at the input frequency with a quadratic drift removed, over two input periods ending 1 ns before the edge and two starting 3 ns after it (benches/sampler_post.py). ``feedthrough_db`` is the hold tone over the track tone. Because H is held by a real sampling edge, it sits at its true held voltage.
 * Hold phase. The clock runs with INP at the trough and INN at the peak. ``buffer_step_mv`` is the larger move of INP or INN between late track and late hold. In the fifth hold phase the inputs step by the full swing (to peak and trough) as PHIH rises. ``hold_droop_mv`` is the move of HP - HN from the middle of the PHIH rise to the middle of its fall in that phase, ``hold_settle_mv`` the same in the fourth phase without the step, and ``hold_step_mv`` their difference, which is the part caused by the step. ``hold_leak_mv`` is the move over the last 1 ns of the fifth phase.
 
-.. list-table:: Goals of the sampler (signoff/tha.toml)
+The four bounds stand as rows of signoff/tha.toml, judged at every corner, and again as goals on the worst corner. The specification's own rows are about the whole tha, so these rows carry the sampler's names.
+
+.. list-table:: Sampler rows (signoff/tha.toml)
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - Reason
+   * - ``sampler_feedthrough``
+     - ``feedthrough_db``
+     - at most -50 dB
+     - the tha row ``feedthrough``, taken by the sampler alone
+   * - ``sampler_buffer_step``
+     - ``buffer_step_mv``
+     - at most 50 mV
+     - keeps the input pair saturated in both phases (DR-1)
+   * - ``sampler_hold_droop``
+     - ``hold_droop_mv``
+     - at most 0.8 mV
+     - half an output LSB
+   * - ``sampler_hold_step``
+     - ``hold_step_mv``
+     - at most 0.8 mV
+     - the follower stays cut off when the input steps
+
+Results
+~~~~~~~
+
+The figures below are those of the sign-off run of this version on the extracted layout (``signoff run signoff/tha.toml``, printed by ``make``). The layout is 113.6 um by 76.4 um and adds 502 fF of wiring capacitance.
+
+.. list-table:: Sampler bench after extraction
    :header-rows: 1
 
    * - Figure
-     - Bound
-     - Reason
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - ``feedthrough_db``
-     - at most -50 dB
-     - the tha row ``feedthrough``, taken by the sampler alone
+     - -77.0
+     - -79.7
+     - -79.5
+     - -74.3
+     - -75.1
    * - ``buffer_step_mv``
-     - at most 50 mV
-     - keeps the input pair saturated in both phases (DR-1)
-   * - ``hold_droop_mv``
-     - at most 0.8 mV
-     - half an output LSB
+     - 26.3
+     - 27.7
+     - 26.6
+     - 25.9
+     - 24.7
+   * - ``hold_droop_mv`` (bound missed)
+     - 8.05
+     - 7.59
+     - 6.91
+     - 8.57
+     - 7.83
    * - ``hold_step_mv``
-     - at most 0.8 mV
-     - the follower stays cut off when the input steps
+     - 0.17
+     - 0.11
+     - 0.32
+     - 0.10
+     - 0.37
+   * - ``hold_leak_mv``
+     - 0.05
+     - 0.01
+     - 0.13
+     - 0.02
+     - 0.16
+   * - ``hold_settle_mv``
+     - 8.22
+     - 7.70
+     - 7.24
+     - 8.67
+     - 8.20
+   * - ``pedestal_mv``
+     - 7.45
+     - 6.98
+     - 6.44
+     - 8.20
+     - 7.63
+   * - ``track_tone_mv``
+     - 153.8
+     - 156.6
+     - 144.8
+     - 159.4
+     - 149.6
+   * - ``sg_ron_ratio_18``
+     - 2.60
+     - 4.93
+     - 2.57
+     - 2.47
+     - 1.91
+   * - ``sg_ron_max_18_ohm``
+     - 111
+     - 214
+     - 
+     - 
+     - 86
+   * - ``sg_ron_min_12_kohm``
+     - 67
+     - 3560
+     - 
+     - 
+     - 5.2
+   * - ``hold_gate_v``
+     - 0.071
+     - 0.057
+     - 0.074
+     - 0.071
+     - 0.090
+   * - ``hold_gate_ratio``
+     - 0.109
+     - 0.088
+     - 0.104
+     - 0.126
+     - 0.136
+
+``track_tone_mv`` is the held differential amplitude for 200 mV at the inputs, so the track gain from the buffer output to H is 0.72 to 0.80. ``pedestal_mv`` is the differential step at the sampling edge, mostly the charge of S_G, for the full-scale held value.
 
 Hold-phase movement
 ~~~~~~~~~~~~~~~~~~~
 
-H moves by 7 to 9 mV (differential, full-scale input) while G is pulled down, in the schematic and after extraction alike. In track the replica's gate sits 0.16 to 0.5 V above its channel, so it is inverted, and its inversion charge depends on the held difference. As G falls the replica is depleted and that charge reaches H. The move is nearly linear in the held value (a gain term near 5%), and it settles within about 1.4 ns of the PHIH rise. The step itself adds 0.1 to 0.6 mV and the last nanosecond of hold moves by 0.2 mV at most, so the follower is cut off. ``hold_droop_mv`` misses its bound because of the settling term, and stands in signoff/pending.
+H moves by 7 to 9 mV (differential, full-scale held value) while G is pulled down, on the schematic and after extraction alike. In track the replica's gate sits 0.16 to 0.5 V above its channel, so it is inverted, and its inversion charge depends on the held difference. As G falls the replica is depleted and that charge reaches H. The move is nearly linear in the held value (a gain term near 5%), and most of it is over within 1.4 ns of the PHIH rise. The step itself adds at most 0.37 mV and the last nanosecond of hold moves by at most 0.16 mV, so the follower is cut off. ``hold_droop_mv`` misses its bound because of the settling term, and stands in signoff/pending.
 
-Three replica designs were run on the first-cut schematic at the five corners, with a full-scale input (``bolsiz study benches/study/replica_variants.sp``).
+Three replica designs were run on the schematic at the five corners, with a full-scale input (``bolsiz study benches/study/replica_variants.sp``, which holds copies of the netlist at the built sizes).
 
-.. list-table:: Hold-phase settling move and hold feedthrough by replica design
+.. list-table:: Hold-phase settling move and hold feedthrough by replica design, schematic
    :header-rows: 1
 
    * - Replica
@@ -191,22 +343,22 @@ Three replica designs were run on the first-cut schematic at the five corners, w
      - Hold feedthrough (dB)
    * - 16 um, gate on the opposite G (built)
      - -7.6 to -8.9
-     - -61.7 to -75.2
+     - -73.9 to -80.2
    * - 24 um, gate on the opposite G
-     - -13.8 to -16.4
-     - -50.4 to -61.0
+     - -13.8 to -16.9
+     - -59.1 to -69.7
    * - 16 um, gate on a level-shifted copy of the opposite input
-     - +2.2 to +3.1
-     - -52.6 to -62.4
+     - +3.3 to +4.0
+     - -64.4 to -91.2
 
-A replica that is never inverted in track needs a gate node of its own and loses 9 dB of feedthrough margin at ff cold, and the term it removes is a gain error that the converter's gain trim absorbs. The built design keeps the architecture's replica.
+A replica that is never inverted in track needs a gate node and a sink of its own, still moves H by 3 to 4 mV, and loses 9 dB of feedthrough margin at ff cold. The term it would shrink is a gain error that the converter's gain trim absorbs. The built design keeps the architecture's replica, and the bound stands as a listed miss.
 
 Faults
 ~~~~~~
 
-*C_FF removed* (``ff_cap_removed``). Without the replica the hold coupling is 9.3 to 25.6 fF, so the feedthrough is predicted near -40 dB at every corner, against -50 dB. The fault is planted on the sampler now and fails the goal ``feedthrough_db``.
+*C_FF removed* (``ff_cap_removed``). The plan expected this fault to fail at ff hot, where the uncancelled coupling of a follower whose G carries the input is near -40 dB. In the built sampler G rests on the hold sink's floor in hold and carries only 9 to 14% of the input, so the follower's coupling reaches H about 18 dB lower. The fault was planted (tests/faults/ff_cap_removed.patch) and run by the sign-off: without the replica the feedthrough is -52.2 dB at ff hot and -60.4 dB at best, which still meets -50 dB, so the fault is not caught. It stays in signoff/tha.toml as a listed miss. The replica still gains 22 dB, and the design is not made weaker to make the fault visible.
 
-*Level shifter bypassed* (``level_shifter_bypassed``). With 1.2 V phases an lvt S_G is off over the swing at every corner but ff hot, where it conducts at the trough (6.3 kOhm at 0.75 V, 101 kOhm at 0.95 V). G is then fed through R_G alone, which costs gain and adds noise everywhere and distorts at ff hot. On the sampler schematic with 64 held samples (``bolsiz study benches/study/sampler_sfdr.sp``), the SFDR falls from 62.3 dB to 41.7 dB at ff hot, while at the other corners it stays at 54.9 to 71.5 dB. The fault is therefore predicted to fail ``spec:sfdr`` at ff hot only. It needs the clock driver inside the tha and is not built yet.
+*Level shifter bypassed* (``level_shifter_bypassed``). With 1.2 V phases an lvt S_G is nearly off over the swing at every corner but ff hot, where it conducts at the trough (6.3 kOhm at 0.75 V, 101 kOhm at 0.95 V, ``bolsiz study benches/study/track_switch.sp``). G is then fed through R_G alone, which costs gain and adds noise everywhere and distorts at ff hot. On the sampler schematic with 64 held samples (``bolsiz study benches/study/sampler_sfdr.sp``), the SFDR falls from 63.2 dB to 39.7 dB at ff hot and from 61.3 dB to 49.8 dB at ss hot, while at the other corners it stays at 59.0 to 68.7 dB. The fault is therefore predicted to fail ``spec:sfdr`` at ff hot, with ss hot near the limit. It needs the clock driver inside the tha and is not built yet.
 
 .. list-table:: Sampler SFDR with 1.8 V and 1.2 V phases, schematic (dB)
    :header-rows: 1
@@ -218,16 +370,16 @@ Faults
      - ff_cold
      - ff_hot
    * - 1.8 V
-     - 61.1
+     - 61.8
      - 56.9
-     - 60.3
-     - 60.2
-     - 62.3
+     - 61.3
+     - 60.6
+     - 63.2
    * - 1.2 V
-     - 71.5
-     - 60.8
-     - 54.9
-     - 57.7
-     - 41.7
+     - 68.7
+     - 59.0
+     - 49.8
+     - 59.5
+     - 39.7
 
 *Compensation device quartered* (``comp_quartered``). At a drop of 0.35 V the uncompensated third harmonic of the input buffer is near -56 to -64 dB (DR-5), so a quartered branch leaves the SFDR above 48 dB, and the fault is predicted to be missed. It needs the input buffer and is not built yet. The design is not changed to make it visible.
