@@ -144,7 +144,7 @@ The follower is cut off when G lies at least 0.25 to 0.3 V below H at ff hot, wh
 
 The built point leaves the most margin on ``hold_step_mv``, the figure that the cut-off sets.
 
-I_H is therefore 100 uA and R_G 12.9 kOhm (``res_high_po_0p35``, L = 12 um). I_H (R2 + R_G) is then 1.14 to 1.55 V (``bolsiz study benches/study/hold_drop.sp``), more than the buffer level, so the hold sink leaves saturation in every hold phase and G rests on its floor, 0.06 to 0.09 V (``hold_gate_v`` in the sign-off run). The pull-down starts at the full 100 uA, which passes G through the follower's threshold quickly, and it ends at a resistive floor, which is the resistive pull-down that the architecture names as one way to close the level gap. With the clock stopped in hold, G carries 9 to 14% of the input (``hold_gate_ratio``). The current that flows through R2 in hold is below I_H, so the buffer step is 25 to 28 mV. ``res_high_po`` is used for R_G because its temperature coefficient is +0.5e-3/K, while that of ``res_xhigh_po`` is -2.5e-3/K, which would lower the resistance by a quarter at 125 degrees C.
+I_H is therefore 100 uA and R_G 12.9 kOhm (``res_high_po_0p35``, L = 12 um). I_H (R2 + R_G) is then 1.14 to 1.55 V (``bolsiz study benches/study/hold_drop.sp``), more than the buffer level, so the hold sink leaves saturation in every hold phase and G rests on its floor, 0.06 to 0.09 V (``hold_gate_v`` in the sign-off run). The pull-down starts at the full 100 uA, which passes G through the follower's threshold quickly, and it ends at a resistive floor, which is the resistive pull-down that the architecture names as one way to close the level gap. With the clock stopped in hold, G carries 9 to 14% of the input (``hold_gate_ratio``, same run). The current that flows through R2 in hold is below I_H, so the buffer step is 25 to 28 mV. ``res_high_po`` is used for R_G because its temperature coefficient is +0.5e-3/K, while that of ``res_xhigh_po`` is -2.5e-3/K, which would lower the resistance by a quarter at 125 degrees C.
 
 Replica sizing
 ~~~~~~~~~~~~~~
@@ -203,7 +203,7 @@ Sampler bench
 
 The bench ``sampler`` (benches/sampler.sp) drives the extracted cell from an ideal level of 0.85 V with 0.2 Vpp per side at 96.875 MHz behind R2, with ideal 1.8 V phases at 200 MHz (50 ps edges, 100 ps gap). It runs three parts.
 
-* Track switch resistance. With IBIAS lowered to 1 uA and PHIT and PHIH both high, the small I_H flows through S_G and R_G. R_G is measured with PHIT low and removed from the parallel pair. ``sg_ron_ratio_18`` and ``sg_ron_ratio_12`` are the largest over the smallest on-resistance at five levels over the swing, with PHIT at 1.8 V and at 1.2 V. Where S_G is off, its resistance is floored at 10^4 R_G.
+* Track switch resistance. With IBIAS lowered to 1 uA and PHIT and PHIH both high, the small I_H flows through S_G and R_G. R_G is measured with PHIT low and removed from the parallel pair. ``sg_ron_ratio_18`` and ``sg_ron_ratio_12`` are the largest over the smallest on-resistance at five levels over the swing, with PHIT at 1.8 V and at 1.2 V. ``sg_ron_max_18_ohm`` is the largest with 1.8 V and ``sg_ron_min_12_kohm`` the smallest with 1.2 V. Where S_G is off, its resistance is floored at 10^4 R_G, so ``sg_ron_ratio_12`` is a lower bound there.
 * Feedthrough. The clock is stopped in track for two input periods, then PHIT falls once and the clock stays in hold. The differential hold voltage is fitted at the input frequency with a quadratic drift removed, over two input periods ending 1 ns before the edge and two starting 3 ns after it (benches/sampler_post.py). ``feedthrough_db`` is the hold tone over the track tone. Because H is held by a real sampling edge, it sits at its true held voltage.
 * Hold phase. The clock runs with INP at the trough and INN at the peak. ``buffer_step_mv`` is the larger move of INP or INN between late track and late hold. In the fifth hold phase the inputs step by the full swing (to peak and trough) as PHIH rises. ``hold_droop_mv`` is the move of HP - HN from the middle of the PHIH rise to the middle of its fall in that phase, ``hold_settle_mv`` the same in the fourth phase without the step, and ``hold_step_mv`` their difference, which is the part caused by the step. ``hold_leak_mv`` is the move over the last 1 ns of the fifth phase.
 
@@ -236,7 +236,7 @@ The four bounds stand as rows of signoff/tha.toml, judged at every corner, and a
 Results
 ~~~~~~~
 
-The figures below are those of the sign-off run of this version on the extracted layout (``signoff run signoff/tha.toml``, printed by ``make``). The layout is 113.6 um by 76.4 um and adds 502 fF of wiring capacitance.
+The figures below come from the sign-off run of commit 64e8aaa on the extracted layout (``signoff run signoff/tha.toml``, as ``make`` runs it, with the bench's logs in build/signoff/tha/spec/sampler). The layout is 113.8 um by 76.3 um (8683 um2) and adds 502 fF of wiring capacitance.
 
 .. list-table:: Sampler bench after extraction
    :header-rows: 1
@@ -304,14 +304,14 @@ The figures below are those of the sign-off run of this version on the extracted
    * - ``sg_ron_max_18_ohm``
      - 111
      - 214
-     - 
-     - 
+     - 169
+     - 71
      - 86
    * - ``sg_ron_min_12_kohm``
      - 67
      - 3560
-     - 
-     - 
+     - 23
+     - 150
      - 5.2
    * - ``hold_gate_v``
      - 0.071

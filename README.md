@@ -22,6 +22,7 @@ The SKY130 process kit (sky130A) must be installed under `PDK_ROOT`. xschem need
 
     make          # netlists, layouts, then signoff run signoff/tha.toml
     make test     # the tests of the tool, ending with 'N passed, N failed'
+    make study    # the design studies of benches/study at the five corners
 
 The sizes are read from sizes/tha.tcl (`make SIZES=other.tcl` takes another file).
 
