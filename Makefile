@@ -34,6 +34,7 @@ clean:
 
 STUDY = $(wildcard benches/study/*.sp)
 
-study: netlist
+study: netlist layout
+	signoff extract signoff/tha.toml tha_sampler
 	tclsh benches/study/variants.tcl build/netlist/tha_sampler.spice build/study/variants
 	bin/bolsiz study $(STUDY)

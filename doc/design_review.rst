@@ -3,7 +3,7 @@ Design review table
 
 This table carries every failing case found against the plan of the track-and-hold, with its severity, the fix or the reason there is none, and the test or run that covers it. DR-1 to DR-13 are the findings of the first review of the architecture. R2-1 to R2-5 are the cases of the second review of the plan, each checked here with the shortest simulation that shows it. S-1 onwards were found while building the sampler.
 
-A covering test that belongs to a part not yet built is named as such, and the part stands in signoff/pending.
+A covering test that belongs to a part not yet built is named as such, and the part stands in signoff/pending. SR-1 to SR-8 come from a review of the built sampler's plan (doc/tha.rst) against the requirements, by a reviewer who read only those two documents and worked by hand calculation and single-device runs.
 
 Severity is *serious* where a row of the specification would be missed or passed falsely, and *minor* otherwise.
 
@@ -160,3 +160,58 @@ Sampler
      - serious
      - The symbol's pins follow the schematic's port order, and the netlist depends on the symbol in the Makefile.
      - tests/benches.test (benches-2.1) netlists the schematic afresh and compares its ports with the bench's connection.
+
+Review of the sampler plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - SR-1
+     - At a 0.35 V drop the stretch row ``comp_sfdr_gain`` (about 10 dB) cannot be met. The buffer's uncompensated third harmonic is already near -56 to -64 dB and the extracted sampler reaches 57.5 to 65.9 dB, so turning the branches on gains a few dB at most.
+     - serious
+     - None within this cell. The drop is set by the level that S_G and M1 need. The row stands open with this prediction (doc/tha.rst, Faults).
+     - The ``comp`` bench with the input buffer, not built yet. The pending row of ``comp_sfdr_gain`` carries the prediction.
+   * - SR-2
+     - The offset row refers the held output to the input by the sample's own gain, and the sampler's track gain is 0.72 to 0.80 (``track_tone_mv``). Dividing the sampler and output-stage terms of the offset budget by that gain (0.85 assumed for the output follower) gives 3 sigma near 10.2 mV, over the 10 mV row and the 8.4 mV target. An output-referred hold noise is flattered by the same gain.
+     - serious
+     - The offset budget must be redone with the measured stage gains, and the follower and sink areas raised where needed. Hold noise is to be reported at the output and referred to the input.
+     - The ``offset`` and ``noise`` benches, not built yet. Their pending rows carry the rule.
+   * - SR-3
+     - The buffer level is VDDA - I0 R2 with a fixed I0, so it moves from 0.78 V (ss hot) to 0.90 V (ff cold) over the resistor corners, while the sampler bench holds it at 0.85 V. At ss hot the input pair's margin Vds - Vdsat falls to 0.075 V, 0.057 V with the hold step, so ss hot binds rather than ff hot. S_G's distortion is somewhat better at ss cold and somewhat worse at ff cold than the bench shows.
+     - minor
+     - The sampler bench keeps the fixed level that the sampler's plan named. The tha benches will drive the real buffer, and the input buffer is to be judged at ss hot in both phases.
+     - The pending rows of ``sfdr`` and of the input buffer carry the rule.
+   * - SR-4
+     - At 0.875 mA the input pair's tail sinks at ss cold have about 20 mV of margin at the input trough (source at 0.125 V), whichever of 400 um at L = 1 um or 200 um at L = 0.5 um is taken.
+     - minor
+     - The sizing step must weigh this case in the choice between R2 = 0.4 kOhm at 0.875 mA and 0.54 kOhm at 0.65 mA.
+     - The pending row of the input buffer.
+   * - SR-5
+     - With the pair at 0.875 mA a side, the supply budget sums to about 3.54 mA nominal and 3.84 mA at ff hot, against the 4 mA row.
+     - minor
+     - The same choice as SR-4. R2 = 0.54 kOhm at 0.65 mA keeps the noise within the row (about 226 uV by the reviewer's sum) and frees 0.45 mA.
+     - The ``supply`` bench, not built yet.
+   * - SR-6
+     - The sampler's SFDR was shown only on the schematic.
+     - minor
+     - Run on the extracted cell: 57.5 to 65.9 dB with 1.8 V phases (``bolsiz study benches/study/sampler_sfdr.sp`` after ``signoff extract``).
+     - The study deck. ``spec:sfdr`` on the tha is not built yet.
+   * - SR-7
+     - Every figure assumes an ideal 100 ps gap between PHIT falling and PHIH rising. With no gap, the 100 uA hold sink pulls through S_G before it opens, 3.5 to 12 mV a side at ss cold, depending on the signal.
+     - minor
+     - A minimum gap at the S_G gate is to be a row of the clock driver.
+     - The pending row of ``clkdrv`` carries the rule.
+   * - SR-8
+     - At each track start G climbs from the sink's floor by 0.71 to 0.83 V, about 88 fC a side drawn from the buffer output. The ideal source behind R2 cannot show the dip this causes in a real buffer, which may briefly take M1 out of saturation.
+     - minor
+     - The recovery (about 0.1 ns) is expected to settle within track. A tha-level transient must show the buffer output settled to half an LSB before PHIT falls.
+     - The pending row of ``tha`` carries the check.
+
+The reviewer found sound: the cut-off at every corner with the corner-shifted levels (hold leakage at most 19 nA at ss hot), the S_G resistance table, the sink's floor and the buffer step it causes, R_G and its temperature coefficient, the feedthrough margin, the noise of G in hold, power-up with missing phases or bias, and the reading of the hold-droop miss as a replica term.

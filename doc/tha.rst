@@ -333,7 +333,7 @@ Hold-phase movement
 
 H moves by 7 to 9 mV (differential, full-scale held value) while G is pulled down, on the schematic and after extraction alike. In track the replica's gate sits 0.16 to 0.5 V above its channel, so it is inverted, and its inversion charge depends on the held difference. As G falls the replica is depleted and that charge reaches H. The move is nearly linear in the held value (a gain term near 5%), and most of it is over within 1.4 ns of the PHIH rise. The step itself adds at most 0.37 mV and the last nanosecond of hold moves by at most 0.16 mV, so the follower is cut off. ``hold_droop_mv`` misses its bound because of the settling term, and stands in signoff/pending.
 
-Three replica designs were run on the schematic at the five corners, with a full-scale input (``bolsiz study benches/study/replica_variants.sp``, which holds copies of the netlist at the built sizes).
+Three replica designs were run on the schematic at the five corners, with a full-scale input (``bolsiz study benches/study/replica_variants.sp``, with the variants that benches/study/variants.tcl writes from the built netlist).
 
 .. list-table:: Hold-phase settling move and hold feedthrough by replica design, schematic
    :header-rows: 1
@@ -358,9 +358,9 @@ Faults
 
 *C_FF removed* (``ff_cap_removed``). The plan expected this fault to fail at ff hot, where the uncancelled coupling of a follower whose G carries the input is near -40 dB. In the built sampler G rests on the hold sink's floor in hold and carries only 9 to 14% of the input, so the follower's coupling reaches H about 18 dB lower. The fault was planted (tests/faults/ff_cap_removed.patch) and run by the sign-off: without the replica the feedthrough is -52.2 dB at ff hot and -60.4 dB at best, which still meets -50 dB, so the fault is not caught. It stays in signoff/tha.toml as a listed miss. The replica still gains 22 dB, and the design is not made weaker to make the fault visible.
 
-*Level shifter bypassed* (``level_shifter_bypassed``). With 1.2 V phases an lvt S_G is nearly off over the swing at every corner but ff hot, where it conducts at the trough (6.3 kOhm at 0.75 V, 101 kOhm at 0.95 V, ``bolsiz study benches/study/track_switch.sp``). G is then fed through R_G alone, which costs gain and adds noise everywhere and distorts at ff hot. On the sampler schematic with 64 held samples (``bolsiz study benches/study/sampler_sfdr.sp``), the SFDR falls from 63.2 dB to 39.7 dB at ff hot and from 61.3 dB to 49.8 dB at ss hot, while at the other corners it stays at 59.0 to 68.7 dB. The fault is therefore predicted to fail ``spec:sfdr`` at ff hot, with ss hot near the limit. It needs the clock driver inside the tha and is not built yet.
+*Level shifter bypassed* (``level_shifter_bypassed``). With 1.2 V phases an lvt S_G is nearly off over the swing at every corner but ff hot, where it conducts at the trough (6.3 kOhm at 0.75 V, 101 kOhm at 0.95 V, ``bolsiz study benches/study/track_switch.sp``). G is then fed through R_G alone, which costs gain and adds noise everywhere and distorts at ff hot. On the extracted sampler with 64 held samples (``bolsiz study benches/study/sampler_sfdr.sp``, after ``signoff extract``), the SFDR falls from 65.9 dB to 39.0 dB at ff hot and from 61.5 dB to 50.2 dB at ss hot, while at the other corners it stays at 66.0 to 82.8 dB. The fault is therefore predicted to fail ``spec:sfdr`` at ff hot, with ss hot near the limit. It needs the clock driver inside the tha and is not built yet.
 
-.. list-table:: Sampler SFDR with 1.8 V and 1.2 V phases, schematic (dB)
+.. list-table:: SFDR of the extracted sampler with 1.8 V and 1.2 V phases (dB)
    :header-rows: 1
 
    * - Phases
@@ -370,16 +370,18 @@ Faults
      - ff_cold
      - ff_hot
    * - 1.8 V
-     - 61.8
-     - 56.9
-     - 61.3
-     - 60.6
+     - 63.0
+     - 57.5
+     - 61.5
      - 63.2
+     - 65.9
    * - 1.2 V
-     - 68.7
-     - 59.0
-     - 49.8
-     - 59.5
-     - 39.7
+     - 73.5
+     - 82.8
+     - 50.2
+     - 66.0
+     - 39.0
 
 *Compensation device quartered* (``comp_quartered``). At a drop of 0.35 V the uncompensated third harmonic of the input buffer is near -56 to -64 dB (DR-5), so a quartered branch leaves the SFDR above 48 dB, and the fault is predicted to be missed. It needs the input buffer and is not built yet. The design is not changed to make it visible.
+
+For the same reason the stretch row ``comp_sfdr_gain`` (about 10 dB) is predicted to be missed. With the buffer's own third harmonic near -56 to -64 dB and the extracted sampler at 57.5 to 65.9 dB, turning the branches on can gain a few dB at most.

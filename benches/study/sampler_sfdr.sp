@@ -1,6 +1,7 @@
-sampler alone, clocked: SFDR of 64 held samples with 1.8 V and with 1.2 V phases
+extracted sampler alone, clocked: SFDR of 64 held samples with 1.8 V and with 1.2 V phases
 
-.include $ROOT/build/netlist/tha_sampler.spice
+* the netlist that signoff extract writes from the layout
+.include $ROOT/build/extracted/tha_sampler.spice
 .option scale=1e-6
 .param level=0.85 amp=0.1 r2len=2.3 fin=96.875e6 gap=100p edge=50p phase={vddh}
 VDDA vdda 0 {vdd}
