@@ -37,7 +37,7 @@ CI must finish within 60 minutes on a machine that may have two cores. The times
      - check ``faults``
      - 53.5
 
-The whole of .ci/run, with the package installation, took 2 min 43 s on the commit before (ae7caea), with the same pinning.
+The whole of .ci/run, with the package installation, took 2 min 43 s on commit ae7caea and 2 min 21 s on commit 24beea6, with the same pinning.
 
 .. list-table:: Sampler bench at each corner on two cores (``signoff sim signoff/tha.toml sampler --corner NAME``, extraction included)
    :header-rows: 1
@@ -55,4 +55,4 @@ The whole of .ci/run, with the package installation, took 2 min 43 s on the comm
    * - ff_hot
      - 23.7
 
-``make study`` is not part of CI. It runs the decks of benches/study at the five corners in 2 min 19 s on eight cores (commit 64e8aaa).
+``make study`` is not part of CI. On eight cores its decks took 2 min 19 s together on commit 64e8aaa, when the SFDR deck still ran the schematic. The SFDR deck on the extracted cell (commit 24beea6) takes 9 min 18 s on its own, the five corners one after another.
