@@ -85,7 +85,10 @@ def main():
             fail("SIGNOFF_DIR is not set")
         path = os.path.join(folder, "sampler_ft.txt")
 
-    columns = read_columns(path, ["time", "v(hp)", "v(hn)", "v(phit)"])
+    names = ["time", "v(hp)", "v(hn)", "v(phit)"]
+    if arguments.gate:
+        names += ["v(xdut.gp)", "v(xdut.gn)", "v(inp)", "v(inn)"]
+    columns = read_columns(path, names)
     time = columns["time"]
     held = columns["v(hp)"] - columns["v(hn)"]
     instant = sampling_instant(time, columns["v(phit)"])
@@ -101,12 +104,10 @@ def main():
         fail("no tone at fin in hold")
 
     # share of the input that still reaches G with the clock stopped in hold
-    gate_columns = ["v(xdut.gp)", "v(xdut.gn)", "v(inp)", "v(inn)"]
     if arguments.gate:
-        gates = read_columns(path, gate_columns)
         start = instant + arguments.hold_guard
-        gate = tone_amplitude(time, gates["v(xdut.gp)"] - gates["v(xdut.gn)"], arguments.fin, start, start + span)
-        source = tone_amplitude(time, gates["v(inp)"] - gates["v(inn)"], arguments.fin, start, start + span)
+        gate = tone_amplitude(time, columns["v(xdut.gp)"] - columns["v(xdut.gn)"], arguments.fin, start, start + span)
+        source = tone_amplitude(time, columns["v(inp)"] - columns["v(inn)"], arguments.fin, start, start + span)
         if source <= 0:
             fail("no tone at fin on the inputs in hold")
         print(f"hold_gate_ratio = {gate / source:.6g}")

@@ -141,17 +141,17 @@ Sampler
      - The replica is 16 um against the 36 um follower, which leaves a residual of -59 to -85 dB before layout (``bolsiz study benches/study/hold_cap.sp``).
      - Sampler row ``sampler_feedthrough``.
    * - S-2
-     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7 to 9 mV (differential, full-scale input) during the hold phase, on the schematic and after extraction. The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
+     - In track the replica's gate (the opposite G) sits 0.16 to 0.5 V above its channel (H), so it is inverted, while in hold it is depleted. Its inversion charge depends on the held difference, and that charge reaches H as G is pulled down. H then moves by 7 to 9 mV (differential, full-scale input) during the hold phase, on the schematic (``bolsiz study benches/study/replica_variants.sp``) and after extraction (sign-off run of commit 64e8aaa). The movement is nearly linear in the held value (a gain term near 5%), with a third-order part near -56 dB.
      - serious
      - None within the architecture, because the charge is set by the replica area that hold matching needs. A replica gate fed from a level-shifted copy of the input removed the inversion but still moved H by 3.3 to 4.0 mV and cost 9 dB of feedthrough margin at ff cold (``bolsiz study benches/study/replica_variants.sp``). The row ``sampler_hold_droop`` stands as a listed miss, and ``sampler_hold_step`` shows the cut-off apart from this term.
      - Sampler rows ``sampler_hold_droop`` and ``sampler_hold_step``, figure ``hold_settle_mv``.
    * - S-3
      - With the buffer level at 0.85 V, a hold sink in saturation cannot give the 0.75 V drop that ff hot needs. A first cut with a 0.81 V drop left the sink in saturation only near the peak, pulled G down with R_G C_G of about 1.2 ns, and let H move by 1.1 mV at ff hot when the input stepped.
      - serious
-     - I_H (R2 + R_G) is made larger than the level (1.14 to 1.55 V), so the sink pulls G at the full 100 uA and then leaves saturation, and G rests on its floor (0.06 to 0.09 V) in every hold phase. The step now moves H by at most 0.37 mV.
+     - I_H (R2 + R_G) is made larger than the level (1.14 to 1.55 V), so the sink pulls G at the full 100 uA and then leaves saturation, and G rests on its floor (0.06 to 0.09 V) in every hold phase. The step now moves H by at most 0.37 mV (sign-off run of commit 64e8aaa).
      - Sampler rows ``sampler_hold_step`` and ``sampler_buffer_step``, figure ``hold_gate_v``.
    * - S-4
-     - Because G rests on the sink's floor in hold, it carries only 9 to 14% of the input, and the follower's coupling reaches H about 18 dB lower than the plan assumed. Without C_FF the feedthrough is -52.2 dB at worst, which meets -50 dB, so the fault ``ff_cap_removed`` is not caught.
+     - Because G rests on the sink's floor in hold, it carries only 9 to 14% of the input, and the follower's coupling reaches H about 18 dB lower than the plan assumed. Without C_FF the feedthrough is -52.2 dB at worst, which meets -50 dB, so the fault ``ff_cap_removed`` is not caught (fault run of the sign-off of commit 64e8aaa).
      - minor
      - None. The replica still gains 22 dB of margin, and the design is not weakened to make the fault visible. The fault stays planted and listed as a miss.
      - The fault ``ff_cap_removed`` against ``sampler_feedthrough``, listed in signoff/pending.

@@ -331,7 +331,7 @@ The figures below come from the sign-off run of commit 64e8aaa on the extracted 
 Hold-phase movement
 ~~~~~~~~~~~~~~~~~~~
 
-H moves by 7 to 9 mV (differential, full-scale held value) while G is pulled down, on the schematic and after extraction alike. In track the replica's gate sits 0.16 to 0.5 V above its channel, so it is inverted, and its inversion charge depends on the held difference. As G falls the replica is depleted and that charge reaches H. The move is nearly linear in the held value (a gain term near 5%), and most of it is over within 1.4 ns of the PHIH rise. The step itself adds at most 0.37 mV and the last nanosecond of hold moves by at most 0.16 mV, so the follower is cut off. ``hold_droop_mv`` misses its bound because of the settling term, and stands in signoff/pending.
+H moves by 7 to 9 mV (differential, full-scale held value) while G is pulled down, on the schematic (``bolsiz study benches/study/replica_variants.sp``) and after extraction (``hold_settle_mv`` in the sign-off run of commit 64e8aaa) alike. In track the replica's gate sits 0.16 to 0.5 V above its channel, so it is inverted, and its inversion charge depends on the held difference. As G falls the replica is depleted and that charge reaches H. The move is nearly linear in the held value (a gain term near 5%), and most of it is over within 1.4 ns of the PHIH rise. The step itself adds at most 0.37 mV and the last nanosecond of hold moves by at most 0.16 mV, so the follower is cut off. ``hold_droop_mv`` misses its bound because of the settling term, and stands in signoff/pending.
 
 Three replica designs were run on the schematic at the five corners, with a full-scale input (``bolsiz study benches/study/replica_variants.sp``, with the variants that benches/study/variants.tcl writes from the built netlist).
 
@@ -356,7 +356,7 @@ A replica that is never inverted in track needs a gate node and a sink of its ow
 Faults
 ~~~~~~
 
-*C_FF removed* (``ff_cap_removed``). The plan expected this fault to fail at ff hot, where the uncancelled coupling of a follower whose G carries the input is near -40 dB. In the built sampler G rests on the hold sink's floor in hold and carries only 9 to 14% of the input, so the follower's coupling reaches H about 18 dB lower. The fault was planted (tests/faults/ff_cap_removed.patch) and run by the sign-off: without the replica the feedthrough is -52.2 dB at ff hot and -60.4 dB at best, which still meets -50 dB, so the fault is not caught. It stays in signoff/tha.toml as a listed miss. The replica still gains 22 dB, and the design is not made weaker to make the fault visible.
+*C_FF removed* (``ff_cap_removed``). The plan expected this fault to fail at ff hot, where the uncancelled coupling of a follower whose G carries the input is near -40 dB. In the built sampler G rests on the hold sink's floor in hold and carries only 9 to 14% of the input, so the follower's coupling reaches H about 18 dB lower. The fault was planted (tests/faults/ff_cap_removed.patch) and run by the sign-off of commit 64e8aaa: without the replica the feedthrough is -52.2 dB at ff hot and -60.4 dB at best, which still meets -50 dB, so the fault is not caught. It stays in signoff/tha.toml as a listed miss. The replica still gains 22 dB, and the design is not made weaker to make the fault visible.
 
 *Level shifter bypassed* (``level_shifter_bypassed``). With 1.2 V phases an lvt S_G is nearly off over the swing at every corner but ff hot, where it conducts at the trough (6.3 kOhm at 0.75 V, 101 kOhm at 0.95 V, ``bolsiz study benches/study/track_switch.sp``). G is then fed through R_G alone, which costs gain and adds noise everywhere and distorts at ff hot. On the extracted sampler with 64 held samples (``bolsiz study benches/study/sampler_sfdr.sp``, after ``signoff extract``), the SFDR falls from 65.9 dB to 39.0 dB at ff hot and from 61.5 dB to 50.2 dB at ss hot, while at the other corners it stays at 66.0 to 82.8 dB. The fault is therefore predicted to fail ``spec:sfdr`` at ff hot, with ss hot near the limit. It needs the clock driver inside the tha and is not built yet.
 

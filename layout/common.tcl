@@ -16,14 +16,6 @@ proc ::bolsiz::layout::units {microns} {
     return [expr {int(round($microns * 200.0))}]
 }
 
-proc ::bolsiz::layout::sizes_path {root} {
-    global env
-    if {[info exists env(BOLSIZ_SIZES)] && $env(BOLSIZ_SIZES) ne ""} {
-        return $env(BOLSIZ_SIZES)
-    }
-    return [file join $root sizes tha.tcl]
-}
-
 proc ::bolsiz::layout::fail {message} {
     return -code error -errorcode {BOLSIZ LAYOUT} "layout: $message"
 }

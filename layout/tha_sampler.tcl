@@ -385,7 +385,7 @@ proc ::bolsiz::sampler::draw {sizes} {
 }
 
 if {[catch {
-    set sizes [::bolsiz::sizes::load [::bolsiz::layout::sizes_path $root]]
+    set sizes [::bolsiz::sizes::load [::bolsiz::sizes::path $root]]
     drc off
     snap internal
     cellname create tha_sampler

@@ -101,4 +101,26 @@ test sizes-4.1 {get walks a key path} -body {
     ::bolsiz::sizes::get $sizes sampler hold_cap m
 } -result 4
 
+test sizes-5.1 {sizes file from the environment} -body {
+    set saved [array get ::env BOLSIZ_SIZES]
+    set ::env(BOLSIZ_SIZES) [file join $root tests cases sizes_alt.tcl]
+    try {
+        ::bolsiz::sizes::path $root
+    } finally {
+        unset -nocomplain ::env(BOLSIZ_SIZES)
+        array set ::env $saved
+    }
+} -result [file join $root tests cases sizes_alt.tcl]
+
+test sizes-5.2 {an empty setting falls back to the committed file} -body {
+    set saved [array get ::env BOLSIZ_SIZES]
+    set ::env(BOLSIZ_SIZES) ""
+    try {
+        ::bolsiz::sizes::path $root
+    } finally {
+        unset -nocomplain ::env(BOLSIZ_SIZES)
+        array set ::env $saved
+    }
+} -result [file join $root sizes tha.tcl]
+
 cleanupTests

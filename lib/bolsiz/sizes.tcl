@@ -141,6 +141,15 @@ proc ::bolsiz::sizes::check {sizes} {
     return 1
 }
 
+# the sizes file: BOLSIZ_SIZES when set, else the committed first cut
+proc ::bolsiz::sizes::path {root} {
+    global env
+    if {[info exists env(BOLSIZ_SIZES)] && $env(BOLSIZ_SIZES) ne ""} {
+        return $env(BOLSIZ_SIZES)
+    }
+    return [file join $root sizes tha.tcl]
+}
+
 # value of a key path, for the schematics and the layout generators
 proc ::bolsiz::sizes::get {sizes args} {
     return [lookup $sizes $args]
