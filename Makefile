@@ -1,17 +1,32 @@
-SIZES ?= sizes/tha.tcl
+SPEC ?= specs/tha.tcl
+SIZES ?= build/sizes/tha.tcl
+JOBS ?= 2
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
 CELLS = tha_sampler
+TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 
 export BOLSIZ_SIZES := $(abspath $(SIZES))
 
-.PHONY: all netlist layout signoff test clean study
+.PHONY: all tables sizes netlist layout signoff test clean study
 
-all: netlist layout signoff
+all: sizes netlist layout signoff
+
+tables: build/tables/done
+
+sizes: build/sizes/tha.tcl
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 layout: $(CELLS:%=build/layout/%.gds)
+
+build/tables/done: $(TOOL) lib/bolsiz/tables.tcl lib/bolsiz/passives.tcl
+	@rm -f $@
+	bin/bolsiz tables --jobs $(JOBS)
+	@touch $@
+
+build/sizes/tha.tcl: $(SPEC) signoff/tha.limits.toml build/tables/done $(TOOL) lib/bolsiz/size.tcl lib/bolsiz/spec.tcl lib/bolsiz/limits.tcl
+	bin/bolsiz size $(SPEC)
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SIZES) lib/bolsiz/sizes.tcl lib/bolsiz/xschem.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -23,7 +38,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES) lib/bolsiz/sizes.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "layout of $* not written"; exit 1; }
 
-signoff: netlist layout
+signoff: sizes netlist layout
 	signoff run signoff/tha.toml
 
 test:

@@ -1,0 +1,1357 @@
+package require Tcl 8.6
+
+# the sizing step: design equations of the track-and-hold solved from the
+# device tables; SI units inside, the sizes dict in um, uA, V and fF
+namespace eval ::bolsiz::size {
+    variable boltzmann 1.380649e-23
+    variable pi 3.141592653589793
+    variable memo
+    array set memo {}
+}
+
+proc ::bolsiz::size::fail {message} {
+    return -code error -errorcode {BOLSIZ SIZE} "size: $message"
+}
+
+proc ::bolsiz::size::infeasible {row message} {
+    return -code error -errorcode [list BOLSIZ INFEASIBLE $row] "size: infeasible, row $row binds: $message"
+}
+
+# table access, memoised because the solver asks the same points often
+
+proc ::bolsiz::size::device {context corner model length vsb column value} {
+    variable memo
+    set key [list device $corner $model $length [format %.6g $vsb] $column [format %.6g $value]]
+    if {![info exists memo($key)]} {
+        set memo($key) [::bolsiz::tables::lookup [dict get $context tables] $corner $model $length $vsb $column $value]
+    }
+    return $memo($key)
+}
+
+# channel conductance in S per um
+proc ::bolsiz::size::conductance {context corner model length gate level} {
+    variable memo
+    set key [list switch $corner $model $length $gate [format %.6g $level]]
+    if {![info exists memo($key)]} {
+        set memo($key) [expr {1e-3*[::bolsiz::tables::switch [dict get $context tables] $corner $model $length $gate $level]}]
+    }
+    return $memo($key)
+}
+
+proc ::bolsiz::size::resistance {context corner model length} {
+    return [::bolsiz::passives::resistance [dict get $context passives] $corner $model $length]
+}
+
+proc ::bolsiz::size::capacitance {context corner model side} {
+    return [::bolsiz::passives::capacitance [dict get $context passives] $corner $model $side]
+}
+
+proc ::bolsiz::size::clear {} {
+    variable memo
+    array unset memo
+    array set memo {}
+}
+
+proc ::bolsiz::size::grid_up {value step} {
+    return [expr {$step*ceil($value/$step - 1e-9)}]
+}
+
+proc ::bolsiz::size::round_to {value step} {
+    return [expr {$step*round($value/$step)}]
+}
+
+proc ::bolsiz::size::decibels {ratio} {
+    if {$ratio <= 0} {
+        return -300.0
+    }
+    return [expr {20.0*log10($ratio)}]
+}
+
+# worst of a figure over corners: the corner and its value; ties go to the
+# corner listed first
+proc ::bolsiz::size::worst {values sense} {
+    set best {}
+    foreach {corner value} $values {
+        if {$best eq ""} {
+            set best [list $corner $value]
+            continue
+        }
+        set current [lindex $best 1]
+        if {($sense eq "max" && $value > $current) || ($sense eq "min" && $value < $current)} {
+            set best [list $corner $value]
+        }
+    }
+    if {$best eq ""} {
+        fail "no value to pick the worst of"
+    }
+    return $best
+}
+
+# spec, limits and corners in the units the equations use
+proc ::bolsiz::size::context {spec tables passives} {
+    set limits [dict get $spec limits]
+    if {![dict exists $limits "" kit]} {
+        fail "the limits file names no kit"
+    }
+    if {[dict get $limits "" kit] ne "sky130"} {
+        fail "the limits file names the kit [dict get $limits {} kit], and the device tables are of sky130"
+    }
+    set corners {}
+    foreach corner [dict get $limits corner] {
+        foreach key {name temp} {
+            if {![dict exists $corner $key]} {
+                fail "a corner of the limits file has no $key"
+            }
+        }
+        dict set corners [dict get $corner name] [expr {[dict get $corner temp] + 273.15}]
+    }
+    foreach corner [dict keys $corners] {
+        if {$corner ni [::bolsiz::tables::corners $tables]} {
+            fail "the device tables have no corner $corner"
+        }
+    }
+    set hottest [tcl::mathfunc::max {*}[dict values $corners]]
+    set hot {}
+    dict for {corner kelvin} $corners {
+        if {$kelvin == $hottest} {
+            lappend hot $corner
+        }
+    }
+    if {"tt" ni [dict keys $corners]} {
+        fail "the limits file has no corner tt"
+    }
+
+    set converter [dict get $spec converter]
+    set rate [expr {[dict get $converter sample_rate]*1e6}]
+    set period [expr {1.0/$rate}]
+    set gap [expr {[dict get $converter gap_ps]*1e-12}]
+    set swing [dict get $spec input swing_vpp]
+    set gain [dict get $spec gain]
+    set design [dict get $spec design]
+
+    set targets [dict create \
+        rate $rate \
+        input_frequency [expr {$rate*[dict get $converter input_cycles]/double([dict get $converter record])}] \
+        track_time [expr {$period/2 - $gap}] \
+        hold_time [expr {$period/2 - $gap}] \
+        period $period \
+        resolution [dict get $converter resolution] \
+        input_amplitude [expr {$swing/4.0}] \
+        output_amplitude [expr {$swing*$gain/4.0}] \
+        common_mode [dict get $spec input common_mode] \
+        common_mode_range [dict get $spec input common_mode_range] \
+        load [expr {[dict get $spec load_ff]*1e-15}] \
+        vdda [dict get $spec supplies vdda] \
+        vddh [dict get $spec supplies vddh] \
+        ibias [expr {[dict get $spec ibias]*1e-6}] \
+        gain $gain \
+        sfdr_limit [::bolsiz::limits::bound $limits sfdr min] \
+        noise_limit [expr {[::bolsiz::limits::bound $limits hold_noise max]*1e-6}] \
+        feedthrough_limit [::bolsiz::limits::bound $limits feedthrough max] \
+        supply_limit [expr {[::bolsiz::limits::bound $limits supply_current max]*1e-3}] \
+        offset_limit [expr {[::bolsiz::limits::bound $limits offset max]*1e-3}]]
+    dict set targets noise_target [expr {[dict get $targets noise_limit]*[dict get $design noise_share]}]
+    dict set targets offset_target [expr {[dict get $targets offset_limit]*[dict get $design offset_share]}]
+    dict set targets sfdr_target [expr {[dict get $targets sfdr_limit] + [dict get $design sfdr_margin_db]}]
+    dict set targets supply_target [expr {[dict get $targets supply_limit]*[dict get $design supply_share]}]
+    dict set targets unit [expr {[dict get $design sink current]*1e-6}]
+
+    return [dict create spec $spec design $design targets $targets corners $corners hot $hot \
+        tables $tables passives $passives least {}]
+}
+
+# the fewest fingers that the offset step has asked of a device
+proc ::bolsiz::size::least {context name} {
+    if {[dict exists $context least $name]} {
+        return [dict get $context least $name]
+    }
+    return 1
+}
+
+proc ::bolsiz::size::target {context name} {
+    return [dict get $context targets $name]
+}
+
+proc ::bolsiz::size::choice {context args} {
+    return [dict get $context design {*}$args]
+}
+
+proc ::bolsiz::size::kelvin {context corner} {
+    return [dict get $context corners $corner]
+}
+
+proc ::bolsiz::size::corner_names {context} {
+    return [dict keys [dict get $context corners]]
+}
+
+# sink units: 10 uA mirrors of IBIAS, a width on a 0.5 um grid for a gm/ID
+# at tt; the tails take the design gm/ID, while a sink with room to spare takes
+# the lowest gm/ID whose Vdsat keeps its margin at every corner, because its
+# channel noise falls with gm
+
+proc ::bolsiz::size::unit_at {context gmid} {
+    set sink [choice $context sink]
+    set point [device $context tt [dict get $sink model] [dict get $sink l] 0 gmid $gmid]
+    set width [expr {max(0.5, [round_to [expr {[dict get $sink current]/[dict get $point idw]}] 0.5])}]
+    return [dict create model [dict get $sink model] w $width l [dict get $sink l] current [target $context unit]]
+}
+
+proc ::bolsiz::size::tail_unit {context} {
+    return [unit_at $context [choice $context sink gmid]]
+}
+
+proc ::bolsiz::size::quiet_unit {context room} {
+    set sink [choice $context sink]
+    set limit [expr {$room - [dict get $sink margin]}]
+    for {set gmid [dict get $sink gmid_floor]} {$gmid <= [dict get $sink gmid]} {set gmid [expr {$gmid + 0.5}]} {
+        set unit [unit_at $context $gmid]
+        set highest 0
+        foreach corner [corner_names $context] {
+            set highest [expr {max($highest, [dict get [unit_point $context $corner $unit] vdsat])}]
+        }
+        if {$highest <= $limit} {
+            dict set unit gmid $gmid
+            return $unit
+        }
+    }
+    infeasible sfdr "a sink with [format %.0f [expr {$room*1e3}]] mV of room has no gm/ID that keeps its margin"
+}
+
+# the unit's operating point at a corner, at its designed current density
+proc ::bolsiz::size::unit_point {context corner unit} {
+    set density [expr {[dict get $unit current]*1e6/[dict get $unit w]}]
+    return [device $context $corner [dict get $unit model] [dict get $unit l] 0 idw $density]
+}
+
+# source follower: H below the gate by Vgs at its current, with the body
+# factor from the slope of Vgs against Vsb at constant current
+
+proc ::bolsiz::size::follower {context corner model length width current gate} {
+    set density [expr {$current*1e6/$width}]
+    set source [expr {$gate - 0.3}]
+    for {set step 0} {$step < 60} {incr step} {
+        set clamped [expr {min(0.8, max(0.0, $source))}]
+        set point [device $context $corner $model $length $clamped idw $density]
+        set next [expr {$gate - [dict get $point vgs]}]
+        if {abs($next - $source) < 1e-6} break
+        set source [expr {0.5*($source + $next)}]
+    }
+    if {abs($next - $source) > 1e-4} {
+        fail "follower at $corner did not settle with its gate at $gate V"
+    }
+    if {$source < 0 || $source > 0.8} {
+        fail "follower source at $corner lies at [format %.3f $source] V, outside the tables' 0 to 0.8 V"
+    }
+    set low [expr {max(0.0, $source - 0.05)}]
+    set high [expr {min(0.8, $source + 0.05)}]
+    set body [expr {([dict get [device $context $corner $model $length $high idw $density] vgs] - \
+        [dict get [device $context $corner $model $length $low idw $density] vgs])/($high - $low)}]
+    set gm [expr {[dict get $point gmid]*$current}]
+    set follow [expr {1.0/(1.0 + $body + 1.0/[dict get $point gain])}]
+    return [dict create source $source gm $gm gain $follow body $body point $point]
+}
+
+# odd third-order coefficient over the first from a transfer sampled at the
+# half and full amplitude on both sides, as a third harmonic for that amplitude
+proc ::bolsiz::size::third_harmonic {transfer amplitude} {
+    set full [expr {[{*}$transfer $amplitude] - [{*}$transfer [expr {-$amplitude}]]}]
+    set half [expr {[{*}$transfer [expr {$amplitude/2.0}]] - [{*}$transfer [expr {-$amplitude/2.0}]]}]
+    # full = 2(c1 a + c3 a^3), half = 2(c1 a/2 + c3 a^3/8)
+    set c3 [expr {($full - 2.0*$half)/(2.0*0.75*pow($amplitude, 3))}]
+    set c1 [expr {($full/2.0 - $c3*pow($amplitude, 3))/$amplitude}]
+    if {$c1 == 0} {
+        fail "a transfer with no gain"
+    }
+    return [expr {abs($c3)*$amplitude*$amplitude/(4.0*abs($c1))}]
+}
+
+# sampler core: hold capacitor, follower and track sink for a unit count of C_H
+
+proc ::bolsiz::size::hold_cap {context count} {
+    set capacitor [choice $context capacitor]
+    set values {}
+    foreach corner [corner_names $context] {
+        dict set values $corner [expr {$count*[capacitance $context $corner [dict get $capacitor model] [dict get $capacitor side]]}]
+    }
+    return $values
+}
+
+proc ::bolsiz::size::sampler_core {context count level} {
+    set follower [choice $context follower]
+    set model [dict get $follower model]
+    set length [dict get $follower l]
+    set finger [dict get $follower finger]
+    set capacitors [hold_cap $context $count]
+    set bandwidth [expr {[choice $context track_bandwidth]*1e6}]
+    set pi $::bolsiz::size::pi
+
+    # current from the bandwidth at tt, width from the follower's gm/ID
+    set point [device $context tt $model $length 0.5 gmid [dict get $follower gmid]]
+    set gain 0.8
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set current [expr {2*$pi*$bandwidth*[dict get $capacitors tt]*$gain/[dict get $follower gmid]}]
+        set units [expr {max(1, int(ceil($current/[target $context unit] - 1e-9)))}]
+        set current [expr {$units*[target $context unit]}]
+        set fingers [expr {max(1, int(round($current*1e6/[dict get $point idw]/$finger)))}]
+        set width [expr {$fingers*$finger}]
+        set state [follower $context tt $model $length $width $current $level]
+        set gain [dict get $state gain]
+        set point [device $context tt $model $length [dict get $state source] gmid [dict get $follower gmid]]
+    }
+
+    set corners {}
+    foreach corner [corner_names $context] {
+        set state [follower $context $corner $model $length $width $current $level]
+        dict set state bandwidth [expr {[dict get $state gm]/([dict get $state gain]*2*$pi*[dict get $capacitors $corner])}]
+        dict set corners $corner $state
+    }
+
+    # the sink sits below H at the trough, less the steering drop
+    set room 10
+    foreach corner [corner_names $context] {
+        set trough [follower $context $corner $model $length $width $current [expr {$level - [target $context output_amplitude]}]]
+        set room [expr {min($room, [dict get $trough source] - [choice $context steer drop])}]
+    }
+    set unit [quiet_unit $context $room]
+    return [dict create count $count capacitors $capacitors units $units current $current \
+        fingers $fingers width $width model $model length $length corners $corners unit $unit room $room]
+}
+
+# replica width that best cancels the follower's hold coupling over corners,
+# hold levels and gate drops
+proc ::bolsiz::size::replica {context core level} {
+    set follower [choice $context follower]
+    set model [dict get $core model]
+    set length [dict get $core length]
+    set finger [dict get $follower finger]
+    set amplitude [target $context output_amplitude]
+    set passives [dict get $context passives]
+    set best {}
+    for {set fingers 1} {$fingers <= 2*[dict get $core fingers]} {incr fingers} {
+        set width [expr {$fingers*$finger}]
+        set residual 0
+        set uncancelled 0
+        foreach corner [corner_names $context] {
+            foreach shift [list [expr {-$amplitude}] 0 $amplitude] {
+                set hold [dict get [follower $context $corner $model $length [dict get $core width] [dict get $core current] [expr {$level + $shift}]] source]
+                set hold [expr {min(0.8, max(0.3, $hold))}]
+                foreach drop {-0.7 -0.5 -0.3 -0.1} {
+                    set coupling [expr {[dict get $core width]*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop follower]}]
+                    set cancel [expr {$width*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop replica]}]
+                    set residual [expr {max($residual, abs($coupling - $cancel))}]
+                    set uncancelled [expr {max($uncancelled, $coupling)}]
+                }
+            }
+        }
+        if {$best eq "" || $residual < [dict get $best residual]} {
+            set best [dict create fingers $fingers width $width residual $residual uncancelled $uncancelled]
+        }
+    }
+    return $best
+}
+
+# output buffer for a count of load MIM units: current from settling in hold
+
+proc ::bolsiz::size::output_buffer {context count holds} {
+    set design [choice $context output_follower]
+    set model [dict get $design model]
+    set length [dict get $design l]
+    set finger [dict get $design finger]
+    set capacitor [choice $context capacitor]
+    set settle [expr {[target $context hold_time]/log(pow(2, [target $context resolution] + 1))}]
+    set loads {}
+    foreach corner [corner_names $context] {
+        dict set loads $corner [expr {$count*[capacitance $context $corner [dict get $capacitor model] [dict get $capacitor side]] + [target $context load]}]
+    }
+    set point [device $context tt $model $length 0.4 gmid [dict get $design gmid]]
+    set current [expr {[dict get $loads tt]/$settle/[dict get $design gmid]}]
+    set units [expr {max(1, int(ceil($current/[target $context unit] - 1e-9)))}]
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set current [expr {$units*[target $context unit]}]
+        set fingers [expr {max([least $context output], int(round($current*1e6/[dict get $point idw]/$finger)))}]
+        set width [expr {$fingers*$finger}]
+        set slow 0
+        set corners {}
+        foreach corner [corner_names $context] {
+            set state [follower $context $corner $model $length $width $current [dict get $holds $corner]]
+            set tau [expr {[dict get $loads $corner]*[dict get $state gain]/[dict get $state gm]}]
+            dict set state tau $tau
+            dict set corners $corner $state
+            if {$tau > $settle} {
+                set slow 1
+            }
+        }
+        if {!$slow} break
+        incr units
+    }
+    if {$slow} {
+        infeasible supply_current "the output follower cannot settle in hold within 40 more units"
+    }
+
+    # the output sink sits at the output, at its lowest with H at the trough;
+    # at the peak the output must stay within the tables
+    set room 10
+    dict for {corner state} $corners {
+        set gain [dict get $state gain]
+        set swing [expr {$gain*[target $context output_amplitude]}]
+        follower $context $corner $model $length $width $current [expr {[dict get $holds $corner] + $swing}]
+        set low [follower $context $corner $model $length $width $current [expr {[dict get $holds $corner] - $swing}]]
+        set room [expr {min($room, [dict get $low source])}]
+    }
+    set unit [quiet_unit $context $room]
+    return [dict create count $count loads $loads units $units current $current fingers $fingers \
+        width $width model $model length $length corners $corners settle $settle unit $unit room $room]
+}
+
+# input buffer
+
+# load resistor for a level and current: nominal length on its grid, and the
+# value and level at every corner
+proc ::bolsiz::size::loads {context level current} {
+    set resistor [choice $context load_resistor]
+    set model [dict get $resistor model]
+    set ohms [expr {([target $context vdda] - $level)/$current}]
+    set length [round_to [::bolsiz::passives::length [dict get $context passives] tt $model $ohms] [dict get $resistor grid]]
+    set source [expr {$length/[target $context gain]}]
+    set source [round_to $source [dict get $resistor grid]]
+    set corners {}
+    foreach corner [corner_names $context] {
+        set load [resistance $context $corner $model $length]
+        dict set corners $corner [dict create load $load degeneration [resistance $context $corner $model $source] \
+            level [expr {[target $context vdda] - $current*$load}]]
+    }
+    return [dict create model $model length $length source_length $source corners $corners]
+}
+
+# pair operating point with the source found from the input and Vgs
+proc ::bolsiz::size::pair_point {context corner width current input} {
+    set pair [choice $context pair]
+    set density [expr {$current*1e6/$width}]
+    set source [expr {$input - 0.7}]
+    for {set step 0} {$step < 60} {incr step} {
+        set clamped [expr {min(0.8, max(0.0, $source))}]
+        set point [device $context $corner [dict get $pair model] [dict get $pair l] $clamped idw $density]
+        set next [expr {$input - [dict get $point vgs]}]
+        if {abs($next - $source) < 1e-6} break
+        set source [expr {0.5*($source + $next)}]
+    }
+    if {$source < 0} {
+        fail "the input pair's source falls below ground at $corner"
+    }
+    dict set point source $source
+    return $point
+}
+
+# margins of the tail sinks at the input trough and of M1 at the peak
+proc ::bolsiz::size::pair_margins {context width current resistors unit step} {
+    set low [expr {[target $context common_mode] - [target $context common_mode_range]}]
+    set high [expr {[target $context common_mode] + [target $context common_mode_range]}]
+    set amplitude [target $context input_amplitude]
+    set swing [target $context output_amplitude]
+    set tails {}
+    set pairs {}
+    foreach corner [corner_names $context] {
+        set load [dict get $resistors corners $corner load]
+        set signal [expr {$swing/$load}]
+        set sink [unit_point $context $corner $unit]
+        set trough [pair_point $context $corner $width [expr {$current - $signal}] [expr {$low - $amplitude}]]
+        dict set tails $corner [expr {[dict get $trough source] - [dict get $sink vdsat]}]
+        set peak [pair_point $context $corner $width [expr {$current + $signal}] [expr {$high + $amplitude}]]
+        set drain [expr {[dict get $resistors corners $corner level] - $swing - $step*$load}]
+        dict set pairs $corner [expr {$drain - [dict get $peak source] - [dict get $peak vdsat]}]
+    }
+    return [dict create tail $tails pair $pairs]
+}
+
+# narrowest pair, in fingers, whose tail sinks keep their margin everywhere
+proc ::bolsiz::size::pair_width {context current resistors unit step} {
+    set finger [choice $context pair finger]
+    set need [choice $context tail_margin]
+    set low 1
+    set high 400
+    set margins [pair_margins $context [expr {$high*$finger}] $current $resistors $unit $step]
+    if {[lindex [worst [dict get $margins tail] min] 1] < $need} {
+        lassign [worst [dict get $margins tail] min] corner value
+        infeasible sfdr "the tail sinks of the input pair have [format %.0f [expr {$value*1e3}]] mV at $corner with a pair of [expr {$high*$finger}] um"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high)/2}]
+        set margins [pair_margins $context [expr {$middle*$finger}] $current $resistors $unit $step]
+        if {[lindex [worst [dict get $margins tail] min] 1] >= $need} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# per-side output noise density of the buffer, and its parts, at one corner
+proc ::bolsiz::size::buffer_density {context corner width current resistors unit branch} {
+    set pair [choice $context pair]
+    set boltzmann $::bolsiz::size::boltzmann
+    set kelvin [kelvin $context $corner]
+    set four [expr {4*$boltzmann*$kelvin}]
+    set load [dict get $resistors corners $corner load]
+    set conductance [expr {1.0/[dict get $resistors corners $corner degeneration]}]
+    set point [pair_point $context $corner $width $current [target $context common_mode]]
+    set gm [expr {[dict get $point gmid]*$current}]
+    set sink [unit_point $context $corner $unit]
+    set tail [expr {[dict get $sink gmid]*$current}]
+    set split [expr {$gm/($gm + $conductance)}]
+    set parts [dict create \
+        load [expr {$four*$load}] \
+        degeneration [expr {$four*$conductance*$split*$split*$load*$load}] \
+        pair [expr {$four*[dict get $point gamma]*$gm*pow(1 - $split, 2)*$load*$load}] \
+        tails [expr {$four*[dict get $sink gamma]*$tail*$split*$split*$load*$load}] \
+        branches [expr {2*$four*[dict get $branch gamma]*[dict get $branch gm]*$load*$load}]]
+    set total 0
+    foreach value [dict values $parts] {
+        set total [expr {$total + $value}]
+    }
+    return [dict create total $total parts $parts gm $gm split $split]
+}
+
+# compensation branches: alpha = A_V gm from 2 alpha = 1/R1 (equation 2 of
+# section 3.1 of the reference paper); returns alpha and the branch gm in S
+proc ::bolsiz::size::alpha {degeneration voltage_gain} {
+    if {$degeneration <= 0} {
+        fail "the degeneration resistor must be positive"
+    }
+    if {$voltage_gain <= 0} {
+        fail "the branch voltage gain must be positive"
+    }
+    set alpha [expr {1.0/(2.0*$degeneration)}]
+    return [dict create alpha $alpha gm [expr {$alpha/$voltage_gain}]]
+}
+
+# branch devices sized at tt for that gm; at other corners the same current
+# gives the corner's gm
+proc ::bolsiz::size::branch {context resistors unit} {
+    set design [choice $context branch]
+    set target [alpha [dict get $resistors corners tt degeneration] [dict get $design gain]]
+    set current [expr {[dict get $target gm]/[dict get $design gmid]}]
+    set units [expr {max(1, int(ceil(2*$current/[target $context unit] - 1e-9)))}]
+    set current [expr {$units*[target $context unit]/2.0}]
+    set point [device $context tt [dict get $design model] [dict get $design l] 0 gmid [dict get $design gmid]]
+    set fingers [expr {max([least $context branch], int(round($current*1e6/[dict get $point idw]/[dict get $design finger])))}]
+    set width [expr {$fingers*[dict get $design finger]}]
+    set corners {}
+    foreach corner [corner_names $context] {
+        set here [device $context $corner [dict get $design model] [dict get $design l] 0 idw [expr {$current*1e6/$width}]]
+        dict set corners $corner [dict create gm [expr {[dict get $here gmid]*$current}] gamma [dict get $here gamma]]
+    }
+    return [dict create alpha [dict get $target alpha] gm [dict get $target gm] gain [dict get $design gain] \
+        units $units current $current fingers $fingers width $width corners $corners]
+}
+
+# third harmonic of the buffer from the Vgs difference of the pair, with the
+# branches at a given alpha (zero for off)
+proc ::bolsiz::size::buffer_harmonic {context corner width current resistors alpha} {
+    set degeneration [dict get $resistors corners $corner degeneration]
+    set input [target $context common_mode]
+    set amplitude [expr {2*[target $context input_amplitude]}]
+    set peak [expr {[target $context output_amplitude]/[dict get $resistors corners $corner load]}]
+    foreach share {0.5 1.0} {
+        set signal [expr {$share*$peak}]
+        set plus [pair_point $context $corner $width [expr {$current + $signal}] $input]
+        set minus [pair_point $context $corner $width [expr {$current - $signal}] $input]
+        set difference($share) [expr {[dict get $plus vgs] - [dict get $minus vgs]}]
+    }
+    # difference = k1 i + k3 i^3 from the half and full current
+    set k3 [expr {($difference(1.0) - 2*$difference(0.5))/(0.75*pow($peak, 3))}]
+    set k1 [expr {($difference(1.0) - $k3*pow($peak, 3))/$peak}]
+    set bulk [expr {2*$degeneration + $k1}]
+    set residual [expr {$alpha/(1 + $alpha*$k1) - 1.0/$bulk}]
+    return [expr {abs($k3)/($bulk*$bulk)*abs($residual)*$amplitude*$amplitude/4.0}]
+}
+
+# track switch: third harmonic from the curvature of its resistance over the
+# swing, omega C_G b / 4
+proc ::bolsiz::size::switch_harmonic {context corner fingers level gate_cap} {
+    set design [choice $context track_switch]
+    set width [expr {$fingers*[dict get $design finger]}]
+    set swing [target $context output_amplitude]
+    foreach shift [list [expr {-$swing}] 0 $swing] name {low middle high} {
+        set value($name) [expr {1.0/([conductance $context $corner [dict get $design model] [dict get $design l] [target $context vddh] [expr {$level + $shift}]]*$width)}]
+    }
+    set bow [expr {($value(low) + $value(high))/2 - $value(middle)}]
+    set omega [expr {2*$::bolsiz::size::pi*[target $context input_frequency]}]
+    return [dict create harmonic [expr {abs($omega*$gate_cap*$bow/4.0)}] high $value(high) low $value(low) middle $value(middle)]
+}
+
+# capacitance on G in track: the follower less its bootstrapped part, the
+# replica on the other side, half the switch channel, and wiring
+proc ::bolsiz::size::gate_cap {context corner core replica switch_width level} {
+    set follower [dict get $core corners $corner]
+    set point [dict get $follower point]
+    set source [dict get $follower source]
+    set width [dict get $core width]
+    set track [expr {$width*([dict get $point cgg] - [dict get $follower gain]*[dict get $point cgs])}]
+    set vgs [expr {$level - $source}]
+    set copy [device $context $corner [dict get $core model] [dict get $core length] [expr {min(0.8, $source)}] vgs $vgs]
+    set mirror [expr {[dict get $replica width]*[dict get $copy cgg]}]
+    set design [choice $context track_switch]
+    set on [expr {[target $context vddh] - $level}]
+    set channel [device $context $corner [dict get $design model] [dict get $design l] [expr {min(0.8, $level)}] vgs [expr {min(1.2, $on)}]]
+    set switch [expr {$switch_width*[dict get $channel cgg]/2}]
+    return [expr {1e-15*($track + $mirror + $switch + [choice $context gate_wiring_ff])}]
+}
+
+# sampled noise: buffer density through the follower's one-pole track
+# bandwidth, the follower and sink noise on C_H, and the output follower's on
+# its load; differential, at one corner
+proc ::bolsiz::size::noise_terms {context corner density core output} {
+    set pi $::bolsiz::size::pi
+    set boltzmann $::bolsiz::size::boltzmann
+    set kelvin [kelvin $context $corner]
+    set state [dict get $core corners $corner]
+    set gain [dict get $state gain]
+    set buffer [expr {2*$density*$gain*$gain*$pi/2*[dict get $state bandwidth]}]
+    set sink [unit_point $context $corner [dict get $core unit]]
+    set sink_gm [expr {[dict get $sink gmid]*[dict get $core current]}]
+    set conductance [expr {[dict get $state gm]/$gain}]
+    set hold [expr {2*$boltzmann*$kelvin/[dict get $core capacitors $corner]*([dict get $state point gamma]*$gain + [dict get $sink gamma]*$sink_gm/$conductance)}]
+    set stage [dict get $output corners $corner]
+    set follow [dict get $stage gain]
+    set sink [unit_point $context $corner [dict get $output unit]]
+    set sink_gm [expr {[dict get $sink gmid]*[dict get $output current]}]
+    set conductance [expr {[dict get $stage gm]/$follow}]
+    set out [expr {2*$boltzmann*$kelvin/[dict get $output loads $corner]*([dict get $stage point gamma]*$follow + [dict get $sink gamma]*$sink_gm/$conductance)}]
+    set total [expr {$follow*$follow*($buffer + $hold) + $out}]
+    return [dict create buffer [expr {sqrt($follow*$follow*$buffer)}] hold [expr {sqrt($follow*$follow*$hold)}] \
+        output [expr {sqrt($out)}] total [expr {sqrt($total)}]]
+}
+
+# buffer at a fixed level, for given sampler and output stages: the least
+# tail current whose noise meets the target at every hot corner
+proc ::bolsiz::size::buffer_at {context level core output} {
+    set step [choice $context buffer_step]
+    set low 10
+    set high 150
+    set result {}
+    set tried {}
+    while {1} {
+        set middle [expr {$result eq "" && $tried eq "" ? $high : ($low + $high)/2}]
+        set current [expr {$middle*[target $context unit]}]
+        set design [buffer_design $context $level $current $core $output $step]
+        set noise [lindex [worst [dict get $design noise] max] 1]
+        if {$tried eq ""} {
+            set tried 1
+            if {$noise > [target $context noise_target]} {
+                return [dict create feasible 0 noise $noise design $design]
+            }
+            set result $design
+            continue
+        }
+        if {$noise <= [target $context noise_target]} {
+            set high $middle
+            set result $design
+        } else {
+            set low $middle
+        }
+        if {$high - $low <= 1} break
+    }
+    return [dict create feasible 1 design $result]
+}
+
+proc ::bolsiz::size::buffer_design {context level current core output step} {
+    set unit [tail_unit $context]
+    set resistors [loads $context $level $current]
+    set hold_units [expr {max(1, int(floor($step/([target $context unit]*[lindex [worst [dict map {corner entry} [dict get $resistors corners] {dict get $entry load}] max] 1]) + 1e-9)))}]
+    set hold_step [expr {$hold_units*[target $context unit]}]
+    set fingers [expr {max([least $context pair], [pair_width $context $current $resistors $unit $hold_step])}]
+    set width [expr {$fingers*[choice $context pair finger]}]
+    set branches [branch $context $resistors $unit]
+    set noise {}
+    set densities {}
+    foreach corner [dict get $context hot] {
+        set density [buffer_density $context $corner $width $current $resistors $unit [dict get $branches corners $corner]]
+        dict set densities $corner $density
+        dict set noise $corner [dict get [noise_terms $context $corner [dict get $density total] $core $output] total]
+    }
+    set margins [pair_margins $context $width $current $resistors $unit $hold_step]
+    return [dict create level $level current $current units [expr {int(round($current/[target $context unit]))}] \
+        resistors $resistors fingers $fingers width $width branches $branches noise $noise densities $densities \
+        margins $margins hold_units $hold_units unit $unit]
+}
+
+# VDDA current: the tails, the track sinks, the hold sinks over their share of
+# the period, the output sinks and the branch tails; the mirrors are ideal
+proc ::bolsiz::size::supply {context buffer core output hold_units} {
+    set unit [target $context unit]
+    set duty [expr {[target $context hold_time]/[target $context period]}]
+    return [expr {2*[dict get $buffer current] + 2*[dict get $core current] + 2*$hold_units*$unit*$duty + \
+        2*[dict get $output current] + 2*[dict get $buffer branches units]*$unit}]
+}
+
+# one pass at a fixed level over the hold and load capacitor counts: the
+# least supply current that meets the noise target
+proc ::bolsiz::size::split {context level} {
+    set best {}
+    set quietest {}
+    set reason "no load tried"
+    foreach count {2 4 6 8} {
+        set core [sampler_core $context $count $level]
+        set holds {}
+        dict for {corner state} [dict get $core corners] {
+            dict set holds $corner [dict get $state source]
+        }
+        foreach loads {0 1 2 3 4} {
+            if {[catch {output_buffer $context $loads $holds} output]} {
+                set reason $output
+                continue
+            }
+            set buffer [buffer_at $context $level $core $output]
+            if {![dict get $buffer feasible]} {
+                if {$quietest eq "" || [dict get $buffer noise] < [dict get $quietest noise]} {
+                    set quietest [dict create noise [dict get $buffer noise] count $count loads $loads]
+                }
+                continue
+            }
+            set design [dict get $buffer design]
+            set current [supply $context $design $core $output [dict get $design hold_units]]
+            if {$best eq "" || $current < [dict get $best supply]} {
+                set best [dict create supply $current core $core output $output buffer $design]
+            }
+        }
+    }
+    if {$best eq "" && $quietest eq ""} {
+        infeasible hold_noise "no output buffer could be sized ([string map {{size: } {}} $reason])"
+    }
+    if {$best eq ""} {
+        infeasible hold_noise "no hold and load capacitor of up to 8 and 4 units with a tail current up to 4 mA meets [format %.0f [expr {[target $context noise_target]*1e6}]] uV; best [format %.0f [expr {[dict get $quietest noise]*1e6}]] uV"
+    }
+    return $best
+}
+
+# the level: lowest on its grid at which M1 keeps its margin at every corner
+# in both phases; the offset step then widens the device with the largest
+# term, and both repeat until neither moves
+proc ::bolsiz::size::solve {context} {
+    set grid [choice $context level_grid]
+    set need [choice $context pair_margin]
+    set level 0.85
+    set seen {}
+    set spent {}
+    set best [split $context $level]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set buffer [dict get $best buffer]
+        lassign [worst [dict get $buffer margins pair] min] corner margin
+        set next [format %.4f [grid_up [expr {$level - ($margin - $need)}] $grid]]
+        lappend seen [list $level [dict get $context least]]
+
+        # a lower level that was already tried failed its margin, so stay
+        set lower [expr {$margin >= $need && $next < $level && [list $next [dict get $context least]] ni $seen}]
+        if {$margin < $need || $lower} {
+            set level $next
+            set best [split $context $level]
+            continue
+        }
+        set offset [offset $context $best]
+        if {[dict get $offset three_sigma] <= [target $context offset_target]} break
+
+        # widen the device with the largest term that can still be widened
+        set terms [dict get $offset terms]
+        set order [lsort -real -decreasing -stride 2 -index 1 [list pair [dict get $terms pair] branch [dict get $terms branches] output [dict get $terms output]]]
+        set widened 0
+        foreach {key value} $order {
+            if {$key in $spent} continue
+            switch -- $key {
+                pair { set fingers [dict get $buffer fingers] }
+                branch { set fingers [dict get $buffer branches fingers] }
+                output { set fingers [dict get $best output fingers] }
+            }
+            set trial $context
+            dict set trial least $key [expr {int(ceil($fingers*1.5))}]
+            if {[catch {split $trial $level} wider]} {
+                lappend spent $key
+                continue
+            }
+            set context $trial
+            set best $wider
+            set widened 1
+            break
+        }
+        if {!$widened} break
+    }
+    dict set best level $level
+    dict set best least [dict get $context least]
+    return $best
+}
+
+# sampler switches and hold sink, once the buffer is known
+
+proc ::bolsiz::size::sampler_rest {context best} {
+    set core [dict get $best core]
+    set unit [dict get $core unit]
+    set buffer [dict get $best buffer]
+    set level [dict get $best level]
+    set resistors [dict get $buffer resistors]
+    set swing [target $context output_amplitude]
+    set replica [replica $context $core $level]
+
+    # track switch: narrowest that meets its share of the SFDR at every corner
+    set design [choice $context track_switch]
+    set share [expr {pow(10, -[choice $context switch_sfdr_db]/20.0)}]
+    set most [expr {int(floor([choice $context switch_width_max]/[dict get $design finger] + 1e-9))}]
+    set chosen {}
+    for {set fingers 1} {$fingers <= $most} {incr fingers} {
+        set ok 1
+        set figures {}
+        foreach corner [corner_names $context] {
+            set here [dict get $resistors corners $corner level]
+            set cap [gate_cap $context $corner $core $replica [expr {$fingers*[dict get $design finger]}] $here]
+            set harmonic [switch_harmonic $context $corner $fingers $here $cap]
+            dict set harmonic gate_cap $cap
+            dict set figures $corner $harmonic
+            if {[dict get $harmonic harmonic] > $share} {
+                set ok 0
+            }
+        }
+        if {$ok} {
+            set chosen $fingers
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        set worst [worst [dict map {corner entry} $figures {dict get $entry harmonic}] max]
+        infeasible sfdr "a track switch of [choice $context switch_width_max] um leaves a third harmonic of [format %.1f [decibels [lindex $worst 1]]] dB at [lindex $worst 0] with the buffer at $level V"
+    }
+
+    # hold sink and resistor: the drop must take the sink out of saturation at
+    # the signal peak at every corner
+    set hold_units [dict get $buffer hold_units]
+    set hold_current [expr {$hold_units*[target $context unit]}]
+    set resistor [choice $context hold_resistor]
+    set length 0
+    foreach corner [corner_names $context] {
+        set sink [unit_point $context $corner $unit]
+        set here [dict get $resistors corners $corner]
+        set need [expr {([dict get $here level] + $swing + [dict get $sink vdsat])/$hold_current - [dict get $here load]}]
+        set length [expr {max($length, [::bolsiz::passives::length [dict get $context passives] $corner [dict get $resistor model] $need])}]
+    }
+    set length [grid_up $length [dict get $resistor grid]]
+
+    # G in hold: the sink in triode against R2 + R_G, and the share of the
+    # input that G still carries
+    set holds {}
+    foreach corner [corner_names $context] {
+        set sink [unit_point $context $corner $unit]
+        set overdrive [dict get $sink vdsat]
+        set here [dict get $resistors corners $corner]
+        set series [expr {[dict get $here load] + [resistance $context $corner [dict get $resistor model] $length]}]
+        set floor [hold_floor [dict get $here level] $series $hold_current $overdrive]
+        set slope [expr {$hold_current*(2.0/$overdrive - 2.0*$floor/($overdrive*$overdrive))}]
+        set share [expr {1.0/(1.0 + $series*$slope)}]
+        dict set holds $corner [dict create floor $floor share $share series $series \
+            step [expr {([dict get $here level] - $floor)/$series*[dict get $here load]}]]
+    }
+
+    # steering and hold switches from their drop at the lowest source level
+    set steer [switch_fingers $context steer [dict get $core current] [lowest_hold $core $level $swing]]
+    set hold_switch [switch_fingers $context hold_switch $hold_current [lindex [worst [dict map {corner entry} $holds {dict get $entry floor}] max] 1]]
+
+    return [dict create replica $replica switch_fingers $chosen switch $figures hold_units $hold_units \
+        hold_current $hold_current hold_length $length holds $holds steer $steer hold_switch $hold_switch]
+}
+
+# G floor: (level - V)/series equals a square-law sink in triode
+proc ::bolsiz::size::hold_floor {level series current overdrive} {
+    set low 0.0
+    set high $overdrive
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high)/2}]
+        set sink [expr {$current*(2*$middle/$overdrive - pow($middle/$overdrive, 2))}]
+        if {($level - $middle)/$series > $sink} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high)/2}]
+}
+
+proc ::bolsiz::size::lowest_hold {core level swing} {
+    set lowest 10
+    dict for {corner state} [dict get $core corners] {
+        set lowest [expr {min($lowest, [dict get $state source] - $swing*[dict get $state gain])}]
+    }
+    return $lowest
+}
+
+proc ::bolsiz::size::switch_fingers {context name current level} {
+    set design [choice $context $name]
+    set drop [dict get $design drop]
+    set fingers 1
+    foreach corner [corner_names $context] {
+        set conductance [conductance $context $corner [dict get $design model] [dict get $design l] [target $context vddh] [expr {max(0.0, $level)}]]
+        set width [expr {$current/($drop*$conductance)}]
+        set fingers [expr {max($fingers, int(ceil($width/[dict get $design finger] - 1e-9)))}]
+    }
+    return $fingers
+}
+
+package provide bolsiz::size 1.0
+
+# predictions of the solved design at every corner
+
+proc ::bolsiz::size::predict {context best rest} {
+    set core [dict get $best core]
+    set output [dict get $best output]
+    set buffer [dict get $best buffer]
+    set resistors [dict get $buffer resistors]
+    set branches [dict get $buffer branches]
+    set swing [target $context output_amplitude]
+    set omega [expr {2*$::bolsiz::size::pi*[target $context input_frequency]}]
+    set figures {}
+    foreach corner [corner_names $context] {
+        set level [dict get $resistors corners $corner level]
+        set state [dict get $core corners $corner]
+        set model [dict get $core model]
+        set length [dict get $core length]
+        set width [dict get $core width]
+        set current [dict get $core current]
+
+        # buffer, with the branches at their corner gm, off, and quartered
+        set alpha [expr {[dict get $branches gain]*[dict get $branches corners $corner gm]}]
+        set on [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors $alpha]
+        set off [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors 0]
+        set quarter [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors [expr {$alpha/4}]]
+
+        # follower: static transfer and the swing of its time constant
+        set follow [list apply {{context corner model length width current level shift} {
+            dict get [::bolsiz::size::follower $context $corner $model $length $width $current [expr {$level + $shift}]] source
+        } ::bolsiz::size} $context $corner $model $length $width $current $level]
+        set static [third_harmonic $follow $swing]
+        foreach shift [list [expr {-$swing}] 0 $swing] name {low middle high} {
+            set here [follower $context $corner $model $length $width $current [expr {$level + $shift}]]
+            set tau($name) [expr {[dict get $core capacitors $corner]*[dict get $here gain]/[dict get $here gm]}]
+        }
+        set dynamic [expr {abs($omega*(($tau(low) + $tau(high))/2 - $tau(middle))/4)}]
+
+        # output follower about its hold level
+        set stage [dict get $output corners $corner]
+        set out [list apply {{context corner model length width current level shift} {
+            dict get [::bolsiz::size::follower $context $corner $model $length $width $current [expr {$level + $shift}]] source
+        } ::bolsiz::size} $context $corner [dict get $output model] [dict get $output length] [dict get $output width] [dict get $output current] [dict get $state source]]
+        set buffered [third_harmonic $out [expr {$swing*[dict get $state gain]}]]
+
+        set switch [dict get $rest switch $corner harmonic]
+        set total [expr {$on + $switch + $static + $dynamic + $buffered}]
+        set slow [slow_switch $context $corner $rest $level]
+
+        # hold: the coupling residual through the share of the input on G
+        set hold [dict get $rest holds $corner]
+        set feed [feedthrough $context $corner $core [dict get $rest replica] $level [dict get $hold share]]
+
+        dict set figures $corner [dict create \
+            level $level hold_level [dict get $state source] track_gain [dict get $state gain] \
+            track_bandwidth [dict get $state bandwidth] buffer_on $on buffer_off $off buffer_quarter $quarter \
+            switch $switch follower_static $static follower_dynamic $dynamic output $buffered total $total \
+            sfdr [expr {-[decibels $total]}] \
+            sfdr_off [expr {-[decibels [expr {$total - $on + $off}]]}] \
+            sfdr_quarter [expr {-[decibels [expr {$total - $on + $quarter}]]}] \
+            sfdr_slow_switch [expr {-[decibels [expr {$total - $switch + $slow}]]}] \
+            feedthrough [lindex $feed 0] feedthrough_bare [lindex $feed 1] \
+            gate_floor [dict get $hold floor] gate_share [dict get $hold share] buffer_step [dict get $hold step] \
+            pair_margin [dict get $buffer margins pair $corner] tail_margin [dict get $buffer margins tail $corner]]
+    }
+    return $figures
+}
+
+# S_G with its gate on the 1.2 V supply, in parallel with R_G
+proc ::bolsiz::size::slow_switch {context corner rest level} {
+    set design [choice $context track_switch]
+    set width [expr {[dict get $rest switch_fingers]*[dict get $design finger]}]
+    set hold [choice $context hold_resistor]
+    set parallel [resistance $context $corner [dict get $hold model] [dict get $rest hold_length]]
+    set swing [target $context output_amplitude]
+    foreach shift [list [expr {-$swing}] 0 $swing] name {low middle high} {
+        set conductance [expr {[conductance $context $corner [dict get $design model] [dict get $design l] [dict get $context spec supplies vdda] [expr {$level + $shift}]]*$width}]
+        set value($name) [expr {1.0/($conductance + 1.0/$parallel)}]
+    }
+    set bow [expr {($value(low) + $value(high))/2 - $value(middle)}]
+    set omega [expr {2*$::bolsiz::size::pi*[target $context input_frequency]}]
+    return [expr {abs($omega*[dict get $rest switch $corner gate_cap]*$bow/4.0)}]
+}
+
+# feedthrough in dB with and without the replica: the worst residual coupling
+# over the hold levels and gate drops, through the share of the input on G
+proc ::bolsiz::size::feedthrough {context corner core replica level share} {
+    set passives [dict get $context passives]
+    set swing [target $context output_amplitude]
+    set model [dict get $core model]
+    set length [dict get $core length]
+    set residual 0
+    set bare 0
+    foreach shift [list [expr {-$swing}] 0 $swing] {
+        set hold [dict get [follower $context $corner $model $length [dict get $core width] [dict get $core current] [expr {$level + $shift}]] source]
+        set hold [expr {min(0.8, max(0.3, $hold))}]
+        foreach drop {-0.7 -0.5 -0.3 -0.1} {
+            set coupling [expr {[dict get $core width]*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop follower]}]
+            set cancel [expr {[dict get $replica width]*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop replica]}]
+            set residual [expr {max($residual, abs($coupling - $cancel))}]
+            set bare [expr {max($bare, $coupling)}]
+        }
+    }
+    set hold_cap [dict get $core capacitors $corner]
+    return [list [decibels [expr {$share*$residual*1e-15/$hold_cap}]] [decibels [expr {$share*$bare*1e-15/$hold_cap}]]]
+}
+
+# mismatch coefficient in mV um: from a measured pair of the same length where
+# the table has one, because the native device's mismatch does not scale with
+# area alone, else from the fit over areas
+proc ::bolsiz::size::pelgrom {context model length} {
+    set tables [dict get $context tables]
+    set best ""
+    foreach row [::bolsiz::tables::mismatch $tables $model] {
+        if {abs([dict get $row l] - $length) < 1e-9} {
+            set value [expr {[dict get $row sigma_mv]*sqrt([dict get $row area])}]
+            if {$best eq "" || $value > $best} {
+                set best $value
+            }
+        }
+    }
+    if {$best ne ""} {
+        return $best
+    }
+    return [::bolsiz::tables::pelgrom $tables $model]
+}
+
+# input-referred offset, 3 sigma, from the Pelgrom coefficients at tt
+proc ::bolsiz::size::offset {context best} {
+    set tables [dict get $context tables]
+    set core [dict get $best core]
+    set output [dict get $best output]
+    set buffer [dict get $best buffer]
+    set branches [dict get $buffer branches]
+    set pair [choice $context pair]
+    set gain [target $context gain]
+    set state [dict get $core corners tt]
+    set stage [dict get $output corners tt]
+    set terms {}
+
+    set coefficient [expr {1e-3*[pelgrom $context [dict get $pair model] [dict get $pair l]]}]
+    dict set terms pair [expr {$coefficient/sqrt([dict get $buffer width]*[dict get $pair l])}]
+
+    set unit [dict get $buffer unit]
+    set point [unit_point $context tt $unit]
+    set sink [expr {1e-3*[pelgrom $context [dict get $unit model] [dict get $unit l]]}]
+    set relative [expr {$sink*[dict get $point gmid]/sqrt([dict get $buffer units]*[dict get $unit w]*[dict get $unit l])}]
+    set density [buffer_density $context tt [dict get $buffer width] [dict get $buffer current] [dict get $buffer resistors] $unit [dict get $branches corners tt]]
+    dict set terms tails [expr {$relative*[dict get $buffer current]*[dict get $density split]*[dict get $buffer resistors corners tt degeneration]}]
+
+    set design [choice $context branch]
+    set branch [expr {1e-3*[pelgrom $context [dict get $design model] [dict get $design l]]}]
+    dict set terms branches [expr {sqrt(2)*$branch/sqrt([dict get $branches width]*[dict get $design l])/2}]
+
+    dict set terms resistors [expr {1e-3*[choice $context resistor_offset_mv]}]
+
+    set native [expr {1e-3*[pelgrom $context [dict get $core model] [dict get $core length]]}]
+    dict set terms follower [expr {$native/sqrt([dict get $core width]*[dict get $core length])/$gain}]
+    set unit [dict get $core unit]
+    set point [unit_point $context tt $unit]
+    set relative [expr {$sink*[dict get $point gmid]/sqrt([dict get $core units]*[dict get $unit w]*[dict get $unit l])}]
+    dict set terms follower_sinks [expr {$relative*[dict get $core current]/[dict get $state gm]/$gain}]
+
+    set through [expr {$gain*[dict get $state gain]}]
+    set native [expr {1e-3*[pelgrom $context [dict get $output model] [dict get $output length]]}]
+    dict set terms output [expr {$native/sqrt([dict get $output width]*[dict get $output length])/$through}]
+    set unit [dict get $output unit]
+    set point [unit_point $context tt $unit]
+    set relative [expr {$sink*[dict get $point gmid]/sqrt([dict get $output units]*[dict get $unit w]*[dict get $unit l])}]
+    dict set terms output_sinks [expr {$relative*[dict get $output current]/[dict get $stage gm]/$through}]
+
+    set sum 0
+    foreach value [dict values $terms] {
+        set sum [expr {$sum + $value*$value}]
+    }
+    return [dict create terms $terms three_sigma [expr {3*sqrt($sum)}]]
+}
+
+# budget rows: the worst predicted figure against the limit; a figure that
+# misses its limit fails the row
+proc ::bolsiz::size::budget {figures limits} {
+    set rows {}
+    foreach {row figure sense unit} {
+        hold_noise noise_uv max uV
+        supply_current supply_ma max mA
+        offset offset_mv max mV
+        sfdr sfdr_db min dB
+        feedthrough feedthrough_db max dB
+    } {
+        if {![dict exists $figures $figure]} {
+            fail "no predicted figure $figure"
+        }
+        set values [dict get $figures $figure]
+        if {[llength $values] % 2 != 0 || ![llength $values]} {
+            fail "predicted figure $figure is not a list of corners and values"
+        }
+        foreach {corner value} $values {
+            if {![string is double -strict $value]} {
+                fail "predicted figure $figure at $corner is not a number: $value"
+            }
+        }
+        lassign [worst $values $sense] corner value
+        set bound [::bolsiz::limits::bound $limits $row $sense]
+        set margin [expr {$sense eq "max" ? $bound - $value : $value - $bound}]
+        lappend rows [dict create row $row figure $figure corner $corner value $value unit $unit \
+            sense $sense bound $bound margin $margin met [expr {$margin >= 0}]]
+    }
+    return $rows
+}
+
+# the whole step: solve, predict, check, and the sizes dict with its report
+proc ::bolsiz::size::run {context} {
+    clear
+    set best [solve $context]
+    set rest [sampler_rest $context $best]
+    set corners [predict $context $best $rest]
+    set offset [offset $context $best]
+    set core [dict get $best core]
+    set output [dict get $best output]
+    set buffer [dict get $best buffer]
+
+    set noise {}
+    set parts {}
+    foreach corner [dict get $context hot] {
+        set density [dict get $buffer densities $corner total]
+        set terms [noise_terms $context $corner $density $core $output]
+        dict set parts $corner $terms
+        dict set noise $corner [expr {[dict get $terms total]*1e6}]
+    }
+    set supply [supply $context $buffer $core $output [dict get $rest hold_units]]
+    set figures [dict create \
+        noise_uv $noise \
+        supply_ma [dict map {corner value} $noise {expr {$supply*1e3}}] \
+        offset_mv [list tt [expr {[dict get $offset three_sigma]*1e3}]] \
+        sfdr_db [dict map {corner entry} $corners {dict get $entry sfdr}] \
+        feedthrough_db [dict map {corner entry} $corners {dict get $entry feedthrough}]]
+    set rows [budget $figures [dict get $context spec limits]]
+    return [dict create best $best rest $rest corners $corners offset $offset noise $parts \
+        supply $supply figures $figures rows $rows]
+}
+
+# the first budget row that misses its limit, as an error naming it
+proc ::bolsiz::size::verdict {result} {
+    foreach row [dict get $result rows] {
+        if {![dict get $row met]} {
+            infeasible [dict get $row row] "predicted [format %.4g [dict get $row value]] [dict get $row unit] at [dict get $row corner] against [dict get $row sense] [dict get $row bound]"
+        }
+    }
+    return 1
+}
+
+# text of the sizes dict, in the layout the schematics and generators read
+
+proc ::bolsiz::size::number {value {digits 4}} {
+    set text [format %.${digits}g $value]
+    if {[string match *e* $text]} {
+        fail "a size or figure of $value cannot be written plainly"
+    }
+    return $text
+}
+
+proc ::bolsiz::size::mos {model width length {fingers ""}} {
+    set text "model $model w [number $width] l [number $length]"
+    if {$fingers ne ""} {
+        append text " m $fingers"
+    }
+    return "\{$text\}"
+}
+
+proc ::bolsiz::size::sizes_text {context result source} {
+    set best [dict get $result best]
+    set rest [dict get $result rest]
+    set core [dict get $best core]
+    set output [dict get $best output]
+    set buffer [dict get $best buffer]
+    set branches [dict get $buffer branches]
+    set resistors [dict get $buffer resistors]
+    set corners [dict get $result corners]
+    set design [dict get $context design]
+    set pair [dict get $design pair]
+    set capacitor [dict get $design capacitor]
+    set side [dict get $capacitor side]
+    set lines {}
+    lappend lines "# written by bolsiz size from $source; change the specification, not this file" \
+        "# widths and lengths in um, currents in uA, voltages in V, capacitances in fF" \
+        "# w is the width of one device and m the number of devices in parallel" ""
+    lappend lines "plan \{" \
+        "    buffer_level [number [dict get $best level]]" \
+        "    swing_pp [number [expr {2*[target $context output_amplitude]}]]" \
+        "    ibias [number [expr {[target $context ibias]*1e6}]]" \
+        "    source_resistor \{model [dict get $resistors model] l [number [dict get $resistors length]]\}" "\}"
+    set unit [dict get $buffer unit]
+    lappend lines "inbuf \{" \
+        "    pair [mos [dict get $pair model] [dict get $pair finger] [dict get $pair l] [dict get $buffer fingers]]" \
+        "    degeneration \{model [dict get $resistors model] l [number [dict get $resistors source_length]]\}" \
+        "    tail [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
+        "    tail_units [dict get $buffer units]" "\}"
+    set branch [dict get $design branch]
+    lappend lines "comp \{" \
+        "    alpha_ms [number [expr {[dict get $branches alpha]*1e3}]]" \
+        "    voltage_gain [number [dict get $branches gain]]" \
+        "    pair [mos [dict get $branch model] [dict get $branch finger] [dict get $branch l] [dict get $branches fingers]]" \
+        "    tail_units [dict get $branches units]" "\}"
+    set follower [dict get $design follower]
+    set switch [dict get $design track_switch]
+    set steer [dict get $design steer]
+    set hold [dict get $design hold_switch]
+    set unit [dict get $core unit]
+    lappend lines "sampler \{" \
+        "    follower      [mos [dict get $core model] [dict get $follower finger] [dict get $core length] [dict get $core fingers]]" \
+        "    replica       [mos [dict get $core model] [dict get $follower finger] [dict get $core length] [dict get $rest replica fingers]]" \
+        "    track_switch  [mos [dict get $switch model] [dict get $switch finger] [dict get $switch l] [dict get $rest switch_fingers]]" \
+        "    hold_resistor \{model [dict get $design hold_resistor model] l [number [dict get $rest hold_length]]\}" \
+        "    steer         [mos [dict get $steer model] [dict get $steer finger] [dict get $steer l] [dict get $rest steer]]" \
+        "    hold_switch   [mos [dict get $hold model] [dict get $hold finger] [dict get $hold l] [dict get $rest hold_switch]]" \
+        "    sink          [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
+        "    bias_units    [expr {int(round([target $context ibias]/[target $context unit]))}]" \
+        "    track_units   [dict get $core units]" \
+        "    hold_units    [dict get $rest hold_units]" \
+        "    hold_cap      \{model [dict get $capacitor model] w $side l $side m [dict get $core count]\}" "\}"
+    set stage [dict get $design output_follower]
+    set unit [dict get $output unit]
+    lappend lines "outbuf \{" \
+        "    follower  [mos [dict get $output model] [dict get $stage finger] [dict get $output length] [dict get $output fingers]]" \
+        "    sink      [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
+        "    sink_units [dict get $output units]" \
+        "    load_cap  \{model [dict get $capacitor model] w $side l $side m [dict get $output count]\}" "\}"
+
+    # predicted figures the benches measure, by corner
+    lappend lines "predicted \{"
+    foreach {name key scale digits} {
+        level level 1 3
+        hold_level hold_level 1 3
+        track_gain track_gain 1 3
+        track_bandwidth_mhz track_bandwidth 1e-6 3
+        sfdr_db sfdr 1 3
+        feedthrough_db feedthrough 1 3
+        gate_floor gate_floor 1 3
+        buffer_step_mv buffer_step 1e3 3
+    } {
+        set values {}
+        dict for {corner entry} $corners {
+            lappend values $corner [number [expr {[dict get $entry $key]*$scale}] $digits]
+        }
+        lappend lines "    $name \{$values\}"
+    }
+    foreach row [dict get $result rows] {
+        lappend lines "    [dict get $row figure] [number [dict get $row value] 3]"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# the report: each step's results with their margins, then the budget table
+
+proc ::bolsiz::size::by_corner {corners key {scale 1} {format %.3g}} {
+    set cells {}
+    dict for {corner entry} $corners {
+        set value [expr {$key eq "" ? $entry : [dict get $entry $key]}]
+        lappend cells "$corner [format $format [expr {$value*$scale}]]"
+    }
+    return [join $cells ", "]
+}
+
+proc ::bolsiz::size::report_text {context result source} {
+    set best [dict get $result best]
+    set rest [dict get $result rest]
+    set corners [dict get $result corners]
+    set core [dict get $best core]
+    set output [dict get $best output]
+    set buffer [dict get $best buffer]
+    set resistors [dict get $buffer resistors]
+    set branches [dict get $buffer branches]
+    set lines [list "# written by bolsiz size from $source" ""]
+
+    lappend lines "input buffer"
+    lappend lines "  gain R2/R1                 [target $context gain], load [dict get $resistors model] L = [dict get $resistors length] um, degeneration L = [dict get $resistors source_length] um"
+    lappend lines "  R2 (ohm)                   [by_corner [dict get $resistors corners] load 1 %.0f]"
+    lappend lines "  level (V)                  [format %.3f [dict get $best level]] at tt; [by_corner [dict get $resistors corners] level 1 %.3f]"
+    lappend lines "  tail current               [dict get $buffer units] units, [format %.0f [expr {[dict get $buffer current]*1e6}]] uA a side"
+    set point [pair_point $context tt [dict get $buffer width] [dict get $buffer current] [target $context common_mode]]
+    lappend lines "  pair                       [dict get $buffer width] um at L = [choice $context pair l] um, gm/ID [format %.1f [dict get $point gmid]] at tt"
+    lappend lines "  M1 margin in hold (mV)     [by_corner [dict get $buffer margins pair] {} 1e3 %.0f]  (at least [format %.0f [expr {[choice $context pair_margin]*1e3}]])"
+    lappend lines "  tail margin (mV)           [by_corner [dict get $buffer margins tail] {} 1e3 %.0f]  (at least [format %.0f [expr {[choice $context tail_margin]*1e3}]])"
+    dict for {corner density} [dict get $buffer densities] {
+        lappend lines "  noise density at $corner   [join [dict values [dict map {name value} [dict get $density parts] {format "$name %.2g" $value}]] {, }] V2/Hz"
+    }
+
+    lappend lines "" "compensation branches"
+    lappend lines "  alpha = 1/(2 R1)           [format %.3f [expr {[dict get $branches alpha]*1e3}]] mS, A_V [dict get $branches gain], branch gm [format %.3f [expr {[dict get $branches gm]*1e3}]] mS"
+    lappend lines "  branch pair                [dict get $branches width] um, [dict get $branches units] tail units"
+    foreach key {buffer_off buffer_on buffer_quarter} label {{HD3 off (dB)} {HD3 on (dB)} {HD3 quartered (dB)}} {
+        set cells {}
+        dict for {corner entry} $corners {
+            lappend cells "$corner [format %.1f [decibels [dict get $entry $key]]]"
+        }
+        lappend lines [format "  %-26s %s" $label [join $cells {, }]]
+    }
+
+    lappend lines "" "sampler"
+    lappend lines "  C_H                        [dict get $core count] units, [by_corner [dict get $core capacitors] {} 1e12 %.3f] pF"
+    lappend lines "  track sink                 [dict get $core units] units, sink [dict get $core unit w] um at gm/ID [dict get $core unit gmid], room [format %.0f [expr {[dict get $core room]*1e3}]] mV"
+    lappend lines "  follower                   [dict get $core width] um at L = [dict get $core length] um"
+    set floor [expr {log(1.0/[choice $context track_memory])/(2*$::bolsiz::size::pi*[target $context track_time])}]
+    set cells {}
+    dict for {corner entry} $corners {
+        lappend cells "$corner [format %.0f [expr {[dict get $entry track_bandwidth]*1e-6}]]"
+    }
+    lappend lines "  track bandwidth (MHz)      [join $cells {, }]  (at least [format %.0f [expr {$floor*1e-6}]] for [choice $context track_memory] memory)"
+    lappend lines "  track gain                 [by_corner $corners track_gain 1 %.3f]"
+    lappend lines "  H at mid level (V)         [by_corner $corners hold_level 1 %.3f]"
+    set switch [choice $context track_switch]
+    lappend lines "  track switch               [expr {[dict get $rest switch_fingers]*[dict get $switch finger]}] um"
+    set cells {}
+    dict for {corner entry} [dict get $rest switch] {
+        lappend cells "$corner [format %.1f [decibels [dict get $entry harmonic]]]"
+    }
+    lappend lines "  switch HD3 (dB)            [join $cells {, }]  (at most -[choice $context switch_sfdr_db])"
+    lappend lines "  C_G (fF)                   [by_corner [dict get $rest switch] gate_cap 1e15 %.0f]"
+    lappend lines "  hold sink                  [dict get $rest hold_units] units, R_G [choice $context hold_resistor model] L = [dict get $rest hold_length] um"
+    lappend lines "  G floor in hold (V)        [by_corner $corners gate_floor 1 %.3f]"
+    lappend lines "  share of input on G        [by_corner $corners gate_share 1 %.3f]"
+    lappend lines "  buffer step (mV)           [by_corner $corners buffer_step 1e3 %.1f]"
+    lappend lines "  replica                    [dict get $rest replica width] um, residual [format %.2f [dict get $rest replica residual]] fF of [format %.1f [dict get $rest replica uncancelled]] fF"
+    lappend lines "  feedthrough (dB)           [by_corner $corners feedthrough 1 %.1f]"
+    lappend lines "  steering, hold switch      [dict get $rest steer] and [dict get $rest hold_switch] fingers"
+
+    lappend lines "" "output buffer"
+    lappend lines "  load                       [dict get $output count] units, [by_corner [dict get $output loads] {} 1e12 %.3f] pF with the external load"
+    lappend lines "  follower                   [dict get $output width] um at L = [dict get $output length] um, [dict get $output units] sink units"
+    lappend lines "  sink                       [dict get $output unit w] um at gm/ID [dict get $output unit gmid], room [format %.0f [expr {[dict get $output room]*1e3}]] mV"
+    set cells {}
+    dict for {corner entry} [dict get $output corners] {
+        lappend cells "$corner [format %.0f [expr {[dict get $entry tau]*1e12}]]"
+    }
+    lappend lines "  settling tau (ps)          [join $cells {, }]  (at most [format %.0f [expr {[dict get $output settle]*1e12}]])"
+
+    lappend lines "" "budgets"
+    lappend lines [format "  %-16s %-10s %10s %-8s %10s %10s" row corner predicted unit limit margin]
+    foreach row [dict get $result rows] {
+        lappend lines [format "  %-16s %-10s %10.4g %-8s %10s %10.4g" [dict get $row row] [dict get $row corner] \
+            [dict get $row value] [dict get $row unit] "[dict get $row sense] [dict get $row bound]" [dict get $row margin]]
+    }
+    dict for {corner terms} [dict get $result noise] {
+        lappend lines "  hold noise at $corner (uV)  [join [dict values [dict map {name value} $terms {format "$name %.0f" [expr {$value*1e6}]}]] {, }]"
+    }
+    lappend lines "  offset sigma (mV)          [join [dict values [dict map {name value} [dict get $result offset terms] {format "$name %.2f" [expr {$value*1e3}]}]] {, }]"
+    foreach key {switch follower_static follower_dynamic output} label {{switch} {follower} {follower bandwidth} {output follower}} {
+        set cells {}
+        dict for {corner entry} $corners {
+            lappend cells "$corner [format %.1f [decibels [dict get $entry $key]]]"
+        }
+        lappend lines [format "  HD3 %-22s %s" "$label (dB)" [join $cells {, }]]
+    }
+    lappend lines "  SFDR estimate (dB)         [by_corner $corners sfdr 1 %.1f]"
+
+    lappend lines "" "faults, predicted"
+    lappend lines "  ff_cap_removed             feedthrough [by_corner $corners feedthrough_bare 1 %.1f] dB"
+    lappend lines "  comp_quartered             SFDR [by_corner $corners sfdr_quarter 1 %.1f] dB"
+    lappend lines "  comp off                   SFDR [by_corner $corners sfdr_off 1 %.1f] dB"
+    lappend lines "  level_shifter_bypassed     SFDR [by_corner $corners sfdr_slow_switch 1 %.1f] dB"
+    return "[join $lines \n]\n"
+}

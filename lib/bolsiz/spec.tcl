@@ -1,0 +1,160 @@
+package require Tcl 8.6
+
+# the specification file: design targets as a dict, limits from the locked file
+namespace eval ::bolsiz::spec {
+    # key path, and the range a number must lie in
+    variable numbers {
+        {converter sample_rate}        {1 2000}
+        {converter input_cycles}       {1 1000}
+        {converter record}             {8 4096}
+        {converter resolution}         {4 16}
+        {converter gap_ps}             {0 1000}
+        {input swing_vpp}              {0.01 1.2}
+        {input common_mode}            {0.3 1.2}
+        {input common_mode_range}      {0 0.3}
+        {load_ff}                      {0 10000}
+        {supplies vdda}                {0.9 1.8}
+        {supplies vddh}                {1.2 1.98}
+        {supplies vddc}                {0.9 1.8}
+        {ibias}                        {1 200}
+        {gain}                         {0.25 4}
+        {design noise_share}           {0.1 1}
+        {design offset_share}          {0.1 1}
+        {design sfdr_margin_db}        {0 30}
+        {design supply_share}          {0.1 1}
+        {design hold_noise_share}      {0.05 0.95}
+        {design output_noise_share}    {0.05 0.95}
+        {design track_bandwidth}       {20 5000}
+        {design switch_sfdr_db}        {30 120}
+        {design switch_width_max}      {1 500}
+        {design pair l}                {0.15 4}
+        {design pair finger}           {0.42 20}
+        {design pair_margin}           {0 0.5}
+        {design tail_margin}           {0 0.5}
+        {design sink l}                {0.15 4}
+        {design sink gmid}             {3 25}
+        {design sink current}          {1 100}
+        {design sink gmid_floor}       {3 25}
+        {design sink margin}           {0 0.5}
+        {design follower l}            {0.5 0.9}
+        {design follower finger}       {0.42 20}
+        {design follower gmid}         {3 25}
+        {design output_follower l}     {0.5 0.9}
+        {design output_follower finger} {0.42 20}
+        {design output_follower gmid}  {3 25}
+        {design track_switch l}        {0.15 1}
+        {design track_switch finger}   {0.42 20}
+        {design steer l}               {0.15 1}
+        {design steer finger}          {0.42 20}
+        {design steer drop}            {0.001 0.3}
+        {design hold_switch l}         {0.15 1}
+        {design hold_switch finger}    {0.42 20}
+        {design hold_switch drop}      {0.001 0.3}
+        {design branch l}              {0.15 4}
+        {design branch finger}         {0.42 20}
+        {design branch gmid}           {3 25}
+        {design branch gain}           {0.1 20}
+        {design load_resistor grid}    {0.01 5}
+        {design hold_resistor grid}    {0.01 5}
+        {design capacitor side}        {5 14}
+        {design gate_wiring_ff}        {0 1000}
+        {design resistor_offset_mv}    {0 10}
+        {design buffer_step}           {0.001 0.2}
+        {design level_grid}            {0.001 0.1}
+    }
+    variable models {
+        {design pair model}            {nfet_01v8_lvt nfet_01v8}
+        {design sink model}            {nfet_01v8 nfet_01v8_lvt}
+        {design follower model}        {nfet_03v3_nvt}
+        {design output_follower model} {nfet_03v3_nvt}
+        {design track_switch model}    {nfet_01v8_lvt nfet_01v8 nfet_03v3_nvt}
+        {design steer model}           {nfet_01v8 nfet_01v8_lvt}
+        {design hold_switch model}     {nfet_01v8 nfet_01v8_lvt}
+        {design branch model}          {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8}
+        {design load_resistor model}   {res_high_po_2p85 res_high_po_0p35 res_xhigh_po_0p35}
+        {design hold_resistor model}   {res_high_po_0p35 res_high_po_2p85 res_xhigh_po_0p35}
+        {design capacitor model}       {cap_mim_m3_1}
+    }
+}
+
+proc ::bolsiz::spec::fail {message} {
+    return -code error -errorcode {BOLSIZ SPEC} "spec: $message"
+}
+
+proc ::bolsiz::spec::parse {text {source text}} {
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "#"} continue
+        append body $line \n
+    }
+    if {[catch {llength $body} count] || $count % 2 != 0} {
+        fail "$source is not a dict of key and value pairs"
+    }
+    if {$count == 0} {
+        fail "$source holds no targets"
+    }
+    set spec [dict create {*}$body]
+    check $spec
+    return $spec
+}
+
+proc ::bolsiz::spec::lookup {spec path} {
+    set node $spec
+    set walked {}
+    foreach key $path {
+        lappend walked $key
+        if {[catch {dict exists $node $key} present] || !$present} {
+            fail "missing entry [join $walked { }]"
+        }
+        set node [dict get $node $key]
+    }
+    return $node
+}
+
+proc ::bolsiz::spec::check {spec} {
+    variable numbers
+    variable models
+    foreach {path range} $numbers {
+        set value [lookup $spec $path]
+        if {![string is double -strict $value]} {
+            fail "[join $path { }] is not a number: $value"
+        }
+        lassign $range low high
+        if {$value < $low || $value > $high} {
+            fail "[join $path { }] = $value lies outside $low to $high"
+        }
+    }
+    foreach {path allowed} $models {
+        set value [lookup $spec $path]
+        if {$value ni $allowed} {
+            fail "[join $path { }] names no device this step can size: $value"
+        }
+    }
+    if {[lookup $spec {converter input_cycles}] >= [lookup $spec {converter record}] / 2} {
+        fail "the input lies above half the sample rate"
+    }
+    if {[lookup $spec {design hold_noise_share}] + [lookup $spec {design output_noise_share}] >= 1} {
+        fail "the hold and output noise shares leave nothing for the input buffer"
+    }
+    lookup $spec limits
+    return 1
+}
+
+# the spec, with its limits file read and its corners kept
+proc ::bolsiz::spec::load {path root {limits ""}} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set spec [parse $text $path]
+    if {$limits eq ""} {
+        set limits [file join $root [dict get $spec limits]]
+    }
+    dict set spec limits_file $limits
+    dict set spec limits [::bolsiz::limits::load $limits]
+    return $spec
+}
+
+package provide bolsiz::spec 1.0

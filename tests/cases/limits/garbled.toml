@@ -1,0 +1,7 @@
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "sfdr"
+figure = "sfdr.sfdr_db"
+min = 48 dB

@@ -1,0 +1,5 @@
+kit = "sky130"
+
+[[spec]]
+name = "sfdr"
+figure = "sfdr.sfdr_db"

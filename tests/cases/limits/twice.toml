@@ -1,0 +1,7 @@
+kit = "sky130"
+
+[[spec]]
+name = "sfdr"
+figure = "sfdr.sfdr_db"
+min = 48
+min = 50
