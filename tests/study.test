@@ -94,6 +94,34 @@ test study-3.5 {a deck without a title line fails} -body {
     ::bolsiz::study::run_corner [file join $cases study_untitled.sp] tt $work $::env(PDK_ROOT) $root
 } -returnCodes error -result {study: the deck has no title line}
 
+test study-3.6 {a file that a deck writes lands in the run's folder, not the caller's} -body {
+    set folder [file join $work writes]
+    file delete -force [file join $root study_writes_table.txt]
+    ::bolsiz::study::run_corner [file join $cases study_writes.sp] tt $folder $::env(PDK_ROOT) $root
+    list [file exists [file join $folder study_writes_table.txt]] [file exists [file join $root study_writes_table.txt]] [pwd]
+} -result [list 1 0 [pwd]]
+
+test study-3.7 {control code included inside a loop runs once per pass} -body {
+    set result [::bolsiz::study::run_corner [file join $cases study_included.sp] tt [file join $work included] $::env(PDK_ROOT) $root]
+    lmap value [dict get $result total] {format %.1f $value}
+} -result {3.0 6.0}
+
+test study-3.8 {the tone fit stands once, and both feedthrough decks include it} -body {
+    set found {}
+    foreach path [lsort [glob [file join $root benches study *]]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[regexp {let in_phase} $text]} {
+            lappend found [file tail $path]
+        }
+        if {[regexp -line {^\s*\.include \$ROOT/benches/study/tone_fit\.inc$} $text]} {
+            lappend found "[file tail $path] includes it"
+        }
+    }
+    set found
+} -result {{feedthrough_method.sp includes it} {replica_variants.sp includes it} tone_fit.inc}
+
 test study-4.1 {table has a column per corner and a dash where a figure is missing} -body {
     ::bolsiz::study::table {tt {gain {1 2}} ff_hot {gain 3 offset 0.5}}
 } -result "figure\ttt\tff_hot\ngain\[0\]\t1\t3\ngain\[1\]\t2\t-\noffset\t-\t0.5"

@@ -44,6 +44,7 @@ proc ::bolsiz::study::run_corner {deck corner folder pdk_root root} {
     set channel [open $deck r]
     set text [read $channel]
     close $channel
+    set folder [file normalize $folder]
     file mkdir $folder
     set path [file join $folder $corner.sp]
     set channel [open $path w]
@@ -53,7 +54,12 @@ proc ::bolsiz::study::run_corner {deck corner folder pdk_root root} {
     set log [file join $folder $corner.log]
     set saved [array get ::env OMP_NUM_THREADS]
     set ::env(OMP_NUM_THREADS) 1
+
+    # ngspice writes its model-check log (bsim4v5.out) into the working folder
+    set here [pwd]
+    cd $folder
     set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $here
     unset ::env(OMP_NUM_THREADS)
     array set ::env $saved
     set channel [open $log r]
