@@ -207,7 +207,7 @@ The bench ``sampler`` (benches/sampler.sp) drives the extracted cell from an ide
 * Feedthrough. The clock is stopped in track for two input periods, then PHIT falls once and the clock stays in hold. The differential hold voltage is fitted at the input frequency with a quadratic drift removed, over two input periods ending 1 ns before the edge and two starting 3 ns after it (benches/sampler_post.py). ``feedthrough_db`` is the hold tone over the track tone. Because H is held by a real sampling edge, it sits at its true held voltage.
 * Hold phase. The clock runs with INP at the trough and INN at the peak. ``buffer_step_mv`` is the larger move of INP or INN between late track and late hold. In the fifth hold phase the inputs step by the full swing (to peak and trough) as PHIH rises. ``hold_droop_mv`` is the move of HP - HN from the middle of the PHIH rise to the middle of its fall in that phase, ``hold_settle_mv`` the same in the fourth phase without the step, and ``hold_step_mv`` their difference, which is the part caused by the step. ``hold_leak_mv`` is the move over the last 1 ns of the fifth phase.
 
-The four bounds stand as rows of signoff/tha.toml, judged at every corner, and again as goals on the worst corner. The specification's own rows are about the whole tha, so these rows carry the sampler's names.
+The four bounds stand once, as rows of signoff/tha.toml judged at every corner. The specification's own rows are about the whole tha, so these rows carry the sampler's names.
 
 .. list-table:: Sampler rows (signoff/tha.toml)
    :header-rows: 1
