@@ -1,9 +1,15 @@
 import argparse
+import cmath
 import math
 import os
 import sys
 
 import numpy
+
+
+# a fitted input tone below 1 uV is taken as none, because the fit of a flat
+# record returns rounding noise rather than zero
+LEAST_INPUT = 1e-6
 
 
 def fail(message):
@@ -53,8 +59,9 @@ def sampling_instant(time, phase):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-# amplitude at fin after removing a quadratic drift, by least squares
-def tone_amplitude(time, signal, frequency, start, stop):
+# phasor at fin after removing a quadratic drift, by least squares: its modulus
+# is the amplitude and its angle the phase of a sine started at the window
+def tone(time, signal, frequency, start, stop):
     if start < time[0] or stop > time[-1]:
         fail(f"window {start:.4g} to {stop:.4g} s lies outside the run")
     inside = (time >= start) & (time <= stop)
@@ -65,7 +72,7 @@ def tone_amplitude(time, signal, frequency, start, stop):
         numpy.ones_like(t), t, t * t,
         numpy.sin(2 * math.pi * frequency * t), numpy.cos(2 * math.pi * frequency * t)])
     solution, *_ = numpy.linalg.lstsq(basis, signal[inside], rcond=None)
-    return math.hypot(solution[3], solution[4])
+    return complex(solution[3], solution[4])
 
 
 def main():
@@ -85,36 +92,50 @@ def main():
             fail("SIGNOFF_DIR is not set")
         path = os.path.join(folder, "sampler_ft.txt")
 
-    names = ["time", "v(hp)", "v(hn)", "v(phit)"]
+    names = ["time", "v(hp)", "v(hn)", "v(phit)", "v(inp)", "v(inn)"]
     if arguments.gate:
-        names += ["v(xdut.gp)", "v(xdut.gn)", "v(inp)", "v(inn)"]
+        names += ["v(xdut.gp)", "v(xdut.gn)"]
     columns = read_columns(path, names)
     time = columns["time"]
     held = columns["v(hp)"] - columns["v(hn)"]
+    source = columns["v(inp)"] - columns["v(inn)"]
     instant = sampling_instant(time, columns["v(phit)"])
     span = arguments.cycles / arguments.fin
 
-    track = tone_amplitude(time, held, arguments.fin,
-                           instant - arguments.track_guard - span, instant - arguments.track_guard)
-    hold = tone_amplitude(time, held, arguments.fin,
-                          instant + arguments.hold_guard, instant + arguments.hold_guard + span)
-    if track <= 0:
+    # held and input tones in the same track window, then the held tone in hold
+    start = instant - arguments.track_guard - span
+    track = tone(time, held, arguments.fin, start, start + span)
+    track_input = tone(time, source, arguments.fin, start, start + span)
+    start = instant + arguments.hold_guard
+    hold = tone(time, held, arguments.fin, start, start + span)
+    if abs(track) <= 0:
         fail("no tone at fin in track")
-    if hold <= 0:
+    if abs(hold) <= 0:
         fail("no tone at fin in hold")
+    if abs(track_input) < LEAST_INPUT:
+        fail("no tone at fin on the inputs in track")
+
+    # one-pole reading of the lag of the held tone behind the input
+    lag = math.degrees(cmath.phase(track_input / track))
+    if lag <= 0:
+        fail(f"the held tone leads the input tone in track by {-lag:.4g} degrees")
+    if lag >= 90:
+        fail(f"the held tone lags the input tone in track by {lag:.4g} degrees, past a one-pole reading")
+    bandwidth = arguments.fin / math.tan(math.radians(lag))
 
     # share of the input that still reaches G with the clock stopped in hold
     if arguments.gate:
-        start = instant + arguments.hold_guard
-        gate = tone_amplitude(time, columns["v(xdut.gp)"] - columns["v(xdut.gn)"], arguments.fin, start, start + span)
-        source = tone_amplitude(time, columns["v(inp)"] - columns["v(inn)"], arguments.fin, start, start + span)
-        if source <= 0:
+        gate = tone(time, columns["v(xdut.gp)"] - columns["v(xdut.gn)"], arguments.fin, start, start + span)
+        hold_input = tone(time, source, arguments.fin, start, start + span)
+        if abs(hold_input) < LEAST_INPUT:
             fail("no tone at fin on the inputs in hold")
-        print(f"hold_gate_ratio = {gate / source:.6g}")
+        print(f"hold_gate_ratio = {abs(gate) / abs(hold_input):.6g}")
 
-    print(f"track_tone_mv = {1000 * track:.6g}")
-    print(f"hold_tone_mv = {1000 * hold:.6g}")
-    print(f"feedthrough_db = {20 * math.log10(hold / track):.6g}")
+    print(f"track_tone_mv = {1000 * abs(track):.6g}")
+    print(f"track_gain = {abs(track) / abs(track_input):.6g}")
+    print(f"track_bw_ghz = {bandwidth / 1e9:.6g}")
+    print(f"hold_tone_mv = {1000 * abs(hold):.6g}")
+    print(f"feedthrough_db = {20 * math.log10(abs(hold) / abs(track)):.6g}")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 10p 51n 0 10p
-linearize v(hp) v(hn) v(phit)
-wrdata feedthrough_rc.txt v(hp) v(hn) v(phit)
+linearize v(hp) v(hn) v(phit) v(inp) v(inn)
+wrdata feedthrough_rc.txt v(hp) v(hn) v(phit) v(inp) v(inn)
 .endc
 .end
