@@ -1,4 +1,4 @@
-tha_sampler testbench: hold feedthrough, hold droop, buffer step and track switch resistance
+tha_sampler testbench: hold feedthrough, track gain and bandwidth, hold droop, buffer step and track switch resistance
 
 * plan values, kept equal to the plan block of sizes/tha.tcl by tests/benches.test
 .param level=0.85 swing=0.2 ibias=20u r2len=2.3

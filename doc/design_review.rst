@@ -33,7 +33,7 @@ First review
      - The noise budget lay below the physical floor at 125 degrees C.
      - serious
      - Lower R, 0.5 pF of output capacitance, a 0.45 GHz track bandwidth, noise and current solved together by the sizing step.
-     - The ``noise`` bench, the kT/C comparison and the infeasible-specification test. None is built yet.
+     - The ``noise`` bench, the kT/C comparison and the infeasible-specification test. None is built yet. The sampler figure ``track_bw_ghz`` reads 0.22 to 0.41 GHz after extraction, below the plan's 0.45 GHz, and has no row yet.
    * - DR-4
      - Short native followers ran out of headroom at ff hot.
      - serious
@@ -160,6 +160,11 @@ Sampler
      - serious
      - The symbol's pins follow the schematic's port order, and the netlist depends on the symbol in the Makefile.
      - tests/benches.test (benches-2.1) netlists the schematic afresh and compares its ports with the bench's connection.
+   * - S-6
+     - No sampler row sees the track bandwidth or gain. Two size mutations, the track sink at 18 units instead of 35 and the follower at 4 devices instead of 9, passed every sampler row after extraction, while the first took the extracted SFDR from 57.5 to 43.2 dB at ss cold.
+     - serious
+     - The sampler bench prints ``track_gain`` and ``track_bw_ghz`` at every corner, from the held and input tones of the same fit (doc/tha.rst, Size mutations). Their rows are to take their bounds from the budget of the sizing step, which is not built yet.
+     - The pending rows ``bolsiz:survivor:track_units_18`` and ``bolsiz:survivor:follower_m4``.
 
 Review of the sampler plan
 --------------------------
@@ -179,7 +184,7 @@ Review of the sampler plan
      - None within this cell. The drop is set by the level that S_G and M1 need. The row stands open with this prediction (doc/tha.rst, Faults).
      - The ``comp`` bench with the input buffer, not built yet. The pending row of ``comp_sfdr_gain`` carries the prediction.
    * - SR-2
-     - The offset row refers the held output to the input by the sample's own gain, and the sampler's track gain is 0.72 to 0.80 (``track_tone_mv``). Dividing the sampler and output-stage terms of the offset budget by that gain (0.85 assumed for the output follower) gives 3 sigma near 10.2 mV, over the 10 mV row and the 8.4 mV target. An output-referred hold noise is flattered by the same gain.
+     - The offset row refers the held output to the input by the sample's own gain, and the sampler's track gain is 0.72 to 0.80 (``track_gain``, the held tone over the tone fitted at INP and INN). Dividing the sampler and output-stage terms of the offset budget by that gain (0.85 assumed for the output follower) gives 3 sigma near 10.2 mV, over the 10 mV row and the 8.4 mV target. An output-referred hold noise is flattered by the same gain.
      - serious
      - The offset budget must be redone with the measured stage gains, and the follower and sink areas raised where needed. Hold noise is to be reported at the output and referred to the input.
      - The ``offset`` and ``noise`` benches, not built yet. Their pending rows carry the rule.

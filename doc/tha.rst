@@ -204,7 +204,7 @@ Sampler bench
 The bench ``sampler`` (benches/sampler.sp) drives the extracted cell from an ideal level of 0.85 V with 0.2 Vpp per side at 96.875 MHz behind R2, with ideal 1.8 V phases at 200 MHz (50 ps edges, 100 ps gap). It runs three parts.
 
 * Track switch resistance. With IBIAS lowered to 1 uA and PHIT and PHIH both high, the small I_H flows through S_G and R_G. R_G is measured with PHIT low and removed from the parallel pair. ``sg_ron_ratio_18`` and ``sg_ron_ratio_12`` are the largest over the smallest on-resistance at five levels over the swing, with PHIT at 1.8 V and at 1.2 V. ``sg_ron_max_18_ohm`` is the largest with 1.8 V and ``sg_ron_min_12_kohm`` the smallest with 1.2 V. Where S_G is off, its resistance is floored at 10^4 R_G, so ``sg_ron_ratio_12`` is a lower bound there.
-* Feedthrough. The clock is stopped in track for two input periods, then PHIT falls once and the clock stays in hold. The differential hold voltage is fitted at the input frequency with a quadratic drift removed, over two input periods ending 1 ns before the edge and two starting 3 ns after it (benches/sampler_post.py). ``feedthrough_db`` is the hold tone over the track tone. Because H is held by a real sampling edge, it sits at its true held voltage.
+* Feedthrough. The clock is stopped in track for two input periods, then PHIT falls once and the clock stays in hold. The differential hold voltage is fitted at the input frequency with a quadratic drift removed, over two input periods ending 1 ns before the edge and two starting 3 ns after it (benches/sampler_post.py). ``feedthrough_db`` is the hold tone over the track tone. Because H is held by a real sampling edge, it sits at its true held voltage. The differential input at INP and INN, on the sampler's side of R2, is fitted in the same track window by the same fit. ``track_gain`` is the held tone over this input tone, and ``track_bw_ghz`` is f_in / tan(lag), where lag is the phase of the held tone behind the input tone, which equals the track bandwidth when the track path has one pole. The post-processing fails when the held tone leads the input or lags it by 90 degrees or more, and it takes an input tone below 1 uV as missing.
 * Hold phase. The clock runs with INP at the trough and INN at the peak. ``buffer_step_mv`` is the larger move of INP or INN between late track and late hold. In the fifth hold phase the inputs step by the full swing (to peak and trough) as PHIH rises. ``hold_droop_mv`` is the move of HP - HN from the middle of the PHIH rise to the middle of its fall in that phase, ``hold_settle_mv`` the same in the fourth phase without the step, and ``hold_step_mv`` their difference, which is the part caused by the step. ``hold_leak_mv`` is the move over the last 1 ns of the fifth phase.
 
 The four bounds stand once, as rows of signoff/tha.toml judged at every corner. The specification's own rows are about the whole tha, so these rows carry the sampler's names.
@@ -236,7 +236,7 @@ The four bounds stand once, as rows of signoff/tha.toml judged at every corner. 
 Results
 ~~~~~~~
 
-The figures below come from the sign-off run of commit 64e8aaa on the extracted layout (``signoff run signoff/tha.toml``, as ``make`` runs it, with the bench's logs in build/signoff/tha/spec/sampler). The layout is 113.8 um by 76.3 um (8683 um2) and adds 502 fF of wiring capacitance.
+The figures below come from the sign-off run of commit 893e807 on the extracted layout (``signoff run signoff/tha.toml --only drc,lvs,pex,spec``, with the bench's logs in build/signoff/tha/spec/sampler). Every figure that the whole sign-off run of commit 64e8aaa also printed came out the same. The layout is 113.8 um by 76.3 um (8683 um2) and adds 502 fF of wiring capacitance.
 
 .. list-table:: Sampler bench after extraction
    :header-rows: 1
@@ -295,6 +295,18 @@ The figures below come from the sign-off run of commit 64e8aaa on the extracted 
      - 144.8
      - 159.4
      - 149.6
+   * - ``track_gain``
+     - 0.769
+     - 0.784
+     - 0.725
+     - 0.797
+     - 0.748
+   * - ``track_bw_ghz``
+     - 0.300
+     - 0.316
+     - 0.218
+     - 0.405
+     - 0.280
    * - ``sg_ron_ratio_18``
      - 2.60
      - 4.93
@@ -326,7 +338,7 @@ The figures below come from the sign-off run of commit 64e8aaa on the extracted 
      - 0.126
      - 0.136
 
-``track_tone_mv`` is the held differential amplitude for 200 mV at the inputs, so the track gain from the buffer output to H is 0.72 to 0.80. ``pedestal_mv`` is the differential step at the sampling edge, mostly the charge of S_G, for the full-scale held value.
+``track_tone_mv`` is the held differential amplitude for 200 mV at the inputs. The track gain from INP and INN to H is 0.72 to 0.80, and the one-pole reading of the track bandwidth is 0.22 to 0.41 GHz, lowest at ss hot. The plan's noise budget took 0.45 GHz (design review DR-3), which no corner reaches. No row bounds these two figures yet. ``pedestal_mv`` is the differential step at the sampling edge, mostly the charge of S_G, for the full-scale held value.
 
 Hold-phase movement
 ~~~~~~~~~~~~~~~~~~~
@@ -385,3 +397,67 @@ Faults
 *Compensation device quartered* (``comp_quartered``). At a drop of 0.35 V the uncompensated third harmonic of the input buffer is near -56 to -64 dB (DR-5), so a quartered branch leaves the SFDR above 48 dB, and the fault is predicted to be missed. It needs the input buffer and is not built yet. The design is not changed to make it visible.
 
 For the same reason the stretch row ``comp_sfdr_gain`` (about 10 dB) is predicted to be missed. With the buffer's own third harmonic near -56 to -64 dB and the extracted sampler at 57.5 to 65.9 dB, turning the branches on can gain a few dB at most.
+
+Size mutations
+~~~~~~~~~~~~~~
+
+Two sizes drawn at random were changed one at a time and run through layout, extraction and the sampler bench: the track sink at 18 units instead of 35 (``track_units``) and the follower at 4 devices instead of 9 (``follower m``). Each was run with ``make netlist layout SIZES=FILE`` and ``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` in a separate clone of commit 893e807, with FILE a copy of sizes/tha.tcl that differs in the one value. Both pass every sampler row, so they stand in signoff/pending as survivors.
+
+.. list-table:: Track figures of the built sampler and the two mutations, after extraction
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``track_gain``
+     - built
+     - 0.769
+     - 0.784
+     - 0.725
+     - 0.797
+     - 0.748
+   * - ``track_gain``
+     - ``track_units`` 18
+     - 0.755
+     - 0.768
+     - 0.700
+     - 0.790
+     - 0.737
+   * - ``track_gain``
+     - ``follower m`` 4
+     - 0.697
+     - 0.718
+     - 0.612
+     - 0.749
+     - 0.662
+   * - ``track_bw_ghz``
+     - built
+     - 0.300
+     - 0.316
+     - 0.218
+     - 0.405
+     - 0.280
+   * - ``track_bw_ghz``
+     - ``track_units`` 18
+     - 0.231
+     - 0.242
+     - 0.171
+     - 0.311
+     - 0.217
+   * - ``track_bw_ghz``
+     - ``follower m`` 4
+     - 0.184
+     - 0.194
+     - 0.133
+     - 0.247
+     - 0.169
+
+The smaller track sink lowers the bandwidth by 22 to 24% at every corner but the gain by only 0.9 to 3.4%. It also lowers the pedestal by 22 to 28% and the hold-phase settling move by 19 to 21%. The smaller follower lowers the bandwidth by 39 to 40% and the gain by 6 to 16%, raises the hold feedthrough to -54.5 dB at ff hot and the settling move to 12.2 mV at ff cold.
+
+In the SFDR study of the extracted sampler with 1.8 V phases (``bolsiz study benches/study/sampler_sfdr.sp`` after ``signoff extract signoff/tha.toml tha_sampler``, in the same clones), the smaller track sink gives 43.2 to 49.7 dB against 57.5 to 65.9 dB built, below the 48 dB of ``spec:sfdr`` at tt, ss cold and ss hot. The smaller follower gives 58.7 to 64.9 dB, with a held amplitude 7 to 21% lower.
+
+A bound of 0.19 GHz on ``track_bw_ghz`` at every corner is met by the built sampler with 15% to spare at ss hot and catches both mutations, the smaller track sink at ss hot only. A bound on ``track_gain`` can separate the smaller track sink by at most 3.5%, between 0.700 and 0.725 at ss hot. No row bounds these figures yet, because the bounds are to come from the budget of the sizing step.
