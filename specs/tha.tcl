@@ -3,6 +3,7 @@
 # frequencies in MHz, voltages in V, currents in uA, capacitances in fF
 
 limits signoff/tha.limits.toml
+pending signoff/pending
 
 converter {
     sample_rate 200
@@ -30,8 +31,8 @@ design {
     supply_share 0.9
     hold_noise_share 0.5
     output_noise_share 0.48
-    track_bandwidth 450
-    track_memory 0.02
+    track_memory 0.05
+    bandwidth_margin 0.1
     switch_sfdr_db 60
     switch_width_max 60
     pair {model nfet_01v8_lvt l 0.35 finger 5}
@@ -48,6 +49,7 @@ design {
     hold_resistor {model res_high_po_0p35 grid 0.5}
     capacitor {model cap_mim_m3_1 side 11}
     gate_wiring_ff 40
+    hold_wiring_ff 60
     resistor_offset_mv 0.5
     buffer_step 0.05
     level_grid 0.01

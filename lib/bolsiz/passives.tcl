@@ -17,6 +17,9 @@ namespace eval ::bolsiz::passives {
     variable holds {0.3 0.4 0.5 0.6 0.7 0.8}
     variable drops {-0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0}
     variable frequency 1e8
+    variable grids
+    array set grids {}
+    variable loads 0
 }
 
 proc ::bolsiz::passives::fail {message} {
@@ -66,7 +69,7 @@ proc ::bolsiz::passives::deck {corner pdk_root} {
         }
     }
     lappend lines ".param hold=0.5 drop=-0.4"
-    lappend lines ".control" "set noaskquit" "option numdgt=8" "op" {*}$resistor "ac lin 1 $frequency $frequency" {*}$control
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "option numdgt=8" "op" {*}$resistor "ac lin 1 $frequency $frequency" {*}$control
     lappend lines "foreach hold $holds" "foreach drop $drops" "alterparam hold=\$hold" "alterparam drop=\$drop" "reset"
     lappend lines "ac lin 1 $frequency $frequency" {*}$couple "end" "end" ".endc" ".end"
     return [join $lines \n]
@@ -113,31 +116,18 @@ proc ::bolsiz::passives::write {path comment header rows} {
     close $channel
 }
 
-# one corner: deck, ngspice run in its own folder, two table files
-proc ::bolsiz::passives::run {corner pdk_root folder} {
-    set run [file join $folder run]
-    file mkdir $run
-    set deck [file join $run $corner.passive.sp]
-    set channel [open $deck w]
-    puts $channel [deck $corner $pdk_root]
-    close $channel
-    set log [file join $run $corner.passive.log]
-    set status [catch {exec sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b "$2" > "$3" 2>&1} sh $run [file tail $deck] [file tail $log]} message]
+# the two table files of a corner from its run's log
+proc ::bolsiz::passives::tables {corner log folder} {
+    if {![file readable $log]} {
+        fail "no log of the passive run at $corner: $log"
+    }
     set channel [open $log r]
     set output [read $channel]
     close $channel
-    if {$status} {
-        fail "ngspice failed at $corner: $message (see $log)"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
-            fail "ngspice reported at $corner: [string trim $line] (see $log)"
-        }
-    }
     lassign [rows $output] values couplings
     set expected [expected]
     if {[llength $values] != [lindex $expected 0] || [llength $couplings] != [lindex $expected 1]} {
-        fail "the deck at $corner printed [llength $values] values and [llength $couplings] couplings, not $expected (see $log)"
+        fail "the passive run at $corner printed [llength $values] values and [llength $couplings] couplings, not [join $expected { and }] (see $log)"
     }
     write [file join $folder $corner.passive.txt] "written by bolsiz tables: resistors (ohm) and capacitors (F) at $corner" \
         "kind model w l value" $values
@@ -199,7 +189,8 @@ proc ::bolsiz::passives::read_table {path columns} {
 }
 
 proc ::bolsiz::passives::load {folder corners} {
-    set handle [dict create]
+    variable loads
+    set handle [dict create token [incr loads]]
     foreach corner $corners {
         dict set handle $corner values [read_table [file join $folder $corner.passive.txt] "kind model w l value"]
         dict set handle $corner coupling [read_table [file join $folder $corner.coupling.txt] "model l hold drop follower replica"]
@@ -208,7 +199,7 @@ proc ::bolsiz::passives::load {folder corners} {
 }
 
 proc ::bolsiz::passives::corner {handle corner} {
-    if {![dict exists $handle $corner]} {
+    if {$corner eq "token" || ![dict exists $handle $corner]} {
         fail "no passive table for corner $corner"
     }
     return [dict get $handle $corner]
@@ -269,19 +260,25 @@ proc ::bolsiz::passives::capacitance {handle corner model side} {
 
 # follower or replica coupling in fF/um, bilinear in hold level and gate drop
 proc ::bolsiz::passives::coupling {handle corner model length hold drop which} {
+    variable grids
     set column [lsearch {follower replica} $which]
     if {$column < 0} {
         fail "no coupling column $which"
     }
-    set grid [dict create]
-    foreach row [dict get [corner $handle $corner] coupling] {
-        lassign $row name size level gate follower replica
-        if {$name ne $model || abs($size - $length) > 1e-9} continue
-        dict set grid $level $gate [lindex [list $follower $replica] $column]
+    set key [list [dict get $handle token] $corner $model $length $which]
+    if {![info exists grids($key)]} {
+        set grid [dict create]
+        foreach row [dict get [corner $handle $corner] coupling] {
+            lassign $row name size level gate follower replica
+            if {$name ne $model || abs($size - $length) > 1e-9} continue
+            dict set grid $level $gate [lindex [list $follower $replica] $column]
+        }
+        if {![dict size $grid]} {
+            fail "no coupling of $model at L = $length at $corner"
+        }
+        set grids($key) $grid
     }
-    if {![dict size $grid]} {
-        fail "no coupling of $model at L = $length at $corner"
-    }
+    set grid $grids($key)
     set levels [lsort -real [dict keys $grid]]
     set gates [lsort -real [dict keys [dict get $grid [lindex $levels 0]]]]
     lassign [bracket $levels $hold "hold level"] h0 h1 fh

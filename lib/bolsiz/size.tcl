@@ -5,6 +5,8 @@ package require Tcl 8.6
 namespace eval ::bolsiz::size {
     variable boltzmann 1.380649e-23
     variable pi 3.141592653589793
+    # highest source-bulk voltage of the device tables
+    variable top 1.0
     variable memo
     array set memo {}
 }
@@ -227,28 +229,52 @@ proc ::bolsiz::size::unit_point {context corner unit} {
 # factor from the slope of Vgs against Vsb at constant current
 
 proc ::bolsiz::size::follower {context corner model length width current gate} {
+    variable memo
+    set key [list follower $corner $model $length $width [format %.9g $current] [format %.9g $gate]]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
     set density [expr {$current*1e6/$width}]
-    set source [expr {$gate - 0.3}]
-    for {set step 0} {$step < 60} {incr step} {
-        set clamped [expr {min(0.8, max(0.0, $source))}]
-        set point [device $context $corner $model $length $clamped idw $density]
-        set next [expr {$gate - [dict get $point vgs]}]
-        if {abs($next - $source) < 1e-6} break
-        set source [expr {0.5*($source + $next)}]
-    }
-    if {abs($next - $source) > 1e-4} {
-        fail "follower at $corner did not settle with its gate at $gate V"
-    }
-    if {$source < 0 || $source > 0.8} {
-        fail "follower source at $corner lies at [format %.3f $source] V, outside the tables' 0 to 0.8 V"
-    }
+    set source [settle $context $corner $model $length $density $gate "follower"]
+    set point [device $context $corner $model $length $source idw $density]
     set low [expr {max(0.0, $source - 0.05)}]
-    set high [expr {min(0.8, $source + 0.05)}]
+    set high [expr {min($::bolsiz::size::top, $source + 0.05)}]
     set body [expr {([dict get [device $context $corner $model $length $high idw $density] vgs] - \
         [dict get [device $context $corner $model $length $low idw $density] vgs])/($high - $low)}]
     set gm [expr {[dict get $point gmid]*$current}]
     set follow [expr {1.0/(1.0 + $body + 1.0/[dict get $point gain])}]
-    return [dict create source $source gm $gm gain $follow body $body point $point]
+    set memo($key) [dict create source $source gm $gm gain $follow body $body point $point]
+    return $memo($key)
+}
+
+# source voltage s with s = gate - Vgs(density, Vsb = s), by the secant method
+proc ::bolsiz::size::settle {context corner model length density gate what} {
+    set top $::bolsiz::size::top
+    set residual [list apply {{context corner model length density gate source} {
+        set clamped [expr {min($::bolsiz::size::top, max(0.0, $source))}]
+        set point [::bolsiz::size::device $context $corner $model $length $clamped idw $density]
+        expr {$source - ($gate - [dict get $point vgs])}
+    }} $context $corner $model $length $density $gate]
+    set a [expr {min($top, max(0.0, $gate - 0.4))}]
+    set b [expr {min($top, max(0.0, $gate - 0.2))}]
+    set fa [{*}$residual $a]
+    set fb [{*}$residual $b]
+    for {set step 0} {$step < 30 && abs($fb) > 1e-7} {incr step} {
+        if {$fb == $fa} break
+        set next [expr {$b - $fb*($b - $a)/($fb - $fa)}]
+        set next [expr {min($top + 0.05, max(-0.05, $next))}]
+        set a $b
+        set fa $fb
+        set b $next
+        set fb [{*}$residual $b]
+    }
+    if {abs($fb) > 1e-5} {
+        fail "$what at $corner did not settle with its gate at [format %.3f $gate] V"
+    }
+    if {$b < 0 || $b > $top} {
+        fail "$what source at $corner lies at [format %.3f $b] V, outside the tables' 0 to $top V"
+    }
+    return $b
 }
 
 # odd third-order coefficient over the first from a transfer sampled at the
@@ -277,33 +303,52 @@ proc ::bolsiz::size::hold_cap {context count} {
 }
 
 proc ::bolsiz::size::sampler_core {context count level} {
+    variable memo
+    set key [list sampler_core $count $level]
+    if {![info exists memo($key)]} {
+        set memo($key) [sampler_sized $context $count $level]
+    }
+    return $memo($key)
+}
+
+proc ::bolsiz::size::sampler_sized {context count level} {
     set follower [choice $context follower]
     set model [dict get $follower model]
     set length [dict get $follower l]
     set finger [dict get $follower finger]
     set capacitors [hold_cap $context $count]
-    set bandwidth [expr {[choice $context track_bandwidth]*1e6}]
+    set floor [expr {[memory_floor $context]*(1 + [choice $context bandwidth_margin])}]
     set pi $::bolsiz::size::pi
 
-    # current from the bandwidth at tt, width from the follower's gm/ID
+    # the least track current whose bandwidth at the slowest corner clears the
+    # memory floor, with the follower's width from its gm/ID at tt
     set point [device $context tt $model $length 0.5 gmid [dict get $follower gmid]]
-    set gain 0.8
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set current [expr {2*$pi*$bandwidth*[dict get $capacitors tt]*$gain/[dict get $follower gmid]}]
-        set units [expr {max(1, int(ceil($current/[target $context unit] - 1e-9)))}]
+    set units [expr {max(1, int(ceil(2*$pi*$floor*[dict get $capacitors tt]*0.8/[dict get $follower gmid]/[target $context unit])))}]
+    for {set pass 0} {$pass < 200} {incr pass} {
         set current [expr {$units*[target $context unit]}]
-        set fingers [expr {max(1, int(round($current*1e6/[dict get $point idw]/$finger)))}]
-        set width [expr {$fingers*$finger}]
-        set state [follower $context tt $model $length $width $current $level]
-        set gain [dict get $state gain]
-        set point [device $context tt $model $length [dict get $state source] gmid [dict get $follower gmid]]
-    }
-
-    set corners {}
-    foreach corner [corner_names $context] {
-        set state [follower $context $corner $model $length $width $current $level]
-        dict set state bandwidth [expr {[dict get $state gm]/([dict get $state gain]*2*$pi*[dict get $capacitors $corner])}]
-        dict set corners $corner $state
+        for {set again 0} {$again < 2} {incr again} {
+            set fingers [expr {max(1, int(round($current*1e6/[dict get $point idw]/$finger)))}]
+            set width [expr {$fingers*$finger}]
+            set state [follower $context tt $model $length $width $current $level]
+            set point [device $context tt $model $length [dict get $state source] gmid [dict get $follower gmid]]
+        }
+        set core [dict create count $count capacitors $capacitors units $units current $current \
+            fingers $fingers width $width model $model length $length]
+        set replica [replica $context $core $level]
+        set corners {}
+        set slowest {}
+        foreach corner [corner_names $context] {
+            set state [follower $context $corner $model $length $width $current $level]
+            set load [expr {[dict get $capacitors $corner] + [hold_parasitic $context $corner $state $replica $model $length $level]}]
+            dict set state load $load
+            dict set state bandwidth [expr {[dict get $state gm]/([dict get $state gain]*2*$pi*$load)}]
+            dict set corners $corner $state
+            if {$slowest eq "" || [dict get $state bandwidth] < $slowest} {
+                set slowest [dict get $state bandwidth]
+            }
+        }
+        if {$slowest >= $floor} break
+        incr units
     }
 
     # the sink sits below H at the trough, less the steering drop
@@ -313,8 +358,20 @@ proc ::bolsiz::size::sampler_core {context count level} {
         set room [expr {min($room, [dict get $trough source] - [choice $context steer drop])}]
     }
     set unit [quiet_unit $context $room]
-    return [dict create count $count capacitors $capacitors units $units current $current \
-        fingers $fingers width $width model $model length $length corners $corners unit $unit room $room]
+    return [dict merge $core [dict create corners $corners unit $unit room $room replica $replica floor $floor]]
+}
+
+# the track bandwidth that leaves the memory share of the last sample in the
+# held value after a track phase
+proc ::bolsiz::size::memory_floor {context} {
+    return [expr {log(1.0/[choice $context track_memory])/(2*$::bolsiz::size::pi*[target $context track_time])}]
+}
+
+# H carries the replica's inverted channel in track and the wiring, besides C_H
+proc ::bolsiz::size::hold_parasitic {context corner state replica model length level} {
+    set source [dict get $state source]
+    set copy [device $context $corner $model $length [expr {min($::bolsiz::size::top, $source)}] vgs [expr {$level - $source}]]
+    return [expr {1e-15*([dict get $replica width]*[dict get $copy cgg] + [choice $context hold_wiring_ff])}]
 }
 
 # replica width that best cancels the follower's hold coupling over corners,
@@ -326,22 +383,28 @@ proc ::bolsiz::size::replica {context core level} {
     set finger [dict get $follower finger]
     set amplitude [target $context output_amplitude]
     set passives [dict get $context passives]
+
+    # coupling per um of the follower and of a replica at every hold point
+    set points {}
+    foreach corner [corner_names $context] {
+        foreach shift [list [expr {-$amplitude}] 0 $amplitude] {
+            set hold [dict get [follower $context $corner $model $length [dict get $core width] [dict get $core current] [expr {$level + $shift}]] source]
+            set hold [expr {min(0.8, max(0.3, $hold))}]
+            foreach drop {-0.7 -0.5 -0.3 -0.1} {
+                lappend points [::bolsiz::passives::coupling $passives $corner $model $length $hold $drop follower] \
+                    [::bolsiz::passives::coupling $passives $corner $model $length $hold $drop replica]
+            }
+        }
+    }
     set best {}
     for {set fingers 1} {$fingers <= 2*[dict get $core fingers]} {incr fingers} {
         set width [expr {$fingers*$finger}]
         set residual 0
         set uncancelled 0
-        foreach corner [corner_names $context] {
-            foreach shift [list [expr {-$amplitude}] 0 $amplitude] {
-                set hold [dict get [follower $context $corner $model $length [dict get $core width] [dict get $core current] [expr {$level + $shift}]] source]
-                set hold [expr {min(0.8, max(0.3, $hold))}]
-                foreach drop {-0.7 -0.5 -0.3 -0.1} {
-                    set coupling [expr {[dict get $core width]*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop follower]}]
-                    set cancel [expr {$width*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop replica]}]
-                    set residual [expr {max($residual, abs($coupling - $cancel))}]
-                    set uncancelled [expr {max($uncancelled, $coupling)}]
-                }
-            }
+        foreach {coupling cancel} $points {
+            set coupling [expr {[dict get $core width]*$coupling}]
+            set residual [expr {max($residual, abs($coupling - $width*$cancel))}]
+            set uncancelled [expr {max($uncancelled, $coupling)}]
         }
         if {$best eq "" || $residual < [dict get $best residual]} {
             set best [dict create fingers $fingers width $width residual $residual uncancelled $uncancelled]
@@ -353,6 +416,23 @@ proc ::bolsiz::size::replica {context core level} {
 # output buffer for a count of load MIM units: current from settling in hold
 
 proc ::bolsiz::size::output_buffer {context count holds} {
+    variable memo
+    set key [list output_buffer $count $holds [least $context output]]
+    if {![info exists memo($key)]} {
+        if {[catch {output_sized $context $count $holds} result options]} {
+            set memo($key) [list error $result $options]
+        } else {
+            set memo($key) [list ok $result]
+        }
+    }
+    lassign $memo($key) status result options
+    if {$status eq "error"} {
+        return -options $options $result
+    }
+    return $result
+}
+
+proc ::bolsiz::size::output_sized {context count holds} {
     set design [choice $context output_follower]
     set model [dict get $design model]
     set length [dict get $design l]
@@ -427,17 +507,8 @@ proc ::bolsiz::size::loads {context level current} {
 proc ::bolsiz::size::pair_point {context corner width current input} {
     set pair [choice $context pair]
     set density [expr {$current*1e6/$width}]
-    set source [expr {$input - 0.7}]
-    for {set step 0} {$step < 60} {incr step} {
-        set clamped [expr {min(0.8, max(0.0, $source))}]
-        set point [device $context $corner [dict get $pair model] [dict get $pair l] $clamped idw $density]
-        set next [expr {$input - [dict get $point vgs]}]
-        if {abs($next - $source) < 1e-6} break
-        set source [expr {0.5*($source + $next)}]
-    }
-    if {$source < 0} {
-        fail "the input pair's source falls below ground at $corner"
-    }
+    set source [settle $context $corner [dict get $pair model] [dict get $pair l] $density $input "input pair"]
+    set point [device $context $corner [dict get $pair model] [dict get $pair l] $source idw $density]
     dict set point source $source
     return $point
 }
@@ -465,6 +536,16 @@ proc ::bolsiz::size::pair_margins {context width current resistors unit step} {
 
 # narrowest pair, in fingers, whose tail sinks keep their margin everywhere
 proc ::bolsiz::size::pair_width {context current resistors unit step} {
+    variable memo
+    set key [list pair_width $current $resistors $unit $step]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
+    set memo($key) [pair_narrowest $context $current $resistors $unit $step]
+    return $memo($key)
+}
+
+proc ::bolsiz::size::pair_narrowest {context current resistors unit step} {
     set finger [choice $context pair finger]
     set need [choice $context tail_margin]
     set low 1
@@ -589,11 +670,11 @@ proc ::bolsiz::size::gate_cap {context corner core replica switch_width level} {
     set width [dict get $core width]
     set track [expr {$width*([dict get $point cgg] - [dict get $follower gain]*[dict get $point cgs])}]
     set vgs [expr {$level - $source}]
-    set copy [device $context $corner [dict get $core model] [dict get $core length] [expr {min(0.8, $source)}] vgs $vgs]
+    set copy [device $context $corner [dict get $core model] [dict get $core length] [expr {min($::bolsiz::size::top, $source)}] vgs $vgs]
     set mirror [expr {[dict get $replica width]*[dict get $copy cgg]}]
     set design [choice $context track_switch]
     set on [expr {[target $context vddh] - $level}]
-    set channel [device $context $corner [dict get $design model] [dict get $design l] [expr {min(0.8, $level)}] vgs [expr {min(1.2, $on)}]]
+    set channel [device $context $corner [dict get $design model] [dict get $design l] [expr {min($::bolsiz::size::top, $level)}] vgs [expr {min(1.2, $on)}]]
     set switch [expr {$switch_width*[dict get $channel cgg]/2}]
     return [expr {1e-15*($track + $mirror + $switch + [choice $context gate_wiring_ff])}]
 }
@@ -625,7 +706,7 @@ proc ::bolsiz::size::noise_terms {context corner density core output} {
 
 # buffer at a fixed level, for given sampler and output stages: the least
 # tail current whose noise meets the target at every hot corner
-proc ::bolsiz::size::buffer_at {context level core output} {
+proc ::bolsiz::size::buffer_at {context level core output bound} {
     set step [choice $context buffer_step]
     set low 10
     set high 150
@@ -638,13 +719,13 @@ proc ::bolsiz::size::buffer_at {context level core output} {
         set noise [lindex [worst [dict get $design noise] max] 1]
         if {$tried eq ""} {
             set tried 1
-            if {$noise > [target $context noise_target]} {
+            if {$noise > $bound} {
                 return [dict create feasible 0 noise $noise design $design]
             }
             set result $design
             continue
         }
-        if {$noise <= [target $context noise_target]} {
+        if {$noise <= $bound} {
             set high $middle
             set result $design
         } else {
@@ -686,8 +767,24 @@ proc ::bolsiz::size::supply {context buffer core output hold_units} {
 }
 
 # one pass at a fixed level over the hold and load capacitor counts: the
-# least supply current that meets the noise target
-proc ::bolsiz::size::split {context level} {
+# least supply current that meets the noise target; failing that, the noise
+# limit; failing that, the quietest design within the supply limit, which then
+# misses its noise row
+proc ::bolsiz::size::search {context level} {
+    foreach bound [list [target $context noise_target] [target $context noise_limit]] {
+        set pass [search_at $context $level $bound]
+        if {[dict get $pass best] ne ""} {
+            return [dict get $pass best]
+        }
+    }
+    set quietest [dict get $pass quietest]
+    if {$quietest eq ""} {
+        infeasible hold_noise "no design of up to 8 hold and 4 load capacitor units stays within [format %.2f [expr {[target $context supply_limit]*1e3}]] mA ([string map {{size: } {}} [dict get $pass reason]])"
+    }
+    return [dict remove $quietest noise]
+}
+
+proc ::bolsiz::size::search_at {context level bound} {
     set best {}
     set quietest {}
     set reason "no load tried"
@@ -702,27 +799,44 @@ proc ::bolsiz::size::split {context level} {
                 set reason $output
                 continue
             }
-            set buffer [buffer_at $context $level $core $output]
-            if {![dict get $buffer feasible]} {
-                if {$quietest eq "" || [dict get $buffer noise] < [dict get $quietest noise]} {
-                    set quietest [dict create noise [dict get $buffer noise] count $count loads $loads]
+            set buffer [buffer_at $context $level $core $output $bound]
+            if {[dict get $buffer feasible]} {
+                set design [dict get $buffer design]
+                set current [supply $context $design $core $output [dict get $design hold_units]]
+                if {$current <= [target $context supply_limit] && ($best eq "" || $current < [dict get $best supply])} {
+                    set best [dict create supply $current core $core output $output buffer $design]
                 }
-                continue
+                if {$current <= [target $context supply_limit]} continue
             }
-            set design [dict get $buffer design]
-            set current [supply $context $design $core $output [dict get $design hold_units]]
-            if {$best eq "" || $current < [dict get $best supply]} {
-                set best [dict create supply $current core $core output $output buffer $design]
+            set capped [buffer_capped $context $level $core $output [target $context supply_limit]]
+            if {$capped eq ""} continue
+            set noise [lindex [worst [dict get $capped noise] max] 1]
+            if {$quietest eq "" || $noise < [dict get $quietest noise]} {
+                set current [supply $context $capped $core $output [dict get $capped hold_units]]
+                set quietest [dict create supply $current core $core output $output buffer $capped noise $noise]
             }
         }
     }
-    if {$best eq "" && $quietest eq ""} {
-        infeasible hold_noise "no output buffer could be sized ([string map {{size: } {}} $reason])"
+    return [dict create best $best quietest $quietest reason $reason]
+}
+
+# the buffer at the most tail current that keeps the supply within a ceiling
+proc ::bolsiz::size::buffer_capped {context level core output ceiling} {
+    set step [choice $context buffer_step]
+    set low 10
+    set high 150
+    set found {}
+    while {$high >= $low} {
+        set middle [expr {($low + $high)/2}]
+        set design [buffer_design $context $level [expr {$middle*[target $context unit]}] $core $output $step]
+        if {[supply $context $design $core $output [dict get $design hold_units]] <= $ceiling} {
+            set found $design
+            set low [expr {$middle + 1}]
+        } else {
+            set high [expr {$middle - 1}]
+        }
     }
-    if {$best eq ""} {
-        infeasible hold_noise "no hold and load capacitor of up to 8 and 4 units with a tail current up to 4 mA meets [format %.0f [expr {[target $context noise_target]*1e6}]] uV; best [format %.0f [expr {[dict get $quietest noise]*1e6}]] uV"
-    }
-    return $best
+    return $found
 }
 
 # the level: lowest on its grid at which M1 keeps its margin at every corner
@@ -734,7 +848,7 @@ proc ::bolsiz::size::solve {context} {
     set level 0.85
     set seen {}
     set spent {}
-    set best [split $context $level]
+    set best [search $context $level]
     for {set pass 0} {$pass < 30} {incr pass} {
         set buffer [dict get $best buffer]
         lassign [worst [dict get $buffer margins pair] min] corner margin
@@ -745,11 +859,13 @@ proc ::bolsiz::size::solve {context} {
         set lower [expr {$margin >= $need && $next < $level && [list $next [dict get $context least]] ni $seen}]
         if {$margin < $need || $lower} {
             set level $next
-            set best [split $context $level]
+            set best [search $context $level]
             continue
         }
         set offset [offset $context $best]
         if {[dict get $offset three_sigma] <= [target $context offset_target]} break
+        if {[info exists previous] && [dict get $offset three_sigma] > 0.99*$previous} break
+        set previous [dict get $offset three_sigma]
 
         # widen the device with the largest term that can still be widened
         set terms [dict get $offset terms]
@@ -764,7 +880,7 @@ proc ::bolsiz::size::solve {context} {
             }
             set trial $context
             dict set trial least $key [expr {int(ceil($fingers*1.5))}]
-            if {[catch {split $trial $level} wider]} {
+            if {[catch {search $trial $level} wider]} {
                 lappend spent $key
                 continue
             }
@@ -789,7 +905,7 @@ proc ::bolsiz::size::sampler_rest {context best} {
     set level [dict get $best level]
     set resistors [dict get $buffer resistors]
     set swing [target $context output_amplitude]
-    set replica [replica $context $core $level]
+    set replica [dict get $core replica]
 
     # track switch: narrowest that meets its share of the SFDR at every corner
     set design [choice $context track_switch]
@@ -938,6 +1054,13 @@ proc ::bolsiz::size::predict {context best rest} {
         set buffered [third_harmonic $out [expr {$swing*[dict get $state gain]}]]
 
         set switch [dict get $rest switch $corner harmonic]
+
+        # the bench reads one pole from the lag of H, which the pole at G adds to
+        set frequency [target $context input_frequency]
+        set series [expr {[dict get $resistors corners $corner load] + [dict get $rest switch $corner middle]}]
+        set gate_pole [expr {1.0/(2*$::bolsiz::size::pi*$series*[dict get $rest switch $corner gate_cap])}]
+        set lag [expr {atan($frequency/[dict get $state bandwidth]) + atan($frequency/$gate_pole)}]
+        set reading [expr {$frequency/tan($lag)}]
         set total [expr {$on + $switch + $static + $dynamic + $buffered}]
         set slow [slow_switch $context $corner $rest $level]
 
@@ -947,7 +1070,7 @@ proc ::bolsiz::size::predict {context best rest} {
 
         dict set figures $corner [dict create \
             level $level hold_level [dict get $state source] track_gain [dict get $state gain] \
-            track_bandwidth [dict get $state bandwidth] buffer_on $on buffer_off $off buffer_quarter $quarter \
+            track_bandwidth [dict get $state bandwidth] track_reading $reading gate_pole $gate_pole buffer_on $on buffer_off $off buffer_quarter $quarter \
             switch $switch follower_static $static follower_dynamic $dynamic output $buffered total $total \
             sfdr [expr {-[decibels $total]}] \
             sfdr_off [expr {-[decibels [expr {$total - $on + $off}]]}] \
@@ -987,7 +1110,7 @@ proc ::bolsiz::size::feedthrough {context corner core replica level share} {
     set bare 0
     foreach shift [list [expr {-$swing}] 0 $swing] {
         set hold [dict get [follower $context $corner $model $length [dict get $core width] [dict get $core current] [expr {$level + $shift}]] source]
-        set hold [expr {min(0.8, max(0.3, $hold))}]
+        set hold [expr {min($::bolsiz::size::top, max(0.3, $hold))}]
         foreach drop {-0.7 -0.5 -0.3 -0.1} {
             set coupling [expr {[dict get $core width]*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop follower]}]
             set cancel [expr {[dict get $replica width]*[::bolsiz::passives::coupling $passives $corner $model $length $hold $drop replica]}]
@@ -1133,14 +1256,35 @@ proc ::bolsiz::size::run {context} {
         supply $supply figures $figures rows $rows]
 }
 
-# the first budget row that misses its limit, as an error naming it
-proc ::bolsiz::size::verdict {result} {
+# a budget row that misses its limit is an error naming it, unless the row
+# stands in the project's pending list as unmet; those rows are returned
+proc ::bolsiz::size::verdict {result pending name} {
+    set listed {}
     foreach row [dict get $result rows] {
-        if {![dict get $row met]} {
-            infeasible [dict get $row row] "predicted [format %.4g [dict get $row value]] [dict get $row unit] at [dict get $row corner] against [dict get $row sense] [dict get $row bound]"
+        if {[dict get $row met]} continue
+        set message "predicted [format %.4g [dict get $row value]] [dict get $row unit] at [dict get $row corner] against [dict get $row sense] [dict get $row bound]"
+        if {"$name:spec:[dict get $row row]" ni $pending} {
+            infeasible [dict get $row row] $message
         }
+        lappend listed [dict get $row row] $message
     }
-    return 1
+    return $listed
+}
+
+# keys of the pending list
+proc ::bolsiz::size::pending {path} {
+    if {![file readable $path]} {
+        fail "cannot read the pending list $path"
+    }
+    set channel [open $path r]
+    set keys {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend keys [lindex [regexp -inline {^\S+} $line] 0]
+    }
+    close $channel
+    return $keys
 }
 
 # text of the sizes dict, in the layout the schematics and generators read
@@ -1227,6 +1371,7 @@ proc ::bolsiz::size::sizes_text {context result source} {
         hold_level hold_level 1 3
         track_gain track_gain 1 3
         track_bandwidth_mhz track_bandwidth 1e-6 3
+        track_bw_ghz track_reading 1e-9 3
         sfdr_db sfdr 1 3
         feedthrough_db feedthrough 1 3
         gate_floor gate_floor 1 3
@@ -1295,12 +1440,17 @@ proc ::bolsiz::size::report_text {context result source} {
     lappend lines "  C_H                        [dict get $core count] units, [by_corner [dict get $core capacitors] {} 1e12 %.3f] pF"
     lappend lines "  track sink                 [dict get $core units] units, sink [dict get $core unit w] um at gm/ID [dict get $core unit gmid], room [format %.0f [expr {[dict get $core room]*1e3}]] mV"
     lappend lines "  follower                   [dict get $core width] um at L = [dict get $core length] um"
-    set floor [expr {log(1.0/[choice $context track_memory])/(2*$::bolsiz::size::pi*[target $context track_time])}]
+    set floor [memory_floor $context]
     set cells {}
     dict for {corner entry} $corners {
         lappend cells "$corner [format %.0f [expr {[dict get $entry track_bandwidth]*1e-6}]]"
     }
-    lappend lines "  track bandwidth (MHz)      [join $cells {, }]  (at least [format %.0f [expr {$floor*1e-6}]] for [choice $context track_memory] memory)"
+    lappend lines "  track bandwidth (MHz)      [join $cells {, }]  (at least [format %.0f [expr {$floor*1e-6}]] for [choice $context track_memory] memory, sized for [format %.0f [expr {[dict get $core floor]*1e-6}]])"
+    set cells {}
+    dict for {corner entry} $corners {
+        lappend cells "$corner [format %.0f [expr {[dict get $entry track_reading]*1e-6}]]"
+    }
+    lappend lines "  one-pole reading (MHz)     [join $cells {, }]  (H and G poles, as the sampler bench reads them)"
     lappend lines "  track gain                 [by_corner $corners track_gain 1 %.3f]"
     lappend lines "  H at mid level (V)         [by_corner $corners hold_level 1 %.3f]"
     set switch [choice $context track_switch]

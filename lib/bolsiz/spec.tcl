@@ -24,7 +24,8 @@ namespace eval ::bolsiz::spec {
         {design supply_share}          {0.1 1}
         {design hold_noise_share}      {0.05 0.95}
         {design output_noise_share}    {0.05 0.95}
-        {design track_bandwidth}       {20 5000}
+        {design track_memory}          {0.0001 0.5}
+        {design bandwidth_margin}      {0 2}
         {design switch_sfdr_db}        {30 120}
         {design switch_width_max}      {1 500}
         {design pair l}                {0.15 4}
@@ -58,6 +59,7 @@ namespace eval ::bolsiz::spec {
         {design hold_resistor grid}    {0.01 5}
         {design capacitor side}        {5 14}
         {design gate_wiring_ff}        {0 1000}
+        {design hold_wiring_ff}        {0 5000}
         {design resistor_offset_mv}    {0 10}
         {design buffer_step}           {0.001 0.2}
         {design level_grid}            {0.001 0.1}
@@ -137,6 +139,7 @@ proc ::bolsiz::spec::check {spec} {
         fail "the hold and output noise shares leave nothing for the input buffer"
     }
     lookup $spec limits
+    lookup $spec pending
     return 1
 }
 

@@ -10,7 +10,7 @@ namespace eval ::bolsiz::tables {
         nfet_03v3_nvt {0.5 0.9}
         nfet_01v8     {0.15 1}
     }
-    variable body {0 0.2 0.4 0.6 0.8}
+    variable body {0 0.2 0.4 0.6 0.8 1.0}
 
     # gate sweep in 10 mV steps, from -0.4 V for the native device
     variable gate_step 0.01
@@ -45,6 +45,9 @@ namespace eval ::bolsiz::tables {
     variable switch_columns {kind l vg vs gon}
     variable mismatch_columns {kind w l area sigma_mv pairs}
     variable boltzmann 1.380649e-23
+    variable loads 0
+    variable segments
+    array set segments {}
 }
 
 proc ::bolsiz::tables::fail {message} {
@@ -686,10 +689,18 @@ proc ::bolsiz::tables::generate {folder pdk_root jobs} {
     }
     write [file join $run mismatch.sp] [mismatch_deck $library $seed $pairs $areas]
 
+    # resistors, capacitors and hold coupling need each corner's own resistor
+    # and capacitor files, so they run from the corner header
+    set passive {}
+    foreach corner $corners {
+        write [file join $run $corner.passive.sp] [::bolsiz::passives::deck $corner $pdk_root]
+        lappend passive $corner.passive
+    }
+
     set started [clock milliseconds]
-    set results [run $run [list {*}$corners mismatch] $jobs]
+    set results [run $run [list {*}$corners mismatch {*}$passive] $jobs]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    foreach name [list {*}$corners mismatch] {
+    foreach name [list {*}$corners mismatch {*}$passive] {
         lassign [dict get $results $name] status message
         if {$status} {
             fail "ngspice failed at $name: $message (see [file join $run $name.log])"
@@ -706,8 +717,12 @@ proc ::bolsiz::tables::generate {folder pdk_root jobs} {
     }
     set rows [mismatch_rows [file join $run mismatch.op.txt] $pairs $areas]
     write [file join $folder mismatch.txt] [mismatch_text $rows $seed]
+    foreach corner $corners {
+        ::bolsiz::passives::tables $corner [file join $run $corner.passive.log] $folder
+    }
 
     complete [load $folder]
+    ::bolsiz::passives::load $folder $corners
     set times [lmap name [list {*}$corners mismatch] {format "%s %.1f s" $name [lindex [dict get $results $name] 2]}]
     return "tables: [llength $corners] corners and the mismatch pairs in $folder, [format %.1f $seconds] s with $jobs jobs\n[join $times \n]\n[join $notes \n]"
 }
@@ -812,7 +827,8 @@ proc ::bolsiz::tables::load {folder {corners ""}} {
     if {$corners eq ""} {
         set corners [::bolsiz::corners::names]
     }
-    set tables [dict create corners {} main {} switch {} mismatch {} pelgrom {}]
+    variable loads
+    set tables [dict create corners {} main {} switch {} mismatch {} pelgrom {} token [incr loads]]
     foreach corner $corners {
         set path [file join $folder $corner.txt]
         foreach row [read_rows $path $columns gamma] {
@@ -960,27 +976,58 @@ proc ::bolsiz::tables::branch {rows column} {
     return [lrange $rows $peak $stop]
 }
 
-proc ::bolsiz::tables::along {rows column value where} {
-    set position [lsearch -exact {vgs idw gmid} $column]
-    set segment [branch $rows $column]
-    set values [lmap row $segment {lindex $row $position}]
+# the branch of a curve and its column are kept once cut, because the sizing
+# step looks up the same curves many thousand times
+proc ::bolsiz::tables::along {rows column value where {cache ""}} {
+    variable segments
+    if {$cache ne "" && [info exists segments([list {*}$cache $column])]} {
+        lassign $segments([list {*}$cache $column]) segment values
+    } else {
+        set position [lsearch -exact {vgs idw gmid} $column]
+        set segment [branch $rows $column]
+        set values [lmap row $segment {lindex $row $position}]
+        if {$cache ne ""} {
+            set segments([list {*}$cache $column]) [list $segment $values]
+        }
+    }
     set count [llength $values]
-    for {set index 0} {$index < $count} {incr index} {
-        if {[lindex $values $index] == $value} {
-            return [lindex $segment $index]
+    if {$count == 0} {
+        fail "no rows for $where"
+    }
+
+    # values rise along vgs and idw and fall along gmid: bisect on the sense
+    set first [lindex $values 0]
+    set last [lindex $values end]
+    set rising [expr {$last >= $first}]
+    set low 0
+    set high [expr {$count - 1}]
+    if {$rising ? ($value < $first || $value > $last) : ($value > $first || $value < $last)} {
+        set least [tcl::mathfunc::min {*}$values]
+        set most [tcl::mathfunc::max {*}$values]
+        fail "$column $value lies outside $least to $most for $where"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set here [lindex $values $middle]
+        if {$here == $value} {
+            return [lindex $segment $middle]
+        }
+        if {($here < $value) == $rising} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    for {set index 0} {$index < $count - 1} {incr index} {
-        set low [lindex $values $index]
-        set high [lindex $values $index+1]
-        if {($value - $low) * ($value - $high) < 0} {
-            set fraction [expr {($value - $low) / double($high - $low)}]
-            return [blend [lindex $segment $index] [lindex $segment $index+1] $fraction]
-        }
+    set below [lindex $values $low]
+    set above [lindex $values $high]
+    if {$below == $value} {
+        return [lindex $segment $low]
     }
-    set least [tcl::mathfunc::min {*}$values]
-    set most [tcl::mathfunc::max {*}$values]
-    fail "$column $value lies outside $least to $most for $where"
+    if {$above == $value} {
+        return [lindex $segment $high]
+    }
+    set fraction [expr {($value - $below) / double($above - $below)}]
+    return [blend [lindex $segment $low] [lindex $segment $high] $fraction]
 }
 
 proc ::bolsiz::tables::lookup {tables corner kind l vsb column value} {
@@ -993,14 +1040,18 @@ proc ::bolsiz::tables::lookup {tables corner kind l vsb column value} {
     lassign [curves $tables $corner $kind $l] key levels
     set grid [lsort -real [dict keys $levels]]
     set level [match $grid $vsb]
+    set token [expr {[dict exists $tables token] ? [dict get $tables token] : ""}]
     if {$level ne ""} {
-        set values [along [dict get $levels $level] $column $value "$kind L $key at vsb $level at $corner"]
+        set values [along [dict get $levels $level] $column $value "$kind L $key at vsb $level at $corner" \
+            [list $token $corner $kind $key $level]]
     } else {
         set values ""
         foreach low [lrange $grid 0 end-1] high [lrange $grid 1 end] {
             if {$vsb > $low && $vsb < $high} {
-                set below [along [dict get $levels $low] $column $value "$kind L $key at vsb $low at $corner"]
-                set above [along [dict get $levels $high] $column $value "$kind L $key at vsb $high at $corner"]
+                set below [along [dict get $levels $low] $column $value "$kind L $key at vsb $low at $corner" \
+                    [list $token $corner $kind $key $low]]
+                set above [along [dict get $levels $high] $column $value "$kind L $key at vsb $high at $corner" \
+                    [list $token $corner $kind $key $high]]
                 set values [blend $below $above [expr {($vsb - $low) / double($high - $low)}]]
                 break
             }
