@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES) lib/bolsiz/sizes.tcl
 signoff: sizes netlist layout
 	signoff run signoff/tha.toml
 
-test:
+test: tables
 	tclsh tests/all.tcl
 
 clean:

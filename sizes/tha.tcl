@@ -1,24 +1,57 @@
-# first-cut sizes of the track-and-hold, read by the schematics, the layout
-# generators and the benches; bolsiz size will write this same dict
-# widths and lengths in um, currents in uA, voltages in V
+# written by bolsiz size from specs/tha.tcl; change the specification, not this file
+# widths and lengths in um, currents in uA, voltages in V, capacitances in fF
 # w is the width of one device and m the number of devices in parallel
 
 plan {
-    buffer_level 0.85
+    buffer_level 0.86
     swing_pp 0.2
     ibias 20
-    source_resistor {model res_high_po_2p85 l 2.3}
+    source_resistor {model res_high_po_2p85 l 1.9}
+}
+inbuf {
+    pair {model nfet_01v8_lvt w 5 l 0.35 m 25}
+    degeneration {model res_high_po_2p85 l 1.9}
+    tail {model nfet_01v8 w 4 l 1}
+    tail_units 96
+}
+comp {
+    alpha_ms 1.39
+    voltage_gain 1
+    pair {model nfet_01v8_lvt w 2 l 0.5 m 32}
+    tail_units 19
 }
 sampler {
-    follower      {model nfet_03v3_nvt w 4 l 0.9 m 9}
+    follower      {model nfet_03v3_nvt w 4 l 0.9 m 10}
     replica       {model nfet_03v3_nvt w 4 l 0.9 m 4}
     track_switch  {model nfet_01v8_lvt w 5 l 0.15 m 8}
-    hold_resistor {model res_high_po_0p35 l 12}
-    steer         {model nfet_01v8 w 5 l 0.15 m 2}
+    hold_resistor {model res_high_po_0p35 l 20}
+    steer         {model nfet_01v8 w 5 l 0.15 m 3}
     hold_switch   {model nfet_01v8 w 4 l 0.15 m 1}
     sink          {model nfet_01v8 w 4 l 1}
     bias_units    2
-    track_units   35
-    hold_units    10
+    track_units   39
+    hold_units    11
     hold_cap      {model cap_mim_m3_1 w 11 l 11 m 4}
+}
+outbuf {
+    follower  {model nfet_03v3_nvt w 4 l 0.5 m 17}
+    sink      {model nfet_01v8 w 1.5 l 1}
+    sink_units 39
+    load_cap  {model cap_mim_m3_1 w 11 l 11 m 4}
+}
+predicted {
+    level {tt 0.855 ss_cold 0.818 ss_hot 0.794 ff_cold 0.908 ff_hot 0.89}
+    hold_level {tt 0.515 ss_cold 0.469 ss_hot 0.511 ff_cold 0.526 ff_hot 0.573}
+    track_gain {tt 0.787 ss_cold 0.802 ss_hot 0.751 ff_cold 0.81 ff_hot 0.769}
+    track_bandwidth_mhz {tt 388 ss_cold 413 ss_hot 280 ff_cold 526 ff_hot 357}
+    track_bw_ghz {tt 0.34 ss_cold 0.357 ss_hot 0.249 ff_cold 0.454 ff_hot 0.318}
+    sfdr_db {tt 62.5 ss_cold 55.1 ss_hot 56.5 ff_cold 56.1 ff_hot 66.5}
+    feedthrough_db {tt -82.3 ss_cold -86.4 ss_hot -83.5 ff_cold -80.8 ff_hot -78.1}
+    gate_floor {tt 0.0258 ss_cold 0.0185 ss_hot 0.0255 ff_cold 0.0262 ff_hot 0.036}
+    buffer_step_mv {tt 14 ss_cold 14 ss_hot 13.1 ff_cold 14.7 ff_hot 13.9}
+    noise_uv 305
+    supply_ma 3.97
+    offset_mv 10.7
+    sfdr_db 55.1
+    feedthrough_db -78.1
 }

@@ -33,7 +33,8 @@ design {
     output_noise_share 0.48
     track_memory 0.05
     bandwidth_margin 0.1
-    switch_sfdr_db 60
+    slew_share 0.25
+    switch_sfdr_db 64
     switch_width_max 60
     pair {model nfet_01v8_lvt l 0.35 finger 5}
     pair_margin 0.05
@@ -42,15 +43,19 @@ design {
     follower {model nfet_03v3_nvt l 0.9 finger 4 gmid 6.5}
     output_follower {model nfet_03v3_nvt l 0.5 finger 4 gmid 8}
     track_switch {model nfet_01v8_lvt l 0.15 finger 5}
-    steer {model nfet_01v8 l 0.15 finger 5 drop 0.03}
+    steer {model nfet_01v8 l 0.15 finger 5 drop 0.05}
     hold_switch {model nfet_01v8 l 0.15 finger 4 drop 0.05}
     branch {model nfet_01v8_lvt l 0.5 finger 2 gmid 15 gain 1}
     load_resistor {model res_high_po_2p85 grid 0.1}
     hold_resistor {model res_high_po_0p35 grid 0.5}
     capacitor {model cap_mim_m3_1 side 11}
+    hold_cap_units {2 4}
+    load_cap_units {0 1 2 3 4}
     gate_wiring_ff 40
-    hold_wiring_ff 60
+    hold_wiring_ff 240
     resistor_offset_mv 0.5
     buffer_step 0.05
+    cut_drop 0.25
+    hold_index_ps 300
     level_grid 0.01
 }

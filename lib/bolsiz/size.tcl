@@ -347,18 +347,39 @@ proc ::bolsiz::size::sampler_sized {context count level} {
                 set slowest [dict get $state bandwidth]
             }
         }
-        if {$slowest >= $floor} break
+        set slew [slew_time $context $core $corners]
+        if {$slowest >= $floor && $slew <= [choice $context slew_share]*[target $context track_time]} break
         incr units
     }
 
-    # the sink sits below H at the trough, less the steering drop
+    # the sink sits below H at the trough, less the steering drop; its unit is
+    # the tails' and not a quieter one, because the same unit pulls G down in
+    # hold, and a strongly inverted unit leaves saturation early and lets the
+    # input step reach H before the follower is cut off
     set room 10
     foreach corner [corner_names $context] {
         set trough [follower $context $corner $model $length $width $current [expr {$level - [target $context output_amplitude]}]]
         set room [expr {min($room, [dict get $trough source] - [choice $context steer drop])}]
     }
-    set unit [quiet_unit $context $room]
-    return [dict merge $core [dict create corners $corners unit $unit room $room replica $replica floor $floor]]
+    set unit [tail_unit $context]
+    dict set unit gmid [choice $context sink gmid]
+    foreach corner [corner_names $context] {
+        if {[dict get [unit_point $context $corner $unit] vdsat] > $room - [choice $context sink margin]} {
+            infeasible sfdr "the track sink has [format %.0f [expr {$room*1e3}]] mV of room at $corner, too little for its unit"
+        }
+    }
+    return [dict merge $core [dict create corners $corners unit $unit room $room replica $replica floor $floor slew $slew]]
+}
+
+# longest time the track sink takes to pull H down by the largest change
+# between successive samples (the full swing, near Nyquist) at any corner
+proc ::bolsiz::size::slew_time {context core corners} {
+    set longest 0
+    dict for {corner state} $corners {
+        set step [expr {4*[target $context output_amplitude]*[dict get $state gain]/2}]
+        set longest [expr {max($longest, [dict get $state load]*$step/[dict get $core current])}]
+    }
+    return $longest
 }
 
 # the track bandwidth that leaves the memory share of the last sample in the
@@ -779,7 +800,7 @@ proc ::bolsiz::size::search {context level} {
     }
     set quietest [dict get $pass quietest]
     if {$quietest eq ""} {
-        infeasible hold_noise "no design of up to 8 hold and 4 load capacitor units stays within [format %.2f [expr {[target $context supply_limit]*1e3}]] mA ([string map {{size: } {}} [dict get $pass reason]])"
+        infeasible hold_noise "no design of [join [choice $context hold_cap_units] {, }] hold and [join [choice $context load_cap_units] {, }] load capacitor units stays within [format %.2f [expr {[target $context supply_limit]*1e3}]] mA ([string map {{size: } {}} [dict get $pass reason]])"
     }
     return [dict remove $quietest noise]
 }
@@ -788,13 +809,13 @@ proc ::bolsiz::size::search_at {context level bound} {
     set best {}
     set quietest {}
     set reason "no load tried"
-    foreach count {2 4 6 8} {
+    foreach count [choice $context hold_cap_units] {
         set core [sampler_core $context $count $level]
         set holds {}
         dict for {corner state} [dict get $core corners] {
             dict set holds $corner [dict get $state source]
         }
-        foreach loads {0 1 2 3 4} {
+        foreach loads [choice $context load_cap_units] {
             if {[catch {output_buffer $context $loads $holds} output]} {
                 set reason $output
                 continue
@@ -840,14 +861,17 @@ proc ::bolsiz::size::buffer_capped {context level core output ceiling} {
 }
 
 # the level: lowest on its grid at which M1 keeps its margin at every corner
-# in both phases; the offset step then widens the device with the largest
-# term, and both repeat until neither moves
+# in both phases; the offset step then widens the branch pair or the output
+# follower, whichever has the larger term, up to three times its width, and
+# both repeat until neither moves; the input pair is left alone because a
+# wider pair lowers M1's margin and raises the level that S_G must pass
 proc ::bolsiz::size::solve {context} {
     set grid [choice $context level_grid]
     set need [choice $context pair_margin]
     set level 0.85
     set seen {}
     set spent {}
+    set first {}
     set best [search $context $level]
     for {set pass 0} {$pass < 30} {incr pass} {
         set buffer [dict get $best buffer]
@@ -869,7 +893,7 @@ proc ::bolsiz::size::solve {context} {
 
         # widen the device with the largest term that can still be widened
         set terms [dict get $offset terms]
-        set order [lsort -real -decreasing -stride 2 -index 1 [list pair [dict get $terms pair] branch [dict get $terms branches] output [dict get $terms output]]]
+        set order [lsort -real -decreasing -stride 2 -index 1 [list branch [dict get $terms branches] output [dict get $terms output]]]
         set widened 0
         foreach {key value} $order {
             if {$key in $spent} continue
@@ -878,8 +902,16 @@ proc ::bolsiz::size::solve {context} {
                 branch { set fingers [dict get $buffer branches fingers] }
                 output { set fingers [dict get $best output fingers] }
             }
+            if {![dict exists $first $key]} {
+                dict set first $key $fingers
+            }
+            set wider [expr {int(ceil($fingers*1.5))}]
+            if {$wider > 3*[dict get $first $key]} {
+                lappend spent $key
+                continue
+            }
             set trial $context
-            dict set trial least $key [expr {int(ceil($fingers*1.5))}]
+            dict set trial least $key $wider
             if {[catch {search $trial $level} wider]} {
                 lappend spent $key
                 continue
@@ -935,6 +967,8 @@ proc ::bolsiz::size::sampler_rest {context best} {
         infeasible sfdr "a track switch of [choice $context switch_width_max] um leaves a third harmonic of [format %.1f [decibels [lindex $worst 1]]] dB at [lindex $worst 0] with the buffer at $level V"
     }
 
+    set rest_caps [dict map {corner entry} $figures {dict get $entry gate_cap}]
+
     # hold sink and resistor: the drop must take the sink out of saturation at
     # the signal peak at every corner
     set hold_units [dict get $buffer hold_units]
@@ -948,6 +982,19 @@ proc ::bolsiz::size::sampler_rest {context best} {
         set length [expr {max($length, [::bolsiz::passives::length [dict get $context passives] $corner [dict get $resistor model] $need])}]
     }
     set length [grid_up $length [dict get $resistor grid]]
+
+    # the input step at the start of hold reaches H while the sink slews G
+    # through the follower's cut-off; the index t (1 - exp(-t / R_G C_G)) of
+    # that slew time t, held under its design value, lengthens R_G
+    set limit [expr {[choice $context hold_index_ps]*1e-12}]
+    for {set tries 0} {$tries < 400} {incr tries} {
+        set index [hold_index $context $core $resistors $rest_caps $hold_current [dict get $resistor model] $length]
+        if {[lindex $index 0] <= $limit} break
+        set length [expr {$length + [dict get $resistor grid]}]
+    }
+    if {[lindex $index 0] > $limit} {
+        infeasible sfdr "the hold sink cannot cut the follower off in time: a slew index of [format %.0f [expr {[lindex $index 0]*1e12}]] ps against [choice $context hold_index_ps] ps"
+    }
 
     # G in hold: the sink in triode against R2 + R_G, and the share of the
     # input that G still carries
@@ -969,7 +1016,30 @@ proc ::bolsiz::size::sampler_rest {context best} {
     set hold_switch [switch_fingers $context hold_switch $hold_current [lindex [worst [dict map {corner entry} $holds {dict get $entry floor}] max] 1]]
 
     return [dict create replica $replica switch_fingers $chosen switch $figures hold_units $hold_units \
-        hold_current $hold_current hold_length $length holds $holds steer $steer hold_switch $hold_switch]
+        hold_current $hold_current hold_length $length holds $holds steer $steer hold_switch $hold_switch \
+        hold_index $index]
+}
+
+# worst slew index over corners: the time for the hold sink to pull G from the
+# top of the swing to the cut-off level below the lowest H, and the share of an
+# input step that R_G C_G lets through in that time; with the corner
+proc ::bolsiz::size::hold_index {context core resistors caps current model length} {
+    set swing [target $context output_amplitude]
+    set worst {}
+    foreach corner [corner_names $context] {
+        set trough [follower $context $corner [dict get $core model] [dict get $core length] [dict get $core width] \
+            [dict get $core current] [expr {[dict get $resistors corners $corner level] - $swing}]]
+        set cut [expr {[dict get $trough source] - [choice $context cut_drop]}]
+        set top [expr {[dict get $resistors corners $corner level] + $swing}]
+        set gate [dict get $caps $corner]
+        set slew [expr {$gate*($top - $cut)/$current}]
+        set tau [expr {[resistance $context $corner $model $length]*$gate}]
+        set index [expr {$slew*(1 - exp(-$slew/$tau))}]
+        if {$worst eq "" || $index > [lindex $worst 0]} {
+            set worst [list $index $corner $slew $tau]
+        }
+    }
+    return $worst
 }
 
 # G floor: (level - V)/series equals a square-law sink in triode
@@ -1061,6 +1131,7 @@ proc ::bolsiz::size::predict {context best rest} {
         set gate_pole [expr {1.0/(2*$::bolsiz::size::pi*$series*[dict get $rest switch $corner gate_cap])}]
         set lag [expr {atan($frequency/[dict get $state bandwidth]) + atan($frequency/$gate_pole)}]
         set reading [expr {$frequency/tan($lag)}]
+        set held [expr {[dict get $state gain]/sqrt((1 + pow($frequency/[dict get $state bandwidth], 2))*(1 + pow($frequency/$gate_pole, 2)))}]
         set total [expr {$on + $switch + $static + $dynamic + $buffered}]
         set slow [slow_switch $context $corner $rest $level]
 
@@ -1070,7 +1141,7 @@ proc ::bolsiz::size::predict {context best rest} {
 
         dict set figures $corner [dict create \
             level $level hold_level [dict get $state source] track_gain [dict get $state gain] \
-            track_bandwidth [dict get $state bandwidth] track_reading $reading gate_pole $gate_pole buffer_on $on buffer_off $off buffer_quarter $quarter \
+            track_bandwidth [dict get $state bandwidth] track_reading $reading track_held $held gate_pole $gate_pole buffer_on $on buffer_off $off buffer_quarter $quarter \
             switch $switch follower_static $static follower_dynamic $dynamic output $buffered total $total \
             sfdr [expr {-[decibels $total]}] \
             sfdr_off [expr {-[decibels [expr {$total - $on + $off}]]}] \
@@ -1369,7 +1440,7 @@ proc ::bolsiz::size::sizes_text {context result source} {
     foreach {name key scale digits} {
         level level 1 3
         hold_level hold_level 1 3
-        track_gain track_gain 1 3
+        track_gain track_held 1 3
         track_bandwidth_mhz track_bandwidth 1e-6 3
         track_bw_ghz track_reading 1e-9 3
         sfdr_db sfdr 1 3
@@ -1451,7 +1522,9 @@ proc ::bolsiz::size::report_text {context result source} {
         lappend cells "$corner [format %.0f [expr {[dict get $entry track_reading]*1e-6}]]"
     }
     lappend lines "  one-pole reading (MHz)     [join $cells {, }]  (H and G poles, as the sampler bench reads them)"
-    lappend lines "  track gain                 [by_corner $corners track_gain 1 %.3f]"
+    lappend lines "  slew of a full-swing step  [format %.0f [expr {[dict get $core slew]*1e12}]] ps  (at most [format %.0f [expr {[choice $context slew_share]*[target $context track_time]*1e12}]])"
+    lappend lines "  track gain, static         [by_corner $corners track_gain 1 %.3f]"
+    lappend lines "  track gain at the input    [by_corner $corners track_held 1 %.3f]  (as the sampler bench reads it)"
     lappend lines "  H at mid level (V)         [by_corner $corners hold_level 1 %.3f]"
     set switch [choice $context track_switch]
     lappend lines "  track switch               [expr {[dict get $rest switch_fingers]*[dict get $switch finger]}] um"
@@ -1462,6 +1535,8 @@ proc ::bolsiz::size::report_text {context result source} {
     lappend lines "  switch HD3 (dB)            [join $cells {, }]  (at most -[choice $context switch_sfdr_db])"
     lappend lines "  C_G (fF)                   [by_corner [dict get $rest switch] gate_cap 1e15 %.0f]"
     lappend lines "  hold sink                  [dict get $rest hold_units] units, R_G [choice $context hold_resistor model] L = [dict get $rest hold_length] um"
+    lassign [dict get $rest hold_index] index corner slew tau
+    lappend lines "  hold slew index (ps)       [format %.0f [expr {$index*1e12}]] at $corner, slew [format %.0f [expr {$slew*1e12}]] ps, R_G C_G [format %.0f [expr {$tau*1e12}]] ps  (at most [choice $context hold_index_ps])"
     lappend lines "  G floor in hold (V)        [by_corner $corners gate_floor 1 %.3f]"
     lappend lines "  share of input on G        [by_corner $corners gate_share 1 %.3f]"
     lappend lines "  buffer step (mV)           [by_corner $corners buffer_step 1e3 %.1f]"

@@ -26,6 +26,7 @@ namespace eval ::bolsiz::spec {
         {design output_noise_share}    {0.05 0.95}
         {design track_memory}          {0.0001 0.5}
         {design bandwidth_margin}      {0 2}
+        {design slew_share}            {0.01 1}
         {design switch_sfdr_db}        {30 120}
         {design switch_width_max}      {1 500}
         {design pair l}                {0.15 4}
@@ -62,6 +63,8 @@ namespace eval ::bolsiz::spec {
         {design hold_wiring_ff}        {0 5000}
         {design resistor_offset_mv}    {0 10}
         {design buffer_step}           {0.001 0.2}
+        {design cut_drop}              {0 0.6}
+        {design hold_index_ps}         {10 5000}
         {design level_grid}            {0.001 0.1}
     }
     variable models {
@@ -134,6 +137,17 @@ proc ::bolsiz::spec::check {spec} {
     }
     if {[lookup $spec {converter input_cycles}] >= [lookup $spec {converter record}] / 2} {
         fail "the input lies above half the sample rate"
+    }
+    foreach name {hold_cap_units load_cap_units} {
+        set counts [lookup $spec [list design $name]]
+        if {![llength $counts]} {
+            fail "design $name lists no count"
+        }
+        foreach count $counts {
+            if {![string is integer -strict $count] || $count < 0 || $count > 64} {
+                fail "design $name holds $count, not a count of 0 to 64"
+            }
+        }
     }
     if {[lookup $spec {design hold_noise_share}] + [lookup $spec {design output_noise_share}] >= 1} {
         fail "the hold and output noise shares leave nothing for the input buffer"
