@@ -21,6 +21,7 @@ test bolsiz-1.1 {no command prints the usage and fails} -body {
     bolsiz
 } -result {1 {usage: bolsiz study DECK [--corner NAME]...
        bolsiz tables [--jobs N] [--out FOLDER] [--excerpt FOLDER]
+       bolsiz size SPEC [--tables FOLDER] [--limits FILE] [--out FOLDER]
 child process exited abnormally}}
 
 test bolsiz-1.2 {unknown command fails} -body {

@@ -14,6 +14,9 @@ proc bench {name params} {
     set channel [open [file join $::root benches sampler.sp] r]
     set lines [split [read $channel] \n]
     close $channel
+
+    # the stand-in's known values are set about the first-cut level and load
+    set lines [lmap line $lines {regsub {^\.param level=.*$} $line {.param level=0.85 swing=0.2 ibias=20u r2len=2.3}}]
     set standin [file join $::root tests cases sampler_standin.spice]
     set deck [linsert $lines 1 ".param $params" ".include $standin"]
     set folder [file join $::work $name]

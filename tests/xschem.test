@@ -28,7 +28,7 @@ test xschem-1.1 {default sizes file is the committed one} -body {
 test xschem-1.2 {sizes file from the environment} -body {
     set path [file join $work other.tcl]
     set channel [open [file join $root sizes tha.tcl] r]
-    set text [string map {{track_units   35} {track_units   30}} [read $channel]]
+    regsub {track_units\s+\d+} [read $channel] {track_units   30} text
     close $channel
     set channel [open $path w]
     puts $channel $text

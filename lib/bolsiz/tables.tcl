@@ -1186,6 +1186,12 @@ proc ::bolsiz::tables::excerpt {from to command} {
         write [file join $to $corner.switch.txt] [cut [file join $from $corner.switch.txt] $command [namespace current]::keep_switch]
     }
     write [file join $to mismatch.txt] [cut [file join $from mismatch.txt] $command {apply {fields {return 1}}}]
+    foreach corner [::bolsiz::corners::names] {
+        foreach part {passive coupling} {
+            write [file join $to $corner.$part.txt] [cut [file join $from $corner.$part.txt] $command {apply {fields {return 1}}}]
+        }
+    }
+    ::bolsiz::passives::load $to [::bolsiz::corners::names]
     return [load $to]
 }
 

@@ -1,0 +1,376 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {sizes corners tables limits spec passives size} {
+    source [file join $root lib bolsiz $library.tcl]
+}
+set cases [file join $root tests cases]
+set excerpt [file join $cases tables]
+set work [file join $root build tests size]
+file delete -force $work
+file mkdir $work
+
+set spec [::bolsiz::spec::load [file join $root specs tha.tcl] $root]
+set tables [::bolsiz::tables::load $excerpt]
+set passives [::bolsiz::passives::load $excerpt [::bolsiz::tables::corners $tables]]
+set context [::bolsiz::size::context $spec $tables $passives]
+set boltzmann 1.380649e-23
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected) ? "near" : "$value, not $expected"}
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# compensation branches, equation (2) of the reference paper
+
+test size-1.1 {alpha is 1/(2 R1) and the branch gm is alpha at unity voltage gain} -body {
+    set result [::bolsiz::size::alpha 400 1]
+    list [near [dict get $result alpha] 1.25e-3 1e-9] [near [dict get $result gm] 1.25e-3 1e-9]
+} -result {near near}
+
+test size-1.2 {a branch voltage gain of 2 halves the branch gm} -body {
+    near [dict get [::bolsiz::size::alpha 400 2] gm] 0.625e-3 1e-9
+} -result near
+
+test size-1.3 {2 alpha R1 is one for unequal resistors in both orders} -body {
+    lmap ohms {250 1000 400} {
+        format %.6f [expr {2*[dict get [::bolsiz::size::alpha $ohms 1] alpha]*$ohms}]
+    }
+} -result {1.000000 1.000000 1.000000}
+
+test size-1.4 {a degeneration resistor of zero fails} -body {
+    ::bolsiz::size::alpha 0 1
+} -returnCodes error -result {size: the degeneration resistor must be positive}
+
+test size-1.5 {a negative branch gain fails} -body {
+    ::bolsiz::size::alpha 400 -1
+} -returnCodes error -result {size: the branch voltage gain must be positive}
+
+# worst-corner pick
+
+test size-2.1 {the greatest of unequal values, in both orders} -body {
+    list [::bolsiz::size::worst {tt 240 ff_hot 260} max] [::bolsiz::size::worst {ff_hot 260 tt 240} max]
+} -result {{ff_hot 260} {ff_hot 260}}
+
+test size-2.2 {the least of unequal values, in both orders} -body {
+    list [::bolsiz::size::worst {tt 52 ss_cold 49} min] [::bolsiz::size::worst {ss_cold 49 tt 52} min]
+} -result {{ss_cold 49} {ss_cold 49}}
+
+test size-2.3 {no value to pick from fails} -body {
+    ::bolsiz::size::worst {} max
+} -returnCodes error -result {size: no value to pick the worst of}
+
+# third harmonic of a static transfer, against c3 a^2 / (4 c1) by hand
+
+test size-3.1 {x + 0.1 x^3 at 0.2 V gives 1e-3} -body {
+    near [::bolsiz::size::third_harmonic {apply {x {expr {$x + 0.1*$x*$x*$x}}}} 0.2] 1e-3 1e-6
+} -result near
+
+test size-3.2 {a compressive cubic gives the same magnitude} -body {
+    near [::bolsiz::size::third_harmonic {apply {x {expr {2*$x - 0.2*$x*$x*$x}}}} 0.2] 1e-3 1e-6
+} -result near
+
+test size-3.3 {an even term does not show as a third harmonic} -body {
+    format %.3g [::bolsiz::size::third_harmonic {apply {x {expr {$x + 0.3*$x*$x}}}} 0.2]
+} -result 0
+
+test size-3.4 {a transfer with no gain fails} -body {
+    ::bolsiz::size::third_harmonic {apply {x {expr {0.0}}}} 0.2
+} -returnCodes error -result {size: a transfer with no gain}
+
+# G floor in hold: resistor current equals the square-law sink in triode
+
+test size-4.1 {the floor balances the two currents} -body {
+    set floor [::bolsiz::size::hold_floor 0.85 13000 100e-6 0.13]
+    set resistor [expr {(0.85 - $floor)/13000}]
+    set sink [expr {100e-6*(2*$floor/0.13 - pow($floor/0.13, 2))}]
+    list [near $sink $resistor 1e-6] [expr {$floor > 0.04 && $floor < 0.06}]
+} -result {near 1}
+
+test size-4.2 {a drop too small to leave saturation ends at the overdrive} -body {
+    near [::bolsiz::size::hold_floor 0.85 100 100e-6 0.13] 0.13 1e-6
+} -result near
+
+# kT/C of the hold capacitor by hand: sqrt(2 k T / C) with the follower's
+# gamma and gain at one and no sink, buffer or output term
+
+proc stub_noise {corner kelvin} {
+    set stub $::context
+    dict set stub corners $corner $kelvin
+    set unit [dict create model nfet_01v8 w 4 l 1 current 10e-6]
+    set core [dict create capacitors [list $corner 1e-12] current 0 unit $unit \
+        corners [list $corner [dict create gain 1.0 gm 1e-3 bandwidth 1e9 point {gamma 1.0}]]]
+    set output [dict create loads [list $corner 1e30] current 0 unit $unit \
+        corners [list $corner [dict create gain 1.0 gm 1e-3 point {gamma 1.0}]]]
+    return [::bolsiz::size::noise_terms $stub $corner 0 $core $output]
+}
+
+test size-5.1 {kT/C at 27 degrees C on 1 pF: 91.0 uV differential} -body {
+    set terms [stub_noise tt 300.15]
+    list [near [dict get $terms hold] [expr {sqrt(2*$boltzmann*300.15/1e-12)}] 1e-6] [near [dict get $terms hold] 91.0e-6 0.005]
+} -result {near near}
+
+test size-5.2 {kT/C at 125 degrees C on 1 pF: 105 uV differential} -body {
+    near [dict get [stub_noise ss_hot 398.15] total] 104.8e-6 0.005
+} -result near
+
+# budget rows: a limit 1% past the predicted figure of the committed design
+
+set committed [::bolsiz::sizes::load [file join $root sizes tha.tcl]]
+set predicted [dict get $committed predicted]
+set figures [dict create \
+    noise_uv [list ff_hot [dict get $predicted noise_uv]] \
+    supply_ma [list tt [dict get $predicted supply_ma]] \
+    offset_mv [list tt [dict get $predicted offset_mv]] \
+    sfdr_db [list ss_cold [dict get $predicted sfdr_db]] \
+    feedthrough_db [list ff_hot [dict get $predicted feedthrough_db]]]
+set locked [dict get $spec limits]
+
+proc moved {row side factor} {
+    set limits $::locked
+    set rows [dict get $limits spec]
+    set index 0
+    foreach entry $rows {
+        if {[dict get $entry name] eq $row} {
+            set figure [lindex [dict get $::figures [dict get {hold_noise noise_uv supply_current supply_ma offset offset_mv sfdr sfdr_db feedthrough feedthrough_db} $row]] 1]
+            dict set entry $side [expr {$figure*$factor}]
+            lset rows $index $entry
+        }
+        incr index
+    }
+    dict set limits spec $rows
+    return $limits
+}
+
+proc met {row limits} {
+    foreach entry [::bolsiz::size::budget $::figures $limits] {
+        if {[dict get $entry row] eq $row} {
+            return [dict get $entry met]
+        }
+    }
+    error "no budget row $row"
+}
+
+set number 0
+foreach {row side tighter looser} {
+    hold_noise max 0.99 1.01
+    supply_current max 0.99 1.01
+    offset max 0.99 1.01
+    sfdr min 1.01 0.99
+    feedthrough max 1.01 0.99
+} {
+    incr number
+    test size-6.$number "$row 1% tighter than the design reaches fails, 1% looser passes" -body {
+        list [met $row [moved $row $side $tighter]] [met $row [moved $row $side $looser]]
+    } -result {0 1}
+}
+
+test size-6.6 {the budget's worst corner follows unequal values in both orders} -body {
+    set first [dict replace $figures noise_uv {ss_hot 240 ff_hot 260}]
+    set second [dict replace $figures noise_uv {ff_hot 240 ss_hot 260}]
+    lmap set [list $first $second] {
+        set row [lindex [::bolsiz::size::budget $set $locked] 0]
+        list [dict get $row corner] [dict get $row value]
+    }
+} -result {{ff_hot 260} {ss_hot 260}}
+
+test size-6.7 {a missing predicted figure fails} -body {
+    ::bolsiz::size::budget [dict remove $figures offset_mv] $locked
+} -returnCodes error -result {size: no predicted figure offset_mv}
+
+test size-6.8 {a predicted figure that is not a number fails} -body {
+    ::bolsiz::size::budget [dict replace $figures sfdr_db {tt 5x}] $locked
+} -returnCodes error -result {size: predicted figure sfdr_db at tt is not a number: 5x}
+
+# the specification file and the limits it reads
+
+test size-7.1 {a limit changed in a copy of the limits file is what the step reads} -body {
+    set moved [::bolsiz::spec::load [file join $cases sizing noise200.tcl] $root]
+    set other [::bolsiz::size::context $moved $tables $passives]
+    list [format %.6g [::bolsiz::size::target $context noise_limit]] [format %.6g [::bolsiz::size::target $other noise_limit]]
+} -result {0.00025 0.0002}
+
+test size-7.2 {a limits file of another kit fails} -body {
+    set wrong [::bolsiz::spec::load [file join $root specs tha.tcl] $root [file join $cases sizing limits_nokit.toml]]
+    ::bolsiz::size::context $wrong $tables $passives
+} -returnCodes error -result {size: the limits file names the kit nokit, and the device tables are of sky130}
+
+test size-7.3 {a missing target is named} -body {
+    ::bolsiz::spec::parse [regsub -line {^gain 1$} [read_text [file join $root specs tha.tcl]] ""]
+} -returnCodes error -result {spec: missing entry gain}
+
+test size-7.4 {a garbled target is named} -body {
+    ::bolsiz::spec::parse [regsub -line {^gain 1$} [read_text [file join $root specs tha.tcl]] "gain 1x"]
+} -returnCodes error -result {spec: gain is not a number: 1x}
+
+test size-7.5 {an enhancement device as the follower is refused} -body {
+    ::bolsiz::spec::parse [string map [list "follower \{model nfet_03v3_nvt" "follower \{model nfet_01v8"] [read_text [file join $root specs tha.tcl]]]
+} -returnCodes error -result {spec: design follower model names no device this step can size: nfet_01v8}
+
+test size-7.6 {a target outside its range is named} -body {
+    ::bolsiz::spec::parse [regsub -line {^    input_cycles 31$} [read_text [file join $root specs tha.tcl]] "    input_cycles 40"]
+} -returnCodes error -result {spec: the input lies above half the sample rate}
+
+test size-7.7 {a missing specification file fails} -body {
+    ::bolsiz::spec::load [file join $cases sizing nothing.tcl] $root
+} -returnCodes error -match glob -result {spec: cannot read *nothing.tcl}
+
+test size-7.8 {a missing limits file fails} -body {
+    ::bolsiz::spec::load [file join $root specs tha.tcl] $root [file join $cases sizing nothing.toml]
+} -returnCodes error -match glob -result {limits: cannot read *nothing.toml}
+
+# passive tables
+
+proc damaged {name edit} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file copy $::excerpt $folder
+    set path [file join $folder tt.passive.txt]
+    write_text $path [{*}$edit [read_text $path]]
+    return $folder
+}
+
+test size-8.1 {a missing passive table is named} -body {
+    set folder [file join $work missing]
+    file delete -force $folder
+    file copy $excerpt $folder
+    file delete [file join $folder ss_hot.coupling.txt]
+    ::bolsiz::passives::load $folder {tt ss_hot}
+} -returnCodes error -match glob -result {passives: cannot read *missing/ss_hot.coupling.txt}
+
+test size-8.2 {a garbled passive line is named with its line} -body {
+    ::bolsiz::passives::load [damaged garbled {apply {text {regsub {(resistor res_high_po_2p85 0 1 )\S+} $text {\1 4o5}}}}] {tt}
+} -returnCodes error -match glob -result {passives: *garbled/tt.passive.txt line * '4o5' is not a number}
+
+test size-8.3 {a short passive line is named with its line} -body {
+    ::bolsiz::passives::load [damaged short {apply {text {regsub {(capacitor cap_mim_m3_1 5 5) \S+} $text {\1}}}}] {tt}
+} -returnCodes error -match glob -result {passives: *short/tt.passive.txt line *: 4 fields, not 5}
+
+test size-8.4 {a resistor length and its value invert each other} -body {
+    set ohms [::bolsiz::passives::resistance $passives ss_hot res_high_po_0p35 12]
+    near [::bolsiz::passives::length $passives ss_hot res_high_po_0p35 $ohms] 12 1e-9
+} -result near
+
+test size-8.5 {a coupling outside the tabled gate drops fails} -body {
+    ::bolsiz::passives::coupling $passives tt nfet_03v3_nvt 0.9 0.5 -0.95 follower
+} -returnCodes error -result {passives: gate drop -0.95 lies outside -0.8 to 0}
+
+test size-8.6 {a run log with a value missing fails} -body {
+    set log [write_text [file join $work short.log] "resistor res_high_po_0p35 0 2 2000\n"]
+    ::bolsiz::passives::tables tt $log $work
+} -returnCodes error -match glob -result {passives: the passive run at tt printed 1 values and 0 couplings, not * and *}
+
+# rows that miss their limit, against the pending list
+
+set failing [dict create rows [list [dict create row hold_noise met 0 value 284 unit uV corner ff_hot sense max bound 250] \
+    [dict create row sfdr met 1 value 55 unit dB corner ss_cold sense min bound 48]]]
+
+test size-9.1 {an unmet row that is not listed is an error naming it} -body {
+    ::bolsiz::size::verdict $failing {tha:spec:offset} tha
+} -returnCodes error -result {size: infeasible, row hold_noise binds: predicted 284 uV at ff_hot against max 250}
+
+test size-9.2 {an unmet row that is listed is returned} -body {
+    lindex [::bolsiz::size::verdict $failing {tha:spec:hold_noise} tha] 0
+} -result hold_noise
+
+test size-9.3 {a missing pending list fails} -body {
+    ::bolsiz::size::pending [file join $cases sizing nothing]
+} -returnCodes error -match glob -result {size: cannot read the pending list *nothing}
+
+# the committed sizes and the rows that take their bounds from the sizing
+
+test size-10.1 {the committed sizes name their generator on the first line} -body {
+    string match "# written by bolsiz size from specs/tha.tcl;*" [lindex [split [read_text [file join $root sizes tha.tcl]] \n] 0]
+} -result 1
+
+test size-10.2 {the sampler's bandwidth floor is the memory budget of the specification} -body {
+    set limits [::bolsiz::limits::load [file join $root signoff tha.toml]]
+    set floor [expr {[::bolsiz::size::memory_floor $context]*1e-9}]
+    list [format %.3f $floor] [::bolsiz::limits::bound $limits sampler_track_bandwidth min]
+} -result {0.199 0.199}
+
+test size-10.3 {alpha of the committed sizes by hand from the tt resistor table} -body {
+    set rows {}
+    foreach line [split [read_text [file join $root build tables tt.passive.txt]] \n] {
+        if {[lindex $line 0] eq "resistor" && [lindex $line 1] eq "res_high_po_2p85"} {
+            lappend rows [lindex $line 3] [lindex $line 4]
+        }
+    }
+    lassign $rows l0 r0 l1 r1
+    set length [dict get $committed inbuf degeneration l]
+    set ohms [expr {$r0 + ($r1 - $r0)*($length - $l0)/($l1 - $l0)}]
+    near [dict get $committed comp alpha_ms] [expr {1e3/(2*$ohms)}] 0.001
+} -result near
+
+test size-10.4 {a number that would print with an exponent is refused} -body {
+    ::bolsiz::size::number 1.5e-7
+} -returnCodes error -result {size: a size or figure of 1.5e-7 cannot be written plainly}
+
+# bolsiz size on moved specifications, against their expected outcomes
+
+proc outcome {name} {
+    set out [file join $::work $name]
+    set status [catch {exec [info nameofexecutable] [file join $::root bin bolsiz] size \
+        [file join $::cases sizing $name.tcl] --out $out 2>@1} output]
+    set written [file join $out $name.tcl]
+    set sizes [expr {[file exists $written] ? [::bolsiz::sizes::parse [read_text $written]] : {}}]
+    set misses {}
+    foreach line [split [read_text [file join $::cases sizing $name.expected]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set rest [lrange $line 1 end]
+        switch -- [lindex $line 0] {
+            status {
+                if {$status != $rest} {
+                    lappend misses "status $status, not $rest"
+                }
+            }
+            says {
+                if {[string first [join $rest { }] $output] < 0} {
+                    lappend misses "does not say '[join $rest { }]'"
+                }
+            }
+            size {
+                set value [::bolsiz::sizes::lookup $sizes [lrange $rest 0 end-1]]
+                if {$value != [lindex $rest end]} {
+                    lappend misses "[join [lrange $rest 0 end-1] { }] is $value, not [lindex $rest end]"
+                }
+            }
+            default {
+                lappend misses "unknown line '$line'"
+            }
+        }
+    }
+    if {$status && [file exists $written]} {
+        lappend misses "sizes written although the step failed"
+    }
+    return $misses
+}
+
+test size-11.1 {a hold noise limit of 200 uV names hold_noise and writes nothing} -body {
+    outcome noise200
+} -result {}
+
+test size-11.2 {a sample rate of 250 MS/s names sfdr at the track switch} -body {
+    outcome rate250
+} -result {}
+
+test size-11.3 {limits of 330 uV and 12 mV give new sizes that meet every row} -body {
+    outcome noise330
+} -result {}
+
+cleanupTests
