@@ -789,8 +789,8 @@ proc ::bolsiz::size::supply {context buffer core output hold_units} {
 
 # one pass at a fixed level over the hold and load capacitor counts: the
 # least supply current that meets the noise target; failing that, the noise
-# limit; failing that, the quietest design within the supply limit, which then
-# misses its noise row
+# limit; failing that, the quietest design within the supply target, which
+# then misses its noise row but keeps the supply row's margin
 proc ::bolsiz::size::search {context level} {
     foreach bound [list [target $context noise_target] [target $context noise_limit]] {
         set pass [search_at $context $level $bound]
@@ -800,7 +800,7 @@ proc ::bolsiz::size::search {context level} {
     }
     set quietest [dict get $pass quietest]
     if {$quietest eq ""} {
-        infeasible hold_noise "no design of [join [choice $context hold_cap_units] {, }] hold and [join [choice $context load_cap_units] {, }] load capacitor units stays within [format %.2f [expr {[target $context supply_limit]*1e3}]] mA ([string map {{size: } {}} [dict get $pass reason]])"
+        infeasible hold_noise "no design of [join [choice $context hold_cap_units] {, }] hold and [join [choice $context load_cap_units] {, }] load capacitor units stays within [format %.2f [expr {[target $context supply_target]*1e3}]] mA ([string map {{size: } {}} [dict get $pass reason]])"
     }
     return [dict remove $quietest noise]
 }
@@ -829,7 +829,7 @@ proc ::bolsiz::size::search_at {context level bound} {
                 }
                 if {$current <= [target $context supply_limit]} continue
             }
-            set capped [buffer_capped $context $level $core $output [target $context supply_limit]]
+            set capped [buffer_capped $context $level $core $output [target $context supply_target]]
             if {$capped eq ""} continue
             set noise [lindex [worst [dict get $capped noise] max] 1]
             if {$quietest eq "" || $noise < [dict get $quietest noise]} {
@@ -1484,7 +1484,7 @@ proc ::bolsiz::size::report_text {context result source} {
     set lines [list "# written by bolsiz size from $source" ""]
 
     lappend lines "input buffer"
-    lappend lines "  gain R2/R1                 [target $context gain], load [dict get $resistors model] L = [dict get $resistors length] um, degeneration L = [dict get $resistors source_length] um"
+    lappend lines "  gain R2/R1                 [target $context gain], load [dict get $resistors model] L = [number [dict get $resistors length]] um, degeneration L = [number [dict get $resistors source_length]] um"
     lappend lines "  R2 (ohm)                   [by_corner [dict get $resistors corners] load 1 %.0f]"
     lappend lines "  level (V)                  [format %.3f [dict get $best level]] at tt; [by_corner [dict get $resistors corners] level 1 %.3f]"
     lappend lines "  tail current               [dict get $buffer units] units, [format %.0f [expr {[dict get $buffer current]*1e6}]] uA a side"
@@ -1534,7 +1534,7 @@ proc ::bolsiz::size::report_text {context result source} {
     }
     lappend lines "  switch HD3 (dB)            [join $cells {, }]  (at most -[choice $context switch_sfdr_db])"
     lappend lines "  C_G (fF)                   [by_corner [dict get $rest switch] gate_cap 1e15 %.0f]"
-    lappend lines "  hold sink                  [dict get $rest hold_units] units, R_G [choice $context hold_resistor model] L = [dict get $rest hold_length] um"
+    lappend lines "  hold sink                  [dict get $rest hold_units] units, R_G [choice $context hold_resistor model] L = [number [dict get $rest hold_length]] um"
     lassign [dict get $rest hold_index] index corner slew tau
     lappend lines "  hold slew index (ps)       [format %.0f [expr {$index*1e12}]] at $corner, slew [format %.0f [expr {$slew*1e12}]] ps, R_G C_G [format %.0f [expr {$tau*1e12}]] ps  (at most [choice $context hold_index_ps])"
     lappend lines "  G floor in hold (V)        [by_corner $corners gate_floor 1 %.3f]"
