@@ -33,17 +33,17 @@ First review
      - The noise budget lay below the physical floor at 125 degrees C.
      - serious
      - Lower R, 0.5 pF of output capacitance, a 0.45 GHz track bandwidth, noise and current solved together by the sizing step.
-     - The ``noise`` bench, the kT/C comparison and the infeasible-specification test. None is built yet. The sampler figure ``track_bw_ghz`` reads 0.22 to 0.41 GHz after extraction, below the plan's 0.45 GHz, and has no row yet.
+     - The sizing step solves noise and current together (doc/sizing.rst) and predicts 313 uV at 3.57 mA, so the row stands unmet and listed (Z-1). The kT/C comparison is tests/size.test (size-5), and the infeasible specification tests/cases/sizing/noise200.tcl (size-11.1). The track bandwidth is now sized from a 5% memory floor, and the row ``sampler_track_bandwidth`` holds it. The ``noise`` bench is not built yet.
    * - DR-4
      - Short native followers ran out of headroom at ff hot.
      - serious
      - A long sampler follower (L = 0.9 um) and a short output follower, both on VDDA.
-     - The sampler follower is drawn at L = 0.9 um. Its track Vgs of 0.30 to 0.40 V is given in doc/tha.rst. The headroom checks of the sizing step and ``sfdr`` at ff hot are not built yet.
+     - The sizing step solves H at every corner from the tables with the source-bulk axis and checks the track sink's room below the trough of H (332 mV at worst) and the output sink's (331 mV), and M1 and the tails at every corner (build/sizes/tha.report). ``sfdr`` at ff hot is not built yet.
    * - DR-5
      - With 0.35 V across R2 the compensation branches have nothing to cancel.
      - serious
      - The sizing step chooses the drop from the binding rows and prints both third-harmonic figures.
-     - The buffer level chosen for the sampler (0.85 V) sets a drop near 0.35 V, so the fault ``comp_quartered`` is predicted to be missed (doc/tha.rst). The ``comp`` bench and the fault need the input buffer, not built yet.
+     - The sizing step puts the level at 0.86 V (a drop of 0.34 V) from M1's margin and prints the buffer's third harmonic off, on and quartered at every corner: -62.8 to -69.5 dB off, so ``comp_quartered`` is predicted to be missed (SFDR 53.3 dB at worst against 48 dB). The ``comp`` bench and the fault need the input buffer, not built yet.
    * - DR-6
      - Regenerative stages have no valid static noise point.
      - serious
@@ -68,7 +68,7 @@ First review
      - The offset budget left no room for a 40-sample estimate.
      - minor
      - A design target of 8.4 mV.
-     - The ``offset`` bench and the Pelgrom comparison test. Not built yet.
+     - The Pelgrom comparison is tests/tables_compare.test. The sizing step's offset budget predicts 10.96 mV against the 8.4 mV target and the 10 mV row, so the row stands unmet and listed (Z-2). The ``offset`` bench is not built yet.
    * - DR-11
      - The model was written after the run that judges it.
      - minor
@@ -153,7 +153,7 @@ Sampler
    * - S-4
      - Because G rests on the sink's floor in hold, it carries only 9 to 14% of the input, and the follower's coupling reaches H about 18 dB lower than the plan assumed. Without C_FF the feedthrough is -52.2 dB at worst, which meets -50 dB, so the fault ``ff_cap_removed`` is not caught (fault run of the sign-off of commit 64e8aaa).
      - minor
-     - None. The replica still gains 22 dB of margin, and the design is not weakened to make the fault visible. The fault stays planted and listed as a miss.
+     - None. The replica still gains 22 dB of margin, and the design is not weakened to make the fault visible. The fault stays planted and listed as a miss. With the sizes of the sizing step G carries 3 to 5% of the input, and without C_FF the feedthrough is -60.8 dB at worst (sign-off run of .ci/run on commit f6fec43).
      - The fault ``ff_cap_removed`` against ``sampler_feedthrough``, listed in signoff/pending.
    * - S-5
      - xschem takes the port order of a netlist from the cell's symbol when one exists, so a symbol drawn with another pin order reorders the ports and silently miswires the bench.
@@ -163,8 +163,8 @@ Sampler
    * - S-6
      - No sampler row sees the track bandwidth or gain. Two size mutations, the track sink at 18 units instead of 35 and the follower at 4 devices instead of 9, passed every sampler row after extraction, while the first took the extracted SFDR from 57.5 to 43.2 dB at ss cold.
      - serious
-     - The sampler bench prints ``track_gain`` and ``track_bw_ghz`` at every corner, from the held and input tones of the same fit (doc/tha.rst, Size mutations). Their rows are to take their bounds from the budget of the sizing step, which is not built yet.
-     - The pending rows ``bolsiz:survivor:track_units_18`` and ``bolsiz:survivor:follower_m4``.
+     - The sampler bench prints ``track_gain`` and ``track_bw_ghz`` at every corner, from the held and input tones of the same fit (doc/tha.rst, Size mutations). The row ``sampler_track_bandwidth`` bounds ``track_bw_ghz`` at 0.199 GHz, the sizing step's memory floor, and the sizing step sizes the track sink for slewing as well.
+     - The faults ``track_sink_halved`` and ``follower_narrowed`` against ``sampler_track_bandwidth``.
 
 Review of the sampler plan
 --------------------------
@@ -187,22 +187,22 @@ Review of the sampler plan
      - The offset row refers the held output to the input by the sample's own gain, and the sampler's track gain is 0.72 to 0.80 (``track_gain``, the held tone over the tone fitted at INP and INN). Dividing the sampler and output-stage terms of the offset budget by that gain (0.85 assumed for the output follower) gives 3 sigma near 10.2 mV, over the 10 mV row and the 8.4 mV target. An output-referred hold noise is flattered by the same gain.
      - serious
      - The offset budget must be redone with the measured stage gains, and the follower and sink areas raised where needed. Hold noise is to be reported at the output and referred to the input.
-     - The ``offset`` and ``noise`` benches, not built yet. Their pending rows carry the rule.
+     - The sizing step's offset budget divides the sampler terms by the buffer gain and the output terms by the buffer and track gains (doc/sizing.rst), and reports the hold noise at the output. The ``offset`` and ``noise`` benches are not built yet, and their pending rows carry the rule.
    * - SR-3
      - The buffer level is VDDA - I0 R2 with a fixed I0, so it moves from 0.78 V (ss hot) to 0.90 V (ff cold) over the resistor corners, while the sampler bench holds it at 0.85 V. At ss hot the input pair's margin Vds - Vdsat falls to 0.075 V, 0.057 V with the hold step, so ss hot binds rather than ff hot. S_G's distortion is somewhat better at ss cold and somewhat worse at ff cold than the bench shows.
      - minor
      - The sampler bench keeps the fixed level that the sampler's plan named. The tha benches will drive the real buffer, and the input buffer is to be judged at ss hot in both phases.
-     - The pending rows of ``sfdr`` and of the input buffer carry the rule.
+     - The sizing step judges M1 at every corner in hold, at the level of each corner (ss hot binds, 53 mV). The sampler bench takes the nominal level of the sizes (0.86 V). The pending rows of ``sfdr`` and of the input buffer carry the rule.
    * - SR-4
      - At 0.875 mA the input pair's tail sinks at ss cold have about 20 mV of margin at the input trough (source at 0.125 V), whichever of 400 um at L = 1 um or 200 um at L = 0.5 um is taken.
      - minor
      - The sizing step must weigh this case in the choice between R2 = 0.4 kOhm at 0.875 mA and 0.54 kOhm at 0.65 mA.
-     - The pending row of the input buffer.
+     - The sizing step widens the pair until the tails keep 20 mV at every corner (21 mV at ss hot, 29 mV at ss cold with 105 um), and takes the tail current from the noise search (0.8 mA, R2 of 428 ohm). build/sizes/tha.report.
    * - SR-5
      - With the pair at 0.875 mA a side, the supply budget sums to about 3.54 mA nominal and 3.84 mA at ff hot, against the 4 mA row.
      - minor
      - The same choice as SR-4. R2 = 0.54 kOhm at 0.65 mA keeps the noise within the row (about 226 uV by the reviewer's sum) and frees 0.45 mA.
-     - The ``supply`` bench, not built yet.
+     - The sizing step's supply budget, 3.57 mA with ideal mirrors (doc/sizing.rst). The ``supply`` bench is not built yet.
    * - SR-6
      - The sampler's SFDR was shown only on the schematic.
      - minor
@@ -220,3 +220,54 @@ Review of the sampler plan
      - The pending row of ``tha`` carries the check.
 
 The reviewer found sound: the cut-off at every corner with the corner-shifted levels (hold leakage at most 19 nA at ss hot), the S_G resistance table, the sink's floor and the buffer step it causes, R_G and its temperature coefficient, the feedthrough margin, the noise of G in hold, power-up with missing phases or bias, and the reading of the hold-droop miss as a replica term.
+
+Sizing step
+-----------
+
+Found while building the sizing step (doc/sizing.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z-1
+     - The kit's models give the sinks and the native followers a drain noise factor of 1.5 to 2.1, against the 2/3 of the plan's budget. With it the hold noise cannot reach 250 uV within the 4 mA supply in this architecture: 313 uV at 3.57 mA with the committed sizes, 249 uV only with 2 pF of C_H at 3.81 mA, which lost the follower's cut-off.
+     - serious
+     - None within the architecture. The sizing step keeps the supply target and reports the row as unmet, listed in signoff/pending with its best figure and the three attempts of doc/sizing.rst.
+     - build/sizes/tha.report; the pending row ``tha:spec:hold_noise``; the ``noise`` bench, not built yet.
+   * - Z-2
+     - The native device's mismatch grows with its length at a given area (9.8 mV um at L = 0.5 um, 12.2 mV um at L = 0.9 um), so the followers' offset terms are 2 mV each and the 3-sigma offset is 10.96 mV.
+     - serious
+     - The offset budget takes the coefficient of the same length, and the step widens the branch pairs and the output follower up to three times. The row stands unmet and listed.
+     - build/sizes/tha.report; the pending row ``tha:spec:offset``.
+   * - Z-3
+     - A quieter sampler sink (gm/ID 6) or a larger C_H with its wider follower let the input step reach H before the follower is cut off: ``hold_step_mv`` rose to 0.89 and 3.7 mV at ff hot after extraction.
+     - serious
+     - The sampler's sink is the tails' unit (gm/ID 12.5), C_H is at most 4 units, and R_G is lengthened by the hold slew index.
+     - The row ``sampler_hold_step`` (0.34 mV at worst in the sign-off of commit f6fec43).
+   * - Z-4
+     - A track bandwidth from C_H alone read 15% above the extracted sampler.
+     - minor
+     - The H wiring estimate is 240 fF, from the extracted sampler, and the prediction takes the pole at G as the bench reads it. It now agrees within 4%.
+     - The comparison table of doc/sizing.rst and the row ``sampler_track_bandwidth``.
+   * - Z-5
+     - The G floor of a square-law sink in triode reads 30 to 60% below the extracted sampler, so the predicted feedthrough is about 4 dB optimistic.
+     - minor
+     - None. The feedthrough has 26 dB of margin after extraction.
+     - The comparison table of doc/sizing.rst.
+   * - Z-6
+     - Interpolating between Vsb curves at a fixed Vgs misses ID/W by 6.8% in weak inversion.
+     - minor
+     - The sizing step looks curves up by ID/W or gm/ID, where the error is within 0.2%.
+     - tests/tables_compare.test, compare-1.3 listed in tests/misses.
+   * - Z-7
+     - ngspice runs a second BSIM4 thread even with OMP_NUM_THREADS=1.
+     - minor
+     - The table decks set ``num_threads=1``, and ``bolsiz study`` writes it into a .spiceinit in each run's folder.
+     - The table decks and lib/bolsiz/study.tcl. Runs of ``signoff`` are outside the project's reach.
+

@@ -56,3 +56,41 @@ The whole of .ci/run, with the package installation, took 2 min 43 s on commit a
      - 23.7
 
 ``make study`` is not part of CI. On eight cores its decks took 2 min 19 s together on commit 64e8aaa, when the SFDR deck still ran the schematic. The SFDR deck on the extracted cell (commit 24beea6) takes 9 min 18 s on its own, the five corners one after another.
+
+Tables and sizing
+-----------------
+
+Since commit f6fec43, ``make test`` builds the device tables first and ``make`` writes the sizes before the netlists. The times below come from ``.ci/run`` on a fresh clone of commit f6fec43 with an empty HOME, pinned to two cores (``taskset -c 0,1``) on an 8-core machine, and from the same clone afterwards for the stages that the CI log does not time.
+
+.. list-table:: CI stages on two cores, commit f6fec43
+   :header-rows: 1
+
+   * - Stage
+     - Command
+     - Time (s)
+   * - Whole CI, with the package installation
+     - ``.ci/run``
+     - 352
+   * - Device tables, five corners and the mismatch run, two jobs
+     - ``bin/bolsiz tables --jobs 2`` (in ``make test``)
+     - 84.9
+   * - Tests
+     - ``tclsh tests/all.tcl``
+     - 47.5
+   * - Sizing
+     - ``bin/bolsiz size specs/tha.tcl``
+     - 4.5
+   * - Netlist and layout
+     - ``make netlist layout``
+     - 0.9
+   * - Sign-off, of which drc, lvs, pex
+     - ``signoff run signoff/tha.toml``
+     - 10, 2, 2
+   * - of which the sampler bench, five corners
+     - check ``spec``
+     - 52
+   * - of which three faults, each rebuilt from the sizes
+     - check ``faults``
+     - 118
+
+Unpinned on the same machine with other work running, the tables took 37.6 s with two jobs and the sizing step 11 s.

@@ -154,7 +154,7 @@ In hold, the follower couples G into H through its gate-source capacitance, most
 First-cut sizes
 ~~~~~~~~~~~~~~~
 
-The sizes are held in sizes/tha.tcl, which the schematic, the layout generator and the benches read.
+The first cut, below, was sized by hand and by the study decks. Since commit f6fec43 the sizes are written by ``bolsiz size`` (Sizes from the sizing step, below), and the figures of this section and the next two name the first cut's runs.
 
 .. list-table:: First-cut sizes of ``tha_sampler`` (each side)
    :header-rows: 1
@@ -201,13 +201,13 @@ The track bandwidth is gm / (2 pi C_H), with gm / ID of 5.0 to 8.1 for the follo
 Sampler bench
 ~~~~~~~~~~~~~
 
-The bench ``sampler`` (benches/sampler.sp) drives the extracted cell from an ideal level of 0.85 V with 0.2 Vpp per side at 96.875 MHz behind R2, with ideal 1.8 V phases at 200 MHz (50 ps edges, 100 ps gap). It runs three parts.
+The bench ``sampler`` (benches/sampler.sp) drives the extracted cell from an ideal level (the ``plan`` level of the sizes, 0.86 V since commit f6fec43, 0.85 V before) with 0.2 Vpp per side at 96.875 MHz behind R2, with ideal 1.8 V phases at 200 MHz (50 ps edges, 100 ps gap). It runs three parts.
 
 * Track switch resistance. With IBIAS lowered to 1 uA and PHIT and PHIH both high, the small I_H flows through S_G and R_G. R_G is measured with PHIT low and removed from the parallel pair. ``sg_ron_ratio_18`` and ``sg_ron_ratio_12`` are the largest over the smallest on-resistance at five levels over the swing, with PHIT at 1.8 V and at 1.2 V. ``sg_ron_max_18_ohm`` is the largest with 1.8 V and ``sg_ron_min_12_kohm`` the smallest with 1.2 V. Where S_G is off, its resistance is floored at 10^4 R_G, so ``sg_ron_ratio_12`` is a lower bound there.
 * Feedthrough. The clock is stopped in track for two input periods, then PHIT falls once and the clock stays in hold. The differential hold voltage is fitted at the input frequency with a quadratic drift removed, over two input periods ending 1 ns before the edge and two starting 3 ns after it (benches/sampler_post.py). ``feedthrough_db`` is the hold tone over the track tone. Because H is held by a real sampling edge, it sits at its true held voltage. The differential input at INP and INN, on the sampler's side of R2, is fitted in the same track window by the same fit. ``track_gain`` is the held tone over this input tone, and ``track_bw_ghz`` is f_in / tan(lag), where lag is the phase of the held tone behind the input tone, which equals the track bandwidth when the track path has one pole. The post-processing fails when the held tone leads the input or lags it by 90 degrees or more, and it takes an input tone below 1 uV as missing.
 * Hold phase. The clock runs with INP at the trough and INN at the peak. ``buffer_step_mv`` is the larger move of INP or INN between late track and late hold. In the fifth hold phase the inputs step by the full swing (to peak and trough) as PHIH rises. ``hold_droop_mv`` is the move of HP - HN from the middle of the PHIH rise to the middle of its fall in that phase, ``hold_settle_mv`` the same in the fourth phase without the step, and ``hold_step_mv`` their difference, which is the part caused by the step. ``hold_leak_mv`` is the move over the last 1 ns of the fifth phase.
 
-The four bounds stand once, as rows of signoff/tha.toml judged at every corner. The specification's own rows are about the whole tha, so these rows carry the sampler's names.
+The bounds stand once, as rows of signoff/tha.toml judged at every corner. The specification's own rows are about the whole tha, so these rows carry the sampler's names.
 
 .. list-table:: Sampler rows (signoff/tha.toml)
    :header-rows: 1
@@ -232,6 +232,10 @@ The four bounds stand once, as rows of signoff/tha.toml judged at every corner. 
      - ``hold_step_mv``
      - at most 0.8 mV
      - the follower stays cut off when the input steps
+   * - ``sampler_track_bandwidth``
+     - ``track_bw_ghz``
+     - at least 0.199 GHz
+     - the memory floor of the sizing step, ln(1/0.05)/(2 pi 2.4 ns) (doc/sizing.rst)
 
 Results
 ~~~~~~~
@@ -401,7 +405,7 @@ For the same reason the stretch row ``comp_sfdr_gain`` (about 10 dB) is predicte
 Size mutations
 ~~~~~~~~~~~~~~
 
-Two sizes drawn at random were changed one at a time and run through layout, extraction and the sampler bench: the track sink at 18 units instead of 35 (``track_units``) and the follower at 4 devices instead of 9 (``follower m``). Each was run with ``make netlist layout SIZES=FILE`` and ``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` in a separate clone of commit 893e807, with FILE a copy of sizes/tha.tcl that differs in the one value. Both pass every sampler row, so they stand in signoff/pending as survivors.
+Two sizes drawn at random were changed one at a time and run through layout, extraction and the sampler bench: the track sink at 18 units instead of 35 (``track_units``) and the follower at 4 devices instead of 9 (``follower m``). Each was run with ``make netlist layout SIZES=FILE`` and ``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` in a separate clone of commit 893e807, with FILE a copy of sizes/tha.tcl that differs in the one value. Both passed every sampler row that existed then. The row ``sampler_track_bandwidth`` now bounds ``track_bw_ghz`` at 0.199 GHz, and both mutations are planted as faults of the sizing step's output (Sizes from the sizing step, below).
 
 .. list-table:: Track figures of the built sampler and the two mutations, after extraction
    :header-rows: 1
@@ -461,3 +465,180 @@ The smaller track sink lowers the bandwidth by 22 to 24% at every corner but the
 In the SFDR study of the extracted sampler with 1.8 V phases (``bolsiz study benches/study/sampler_sfdr.sp`` after ``signoff extract signoff/tha.toml tha_sampler``, in the same clones), the smaller track sink gives 43.2 to 49.7 dB against 57.5 to 65.9 dB built, below the 48 dB of ``spec:sfdr`` at tt, ss cold and ss hot. The smaller follower gives 58.7 to 64.9 dB, with a held amplitude 7 to 21% lower.
 
 A bound of 0.19 GHz on ``track_bw_ghz`` at every corner is met by the built sampler with 15% to spare at ss hot and catches both mutations, the smaller track sink at ss hot only. A bound on ``track_gain`` can separate the smaller track sink by at most 3.5%, between 0.700 and 0.725 at ss hot. No row bounds these figures yet, because the bounds are to come from the budget of the sizing step.
+
+Sizes from the sizing step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From commit f6fec43 on, sizes/tha.tcl is written by ``bolsiz size specs/tha.tcl`` (doc/sizing.rst) and every sampler size follows a rule of that step. The table gives each size against the first cut.
+
+.. list-table:: Sampler sizes, first cut and sizing step (each side)
+   :header-rows: 1
+
+   * - Device
+     - First cut
+     - Sizing step
+     - Rule
+   * - C_H
+     - 4 units
+     - 4 units
+     - noise and supply searched together, at most 4 units (design review Z-3)
+   * - Track sink
+     - 35 units
+     - 39 units
+     - bandwidth over the 5% memory floor at every corner, and at most a quarter of the track phase slewing a full-swing step
+   * - MF follower
+     - 9 x 4 um
+     - 10 x 4 um
+     - gm/ID of 6.5 at tt at the track sink's current
+   * - MX replica
+     - 4 x 4 um
+     - 4 x 4 um
+     - least coupling residual over corners, hold levels and gate drops
+   * - S_G
+     - 8 x 5 um
+     - 9 x 5 um
+     - third harmonic of its resistance curvature below -64 dB at every corner
+   * - Hold sink
+     - 10 units
+     - 9 units
+     - I_H R2 below 50 mV at every corner, with R2 of 428 ohm at tt (the buffer's load from the noise search)
+   * - R_G
+     - 12 um
+     - 32 um
+     - drop past the level at every corner, then the hold slew index at most 300 ps
+   * - MT, MD steering
+     - 2 x 5 um
+     - 3 x 5 um
+     - drop at the sink current below 50 mV at the lowest H
+   * - Sink unit
+     - 4 um x 1 um
+     - 4 um x 1 um
+     - the tails' unit, gm/ID 12.5 at tt
+   * - Buffer level, R2
+     - 0.85 V, L = 2.3 um
+     - 0.86 V, L = 2.5 um
+     - lowest level at which M1 keeps 50 mV in hold at every corner; R2 from the tail current
+
+The sampler bench takes the new level and R2 (benches/sampler.sp). After extraction, every sampler row that the first cut met is still met (sign-off run of .ci/run on commit f6fec43, ``signoff run signoff/tha.toml``). The layout grows from 8683 um2 to 12165 um2, mostly for the longer R_G.
+
+.. list-table:: Sampler bench after extraction, sizes of the sizing step
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``feedthrough_db``
+     - -79.8
+     - -83.1
+     - -80.2
+     - -79.0
+     - -76.2
+   * - ``buffer_step_mv``
+     - 11.9
+     - 12.4
+     - 12.0
+     - 11.7
+     - 11.3
+   * - ``hold_droop_mv`` (bound missed)
+     - 7.66
+     - 7.20
+     - 6.72
+     - 7.97
+     - 7.59
+   * - ``hold_step_mv``
+     - 0.15
+     - 0.08
+     - 0.34
+     - 0.05
+     - 0.33
+   * - ``hold_leak_mv``
+     - 0.02
+     - 0.01
+     - 0.11
+     - 0.01
+     - 0.13
+   * - ``hold_settle_mv``
+     - 7.81
+     - 7.28
+     - 7.06
+     - 8.02
+     - 7.92
+   * - ``pedestal_mv``
+     - 8.52
+     - 7.91
+     - 7.37
+     - 9.39
+     - 8.75
+   * - ``track_gain``
+     - 0.775
+     - 0.789
+     - 0.733
+     - 0.800
+     - 0.753
+   * - ``track_bw_ghz``
+     - 0.325
+     - 0.342
+     - 0.236
+     - 0.438
+     - 0.302
+   * - ``sg_ron_ratio_18``
+     - 2.75
+     - 5.59
+     - 2.71
+     - 2.61
+     - 1.96
+   * - ``hold_gate_v``
+     - 0.029
+     - 0.023
+     - 0.031
+     - 0.028
+     - 0.037
+   * - ``hold_gate_ratio``
+     - 0.037
+     - 0.030
+     - 0.039
+     - 0.037
+     - 0.048
+
+The longer R_G lowers G's floor in hold from 0.06 to 0.09 V to 0.02 to 0.04 V, and the share of the input on G from 9 to 14% to 3 to 5%, so the feedthrough gains 0.7 to 4.7 dB. The hold-phase settling move, a gain term from the replica's inversion charge, is unchanged, and ``sampler_hold_droop`` stays a listed miss.
+
+The two size mutations of the first cut are planted as faults of the sizing step's output (tests/faults/track_sink_halved.patch and follower_narrowed.patch, built with ``make sizes netlist layout``), and the row ``sampler_track_bandwidth`` catches both in the same sign-off run. The fault ``ff_cap_removed`` is still missed, because G carries less of the input than before.
+
+.. list-table:: Faults after extraction (``track_bw_ghz`` in GHz, ``feedthrough_db`` in dB)
+   :header-rows: 1
+
+   * - Fault
+     - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Outcome
+   * - ``track_sink_halved`` (19 units)
+     - ``track_bw_ghz``
+     - 0.245
+     - 0.257
+     - 0.181
+     - 0.330
+     - 0.231
+     - caught at ss hot
+   * - ``follower_narrowed`` (4 devices)
+     - ``track_bw_ghz``
+     - 0.186
+     - 0.196
+     - 0.134
+     - 0.249
+     - 0.170
+     - caught at tt, ss cold, ss hot and ff hot
+   * - ``ff_cap_removed``
+     - ``feedthrough_db``
+     - -65.3
+     - -68.9
+     - -64.8
+     - -64.7
+     - -60.8
+     - missed, listed

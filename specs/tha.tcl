@@ -29,8 +29,6 @@ design {
     offset_share 0.84
     sfdr_margin_db 6
     supply_share 0.9
-    hold_noise_share 0.5
-    output_noise_share 0.48
     track_memory 0.05
     bandwidth_margin 0.1
     slew_share 0.25

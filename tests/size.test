@@ -226,6 +226,10 @@ test size-7.6 {a target outside its range is named} -body {
     ::bolsiz::spec::parse [regsub -line {^    input_cycles 31$} [read_text [file join $root specs tha.tcl]] "    input_cycles 40"]
 } -returnCodes error -result {spec: the input lies above half the sample rate}
 
+test size-7.9 {a capacitor count that is not a whole number is named} -body {
+    ::bolsiz::spec::parse [string map {{hold_cap_units {2 4}} {hold_cap_units {2 4.5}}} [read_text [file join $root specs tha.tcl]]]
+} -returnCodes error -result {spec: design hold_cap_units holds 4.5, not a count of 0 to 64}
+
 test size-7.7 {a missing specification file fails} -body {
     ::bolsiz::spec::load [file join $cases sizing nothing.tcl] $root
 } -returnCodes error -match glob -result {spec: cannot read *nothing.tcl}

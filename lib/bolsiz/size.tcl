@@ -1490,6 +1490,8 @@ proc ::bolsiz::size::report_text {context result source} {
     lappend lines "  tail current               [dict get $buffer units] units, [format %.0f [expr {[dict get $buffer current]*1e6}]] uA a side"
     set point [pair_point $context tt [dict get $buffer width] [dict get $buffer current] [target $context common_mode]]
     lappend lines "  pair                       [dict get $buffer width] um at L = [choice $context pair l] um, gm/ID [format %.1f [dict get $point gmid]] at tt"
+    set track [pair_margins $context [dict get $buffer width] [dict get $buffer current] $resistors [dict get $buffer unit] 0]
+    lappend lines "  M1 margin in track (mV)    [by_corner [dict get $track pair] {} 1e3 %.0f]  (input peak at [format %.2f [expr {[target $context common_mode] + [target $context common_mode_range] + [target $context input_amplitude]}]] V)"
     lappend lines "  M1 margin in hold (mV)     [by_corner [dict get $buffer margins pair] {} 1e3 %.0f]  (at least [format %.0f [expr {[choice $context pair_margin]*1e3}]])"
     lappend lines "  tail margin (mV)           [by_corner [dict get $buffer margins tail] {} 1e3 %.0f]  (at least [format %.0f [expr {[choice $context tail_margin]*1e3}]])"
     dict for {corner density} [dict get $buffer densities] {
@@ -1533,6 +1535,11 @@ proc ::bolsiz::size::report_text {context result source} {
         lappend cells "$corner [format %.1f [decibels [dict get $entry harmonic]]]"
     }
     lappend lines "  switch HD3 (dB)            [join $cells {, }]  (at most -[choice $context switch_sfdr_db])"
+    set cells {}
+    dict for {corner entry} [dict get $rest switch] {
+        lappend cells "$corner [format %.0f [dict get $entry low]]/[format %.0f [dict get $entry middle]]/[format %.0f [dict get $entry high]]"
+    }
+    lappend lines "  S_G at trough/mid/peak     [join $cells {, }] ohm, against R2 of [format %.0f [dict get $resistors corners tt load]] ohm at tt"
     lappend lines "  C_G (fF)                   [by_corner [dict get $rest switch] gate_cap 1e15 %.0f]"
     lappend lines "  hold sink                  [dict get $rest hold_units] units, R_G [choice $context hold_resistor model] L = [number [dict get $rest hold_length]] um"
     lassign [dict get $rest hold_index] index corner slew tau

@@ -22,8 +22,6 @@ namespace eval ::bolsiz::spec {
         {design offset_share}          {0.1 1}
         {design sfdr_margin_db}        {0 30}
         {design supply_share}          {0.1 1}
-        {design hold_noise_share}      {0.05 0.95}
-        {design output_noise_share}    {0.05 0.95}
         {design track_memory}          {0.0001 0.5}
         {design bandwidth_margin}      {0 2}
         {design slew_share}            {0.01 1}
@@ -148,9 +146,6 @@ proc ::bolsiz::spec::check {spec} {
                 fail "design $name holds $count, not a count of 0 to 64"
             }
         }
-    }
-    if {[lookup $spec {design hold_noise_share}] + [lookup $spec {design output_noise_share}] >= 1} {
-        fail "the hold and output noise shares leave nothing for the input buffer"
     }
     lookup $spec limits
     lookup $spec pending

@@ -55,7 +55,11 @@ proc ::bolsiz::study::run_corner {deck corner folder pdk_root root} {
     set saved [array get ::env OMP_NUM_THREADS]
     set ::env(OMP_NUM_THREADS) 1
 
-    # ngspice writes its model-check log (bsim4v5.out) into the working folder
+    # ngspice writes its model-check log (bsim4v5.out) into the working folder,
+    # and reads .spiceinit there; BSIM4 starts a second thread unless told not to
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $path > $log 2>@1} message]

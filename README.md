@@ -2,7 +2,7 @@
 
 Bolsiz sizes, draws and signs off a low-noise open-loop track-and-hold and its sampling-clock driver on SKY130 at 1.2 V, for the front end of an 8-bit, 200 MS/s converter. From a specification it builds gm/ID tables with ngspice, solves the design equations, writes the sizes into xschem schematics, draws the layouts with Magic Tcl and signs them off after extraction over corners and mismatch. When the specification moves, the flow is run again.
 
-The design is described in doc/tha.rst. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
+The design is described in doc/tha.rst and the sizing step in doc/sizing.rst. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
 
 ## Tools
 
@@ -20,11 +20,11 @@ The SKY130 process kit (sky130A) must be installed under `PDK_ROOT`. xschem need
 
 ## Use
 
-    make          # netlists, layouts, then signoff run signoff/tha.toml
-    make test     # the tests of the tool, ending with 'N passed, N failed'
+    make          # tables, sizes, netlists, layouts, then signoff run signoff/tha.toml
+    make test     # the tables, then the tests of the tool, ending with 'N passed, N failed'
     make study    # the design studies of benches/study at the five corners
 
-The sizes are read from sizes/tha.tcl (`make SIZES=other.tcl` takes another file).
+The specification is specs/tha.tcl, which reads its limits from signoff/tha.limits.toml. `bin/bolsiz tables` writes the device tables under build/tables, and `bin/bolsiz size specs/tha.tcl` solves the design equations and writes build/sizes/tha.tcl with its report build/sizes/tha.report (doc/sizing.rst). The netlists and layouts read those sizes (`make SIZES=other.tcl` takes another file). sizes/tha.tcl is the committed copy, held equal to the written one by `signoff`.
 
 ## Sign-off
 
