@@ -101,17 +101,12 @@ proc ::bolsiz::spec::parse {text {source text}} {
     return $spec
 }
 
+# the key walk of the sizes dict, with this file's wording
 proc ::bolsiz::spec::lookup {spec path} {
-    set node $spec
-    set walked {}
-    foreach key $path {
-        lappend walked $key
-        if {[catch {dict exists $node $key} present] || !$present} {
-            fail "missing entry [join $walked { }]"
-        }
-        set node [dict get $node $key]
+    if {[catch {::bolsiz::sizes::lookup $spec $path} value]} {
+        fail [string map {{sizes: missing key} {missing entry}} $value]
     }
-    return $node
+    return $value
 }
 
 proc ::bolsiz::spec::check {spec} {
