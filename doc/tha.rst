@@ -23,7 +23,7 @@ Each side is a switched source follower. The track switch S_G connects the buffe
      - follower drains and dummy branch, ground and substrate
    * - ``INP``, ``INN``
      - input
-     - 0.85 V, 0.2 Vpp per side
+     - the ``plan`` level of the sizes (0.86 V), 0.2 Vpp per side
      - buffer output, through the buffer load R2
    * - ``HP``, ``HN``
      - output
@@ -45,7 +45,7 @@ Each side is a switched source follower. The track switch S_G connects the buffe
 Buffer level and track switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The buffer output rests at 0.85 V, so the drop across R2 is 0.35 V. S_G is an ``nfet_01v8_lvt`` of 40 um and L = 0.15 um, driven from 1.8 V phases. Four limits set the level.
+In the first cut the buffer output rests at 0.85 V, so the drop across R2 is 0.35 V, and the sizing step later put it at 0.86 V by the same limits (Sizes from the sizing step). S_G is an ``nfet_01v8_lvt`` of 40 um and L = 0.15 um, driven from 1.8 V phases. Four limits set the level.
 
 *SFDR.* The on-resistance of S_G rises steeply as the level nears the switch's threshold, and a resistance that varies over the swing distorts the sample. With G loaded by about 110 fF, a resistance curvature of b (in ohms, even part over the swing) gives a third harmonic near omega C_G b / 4. The table (``bolsiz study benches/study/track_switch.sp``, 1 uA through S_G) shows the 1.8 V resistance at ss cold. Centred at 0.85 V the swing spans 44 to 225 ohms, and centred at 0.95 V it spans 77 to 2109 ohms. The higher level would put the sampler's third harmonic above -45 dB at ss cold.
 
