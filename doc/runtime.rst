@@ -93,4 +93,4 @@ Since commit f6fec43, ``make test`` builds the device tables first and ``make`` 
      - check ``faults``
      - 118
 
-Unpinned on the same machine with other work running, the tables took 37.6 s with two jobs and the sizing step 11 s.
+Unpinned on the same machine with other work running, the tables took 37.6 s with two jobs (``make test`` on the working tree of commit 90172be) and the sizing step 11 s (``bin/bolsiz size specs/tha.tcl`` on commit 90172be).

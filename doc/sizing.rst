@@ -235,11 +235,11 @@ Comparisons
    * - gm/ID, ID/W, gm/gds at one table point (``nfet_01v8_lvt``, L = 0.5 um, Vsb = 0.3 V, tt)
      - the device alone in its own deck
      - by gm/ID: ID/W -0.17%, gm/gds -0.06%; by Vgs at 0.653 V: -0.02%, +2.5%, -0.4%; by Vgs at 0.537 V, in weak inversion: ID/W +6.8%, a listed miss (compare-1.3)
-     - tests/tables_compare.test
+     - tests/tables_compare.test, run of commit 8382731
    * - Pelgrom coefficient
      - 40 pairs of 40 um x 0.5 um, seed 7
      - ``nfet_01v8_lvt`` -24.3%, ``pfet_01v8_lvt`` -3.0%, ``nfet_03v3_nvt`` +6.9%, ``nfet_01v8`` +19.9%
-     - tests/tables_compare.test
+     - tests/tables_compare.test, run of commit 8382731
    * - kT/C term
      - sqrt(2kT/C) by hand, 1 pF
      - 91.0 uV at 27 degrees C, 104.8 uV at 125 degrees C, within 0.5%
@@ -280,7 +280,7 @@ The bandwidth and gain agree within 4% once the H wiring estimate is taken from 
 Moved specifications
 --------------------
 
-Three specifications under tests/cases/sizing are run by tests/size.test against their expected outcome files.
+Three specifications under tests/cases/sizing are run by tests/size.test against their expected outcome files. Each names specs/tha.tcl as its ``base`` and gives only what it moves: a file with a base takes the base's entries, replaces the top-level entries it gives, and within ``converter``, ``input``, ``supplies`` and ``design`` replaces single entries.
 
 .. list-table:: Moved specifications
    :header-rows: 1

@@ -230,6 +230,21 @@ test size-7.9 {a capacitor count that is not a whole number is named} -body {
     ::bolsiz::spec::parse [string map {{hold_cap_units {2 4}} {hold_cap_units {2 4.5}}} [read_text [file join $root specs tha.tcl]]]
 } -returnCodes error -result {spec: design hold_cap_units holds 4.5, not a count of 0 to 64}
 
+test size-7.10 {a moved specification replaces one entry of its base and keeps the rest} -body {
+    set moved [::bolsiz::spec::load [file join $cases sizing rate250.tcl] $root]
+    list [dict get $moved converter sample_rate] [dict get $moved converter input_cycles] \
+        [expr {[dict get $moved design] eq [dict get $spec design]}]
+} -result {250 31 1}
+
+test size-7.11 {a base that names itself fails} -body {
+    ::bolsiz::spec::load [file join $cases sizing base_loop.tcl] $root
+} -returnCodes error -match glob -result {spec: *base_loop.tcl: bases nest more than four deep}
+
+test size-7.12 {a missing base fails} -body {
+    set path [write_text [file join $work no_base.tcl] "base tests/cases/sizing/nothing.tcl\n"]
+    ::bolsiz::spec::load $path $root
+} -returnCodes error -match glob -result {spec: cannot read *nothing.tcl}
+
 test size-7.7 {a missing specification file fails} -body {
     ::bolsiz::spec::load [file join $cases sizing nothing.tcl] $root
 } -returnCodes error -match glob -result {spec: cannot read *nothing.tcl}

@@ -85,6 +85,12 @@ proc ::bolsiz::spec::fail {message} {
 }
 
 proc ::bolsiz::spec::parse {text {source text}} {
+    set spec [entries $text $source]
+    check $spec
+    return $spec
+}
+
+proc ::bolsiz::spec::entries {text source} {
     set body {}
     foreach line [split $text \n] {
         if {[string index [string trimleft $line] 0] eq "#"} continue
@@ -96,9 +102,7 @@ proc ::bolsiz::spec::parse {text {source text}} {
     if {$count == 0} {
         fail "$source holds no targets"
     }
-    set spec [dict create {*}$body]
-    check $spec
-    return $spec
+    return [dict create {*}$body]
 }
 
 # the key walk of the sizes dict, with this file's wording
@@ -148,14 +152,45 @@ proc ::bolsiz::spec::check {spec} {
 }
 
 # the spec, with its limits file read and its corners kept
-proc ::bolsiz::spec::load {path root {limits ""}} {
+# a file with a base entry takes the base file's entries and replaces those
+# it gives; in the sections below a file replaces single entries, so that a
+# moved specification names only what it moves
+namespace eval ::bolsiz::spec {
+    variable sections {converter input supplies design}
+}
+
+proc ::bolsiz::spec::read_file {path root depth} {
+    variable sections
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set spec [parse $text $path]
+    set spec [entries $text $path]
+    if {![dict exists $spec base]} {
+        return $spec
+    }
+    if {$depth >= 4} {
+        fail "$path: bases nest more than four deep"
+    }
+    set merged [read_file [file join $root [dict get $spec base]] $root [expr {$depth + 1}]]
+    dict for {key value} [dict remove $spec base] {
+        if {$key in $sections && [dict exists $merged $key]} {
+            if {[catch {dict size $value}] || [catch {dict size [dict get $merged $key]}]} {
+                fail "$path: $key is not a dict of entries"
+            }
+            dict set merged $key [dict merge [dict get $merged $key] $value]
+        } else {
+            dict set merged $key $value
+        }
+    }
+    return $merged
+}
+
+proc ::bolsiz::spec::load {path root {limits ""}} {
+    set spec [read_file $path $root 0]
+    check $spec
     if {$limits eq ""} {
         set limits [file join $root [dict get $spec limits]]
     }

@@ -1,0 +1,2 @@
+# a base that names itself, which must fail
+base tests/cases/sizing/base_loop.tcl
