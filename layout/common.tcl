@@ -119,6 +119,45 @@ proc ::bolsiz::layout::pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# p+ tap ring tied through li and metal1, with a line of tap contacts
+# along its outer edge and one of metal1 contacts along its inner edge
+proc ::bolsiz::layout::guard_ring {x1 y1 x2 y2 width} {
+    set inner_x1 [expr {$x1 + $width}]
+    set inner_y1 [expr {$y1 + $width}]
+    set inner_x2 [expr {$x2 - $width}]
+    set inner_y2 [expr {$y2 - $width}]
+    foreach band [list \
+            [list $x1 $y1 $x2 $inner_y1] [list $x1 $inner_y2 $x2 $y2] \
+            [list $x1 $y1 $inner_x1 $y2] [list $inner_x2 $y1 $x2 $y2]] {
+        foreach layer {psd li m1} {
+            rect $layer {*}$band
+        }
+    }
+
+    set inset 60
+    set tap_low [expr {$y1 + $inset}]
+    set tap_high [expr {$y2 - $inset}]
+    foreach line [list \
+            [list [expr {$x1 + $inset}] $tap_low [expr {$x2 - $inset}] [expr {$tap_low + 34}]] \
+            [list [expr {$x1 + $inset}] [expr {$tap_high - 34}] [expr {$x2 - $inset}] $tap_high] \
+            [list [expr {$x1 + $inset}] $tap_low [expr {$x1 + $inset + 34}] $tap_high] \
+            [list [expr {$x2 - $inset - 34}] $tap_low [expr {$x2 - $inset}] $tap_high]] {
+        rect psc {*}$line
+    }
+
+    set mcon_low [expr {$inner_y1 - $inset - 34}]
+    set mcon_high [expr {$inner_y2 + $inset + 34}]
+    set mx1 [expr {$inner_x1 - $inset - 34}]
+    set mx2 [expr {$inner_x2 + $inset + 34}]
+    foreach line [list \
+            [list $mx1 $mcon_low $mx2 [expr {$mcon_low + 34}]] \
+            [list $mx1 [expr {$mcon_high - 34}] $mx2 $mcon_high] \
+            [list $mx1 $mcon_low [expr {$mx1 + 34}] $mcon_high] \
+            [list [expr {$mx2 - 34}] $mcon_low $mx2 $mcon_high]] {
+        rect mcon {*}$line
+    }
+}
+
 # generated cells
 
 # box that getcell places by, and bounding boxes of some layers

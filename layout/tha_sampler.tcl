@@ -288,41 +288,13 @@ proc ::bolsiz::sampler::draw {sizes} {
         }
     }
 
-    # guard ring: p+ tap, local interconnect and metal1, contacted on every side
+    # guard ring
     set ring_width [$um 1.0]
     set x1 [expr {-$ring_inner - $ring_width}]
     set x2 [expr {$ring_inner + $ring_width}]
     set y1 [expr {-$ring_width}]
     set y2 [expr {$top + $ring_width}]
-    foreach band [list \
-            [list $x1 $y1 $x2 0] [list $x1 $top $x2 $y2] \
-            [list $x1 $y1 [expr {-$ring_inner}] $y2] [list $ring_inner $y1 $x2 $y2]] {
-        lassign $band bx1 by1 bx2 by2
-        rect psd $bx1 $by1 $bx2 $by2
-        rect li $bx1 $by1 $bx2 $by2
-        rect m1 $bx1 $by1 $bx2 $by2
-    }
-    set inset 60
-    set tap_low [expr {$y1 + $inset}]
-    set tap_high [expr {$y2 - $inset}]
-    foreach line [list \
-            [list [expr {$x1 + $inset}] $tap_low [expr {$x2 - $inset}] [expr {$tap_low + 34}]] \
-            [list [expr {$x1 + $inset}] [expr {$tap_high - 34}] [expr {$x2 - $inset}] $tap_high] \
-            [list [expr {$x1 + $inset}] $tap_low [expr {$x1 + $inset + 34}] $tap_high] \
-            [list [expr {$x2 - $inset - 34}] $tap_low [expr {$x2 - $inset}] $tap_high]] {
-        rect psc {*}$line
-    }
-    set mcon_low [expr {$y1 + $ring_width - $inset - 34}]
-    set mcon_high [expr {$y2 - $ring_width + $inset + 34}]
-    set mx1 [expr {$x1 + $ring_width - $inset - 34}]
-    set mx2 [expr {$x2 - $ring_width + $inset + 34}]
-    foreach line [list \
-            [list $mx1 $mcon_low $mx2 [expr {$mcon_low + 34}]] \
-            [list $mx1 [expr {$mcon_high - 34}] $mx2 $mcon_high] \
-            [list $mx1 $mcon_low [expr {$mx1 + 34}] $mcon_high] \
-            [list [expr {$mx2 - 34}] $mcon_low $mx2 $mcon_high]] {
-        rect mcon {*}$line
-    }
+    guard_ring $x1 $y1 $x2 $y2 $ring_width
 
     # VSS lanes and the array's lower plates reach the ring on metal2
     set ring_x [expr {$ring_inner + $ring_width / 2}]
