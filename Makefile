@@ -4,11 +4,12 @@ JOBS ?= 2
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
 CELLS = tha_sampler
+GUARDED = $(shell awk '!/^[[:space:]]*\#/ && NF {print $$1}' layout/guard.txt)
 TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 
 export BOLSIZ_SIZES := $(abspath $(SIZES))
 
-.PHONY: all tables sizes netlist layout signoff test clean study
+.PHONY: all tables sizes netlist layout check-guard signoff test clean study
 
 all: sizes netlist layout signoff
 
@@ -37,6 +38,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES) lib/bolsiz/sizes.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "layout of $* not written"; exit 1; }
+
+# Magic exits 0 when it cannot source a script, so the summary line is
+# required as well as the exit status
+check-guard: $(GUARDED:%=build/layout/%.gds)
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_guard.tcl < /dev/null > build/layout/check_guard.log 2>&1; \
+	status=$$?; \
+	grep -E '^(PASS|FAIL|guard:) ' build/layout/check_guard.log || tail -20 build/layout/check_guard.log; \
+	test $$status -eq 0 && grep -Eq '^guard: [0-9]+ passed, 0 failed$$' build/layout/check_guard.log
 
 signoff: sizes netlist layout
 	signoff run signoff/tha.toml

@@ -94,3 +94,8 @@ Since commit f6fec43, ``make test`` builds the device tables first and ``make`` 
      - 118
 
 Unpinned on the same machine with other work running, the tables took 37.6 s with two jobs (``make test`` on the working tree of commit 90172be) and the sizing step 11 s (``bin/bolsiz size specs/tha.tcl`` on commit 90172be).
+
+Guard-ring check
+----------------
+
+The guard-ring check, ``make check-guard`` on the built sampler, takes 0.8 s pinned to two cores (``taskset -c 0,1``), and tests/guard.test adds 3.8 s to ``make test``.

@@ -642,3 +642,36 @@ The two size mutations of the first cut are planted as faults of the sizing step
      - -64.7
      - -60.8
      - missed, listed
+
+Layout
+------
+
+Guard rings
+~~~~~~~~~~~
+
+Every analog cell is placed inside a p+ guard ring tied to VSS. The ring is drawn by ``::bolsiz::layout::guard_ring`` (layout/common.tcl) from its outer bounds and band width. Its band carries p+ tap, local interconnect and metal1, with a line of tap contacts 0.3 um inside the outer edge and a line of metal1 contacts 0.3 um inside the inner edge. The sampler's ring is 1 um wide and carries the VSS port at its lower left corner.
+
+Extraction cannot see a ring, so ``make check-guard`` runs layout/check_guard.tcl in Magic on the cells listed in layout/guard.txt. The list holds one line a cell, with the cell's name followed by what its ring guards. The check reads build/layout/CELL.gds, flattens it, and takes as the ring the largest p+ tap shape that encloses an area. Tap contacts count as tap, and the thick-oxide tap counts as well. The rules below are applied to that ring.
+
+.. list-table:: Guard-ring rules
+   :header-rows: 1
+
+   * - Rule
+     - Decided by
+     - Message when broken
+   * - Closed
+     - a p+ shape encloses an area, so a gap of any width fails
+     - ``gap in the ring`` when an open shape spans the devices, else ``no ring around the devices``
+   * - Encloses
+     - every transistor, varactor, bipolar, resistor and MIM capacitor layer, subcells included, lies inside the enclosed area
+     - ``device outside the ring at X Y`` (um, first device found)
+   * - Contacted
+     - along each side, over the length of the opening, no stretch longer than 1 um lacks a tap contact (licon), and none lacks a metal1 contact (mcon)
+     - ``no contacts on the left side``, ``no mcon on the left side``, ``licon more than 1 um apart on the left side``
+   * - Tied
+     - the net of the ring carries the label VSS, with the wells erased first so that a tie through the substrate does not count
+     - ``not tied to VSS``, or ``no VSS label`` when the cell has none
+
+The check prints one line a cell, ``PASS CELL`` or ``FAIL CELL:`` followed by every broken rule, and ends with ``guard: N passed, M failed``. It exits non-zero when a cell fails, when a listed layout is missing (``layout missing``) or is not a complete GDS stream (``cannot read the layout``), when a cell holds no device, and when the list cannot be read. Magic exits with 0 when it cannot source a script, so make requires the summary line as well. The environment variables ``BOLSIZ_GUARD_LIST`` and ``BOLSIZ_GUARD_LAYOUTS`` point the check at another list and layout folder.
+
+Only one ring is judged in each cell. A cell whose devices sit in several rings, such as the top cell ``tha``, needs the check extended before it is listed.

@@ -1,0 +1,64 @@
+source [file join [file dirname [info script]] .. .. .. layout common.tcl]
+
+# the standard case is one nfet at the origin in a ring from -4 um to 5 um
+# across and -4 um to 5.5 um up, 1 um wide, labelled VSS at its lower left
+# corner
+namespace eval ::guardcase {
+    variable ring {-800 -800 1000 1100 200}
+}
+
+proc ::guardcase::start {name} {
+    cellname create $name
+    load $name
+    set ::bolsiz::layout::top $name
+}
+
+proc ::guardcase::device {x y} {
+    ::bolsiz::layout::place [::bolsiz::layout::mosfet nfet_01v8 1 0.15 1] $x $y 1
+}
+
+proc ::guardcase::ring {} {
+    variable ring
+    ::bolsiz::layout::guard_ring {*}$ring
+}
+
+proc ::guardcase::label {name x1 y1 x2 y2} {
+    ::bolsiz::layout::pin $name m1 $x1 $y1 $x2 $y2 1
+}
+
+proc ::guardcase::standard {} {
+    device 0 0
+    ring
+    label VSS -800 -800 -600 -600
+}
+
+proc ::guardcase::clear {types x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    erase $types
+}
+
+proc ::guardcase::fill {types x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    foreach type [split $types ,] {
+        paint $type
+    }
+}
+
+# tap contacts of one side as single cuts 0.5 um apart, except for a space
+# of long units next to the end of the side named by from
+proc ::guardcase::cuts {x long from} {
+    lassign {-600 900 34 100} low high size space
+    if {$from eq "bottom"} {
+        set y $low
+        set step 1
+    } else {
+        set y [expr {$high - $size}]
+        set step -1
+    }
+    set gap $long
+    while {$y >= $low && $y + $size <= $high} {
+        fill psc $x $y [expr {$x + $size}] [expr {$y + $size}]
+        incr y [expr {$step * ($size + $gap)}]
+        set gap $space
+    }
+}

@@ -1,0 +1,2 @@
+device 0 0
+ring
