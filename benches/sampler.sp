@@ -1,7 +1,7 @@
 tha_sampler testbench: hold feedthrough, track gain and bandwidth, hold droop, buffer step and track switch resistance
 
 * plan values, kept equal to the plan block of sizes/tha.tcl by tests/benches.test
-.param level=0.86 swing=0.2 ibias=20u r2len=2.5
+.param level=0.86 swing=0.2 ibias=20u r2len=1.9
 .param fin=96.875e6 tclk=5n gap=100p edge=50p
 .csparam level_cs={level} vddh_cs={vddh}
 

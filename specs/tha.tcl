@@ -34,7 +34,7 @@ design {
     slew_share 0.25
     switch_sfdr_db 64
     switch_width_max 60
-    pair {model nfet_01v8_lvt l 0.35 finger 5}
+    pair {model nfet_01v8_lvt l 0.35 finger 5 multiple 4}
     pair_margin 0.05
     tail_margin 0.02
     sink {model nfet_01v8 l 1 gmid 12.5 gmid_floor 5 margin 0.05 current 10}
@@ -43,7 +43,11 @@ design {
     track_switch {model nfet_01v8_lvt l 0.15 finger 5}
     steer {model nfet_01v8 l 0.15 finger 5 drop 0.05}
     hold_switch {model nfet_01v8 l 0.15 finger 4 drop 0.05}
-    branch {model nfet_01v8_lvt l 0.5 finger 2 gmid 15 gain 1}
+    branch {
+        model nfet_01v8_lvt l 0.5 finger 4 gmid 18 sense_units 8 wiring_ff 20
+        resistor {model res_xhigh_po_0p35 l 35}
+        switch {model nfet_01v8 l 0.15 finger 5 fingers 4}
+    }
     load_resistor {model res_high_po_2p85 grid 0.1}
     hold_resistor {model res_high_po_0p35 grid 0.5}
     capacitor {model cap_mim_m3_1 side 11}

@@ -38,13 +38,13 @@ proc write_text {path text} {
 
 # compensation branches, equation (2) of the reference paper
 
-test size-1.1 {alpha is 1/(2 R1) and the branch gm is alpha at unity voltage gain} -body {
+test size-1.1 {alpha is 1/(2 R1) and a branch pair at unity coupling gain needs g = 1/R1} -body {
     set result [::bolsiz::size::alpha 400 1]
-    list [near [dict get $result alpha] 1.25e-3 1e-9] [near [dict get $result gm] 1.25e-3 1e-9]
+    list [near [dict get $result alpha] 1.25e-3 1e-9] [near [dict get $result gm] 2.5e-3 1e-9]
 } -result {near near}
 
-test size-1.2 {a branch voltage gain of 2 halves the branch gm} -body {
-    near [dict get [::bolsiz::size::alpha 400 2] gm] 0.625e-3 1e-9
+test size-1.2 {a coupling gain of one half doubles the branch g} -body {
+    near [dict get [::bolsiz::size::alpha 400 0.5] gm] 5e-3 1e-9
 } -result near
 
 test size-1.3 {2 alpha R1 is one for unequal resistors in both orders} -body {

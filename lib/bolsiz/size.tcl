@@ -511,17 +511,26 @@ proc ::bolsiz::size::output_sized {context count holds} {
 proc ::bolsiz::size::loads {context level current} {
     set resistor [choice $context load_resistor]
     set model [dict get $resistor model]
-    set ohms [expr {([target $context vdda] - $level)/$current}]
-    set length [round_to [::bolsiz::passives::length [dict get $context passives] tt $model $ohms] [dict get $resistor grid]]
-    set source [expr {$length/[target $context gain]}]
-    set source [round_to $source [dict get $resistor grid]]
+
+    # the branch tails add their current to each load, and their size
+    # follows R1, so the two are solved together
+    set extra 0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set ohms [expr {([target $context vdda] - $level)/($current + $extra)}]
+        set length [round_to [::bolsiz::passives::length [dict get $context passives] tt $model $ohms] [dict get $resistor grid]]
+        set source [round_to [expr {$length/[target $context gain]}] [dict get $resistor grid]]
+        set branches [branch_for $context [resistance $context tt $model $source]]
+        set next [expr {2*[dict get $branches current]}]
+        if {$next == $extra} break
+        set extra $next
+    }
     set corners {}
     foreach corner [corner_names $context] {
         set load [resistance $context $corner $model $length]
         dict set corners $corner [dict create load $load degeneration [resistance $context $corner $model $source] \
-            level [expr {[target $context vdda] - $current*$load}]]
+            level [expr {[target $context vdda] - ($current + $extra)*$load}]]
     }
-    return [dict create model $model length $length source_length $source corners $corners]
+    return [dict create model $model length $length source_length $source corners $corners branch_current $extra]
 }
 
 # pair operating point with the source found from the input and Vgs
@@ -614,8 +623,20 @@ proc ::bolsiz::size::buffer_density {context corner width current resistors unit
     return [dict create total $total parts $parts gm $gm split $split]
 }
 
+# kT/C of the coupling node, whose bias resistor's noise lies far below the
+# track band and is sampled whole; differential, at the buffer output
+proc ::bolsiz::size::sense_noise {context corner resistors branches} {
+    set sense [dict get $branches sense]
+    set source [expr {[dict get $sense coupling] + [dict get $sense gate]}]
+    set input [expr {$source + [dict get $branches shunt]*[dict get $sense unit]}]
+    set gain [expr {[dict get $branches corners $corner gm]*[dict get $resistors corners $corner load]}]
+    return [expr {2*$gain*$gain*$::bolsiz::size::boltzmann*[kelvin $context $corner]*(1.0/$source + 1.0/$input)}]
+}
+
 # compensation branches: alpha = A_V gm from 2 alpha = 1/R1 (equation 2 of
-# section 3.1 of the reference paper); returns alpha and the branch gm in S
+# section 3.1 of the reference paper). Each branch is a pair that draws its
+# differential current g vd from the two outputs, so one branch gives the
+# paper's alpha with g = 2 alpha / A_V. Returns alpha and g in S.
 proc ::bolsiz::size::alpha {degeneration voltage_gain} {
     if {$degeneration <= 0} {
         fail "the degeneration resistor must be positive"
@@ -624,48 +645,125 @@ proc ::bolsiz::size::alpha {degeneration voltage_gain} {
         fail "the branch voltage gain must be positive"
     }
     set alpha [expr {1.0/(2.0*$degeneration)}]
-    return [dict create alpha $alpha gm [expr {$alpha/$voltage_gain}]]
+    return [dict create alpha $alpha gm [expr {2*$alpha/$voltage_gain}]]
 }
 
-# branch devices sized at tt for that gm; at other corners the same current
-# gives the corner's gm
-proc ::bolsiz::size::branch {context resistors unit} {
+# sense coupling: C_C from the pair's source to the gate of one device of
+# the branch pair, and as much again from the input to the other gate, which
+# a shunt to VSS divides further; the gate capacitance divides both
+proc ::bolsiz::size::sense_gain {context width {shunt 0}} {
     set design [choice $context branch]
-    set target [alpha [dict get $resistors corners tt degeneration] [dict get $design gain]]
-    set current [expr {[dict get $target gm]/[dict get $design gmid]}]
-    set units [expr {max(1, int(ceil(2*$current/[target $context unit] - 1e-9)))}]
-    set current [expr {$units*[target $context unit]/2.0}]
+    set capacitor [choice $context capacitor]
+    set unit [capacitance $context tt [dict get $capacitor model] [dict get $capacitor side]]
+    set coupling [expr {[dict get $design sense_units]*$unit}]
     set point [device $context tt [dict get $design model] [dict get $design l] 0 gmid [dict get $design gmid]]
-    set fingers [expr {max([least $context branch], int(round($current*1e6/[dict get $point idw]/[dict get $design finger])))}]
-    set width [expr {$fingers*[dict get $design finger]}]
+    set gate [expr {1e-15*($width*[dict get $point cgg] + [dict get $design wiring_ff])}]
+    return [dict create gain [expr {$coupling/($coupling + $gate)}] \
+        input [expr {$coupling/($coupling + $gate + $shunt*$unit)}] coupling $coupling gate $gate unit $unit]
+}
+
+# Vgs difference of the pair at a signal current: each source moves by R1
+# times it, so the body effect of the source swing is part of the drift
+proc ::bolsiz::size::drift {context corner width current degeneration signal} {
+    set pair [choice $context pair]
+    set centre [pair_point $context $corner $width $current [target $context common_mode]]
+    set source [dict get $centre source]
+    set values {}
+    foreach sign {1 -1} {
+        set vsb [expr {max(0.0, min($::bolsiz::size::top, $source + $sign*$degeneration*$signal))}]
+        set point [device $context $corner [dict get $pair model] [dict get $pair l] $vsb idw \
+            [expr {($current + $sign*$signal)*1e6/$width}]]
+        lappend values [dict get $point vgs]
+    }
+    return [expr {[lindex $values 0] - [lindex $values 1]}]
+}
+
+# linear share of the drift: dVgs1 = epsilon R1 i near the centre
+proc ::bolsiz::size::drift_slope {context corner width current degeneration load} {
+    set peak [expr {[target $context output_amplitude]/$load}]
+    set small [expr {$peak/4}]
+    return [expr {[drift $context $corner $width $current $degeneration $small]/$small/(2*$degeneration)}]
+}
+
+# branch devices sized at tt for that g at the R1 of tt; at other corners the
+# same current gives the corner's g
+proc ::bolsiz::size::branch {context resistors unit} {
+    return [branch_for $context [dict get $resistors corners tt degeneration]]
+}
+
+proc ::bolsiz::size::branch_for {context degeneration} {
+    variable memo
+    set key [list branch_for $degeneration [least $context branch]]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
+    set design [choice $context branch]
+    set point [device $context tt [dict get $design model] [dict get $design l] 0 gmid [dict get $design gmid]]
+    set gain 0.9
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set target [alpha $degeneration $gain]
+        set current [expr {[dict get $target gm]/[dict get $design gmid]}]
+        set units [expr {max(1, int(ceil(2*$current/[target $context unit] - 1e-9)))}]
+        set current [expr {$units*[target $context unit]/2.0}]
+        set fingers [expr {max([least $context branch], int(round($current*1e6/[dict get $point idw]/[dict get $design finger])))}]
+        set width [expr {$fingers*[dict get $design finger]}]
+        set sense [sense_gain $context $width]
+        set gain [dict get $sense gain]
+    }
     set corners {}
     foreach corner [corner_names $context] {
         set here [device $context $corner [dict get $design model] [dict get $design l] 0 idw [expr {$current*1e6/$width}]]
-        dict set corners $corner [dict create gm [expr {[dict get $here gmid]*$current}] gamma [dict get $here gamma]]
+        dict set corners $corner [dict create gm [expr {[dict get $here gmid]*$current}] gamma [dict get $here gamma] gmid [dict get $here gmid]]
     }
-    return [dict create alpha [dict get $target alpha] gm [dict get $target gm] gain [dict get $design gain] \
-        units $units current $current fingers $fingers width $width corners $corners]
+    set memo($key) [dict create alpha [dict get $target alpha] gm [dict get $target gm] gain $gain \
+        units $units current $current fingers $fingers width $width corners $corners sense $sense shunt 0]
+    return $memo($key)
+}
+
+# shunt units on the input side's gate that take the linear part of the
+# drift out of the branch input: input gain / A_V = 1/(1 + epsilon) at tt
+proc ::bolsiz::size::branch_shunt {context branches pair_width current resistors} {
+    set epsilon [drift_slope $context tt $pair_width $current \
+        [dict get $resistors corners tt degeneration] [dict get $resistors corners tt load]]
+    set sense [dict get $branches sense]
+    set wanted [expr {[dict get $sense gain]/(1 + $epsilon)}]
+    set total [expr {[dict get $sense coupling]/$wanted - [dict get $sense coupling] - [dict get $sense gate]}]
+    set shunt [expr {max(0, int(round($total/[dict get $sense unit])))}]
+    dict set branches shunt $shunt
+    dict set branches epsilon $epsilon
+    dict set branches sense [sense_gain $context [dict get $branches width] $shunt]
+    return $branches
 }
 
 # third harmonic of the buffer from the Vgs difference of the pair, with the
 # branches at a given alpha (zero for off)
-proc ::bolsiz::size::buffer_harmonic {context corner width current resistors alpha} {
+proc ::bolsiz::size::buffer_harmonic {context corner width current resistors alpha {branch {}}} {
     set degeneration [dict get $resistors corners $corner degeneration]
     set input [target $context common_mode]
     set amplitude [expr {2*[target $context input_amplitude]}]
     set peak [expr {[target $context output_amplitude]/[dict get $resistors corners $corner load]}]
     foreach share {0.5 1.0} {
-        set signal [expr {$share*$peak}]
-        set plus [pair_point $context $corner $width [expr {$current + $signal}] $input]
-        set minus [pair_point $context $corner $width [expr {$current - $signal}] $input]
-        set difference($share) [expr {[dict get $plus vgs] - [dict get $minus vgs]}]
+        set difference($share) [drift $context $corner $width $current $degeneration [expr {$share*$peak}]]
     }
     # difference = k1 i + k3 i^3 from the half and full current
     set k3 [expr {($difference(1.0) - 2*$difference(0.5))/(0.75*pow($peak, 3))}]
     set k1 [expr {($difference(1.0) - $k3*pow($peak, 3))/$peak}]
     set bulk [expr {2*$degeneration + $k1}]
     set residual [expr {$alpha/(1 + $alpha*$k1) - 1.0/$bulk}]
-    return [expr {abs($k3)/($bulk*$bulk)*abs($residual)*$amplitude*$amplitude/4.0}]
+    set harmonic [expr {abs($k3)/($bulk*$bulk)*abs($residual)*$amplitude*$amplitude/4.0}]
+    if {$alpha <= 0 || $branch eq ""} {
+        return $harmonic
+    }
+
+    # the branch pair's own third order: its input is the cubic of the drift
+    # and what the input-side divider leaves of the linear part
+    set gain [dict get $branch gain]
+    set input [dict get $branch input]
+    set epsilon [expr {$k1/(2*$degeneration)}]
+    set drive [expr {abs($input*(1 + $epsilon) - $gain)*$degeneration*$peak + $input*abs($k3)*pow($peak, 3)/2}]
+    set argument [expr {$drive*[dict get $branch gmid]/2}]
+    set share [expr {2*$alpha/$gain*$drive/$peak}]
+    return [expr {$harmonic + $share*$argument*$argument/12.0}]
 }
 
 # track switch: third harmonic from the curvature of its resistance over the
@@ -703,13 +801,13 @@ proc ::bolsiz::size::gate_cap {context corner core replica switch_width level} {
 # sampled noise: buffer density through the follower's one-pole track
 # bandwidth, the follower and sink noise on C_H, and the output follower's on
 # its load; differential, at one corner
-proc ::bolsiz::size::noise_terms {context corner density core output} {
+proc ::bolsiz::size::noise_terms {context corner density core output {sense 0}} {
     set pi $::bolsiz::size::pi
     set boltzmann $::bolsiz::size::boltzmann
     set kelvin [kelvin $context $corner]
     set state [dict get $core corners $corner]
     set gain [dict get $state gain]
-    set buffer [expr {2*$density*$gain*$gain*$pi/2*[dict get $state bandwidth]}]
+    set buffer [expr {(2*$density*$pi/2*[dict get $state bandwidth] + $sense)*$gain*$gain}]
     set sink [unit_point $context $corner [dict get $core unit]]
     set sink_gm [expr {[dict get $sink gmid]*[dict get $core current]}]
     set conductance [expr {[dict get $state gm]/$gain}]
@@ -725,12 +823,28 @@ proc ::bolsiz::size::noise_terms {context corner density core output} {
         output [expr {sqrt($out)}] total [expr {sqrt($total)}]]
 }
 
+# the most tail units, up to a bound, whose load and branch currents leave R2
+# within the resistor table at this level
+proc ::bolsiz::size::most_units {context level bound} {
+    variable memo
+    set key [list most_units $level $bound]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
+    set units $bound
+    while {$units > 10 && [catch {loads $context $level [expr {$units*[target $context unit]}]}]} {
+        incr units -1
+    }
+    set memo($key) $units
+    return $units
+}
+
 # buffer at a fixed level, for given sampler and output stages: the least
 # tail current whose noise meets the target at every hot corner
 proc ::bolsiz::size::buffer_at {context level core output bound} {
     set step [choice $context buffer_step]
     set low 10
-    set high 150
+    set high [most_units $context $level 150]
     set result {}
     set tried {}
     while {1} {
@@ -763,14 +877,17 @@ proc ::bolsiz::size::buffer_design {context level current core output step} {
     set hold_units [expr {max(1, int(floor($step/([target $context unit]*[lindex [worst [dict map {corner entry} [dict get $resistors corners] {dict get $entry load}] max] 1]) + 1e-9)))}]
     set hold_step [expr {$hold_units*[target $context unit]}]
     set fingers [expr {max([least $context pair], [pair_width $context $current $resistors $unit $hold_step])}]
+    set multiple [choice $context pair multiple]
+    set fingers [expr {$multiple*int(ceil($fingers/double($multiple)))}]
     set width [expr {$fingers*[choice $context pair finger]}]
-    set branches [branch $context $resistors $unit]
+    set branches [branch_shunt $context [branch $context $resistors $unit] $width $current $resistors]
     set noise {}
     set densities {}
     foreach corner [dict get $context hot] {
         set density [buffer_density $context $corner $width $current $resistors $unit [dict get $branches corners $corner]]
         dict set densities $corner $density
-        dict set noise $corner [dict get [noise_terms $context $corner [dict get $density total] $core $output] total]
+        dict set noise $corner [dict get [noise_terms $context $corner [dict get $density total] $core $output \
+            [sense_noise $context $corner $resistors $branches]] total]
     }
     set margins [pair_margins $context $width $current $resistors $unit $hold_step]
     return [dict create level $level current $current units [expr {int(round($current/[target $context unit]))}] \
@@ -845,7 +962,7 @@ proc ::bolsiz::size::search_at {context level bound} {
 proc ::bolsiz::size::buffer_capped {context level core output ceiling} {
     set step [choice $context buffer_step]
     set low 10
-    set high 150
+    set high [most_units $context $level 150]
     set found {}
     while {$high >= $low} {
         set middle [expr {($low + $high)/2}]
@@ -1100,10 +1217,25 @@ proc ::bolsiz::size::predict {context best rest} {
         set current [dict get $core current]
 
         # buffer, with the branches at their corner gm, off, and quartered
-        set alpha [expr {[dict get $branches gain]*[dict get $branches corners $corner gm]}]
-        set on [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors $alpha]
+        set gain [dict get $branches gain]
+        set alpha [expr {$gain*[dict get $branches corners $corner gm]/2}]
+        set here [dict create gain $gain input [dict get $branches sense input] gmid [dict get $branches corners $corner gmid]]
+        set on [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors $alpha $here]
         set off [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors 0]
-        set quarter [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors [expr {$alpha/4}]]
+
+        # a quartered branch device runs at four times the density, and its
+        # smaller gate lets more of the drift through the coupling
+        set design [choice $context branch]
+        set narrow [device $context $corner [dict get $design model] [dict get $design l] 0 idw \
+            [expr {4*[dict get $branches current]*1e6/[dict get $branches width]}]]
+        set coupling [dict get $branches sense coupling]
+        set gate [expr {[dict get $branches sense gate]/4}]
+        set shunt [expr {[dict get $branches shunt]*[dict get $branches sense unit]}]
+        set quarter_gain [expr {$coupling/($coupling + $gate)}]
+        set quarter_input [expr {$coupling/($coupling + $gate + $shunt)}]
+        set quarter_alpha [expr {$quarter_gain*[dict get $narrow gmid]*[dict get $branches current]/2}]
+        set quarter [buffer_harmonic $context $corner [dict get $buffer width] [dict get $buffer current] $resistors $quarter_alpha \
+            [dict create gain $quarter_gain input $quarter_input gmid [dict get $narrow gmid]]]
 
         # follower: static transfer and the swing of its time constant
         set follow [list apply {{context corner model length width current level shift} {
@@ -1143,6 +1275,7 @@ proc ::bolsiz::size::predict {context best rest} {
             level $level hold_level [dict get $state source] track_gain [dict get $state gain] \
             track_bandwidth [dict get $state bandwidth] track_reading $reading track_held $held gate_pole $gate_pole buffer_on $on buffer_off $off buffer_quarter $quarter \
             switch $switch follower_static $static follower_dynamic $dynamic output $buffered total $total \
+            buffer_sfdr [expr {-[decibels $on]}] \
             sfdr [expr {-[decibels $total]}] \
             sfdr_off [expr {-[decibels [expr {$total - $on + $off}]]}] \
             sfdr_quarter [expr {-[decibels [expr {$total - $on + $quarter}]]}] \
@@ -1152,6 +1285,20 @@ proc ::bolsiz::size::predict {context best rest} {
             pair_margin [dict get $buffer margins pair $corner] tail_margin [dict get $buffer margins tail $corner]]
     }
     return $figures
+}
+
+# the input buffer's share of the SFDR limit: the third harmonic left once
+# the other stages take theirs at the corner where they take the most
+proc ::bolsiz::size::buffer_share {context corners} {
+    set others 0
+    dict for {corner entry} $corners {
+        set others [expr {max($others, [dict get $entry total] - [dict get $entry buffer_on])}]
+    }
+    set allowed [expr {pow(10, -[target $context sfdr_limit]/20.0) - $others}]
+    if {$allowed <= 0} {
+        infeasible sfdr "the stages after the input buffer leave it no share of the SFDR limit"
+    }
+    return [expr {-[decibels $allowed]}]
 }
 
 # S_G with its gate on the 1.2 V supply, in parallel with R_G
@@ -1238,7 +1385,9 @@ proc ::bolsiz::size::offset {context best} {
 
     set design [choice $context branch]
     set branch [expr {1e-3*[pelgrom $context [dict get $design model] [dict get $design l]]}]
-    dict set terms branches [expr {sqrt(2)*$branch/sqrt([dict get $branches width]*[dict get $design l])/2}]
+    # each branch's pair offset reaches the output as g dV, which is dV / A_V
+    # at the input
+    dict set terms branches [expr {sqrt(2)*$branch/sqrt([dict get $branches width]*[dict get $design l])/[dict get $branches gain]}]
 
     dict set terms resistors [expr {1e-3*[choice $context resistor_offset_mv]}]
 
@@ -1311,7 +1460,9 @@ proc ::bolsiz::size::run {context} {
     set parts {}
     foreach corner [dict get $context hot] {
         set density [dict get $buffer densities $corner total]
-        set terms [noise_terms $context $corner $density $core $output]
+        set sense [sense_noise $context $corner [dict get $buffer resistors] [dict get $buffer branches]]
+        set terms [noise_terms $context $corner $density $core $output $sense]
+        dict set terms sense [expr {sqrt($sense)*[dict get $core corners $corner gain]*[dict get $output corners $corner gain]}]
         dict set parts $corner $terms
         dict set noise $corner [expr {[dict get $terms total]*1e6}]
     }
@@ -1403,13 +1554,18 @@ proc ::bolsiz::size::sizes_text {context result source} {
         "    pair [mos [dict get $pair model] [dict get $pair finger] [dict get $pair l] [dict get $buffer fingers]]" \
         "    degeneration \{model [dict get $resistors model] l [number [dict get $resistors source_length]]\}" \
         "    tail [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
-        "    tail_units [dict get $buffer units]" "\}"
+        "    tail_units [dict get $buffer units]" \
+        "    bias_units [expr {int(round([target $context ibias]/[target $context unit]))}]" "\}"
     set branch [dict get $design branch]
     lappend lines "comp \{" \
         "    alpha_ms [number [expr {[dict get $branches alpha]*1e3}]]" \
         "    voltage_gain [number [dict get $branches gain]]" \
         "    pair [mos [dict get $branch model] [dict get $branch finger] [dict get $branch l] [dict get $branches fingers]]" \
-        "    tail_units [dict get $branches units]" "\}"
+        "    tail_units [dict get $branches units]" \
+        "    sense_cap \{model [dict get $capacitor model] w $side l $side m [dict get $branch sense_units]\}" \
+        "    shunt_cap \{model [dict get $capacitor model] w $side l $side m [dict get $branches shunt]\}" \
+        "    sense_resistor \{model [dict get $branch resistor model] l [number [dict get $branch resistor l]]\}" \
+        "    switch [mos [dict get $branch switch model] [dict get $branch switch finger] [dict get $branch switch l] [dict get $branch switch fingers]]" "\}"
     set follower [dict get $design follower]
     set switch [dict get $design track_switch]
     set steer [dict get $design steer]
@@ -1447,6 +1603,7 @@ proc ::bolsiz::size::sizes_text {context result source} {
         feedthrough_db feedthrough 1 3
         gate_floor gate_floor 1 3
         buffer_step_mv buffer_step 1e3 3
+        buffer_sfdr_db buffer_sfdr 1 3
     } {
         set values {}
         dict for {corner entry} $corners {
@@ -1454,6 +1611,7 @@ proc ::bolsiz::size::sizes_text {context result source} {
         }
         lappend lines "    $name \{$values\}"
     }
+    lappend lines "    buffer_sfdr_share_db [number [buffer_share $context $corners] 3]"
     foreach row [dict get $result rows] {
         lappend lines "    [dict get $row figure] [number [dict get $row value] 3]"
     }
@@ -1499,8 +1657,11 @@ proc ::bolsiz::size::report_text {context result source} {
     }
 
     lappend lines "" "compensation branches"
-    lappend lines "  alpha = 1/(2 R1)           [format %.3f [expr {[dict get $branches alpha]*1e3}]] mS, A_V [dict get $branches gain], branch gm [format %.3f [expr {[dict get $branches gm]*1e3}]] mS"
-    lappend lines "  branch pair                [dict get $branches width] um, [dict get $branches units] tail units"
+    set sense [dict get $branches sense]
+    lappend lines "  alpha = A_V g / 2          [format %.3f [expr {[dict get $branches alpha]*1e3}]] mS = 1/(2 R1), A_V [format %.3f [dict get $branches gain]], branch g [format %.3f [expr {[dict get $branches gm]*1e3}]] mS"
+    lappend lines "  branch pair                [dict get $branches width] um a device, [dict get $branches units] tail units"
+    lappend lines "  coupling                   C_C [format %.0f [expr {[dict get $sense coupling]*1e15}]] fF, gate [format %.0f [expr {[dict get $sense gate]*1e15}]] fF, shunt [dict get $branches shunt] units, input side [format %.3f [dict get $sense input]], epsilon [format %.3f [dict get $branches epsilon]]"
+    lappend lines "  gain with or without      [format %.3f [expr {[dict get $resistors corners tt load]/[dict get $resistors corners tt degeneration]*[dict get $sense input]/[dict get $sense gain]}]] at tt, R2/R1 times input side over A_V"
     foreach key {buffer_off buffer_on buffer_quarter} label {{HD3 off (dB)} {HD3 on (dB)} {HD3 quartered (dB)}} {
         set cells {}
         dict for {corner entry} $corners {
@@ -1508,6 +1669,7 @@ proc ::bolsiz::size::report_text {context result source} {
         }
         lappend lines [format "  %-26s %s" $label [join $cells {, }]]
     }
+    lappend lines "  SFDR share (dB)            [format %.1f [buffer_share $context $corners]]  (the limit less the other stages at their worst corner)"
 
     lappend lines "" "sampler"
     lappend lines "  C_H                        [dict get $core count] units, [by_corner [dict get $core capacitors] {} 1e12 %.3f] pF"

@@ -53,7 +53,13 @@ namespace eval ::bolsiz::spec {
         {design branch l}              {0.15 4}
         {design branch finger}         {0.42 20}
         {design branch gmid}           {3 25}
-        {design branch gain}           {0.1 20}
+        {design branch sense_units}    {1 64}
+        {design branch wiring_ff}      {0 1000}
+        {design branch resistor l}     {1 500}
+        {design branch switch l}       {0.15 1}
+        {design branch switch finger}  {0.42 20}
+        {design branch switch fingers} {1 64}
+        {design pair multiple}         {1 16}
         {design load_resistor grid}    {0.01 5}
         {design hold_resistor grid}    {0.01 5}
         {design capacitor side}        {5 14}
@@ -73,7 +79,9 @@ namespace eval ::bolsiz::spec {
         {design track_switch model}    {nfet_01v8_lvt nfet_01v8 nfet_03v3_nvt}
         {design steer model}           {nfet_01v8 nfet_01v8_lvt}
         {design hold_switch model}     {nfet_01v8 nfet_01v8_lvt}
-        {design branch model}          {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8}
+        {design branch model}          {nfet_01v8_lvt nfet_01v8}
+        {design branch resistor model} {res_xhigh_po_0p35 res_high_po_0p35}
+        {design branch switch model}   {nfet_01v8 nfet_01v8_lvt}
         {design load_resistor model}   {res_high_po_2p85 res_high_po_0p35 res_xhigh_po_0p35}
         {design hold_resistor model}   {res_high_po_0p35 res_high_po_2p85 res_xhigh_po_0p35}
         {design capacitor model}       {cap_mim_m3_1}
