@@ -11,7 +11,7 @@ export BOLSIZ_SIZES := $(abspath $(SIZES))
 
 .PHONY: all tables sizes netlist layout check-guard signoff test clean study
 
-all: sizes netlist layout signoff
+all: sizes netlist layout check-guard signoff
 
 tables: build/tables/done
 

@@ -127,7 +127,7 @@ The step searches, for a fixed buffer level, every count of hold and load capaci
 
 *Output buffer.* Its load is a count of MIM units plus the 200 fF outside. The follower current is the least count of units whose time constant C_load A/gm is below t / ln(2^9) at every corner, with the width from its gm/ID (8 at tt, L = 0.5 um). Its sink takes the lowest gm/ID whose Vdsat leaves 50 mV below the output's trough at every corner, because a sink's channel noise grows with its gm.
 
-*Input buffer.* At level V_L the load is R2 = (VDDA - V_L)/I_0 (``res_high_po_2p85`` on a 0.1 um grid) and R1 = R2/gain, so the level at each corner is VDDA - I_0 R2(corner). The hold sink takes the most units for which I_H R2 stays below 50 mV at every corner. The pair (``nfet_01v8_lvt``, L = 0.35 um, 5 um devices) is the narrowest whose tail sinks keep 20 mV of Vds - Vdsat at the input trough (common mode 0.95 V, less the amplitude) at every corner. The tail current I_0 is the least number of units that meets the noise target, by bisection. M1's margin is Vds - Vdsat at the input peak (1.15 V) with its drain at V_L(corner) - a - I_H R2 (hold).
+*Input buffer.* At level V_L the load is R2 = (VDDA - V_L)/(I_0 + I_B) (``res_high_po_2p85`` on a 0.1 um grid) and R1 = R2/gain, so the level at each corner is VDDA - (I_0 + I_B) R2(corner). I_B is the tail current of one compensation branch, which each output carries half of from each branch. It follows R1, so R2 and the branches are solved together by iteration (``::bolsiz::size::loads``). The hold sink takes the most units for which I_H R2 stays below 50 mV at every corner. The pair (``nfet_01v8_lvt``, L = 0.35 um, 5 um devices) is the narrowest whose tail sinks keep 20 mV of Vds - Vdsat at the input trough (common mode 0.95 V, less the amplitude) at every corner, rounded up to a multiple of four fingers for the common-centroid array. The tail current I_0 is the least number of units that meets the noise target, by bisection. M1's margin is Vds - Vdsat at the input peak (1.15 V) with its drain at V_L(corner) - a - I_H R2 (hold).
 
 *Level.* The buffer level is the lowest on a 10 mV grid at which M1 keeps 50 mV at every corner in hold. A lower level helps the linearity of S_G and the cut-off, and costs noise through a larger R2.
 
@@ -137,9 +137,13 @@ The step searches, for a fixed buffer level, every count of hold and load capaci
 
 with G_1 = 1/R1, because a tail sink's and R1's noise current splits between M1 and R1 while M1's own is degenerated. It is sampled on H through the follower's bandwidth, 2 S A^2 (pi/2) f_H. The follower and its sink add 2kT/C_H (gamma_F A + gamma_S gm_S A/gm_F), the output follower and its sink the same on their load, and the total passes the output follower's gain.
 
-*Compensation branches.* alpha = A_V g_m with 2 alpha = 1/R1 (Equation (2) of section 3.1 of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology"), written as one procedure (``::bolsiz::size::alpha``). With A_V = 1 each branch is a pair of ``nfet_01v8_lvt`` (L = 0.5 um, 2 um devices) at gm/ID 15 at tt. The uncompensated, compensated and quartered third harmonics come from the odd cubic of dVgs(i) of the pair at half and full current swing, HD3 = |k3|/B^2 |alpha/(1 + alpha k1) - 1/B| A^2/4 with B = 2 R1 + k1, which is zero when 2 alpha = 1/R1.
+*Compensation branches.* alpha = A_V g_m with 2 alpha = 1/R1 (Equation (2) of section 3.1 of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology"). Each branch is an ``nfet_01v8_lvt`` pair (L = 0.5 um, 4 um devices, gm/ID 18 at tt) whose differential current g vd is drawn from both outputs, so one branch gives alpha = A_V g/2 and the condition is g A_V = 1/R1 (``::bolsiz::size::alpha``). A_V = C_C/(C_C + C_G) is the division of the coupling capacitor C_C (``sense_units`` of the MIM unit) by the branch device's gate capacitance (width times cgg from the table, plus ``wiring_ff``), and the branch is sized for g, then A_V found again, six times (``::bolsiz::size::branch_for``). The input side of the branch is divided further by a shunt of whole units (``::bolsiz::size::branch_shunt``) so that beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of M1's Vgs drift at tt (``::bolsiz::size::drift_slope``). The buffer's linear gain is then (R2/R1) beta/A_V with the branches on or off.
 
-*Offset* (3 sigma, input-referred, tt). The terms are the pair, the tail currents through R1, the branch pairs at half weight, the resistors, the follower and its sinks over the buffer gain, and the output follower and its sinks over the buffer and track gains, each from the Pelgrom coefficient of its length. When the sum exceeds the target, the branch pair or the output follower, whichever has the larger term, is widened by half, up to three times its width. The input pair is not widened, because a wider pair lowers M1's margin and raises the level that S_G must pass.
+The drift dVgs(i) is the Vgs difference of the pair at I_0 + i and I_0 - i with each source moved by R1 i, so the body effect of the moving source is part of it (``::bolsiz::size::drift``). Its odd cubic at half and full current swing gives k1 and k3, and the buffer's third harmonic is HD3 = |k3|/B^2 |alpha/(1 + alpha k1) - 1/B| A^2/4 with B = 2 R1 + k1, which is zero when 2 alpha = 1/R1. The branch pair adds its own third order, (g d/2)(x^2/12) over the signal current, with d its drive (the cubic of the drift plus what the shunt leaves of the linear part) and x = d (gm/ID)/2. The uncompensated, compensated and quartered figures are printed at every corner. The quartered branch runs at four times the density with a quarter of the gate on its coupling.
+
+The coupling nodes take their DC level from the input through xhigh-poly resistors, whose noise lies below the track band. Each gate carries kT/(C_C + C_G), or kT over the coupling, gate and shunt on the input side, so 2 (g R2)^2 kT (1/C_source + 1/C_input) is added to the differential buffer noise before the track gain (``::bolsiz::size::sense_noise``).
+
+*Offset* (3 sigma, input-referred, tt). The terms are the pair, the tail currents through R1, the branch pairs (each pair's offset reaches the output as g dV, which is dV/A_V at the input), the resistors, the follower and its sinks over the buffer gain, and the output follower and its sinks over the buffer and track gains, each from the Pelgrom coefficient of its length. When the sum exceeds the target, the branch pair or the output follower, whichever has the larger term, is widened by half, up to three times its width. The input pair is not widened, because a wider pair lowers M1's margin and raises the level that S_G must pass.
 
 *Track switch.* S_G is the narrowest (5 um devices) whose third harmonic omega C_G b/4 stays below -64 dB at every corner, where b = (R(V_L + a) + R(V_L - a))/2 - R(V_L) from the switch table at a 1.8 V gate, and C_G is the follower's gate capacitance less its bootstrapped part, the replica's, half of the switch channel and ``gate_wiring_ff``.
 
@@ -147,12 +151,12 @@ with G_1 = 1/R1, because a tail sink's and R1's noise current splits between M1 
 
 *Steering and hold switches.* Their width keeps I R_on below 50 mV at the lowest source level, from the switch table at a 1.8 V gate.
 
-*Budgets and faults.* The SFDR estimate adds the magnitudes of the buffer's compensated third harmonic, the switch's, the follower's static and bandwidth terms and the output follower's. The feedthrough estimate is the share of the input on G times the largest replica residual over C_H. The same equations predict the faults: without the replica (``ff_cap_removed``), with a quartered branch (``comp_quartered``), and with S_G at a 1.2 V gate in parallel with R_G (``level_shifter_bypassed``).
+*Budgets and faults.* The SFDR estimate adds the magnitudes of the buffer's compensated third harmonic, the switch's, the follower's static and bandwidth terms and the output follower's. The buffer's share of the SFDR limit (``buffer_sfdr_share_db`` in the predicted block) is the third harmonic that the limit leaves once the other stages take theirs at the corner where they take the most, and it is the bound of the buffer bench's SFDR row. The feedthrough estimate is the share of the input on G times the largest replica residual over C_H. The same equations predict the faults: without the replica (``ff_cap_removed``), with a quartered branch (``comp_quartered``), and with S_G at a 1.2 V gate in parallel with R_G (``level_shifter_bypassed``).
 
 Budget of the committed sizes
 -----------------------------
 
-From ``bolsiz size specs/tha.tcl`` on commit f6fec43 (build/sizes/tha.report). The supply current is the same at every corner, because the mirrors are taken as ideal.
+From ``bolsiz size specs/tha.tcl`` on commit 0a5a16a (build/sizes/tha.report), the first with the input buffer's compensation branches in their built form. The supply current is the same at every corner, because the mirrors are taken as ideal.
 
 .. list-table:: Budget rows
    :header-rows: 1
@@ -163,30 +167,30 @@ From ``bolsiz size specs/tha.tcl`` on commit f6fec43 (build/sizes/tha.report). T
      - Limit
      - Margin
    * - ``hold_noise``
-     - 313 uV
+     - 304 uV
      - ff_hot
      - at most 250 uV
-     - missed by 63 uV (listed)
+     - missed by 54 uV (listed)
    * - ``supply_current``
-     - 3.57 mA
+     - 3.59 mA
      - every corner
      - at most 4 mA
-     - 0.43 mA
+     - 0.41 mA
    * - ``offset``
-     - 10.96 mV
+     - 11.49 mV
      - tt
      - at most 10 mV
-     - missed by 0.96 mV (listed)
+     - missed by 1.49 mV (listed)
    * - ``sfdr``
-     - 54.7 dB
+     - 54.1 dB
      - ss_cold
      - at least 48 dB
-     - 6.7 dB
+     - 6.1 dB
    * - ``feedthrough``
-     - -80.7 dB
+     - -78.1 dB
      - ff_hot
      - at most -50 dB
-     - 30.7 dB
+     - 28.1 dB
 
 .. list-table:: Terms of the unmet rows
    :header-rows: 1
@@ -194,11 +198,13 @@ From ``bolsiz size specs/tha.tcl`` on commit f6fec43 (build/sizes/tha.report). T
    * - Row
      - Terms
    * - hold noise at ff_hot (uV)
-     - buffer 183 (of its density, the tail sinks 56%), follower and sink 208, output follower 147
+     - buffer 167 (the branches' coupling nodes 56 of it), follower and sink 208, output follower 147
    * - offset sigma at tt (mV)
-     - pair 1.19, tails 1.11, branches 0.99, resistors 0.50, follower 2.03, its sinks 0.88, output follower 2.06, its sinks 0.57
+     - pair 1.58, tails 0.68, branches 1.41, resistors 0.50, follower 2.03, its sinks 0.88, output follower 2.06, its sinks 0.57
 
-The hold noise is missed with every count of hold and load capacitor units and any tail current within the 3.6 mA supply target. Three attempts were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
+Before the branches took their built form (commit f6fec43), the same step predicted 313 uV, 3.57 mA, 10.96 mV, 54.7 dB and -80.7 dB, with the branches sized as one pair at g = alpha. The built form needs twice that transconductance over a coupling gain near 0.8, and the step then chose less tail current (570 against 800 uA) and a smaller R2.
+
+The hold noise is missed with every count of hold and load capacitor units and any tail current within the 3.6 mA supply target. Three attempts (before the branches' built form) were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
 
 .. list-table:: Attempts at the hold noise
    :header-rows: 1
@@ -252,6 +258,18 @@ Comparisons
      - c3 a^2/(4 c1) of a known cubic
      - within 1e-6
      - tests/size.test (size-3)
+   * - coupling gain A_V
+     - C_C/(C_C + C_G) by hand from the MIM unit and the table's cgg
+     - within 1e-9
+     - tests/size.test (size-12.1)
+   * - linear drift epsilon
+     - 1/(gm R1) plus the body slope of Vgs, by hand from two table points
+     - within 10%
+     - tests/size.test (size-12.4)
+   * - kT/C of the coupling nodes
+     - 2 (g R2)^2 kT (1/C_source + 1/C_input) by hand
+     - within 1e-6
+     - tests/size.test (size-12.6)
 
 .. list-table:: Predictions against the extracted sampler (sign-off run of commit f6fec43, sampler bench)
    :header-rows: 1
@@ -290,13 +308,13 @@ Three specifications under tests/cases/sizing are run by tests/size.test against
      - Outcome
    * - noise200.tcl
      - hold noise limit 200 uV, no open rows
-     - stops: row ``hold_noise`` binds, predicted 313 uV; nothing written
+     - stops: row ``hold_noise`` binds, predicted 304 uV; nothing written
    * - rate250.tcl
      - 250 MS/s
      - stops: row ``sfdr`` binds, a 60 um track switch leaves -63.7 dB at ss cold with the buffer at 0.86 V
    * - noise330.tcl
      - hold noise 330 uV and offset 12 mV, no open rows
-     - new sizes that meet every row: 73 tail units, 2 load capacitor units
+     - new sizes that meet every row: 43 tail units, 31 branch tail units, 2 load capacitor units
 
 Limits of the models
 --------------------
@@ -304,6 +322,7 @@ Limits of the models
 * The supply current takes ideal mirrors and the hold sink at its full current over the hold phase.
 * The G floor takes a square-law sink in triode and reads low (above).
 * The hold slew index is a rule fitted to six hold sizes of one sampler.
-* The compensation branches are sized as a pair per branch. Their transistor-level form belongs to the input buffer, which is not built.
+* The buffer's third harmonic holds the curvature of the pair's Vgs and the branch pair's own third order. It leaves out the drain side of M1 and the nonlinear capacitance at the sources, which set the buffer's figure at 96.875 MHz (doc/tha.rst, Compensation study).
+* The coupling nodes' noise is taken as sampled whole, and their corner frequency is not modelled.
 * Resistor mismatch is an allowance, not a table.
 * The SFDR estimate leaves out slewing and the memory term, which the slew share guards instead.

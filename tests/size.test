@@ -336,6 +336,121 @@ test size-10.3 {alpha of the committed sizes by hand from the tt resistor table}
     near [dict get $committed comp alpha_ms] [expr {1e3/(2*$ohms)}] 0.001
 } -result near
 
+# coupling of the branch inputs, drift, shunt and share, on the full tables
+# that make test builds first, because the excerpt has no branch length
+
+set full_tables [::bolsiz::tables::load [file join $root build tables]]
+set full_passives [::bolsiz::passives::load [file join $root build tables] [::bolsiz::tables::corners $full_tables]]
+set full [::bolsiz::size::context $spec $full_tables $full_passives]
+
+test size-12.1 {A_V by hand from the coupling units and the gate of a given width} -body {
+    set sense [::bolsiz::size::sense_gain $full 100]
+    set unit [::bolsiz::size::capacitance $full tt cap_mim_m3_1 11]
+    set point [::bolsiz::size::device $full tt nfet_01v8_lvt 0.5 0 gmid 18]
+    set gate [expr {1e-15*(100*[dict get $point cgg] + 20)}]
+    set coupling [expr {8*$unit}]
+    list [near [dict get $sense gain] [expr {$coupling/($coupling + $gate)}] 1e-9] \
+        [near [dict get $sense input] [dict get $sense gain] 1e-9]
+} -result {near near}
+
+test size-12.2 {a shunt lowers only the input side, and more shunt lowers it more} -body {
+    set one [::bolsiz::size::sense_gain $full 100 1]
+    set three [::bolsiz::size::sense_gain $full 100 3]
+    list [expr {[dict get $one gain] == [dict get $three gain]}] \
+        [expr {[dict get $three input] < [dict get $one input]}] \
+        [expr {[dict get $one input] < [dict get $one gain]}]
+} -result {1 1 1}
+
+test size-12.3 {the drift is odd in the signal and grows with it} -body {
+    set small [::bolsiz::size::drift $full tt 60 570e-6 360 50e-6]
+    set large [::bolsiz::size::drift $full tt 60 570e-6 360 100e-6]
+    set back [::bolsiz::size::drift $full tt 60 570e-6 360 -100e-6]
+    list [expr {$small > 0}] [expr {$large > 1.9*$small}] [near $back [expr {-$large}] 1e-9]
+} -result {1 1 near}
+
+test size-12.4 {epsilon by hand: 1/(gm R1) plus the body effect of the moving source} -body {
+    set width 60
+    set current 570e-6
+    set ohms 360
+    set epsilon [::bolsiz::size::drift_slope $full tt $width $current $ohms $ohms]
+    set centre [::bolsiz::size::pair_point $full tt $width $current 1.0]
+    set gm [expr {[dict get $centre gmid]*$current}]
+    set source [dict get $centre source]
+    set above [::bolsiz::size::device $full tt nfet_01v8_lvt 0.35 [expr {$source + 0.02}] idw [expr {$current*1e6/$width}]]
+    set below [::bolsiz::size::device $full tt nfet_01v8_lvt 0.35 [expr {$source - 0.02}] idw [expr {$current*1e6/$width}]]
+    set body [expr {([dict get $above vgs] - [dict get $below vgs])/0.04}]
+    near $epsilon [expr {1.0/($gm*$ohms) + $body}] 0.1
+} -result near
+
+test size-12.5 {the shunt sets input side over A_V to 1/(1 + epsilon) within one unit} -body {
+    set branches [::bolsiz::size::branch_for $full 360]
+    set resistors [dict create corners [dict create tt [dict create degeneration 360 load 360]]]
+    set shunted [::bolsiz::size::branch_shunt $full $branches 60 570e-6 $resistors]
+    set sense [dict get $shunted sense]
+    set ratio [expr {[dict get $sense input]/[dict get $sense gain]}]
+    set wanted [expr {1.0/(1 + [dict get $shunted epsilon])}]
+    set unit [dict get $sense unit]
+    set total [expr {[dict get $sense coupling] + [dict get $sense gate]}]
+    set step [expr {$unit/$total}]
+    expr {abs($ratio - $wanted) <= $step ? "within" : "$ratio against $wanted"}
+} -result within
+
+test size-12.6 {kT/C of the coupling nodes by hand, both gates of both branches} -body {
+    set branches [::bolsiz::size::branch_shunt $full [::bolsiz::size::branch_for $full 360] 60 570e-6 \
+        [dict create corners [dict create tt [dict create degeneration 360 load 360]]]]
+    set resistors [dict create corners [dict create tt [dict create degeneration 360 load 360]]]
+    set sense [dict get $branches sense]
+    set source [expr {[dict get $sense coupling] + [dict get $sense gate]}]
+    set input [expr {$source + [dict get $branches shunt]*[dict get $sense unit]}]
+    set gain [expr {[dict get $branches corners tt gm]*360}]
+    set hand [expr {2*$gain*$gain*$boltzmann*300.15*(1/$source + 1/$input)}]
+    near [::bolsiz::size::sense_noise $full tt $resistors $branches] $hand 1e-6
+} -result near
+
+test size-12.7 {the buffer share takes the worst of the other stages, in both orders} -body {
+    set small [dict create total 2e-3 buffer_on 1e-3]
+    set large [dict create total 3e-3 buffer_on 1e-3]
+    set allowed [expr {pow(10, -48/20.0) - 2e-3}]
+    set hand [expr {-20*log10($allowed)}]
+    list [near [::bolsiz::size::buffer_share $full [dict create a $small b $large]] $hand 1e-9] \
+        [near [::bolsiz::size::buffer_share $full [dict create a $large b $small]] $hand 1e-9]
+} -result {near near}
+
+test size-12.8 {stages that take the whole limit leave the buffer no share} -body {
+    set taken [dict create total [expr {pow(10, -48/20.0) + 1e-6}] buffer_on 0]
+    ::bolsiz::size::buffer_share $full [dict create tt $taken]
+} -returnCodes error -match glob -result {*no share of the SFDR limit*}
+
+test size-12.9 {just inside the limit leaves a share a little above it} -body {
+    set nearly [dict create total [expr {pow(10, -48/20.0) - 1e-5}] buffer_on 0]
+    expr {[::bolsiz::size::buffer_share $full [dict create tt $nearly]] > 48 + 40}
+} -result 1
+
+test size-12.10 {the branch pair's own third order vanishes with no drive} -body {
+    set resistors [dict create corners [dict create tt [dict create degeneration 360 load 360]]]
+    set bare [::bolsiz::size::buffer_harmonic $full tt 60 570e-6 $resistors 0]
+    set alpha [expr {1.0/720}]
+    set ideal [::bolsiz::size::buffer_harmonic $full tt 60 570e-6 $resistors $alpha]
+    set fed [::bolsiz::size::buffer_harmonic $full tt 60 570e-6 $resistors $alpha [dict create gain 0.8 input 0.8 gmid 18]]
+    set trimmed [::bolsiz::size::buffer_harmonic $full tt 60 570e-6 $resistors $alpha [dict create gain 0.8 input 0.52 gmid 18]]
+    list [expr {$ideal < 1e-3*$bare}] [expr {$fed > $trimmed}] [expr {$trimmed > $ideal}]
+} -result {1 1 1}
+
+test size-12.11 {the loads carry the branch current, so the level is met with it} -body {
+    set resistors [::bolsiz::size::loads $full 0.86 570e-6]
+    set extra [dict get $resistors branch_current]
+    set level [dict get $resistors corners tt level]
+    list [expr {$extra > 0}] [near $level 0.86 0.02]
+} -result {1 near}
+
+test size-12.12 {the committed pair is a multiple of four fingers for the centroid} -body {
+    expr {[dict get $committed inbuf pair m] % 4}
+} -result 0
+
+test size-12.13 {the inbuf bias diode passes IBIAS at the unit current} -body {
+    expr {[dict get $committed inbuf bias_units]*10}
+} -result 20
+
 test size-10.4 {a number that would print with an exponent is refused} -body {
     ::bolsiz::size::number 1.5e-7
 } -returnCodes error -result {size: a size or figure of 1.5e-7 cannot be written plainly}

@@ -1661,7 +1661,7 @@ proc ::bolsiz::size::report_text {context result source} {
     lappend lines "  alpha = A_V g / 2          [format %.3f [expr {[dict get $branches alpha]*1e3}]] mS = 1/(2 R1), A_V [format %.3f [dict get $branches gain]], branch g [format %.3f [expr {[dict get $branches gm]*1e3}]] mS"
     lappend lines "  branch pair                [dict get $branches width] um a device, [dict get $branches units] tail units"
     lappend lines "  coupling                   C_C [format %.0f [expr {[dict get $sense coupling]*1e15}]] fF, gate [format %.0f [expr {[dict get $sense gate]*1e15}]] fF, shunt [dict get $branches shunt] units, input side [format %.3f [dict get $sense input]], epsilon [format %.3f [dict get $branches epsilon]]"
-    lappend lines "  gain with or without      [format %.3f [expr {[dict get $resistors corners tt load]/[dict get $resistors corners tt degeneration]*[dict get $sense input]/[dict get $sense gain]}]] at tt, R2/R1 times input side over A_V"
+    lappend lines "  gain, either COMPEN        [format %.3f [expr {[dict get $resistors corners tt load]/[dict get $resistors corners tt degeneration]*[dict get $sense input]/[dict get $sense gain]}]] at tt, R2/R1 times input side over A_V"
     foreach key {buffer_off buffer_on buffer_quarter} label {{HD3 off (dB)} {HD3 on (dB)} {HD3 quartered (dB)}} {
         set cells {}
         dict for {corner entry} $corners {
