@@ -23,7 +23,7 @@ First review
      - In hold, I_S drawn through R_G and the buffer load crushed the buffer output to 0.1 to 0.25 V, so M1 left saturation.
      - serious
      - S_G in parallel with R_G feeds G, a separate hold sink I_H pulls G down by I_H (R2 + R_G), I_S is steered to a dummy branch on VDDA.
-     - Sampler row ``sampler_buffer_step`` (at most 50 mV, every corner). The hold-state headroom checks of the sizing step are not built yet.
+     - Sampler row ``sampler_buffer_step`` (at most 50 mV, every corner). The sizing step's M1 margin in hold at every corner (build/sizes/tha.report). The buffer rows ``inbuf_m1_margin`` and ``inbuf_tail_margin`` (at least 0 mV, every corner, both phases with the hold sink's current step on each output).
    * - DR-2
      - The 1.8 V gate drive was justified by the steering switches, which need none. A 1.2 V drive leaves an lvt S_G off over the signal range.
      - serious
@@ -43,7 +43,7 @@ First review
      - With 0.35 V across R2 the compensation branches have nothing to cancel.
      - serious
      - The sizing step chooses the drop from the binding rows and prints both third-harmonic figures.
-     - The sizing step puts the level at 0.86 V (a drop of 0.34 V) from M1's margin and prints the buffer's third harmonic off, on and quartered at every corner: -62.8 to -69.5 dB off, so ``comp_quartered`` is predicted to be missed (SFDR 53.3 dB at worst against 48 dB). The ``comp`` bench and the fault need the input buffer, not built yet.
+     - The sizing step puts the level at 0.86 V from M1's margin and prints the buffer's third harmonic off, on and quartered at every corner (build/sizes/tha.report). The ``inbuf`` bench measures ``sfdr_db``, ``sfdr_off_db`` and ``comp_gain_db`` after extraction, the fault ``comp_quartered`` is run against ``inbuf_sfdr``, and the compensation study sweeps alpha (doc/tha.rst). ``spec:sfdr`` on the tha is not built yet.
    * - DR-6
      - Regenerative stages have no valid static noise point.
      - serious
@@ -106,7 +106,7 @@ Second review
      - No bench covers the input common-mode range of 0.95 to 1.05 V. Not simulated, because the input buffer is not built.
      - serious
      - The ``sfdr`` bench will run at 0.95 V and 1.05 V common mode at every corner and report the lower SFDR.
-     - The pending row of ``spec:sfdr`` carries the rule.
+     - The ``inbuf`` bench runs both common modes at every corner and reports the lower SFDR and the smaller margins (rows ``inbuf_sfdr``, ``inbuf_m1_margin``, ``inbuf_tail_margin``). The pending row of ``spec:sfdr`` carries the rule for the tha.
    * - R2-3
      - Choosing the largest NT that matches the static noise can drop the noise above 1/(2 NT), which a clocked edge still sees. Not simulated, because the clock driver is not built.
      - serious
@@ -192,12 +192,12 @@ Review of the sampler plan
      - The buffer level is VDDA - I0 R2 with a fixed I0, so it moves from 0.78 V (ss hot) to 0.90 V (ff cold) over the resistor corners, while the sampler bench holds it at 0.85 V. At ss hot the input pair's margin Vds - Vdsat falls to 0.075 V, 0.057 V with the hold step, so ss hot binds rather than ff hot. S_G's distortion is somewhat better at ss cold and somewhat worse at ff cold than the bench shows.
      - minor
      - The sampler bench keeps the fixed level that the sampler's plan named. The tha benches will drive the real buffer, and the input buffer is to be judged at ss hot in both phases.
-     - The sizing step judges M1 at every corner in hold, at the level of each corner (ss hot binds, 53 mV). The sampler bench takes the nominal level of the sizes (0.86 V). The pending rows of ``sfdr`` and of the input buffer carry the rule.
+     - The sizing step judges M1 at every corner in hold, at the level of each corner (ss hot binds, 57 mV). The sampler bench takes the nominal level of the sizes (0.86 V). The ``inbuf`` bench judges M1 at every corner in both phases on the extracted buffer (row ``inbuf_m1_margin``). The pending row of ``sfdr`` carries the rule for the tha.
    * - SR-4
      - At 0.875 mA the input pair's tail sinks at ss cold have about 20 mV of margin at the input trough (source at 0.125 V), whichever of 400 um at L = 1 um or 200 um at L = 0.5 um is taken.
      - minor
      - The sizing step must weigh this case in the choice between R2 = 0.4 kOhm at 0.875 mA and 0.54 kOhm at 0.65 mA.
-     - The sizing step widens the pair until the tails keep 20 mV at every corner (21 mV at ss hot, 29 mV at ss cold with 105 um), and takes the tail current from the noise search (0.8 mA, R2 of 428 ohm). build/sizes/tha.report.
+     - The sizing step widens the pair until the tails keep 20 mV at every corner (23 mV at ss hot, 32 mV at ss cold with 60 um), and takes the tail current from the noise search (0.57 mA, R2 of 360 ohm). build/sizes/tha.report. The ``inbuf`` bench measures the tails' margin at every corner (row ``inbuf_tail_margin``).
    * - SR-5
      - With the pair at 0.875 mA a side, the supply budget sums to about 3.54 mA nominal and 3.84 mA at ff hot, against the 4 mA row.
      - minor
@@ -270,4 +270,33 @@ Found while building the sizing step (doc/sizing.rst).
      - minor
      - The table decks set ``num_threads=1``, and ``bolsiz study`` writes it into a .spiceinit in each run's folder.
      - The table decks and lib/bolsiz/study.tcl. Runs of ``signoff`` are outside the project's reach.
-
+   * - Z-8
+     - A branch pair whose one gate sits on the input and whose other gate is coupled from the pair's source sees all of M1's Vgs drift, about a quarter of the signal, plus (1 - A_V) of the input. Its own third order is then as large as the term it cancels. A scratch deck of the schematic at tt (0.95 V common mode, 96.875 MHz) gave -52.9 dB with the branches on at alpha near the equation, against -70.9 dB off.
+     - serious
+     - Both gates are coupled, and the input side is shunted so that beta/A_V = 1/(1 + epsilon). The branch pair then sees only the drift's curvature, and the drift still cancels at g A_V = 1/R1 (doc/tha.rst, Compensation branches). The sizing step predicts the branch pair's own third order.
+     - tests/size.test (size-12.5, size-12.10). The ``inbuf`` bench (``sfdr_db`` against ``sfdr_off_db``) and the compensation study.
+   * - Z-9
+     - The sizing step's drift held the pair's source fixed, so it left out the body effect of the source swing. Its epsilon was near 0.3 where the schematic gives 0.54, and it put the uncompensated third harmonic about 6 dB too low.
+     - minor
+     - The drift moves each source by R1 i (``::bolsiz::size::drift``).
+     - tests/size.test (size-12.3, size-12.4).
+   * - Z-10
+     - The branch tails' current flows in R2, which the level equation left out. With 0.32 mA a branch, the outputs sat 0.12 V below the planned level, and M1's margin in hold at ss hot would have been gone.
+     - serious
+     - R2 is solved from the tail and branch currents together (``::bolsiz::size::loads``).
+     - tests/size.test (size-12.11). Row ``inbuf_m1_margin``.
+   * - Z-11
+     - The offset step's widening of the branch pair was lost, because the branch sizes were cached by R1 alone.
+     - minor
+     - The cache key holds the widened finger count.
+     - tests/size.test (size-11.3, the 330 uV and 12 mV specification, which meets every row only with the widening).
+   * - Z-12
+     - At 96.875 MHz and 1.05 V common mode the buffer's third harmonic is set on M1's drain side and at the sources rather than by the Vgs drift. In a scratch deck at tt it was -55 dB with ideal tails, and -64.5 dB with R2 fed from 1.5 V. The sizing step's model leaves this out and predicts -68 to -90 dB with the branches on.
+     - serious
+     - None in this issue. The ``inbuf`` bench measures it on the extracted buffer and the compensation study separates the terms (doc/tha.rst). A row that the bench misses stands listed with its figures.
+     - Row ``inbuf_sfdr`` (at least the buffer's 52.4 dB share of the SFDR limit). The pending row of ``spec:sfdr``.
+   * - Z-13
+     - The coupled sensing has no compensation below about 0.3 MHz, and the bias resistors' noise, kT/C on each coupling node, is sampled whole. The sizing step puts it at 51 to 56 uV at the output over the hot corners, inside a hold noise that is already missed.
+     - serious
+     - None that fits. A DC-coupled sense needs a level shifter of about 0.6 V, whose noise enters at full weight unless it carries about as much current as the pair (0.4 mA or more against the 4 mA row). The term is in the sizing step's noise, and the row stays listed.
+     - ``::bolsiz::size::sense_noise`` and tests/size.test (size-12.6). The ``noise`` bench (issue 9) will measure it.
