@@ -1,7 +1,7 @@
 tha_sampler testbench: hold feedthrough, track gain and bandwidth, hold droop, buffer step and track switch resistance
 
 * plan values, kept equal to the plan block of sizes/tha.tcl by tests/benches.test
-.param level=0.86 swing=0.2 ibias=20u r2len=1.9
+.param level=0.87 swing=0.2 ibias=20u r2len=22.9
 .param fin=96.875e6 tclk=5n gap=100p edge=50p
 .csparam level_cs={level} vddh_cs={vddh}
 
@@ -15,13 +15,25 @@ VSS vss 0 0
 VIBS ibsup 0 1.8
 IB ibsup ibias {ibias}
 
+* the buffer's load R2, its strips in parallel as the sizes give them
+.subckt buffer_load top bottom sub
+XS0 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS1 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS2 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS3 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS4 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS5 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS6 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+XS7 top bottom sub sky130_fd_pr__res_high_po_2p85 l={r2len}
+.ends
+
 * buffer output: level and signal behind the planned load resistor R2
 V1P sp1 0 dc {level} sin({level} {amp} {fin} 0 0 0)
 V1N sn1 0 dc {level} sin({level} {-amp} {fin} 0 0 0)
 V2P sp2 sp1 dc 0 pwl(0 {-pstep} {tstep} {-pstep} {tstep+edge} {pstep})
 V2N sn2 sn1 dc 0 pwl(0 {pstep} {tstep} {pstep} {tstep+edge} {-pstep})
-XR2P sp2 spr vss sky130_fd_pr__res_high_po_2p85 l={r2len}
-XR2N sn2 snr vss sky130_fd_pr__res_high_po_2p85 l={r2len}
+XR2P sp2 spr vss buffer_load
+XR2N sn2 snr vss buffer_load
 VMP spr inp 0
 VMN snr inn 0
 

@@ -180,14 +180,24 @@ proc ::bolsiz::inbuf::draw {sizes} {
     set load_length [size $sizes plan source_resistor l]
     set source_model [size $sizes inbuf degeneration model]
     set source_length [size $sizes inbuf degeneration l]
-    set poly [list \
-        [resistor_cell $load_model $load_length VSS VSS] \
-        [resistor_cell $load_model $load_length OUTN VDDA] \
-        [resistor_cell $source_model $source_length S1 X] \
-        [resistor_cell $source_model $source_length S2 X] \
-        [resistor_cell $load_model $load_length OUTP VDDA] \
-        [resistor_cell $load_model $load_length VSS VSS]]
-    set poly [place_row $poly [$um 1.0]]
+    set strips [size $sizes plan source_resistor m]
+    if {$strips != [size $sizes inbuf degeneration m]} {
+        fail "the load and degeneration resistors need the same number of strips, not $strips and [size $sizes inbuf degeneration m]"
+    }
+    set load_strip [resistor_cell $load_model $load_length OUTN VDDA]
+    set source_strip [resistor_cell $source_model $source_length S1 X]
+    set dummy_strip [resistor_cell $load_model $load_length VSS VSS]
+    set poly [list $dummy_strip]
+    for {set k 0} {$k < $strips} {incr k} {
+        set group [list [dict replace $load_strip low OUTN] [dict replace $source_strip low S1] \
+            [dict replace $source_strip low S2] [dict replace $load_strip low OUTP]]
+        if {$k % 2} {
+            set group [lreverse $group]
+        }
+        lappend poly {*}$group
+    }
+    lappend poly $dummy_strip
+    set poly [place_row $poly [$um 0.6]]
     set poly_below {OUTN S1 S2 OUTP VSS}
     set poly_above {VDDA X VSS}
 

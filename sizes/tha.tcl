@@ -3,39 +3,39 @@
 # w is the width of one device and m the number of devices in parallel
 
 plan {
-    buffer_level 0.86
+    buffer_level 0.87
     swing_pp 0.2
     ibias 20
-    source_resistor {model res_high_po_2p85 l 1.9}
+    source_resistor {model res_high_po_2p85 l 22.9 m 8}
 }
 inbuf {
-    pair {model nfet_01v8_lvt w 5 l 0.35 m 12}
-    degeneration {model res_high_po_2p85 l 1.9}
+    pair {model nfet_01v8_lvt w 5 l 0.35 m 16}
+    degeneration {model res_high_po_2p85 l 22.9 m 8}
     tail {model nfet_01v8 w 4 l 1}
-    tail_units 57
+    tail_units 61
     bias_units 2
 }
 comp {
-    alpha_ms 1.39
-    voltage_gain 0.8036
-    pair {model nfet_01v8_lvt w 4 l 0.5 m 41}
-    tail_units 39
+    alpha_ms 1.454
+    voltage_gain 0.9264
+    pair {model nfet_01v8_lvt w 4 l 0.5 m 60}
+    tail_units 35
     sense_cap {model cap_mim_m3_1 w 11 l 11 m 8}
-    shunt_cap {model cap_mim_m3_1 w 11 l 11 m 6}
+    shunt_cap {model cap_mim_m3_1 w 11 l 11 m 4}
     sense_resistor {model res_xhigh_po_0p35 l 35}
     switch {model nfet_01v8 w 5 l 0.15 m 4}
 }
 sampler {
     follower      {model nfet_03v3_nvt w 4 l 0.9 m 10}
     replica       {model nfet_03v3_nvt w 4 l 0.9 m 4}
-    track_switch  {model nfet_01v8_lvt w 5 l 0.15 m 8}
-    hold_resistor {model res_high_po_0p35 l 20}
+    track_switch  {model nfet_01v8_lvt w 5 l 0.15 m 13}
+    hold_resistor {model res_high_po_0p35 l 19}
     steer         {model nfet_01v8 w 5 l 0.15 m 3}
     hold_switch   {model nfet_01v8 w 4 l 0.15 m 1}
     sink          {model nfet_01v8 w 4 l 1}
     bias_units    2
     track_units   39
-    hold_units    11
+    hold_units    12
     hold_cap      {model cap_mim_m3_1 w 11 l 11 m 4}
 }
 outbuf {
@@ -45,20 +45,20 @@ outbuf {
     load_cap  {model cap_mim_m3_1 w 11 l 11 m 4}
 }
 predicted {
-    level {tt 0.855 ss_cold 0.818 ss_hot 0.794 ff_cold 0.908 ff_hot 0.89}
-    hold_level {tt 0.515 ss_cold 0.469 ss_hot 0.511 ff_cold 0.526 ff_hot 0.573}
+    level {tt 0.87 ss_cold 0.836 ss_hot 0.804 ff_cold 0.925 ff_hot 0.901}
+    hold_level {tt 0.523 ss_cold 0.477 ss_hot 0.52 ff_cold 0.535 ff_hot 0.581}
     track_gain {tt 0.787 ss_cold 0.802 ss_hot 0.751 ff_cold 0.81 ff_hot 0.769}
-    track_bandwidth_mhz {tt 388 ss_cold 413 ss_hot 280 ff_cold 526 ff_hot 357}
-    track_bw_ghz {tt 0.34 ss_cold 0.357 ss_hot 0.249 ff_cold 0.454 ff_hot 0.318}
-    sfdr_db {tt 62.9 ss_cold 54.1 ss_hot 56.7 ff_cold 56.2 ff_hot 63.2}
-    feedthrough_db {tt -82.3 ss_cold -86.4 ss_hot -83.5 ff_cold -80.8 ff_hot -78.1}
-    gate_floor {tt 0.0258 ss_cold 0.0185 ss_hot 0.0255 ff_cold 0.0262 ff_hot 0.036}
-    buffer_step_mv {tt 14 ss_cold 14 ss_hot 13.1 ff_cold 14.7 ff_hot 13.9}
-    buffer_sfdr_db {tt 81.6 ss_cold 68.2 ss_hot 90.3 ff_cold 79.5 ff_hot 72}
-    buffer_sfdr_share_db 52.4
-    noise_uv 304
-    supply_ma 3.59
-    offset_mv 11.5
-    sfdr_db 54.1
-    feedthrough_db -78.1
+    track_bandwidth_mhz {tt 388 ss_cold 413 ss_hot 280 ff_cold 525 ff_hot 357}
+    track_bw_ghz {tt 0.339 ss_cold 0.355 ss_hot 0.248 ff_cold 0.453 ff_hot 0.318}
+    sfdr_db {tt 59.5 ss_cold 52.6 ss_hot 58.7 ff_cold 57.1 ff_hot 61.2}
+    feedthrough_db {tt -82.7 ss_cold -86.7 ss_hot -83.8 ff_cold -81.2 ff_hot -78.4}
+    gate_floor {tt 0.0252 ss_cold 0.0182 ss_hot 0.0248 ff_cold 0.0257 ff_hot 0.035}
+    buffer_step_mv {tt 14.4 ss_cold 14.3 ss_hot 13.6 ff_cold 14.9 ff_hot 14.3}
+    buffer_sfdr_db {tt 76 ss_cold 66.8 ss_hot 81.4 ff_cold 74.1 ff_hot 71.8}
+    buffer_sfdr_share_db 53.6
+    noise_uv 302
+    supply_ma 3.6
+    offset_mv 10.9
+    sfdr_db 52.6
+    feedthrough_db -78.4
 }

@@ -33,7 +33,7 @@ design {
     bandwidth_margin 0.1
     slew_share 0.25
     switch_sfdr_db 64
-    switch_width_max 60
+    switch_width_max 70
     pair {model nfet_01v8_lvt l 0.35 finger 5 multiple 4}
     pair_margin 0.05
     tail_margin 0.02
@@ -48,7 +48,7 @@ design {
         resistor {model res_xhigh_po_0p35 l 35}
         switch {model nfet_01v8 l 0.15 finger 5 fingers 4}
     }
-    load_resistor {model res_high_po_2p85 grid 0.1}
+    load_resistor {model res_high_po_2p85 grid 0.1 strips 8}
     hold_resistor {model res_high_po_0p35 grid 0.5}
     capacitor {model cap_mim_m3_1 side 11}
     hold_cap_units {2 4}

@@ -50,9 +50,23 @@ test benches-1.4 {sampler deck load resistor length equals the plan} -body {
     expr {[dict get $params r2len] == [dict get $sizes plan source_resistor l]}
 } -result 1
 
-test benches-1.5 {sampler deck load resistor model equals the plan} -body {
-    list [deck_model $deck XR2P] [deck_model $deck XR2N]
-} -result [lrepeat 2 sky130_fd_pr__[dict get $sizes plan source_resistor model]]
+proc load_strips {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.subckt buffer_load[^\n]*\n(.*?)\.ends} $text -> body]} {
+        error "no buffer_load in $path"
+    }
+    set models {}
+    foreach line [split [string trim $body] \n] {
+        lappend models [lindex $line 4]
+    }
+    return $models
+}
+
+test benches-1.5 {sampler deck load is the plan's strips of the plan's model} -body {
+    list [deck_model $deck XR2P] [deck_model $deck XR2N] [load_strips $deck]
+} -result [list buffer_load buffer_load [lrepeat [dict get $sizes plan source_resistor m] sky130_fd_pr__[dict get $sizes plan source_resistor model]]]
 
 test benches-1.6 {sampler deck amplitude is half the per-side swing} -body {
     regexp {alterparam amp=(\S+)} [read [set channel [open $deck r]]][close $channel] -> amplitude

@@ -41,6 +41,10 @@ proc damaged {name change args} {
     return $file
 }
 
+proc size_strips {sizes} {
+    list [::bolsiz::sizes::get $sizes plan source_resistor m] [::bolsiz::sizes::get $sizes inbuf degeneration m]
+}
+
 proc says {result pattern} {
     lassign $result status output written
     if {$status == 0} {
@@ -96,5 +100,21 @@ test inbuf-layout-1.10 {a garbled sizes file fails} -body {
     close $channel
     says [generate $file] {*sizes:*}
 } -result fails
+
+test inbuf-layout-2.1 {the schematic's resistor arrays have as many strips as the sizes} -body {
+    set channel [open [file join $root xschem tha_inbuf.sch] r]
+    set text [read $channel]
+    close $channel
+    set sizes [::bolsiz::sizes::load [file join $root sizes tha.tcl]]
+    set counts {}
+    foreach name {R1A R1B R2A R2B} {
+        if {![regexp "name=$name\\\[(\\d+):0\\\]" $text -> top]} {
+            lappend counts "$name is no array"
+            continue
+        }
+        lappend counts [expr {$top + 1}]
+    }
+    list $counts [size_strips $sizes]
+} -result [list {8 8 8 8} {8 8}]
 
 cleanupTests

@@ -43,13 +43,19 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected) ? "near" : "$value, not $expected"}
 }
 
-# R2 of the bench at tt, from its own operating point
+# R2 of the bench at tt, one strip from its own operating point, over the
+# number of strips that the bench puts in parallel
 proc load_resistance {} {
     set path [file join $::work load.sp]
     set channel [open $path w]
     puts $channel "planned buffer load at tt\n.option scale=1e-6\nV1 a 0 0.85\nX1 a b 0 sky130_fd_pr__res_high_po_2p85 l=2.3\nI1 b 0 100u\n.control\nop\nlet r2 = (v(a)-v(b))/100u\nprint r2\n.endc\n.end"
     close $channel
-    return [lindex [dict get [::bolsiz::study::run_corner $path tt $::work $::env(PDK_ROOT) $::root] r2] 0]
+    set strip [lindex [dict get [::bolsiz::study::run_corner $path tt $::work $::env(PDK_ROOT) $::root] r2] 0]
+    set channel [open [file join $::root benches sampler.sp] r]
+    set text [read $channel]
+    close $channel
+    regexp {\.subckt buffer_load[^\n]*\n(.*?)\.ends} $text -> body
+    return [expr {$strip/[llength [split [string trim $body] \n]]}]
 }
 
 set base "r12=5000 ih_p=100u ih_n=120u leak_p=0.2u leak_n=0 leak_step=0.2u"

@@ -323,7 +323,7 @@ test size-10.2 {the sampler's bandwidth floor is the memory budget of the specif
     list [format %.3f $floor] [::bolsiz::limits::bound $limits sampler_track_bandwidth min]
 } -result {0.199 0.199}
 
-test size-10.3 {alpha of the committed sizes by hand from the tt resistor table} -body {
+test size-10.3 {alpha of the committed sizes by hand from the tt resistor table and the strip count} -body {
     set rows {}
     foreach line [split [read_text [file join $root build tables tt.passive.txt]] \n] {
         if {[lindex $line 0] eq "resistor" && [lindex $line 1] eq "res_high_po_2p85"} {
@@ -332,7 +332,7 @@ test size-10.3 {alpha of the committed sizes by hand from the tt resistor table}
     }
     lassign $rows l0 r0 l1 r1
     set length [dict get $committed inbuf degeneration l]
-    set ohms [expr {$r0 + ($r1 - $r0)*($length - $l0)/($l1 - $l0)}]
+    set ohms [expr {($r0 + ($r1 - $r0)*($length - $l0)/($l1 - $l0))/[dict get $committed inbuf degeneration m]}]
     near [dict get $committed comp alpha_ms] [expr {1e3/(2*$ohms)}] 0.001
 } -result near
 
@@ -343,11 +343,11 @@ set full_tables [::bolsiz::tables::load [file join $root build tables]]
 set full_passives [::bolsiz::passives::load [file join $root build tables] [::bolsiz::tables::corners $full_tables]]
 set full [::bolsiz::size::context $spec $full_tables $full_passives]
 
-test size-12.1 {A_V by hand from the coupling units and the gate of a given width} -body {
+test size-12.1 {A_V by hand from the coupling units and the unbootstrapped gate of a given width} -body {
     set sense [::bolsiz::size::sense_gain $full 100]
     set unit [::bolsiz::size::capacitance $full tt cap_mim_m3_1 11]
     set point [::bolsiz::size::device $full tt nfet_01v8_lvt 0.5 0 gmid 18]
-    set gate [expr {1e-15*(100*[dict get $point cgg] + 20)}]
+    set gate [expr {1e-15*(100*([dict get $point cgg] - [dict get $point cgs]) + 20)}]
     set coupling [expr {8*$unit}]
     list [near [dict get $sense gain] [expr {$coupling/($coupling + $gate)}] 1e-9] \
         [near [dict get $sense input] [dict get $sense gain] 1e-9]

@@ -65,7 +65,7 @@ C {lab_pin.sym} 660 -30 0 1 {name=l_MB_d lab=IBIAS}
 C {lab_pin.sym} 660 30 0 1 {name=l_MB_s lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l_MB_g lab=IBIAS}
 C {lab_pin.sym} 660 0 0 1 {name=l_MB_b lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 800 0 0 0 {name=R1A
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 0 0 0 {name=R1A[7:0]
 L="tcleval([size inbuf degeneration l])"
 model="tcleval([size inbuf degeneration model])"
 spiceprefix=X
@@ -74,7 +74,7 @@ mult="tcleval(1)"
 C {lab_pin.sym} 800 -30 0 0 {name=l_R1A_p lab=S1}
 C {lab_pin.sym} 800 30 0 0 {name=l_R1A_m lab=X}
 C {lab_pin.sym} 780 0 0 0 {name=l_R1A_b lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 0 0 0 {name=R1B
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 0 0 0 {name=R1B[7:0]
 L="tcleval([size inbuf degeneration l])"
 model="tcleval([size inbuf degeneration model])"
 spiceprefix=X
@@ -83,7 +83,7 @@ mult="tcleval(1)"
 C {lab_pin.sym} 900 -30 0 0 {name=l_R1B_p lab=X}
 C {lab_pin.sym} 900 30 0 0 {name=l_R1B_m lab=S2}
 C {lab_pin.sym} 880 0 0 0 {name=l_R1B_b lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1000 0 0 0 {name=R2A
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 0 0 0 {name=R2A[7:0]
 L="tcleval([size plan source_resistor l])"
 model="tcleval([size plan source_resistor model])"
 spiceprefix=X
@@ -92,7 +92,7 @@ mult="tcleval(1)"
 C {lab_pin.sym} 1000 -30 0 0 {name=l_R2A_p lab=VDDA}
 C {lab_pin.sym} 1000 30 0 0 {name=l_R2A_m lab=OUTN}
 C {lab_pin.sym} 980 0 0 0 {name=l_R2A_b lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1100 0 0 0 {name=R2B
+C {sky130_fd_pr/res_high_po_2p85.sym} 1100 0 0 0 {name=R2B[7:0]
 L="tcleval([size plan source_resistor l])"
 model="tcleval([size plan source_resistor model])"
 spiceprefix=X

@@ -511,26 +511,27 @@ proc ::bolsiz::size::output_sized {context count holds} {
 proc ::bolsiz::size::loads {context level current} {
     set resistor [choice $context load_resistor]
     set model [dict get $resistor model]
+    set strips [dict get $resistor strips]
 
     # the branch tails add their current to each load, and their size
     # follows R1, so the two are solved together
     set extra 0
     for {set pass 0} {$pass < 8} {incr pass} {
         set ohms [expr {([target $context vdda] - $level)/($current + $extra)}]
-        set length [round_to [::bolsiz::passives::length [dict get $context passives] tt $model $ohms] [dict get $resistor grid]]
+        set length [round_to [::bolsiz::passives::length [dict get $context passives] tt $model [expr {$strips*$ohms}]] [dict get $resistor grid]]
         set source [round_to [expr {$length/[target $context gain]}] [dict get $resistor grid]]
-        set branches [branch_for $context [resistance $context tt $model $source]]
+        set branches [branch_for $context [expr {[resistance $context tt $model $source]/$strips}]]
         set next [expr {2*[dict get $branches current]}]
         if {$next == $extra} break
         set extra $next
     }
     set corners {}
     foreach corner [corner_names $context] {
-        set load [resistance $context $corner $model $length]
-        dict set corners $corner [dict create load $load degeneration [resistance $context $corner $model $source] \
+        set load [expr {[resistance $context $corner $model $length]/$strips}]
+        dict set corners $corner [dict create load $load degeneration [expr {[resistance $context $corner $model $source]/$strips}] \
             level [expr {[target $context vdda] - ($current + $extra)*$load}]]
     }
-    return [dict create model $model length $length source_length $source corners $corners branch_current $extra]
+    return [dict create model $model length $length source_length $source strips $strips corners $corners branch_current $extra]
 }
 
 # pair operating point with the source found from the input and Vgs
@@ -650,14 +651,15 @@ proc ::bolsiz::size::alpha {degeneration voltage_gain} {
 
 # sense coupling: C_C from the pair's source to the gate of one device of
 # the branch pair, and as much again from the input to the other gate, which
-# a shunt to VSS divides further; the gate capacitance divides both
+# a shunt to VSS divides further; both gates carry nearly the same signal, so
+# the branch pair's source follows them and only cgg - cgs loads the coupling
 proc ::bolsiz::size::sense_gain {context width {shunt 0}} {
     set design [choice $context branch]
     set capacitor [choice $context capacitor]
     set unit [capacitance $context tt [dict get $capacitor model] [dict get $capacitor side]]
     set coupling [expr {[dict get $design sense_units]*$unit}]
     set point [device $context tt [dict get $design model] [dict get $design l] 0 gmid [dict get $design gmid]]
-    set gate [expr {1e-15*($width*[dict get $point cgg] + [dict get $design wiring_ff])}]
+    set gate [expr {1e-15*($width*([dict get $point cgg] - [dict get $point cgs]) + [dict get $design wiring_ff])}]
     return [dict create gain [expr {$coupling/($coupling + $gate)}] \
         input [expr {$coupling/($coupling + $gate + $shunt*$unit)}] coupling $coupling gate $gate unit $unit]
 }
@@ -706,6 +708,7 @@ proc ::bolsiz::size::branch_for {context degeneration} {
         set units [expr {max(1, int(ceil(2*$current/[target $context unit] - 1e-9)))}]
         set current [expr {$units*[target $context unit]/2.0}]
         set fingers [expr {max([least $context branch], int(round($current*1e6/[dict get $point idw]/[dict get $design finger])))}]
+        set fingers [expr {$fingers + $fingers % 2}]
         set width [expr {$fingers*[dict get $design finger]}]
         set sense [sense_gain $context $width]
         set gain [dict get $sense gain]
@@ -1548,11 +1551,11 @@ proc ::bolsiz::size::sizes_text {context result source} {
         "    buffer_level [number [dict get $best level]]" \
         "    swing_pp [number [expr {2*[target $context output_amplitude]}]]" \
         "    ibias [number [expr {[target $context ibias]*1e6}]]" \
-        "    source_resistor \{model [dict get $resistors model] l [number [dict get $resistors length]]\}" "\}"
+        "    source_resistor \{model [dict get $resistors model] l [number [dict get $resistors length]] m [dict get $resistors strips]\}" "\}"
     set unit [dict get $buffer unit]
     lappend lines "inbuf \{" \
         "    pair [mos [dict get $pair model] [dict get $pair finger] [dict get $pair l] [dict get $buffer fingers]]" \
-        "    degeneration \{model [dict get $resistors model] l [number [dict get $resistors source_length]]\}" \
+        "    degeneration \{model [dict get $resistors model] l [number [dict get $resistors source_length]] m [dict get $resistors strips]\}" \
         "    tail [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
         "    tail_units [dict get $buffer units]" \
         "    bias_units [expr {int(round([target $context ibias]/[target $context unit]))}]" "\}"
@@ -1642,7 +1645,7 @@ proc ::bolsiz::size::report_text {context result source} {
     set lines [list "# written by bolsiz size from $source" ""]
 
     lappend lines "input buffer"
-    lappend lines "  gain R2/R1                 [target $context gain], load [dict get $resistors model] L = [number [dict get $resistors length]] um, degeneration L = [number [dict get $resistors source_length]] um"
+    lappend lines "  gain R2/R1                 [target $context gain], load [dict get $resistors strips] strips of [dict get $resistors model] L = [number [dict get $resistors length]] um in parallel, degeneration L = [number [dict get $resistors source_length]] um"
     lappend lines "  R2 (ohm)                   [by_corner [dict get $resistors corners] load 1 %.0f]"
     lappend lines "  level (V)                  [format %.3f [dict get $best level]] at tt; [by_corner [dict get $resistors corners] level 1 %.3f]"
     lappend lines "  tail current               [dict get $buffer units] units, [format %.0f [expr {[dict get $buffer current]*1e6}]] uA a side"

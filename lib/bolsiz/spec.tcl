@@ -61,6 +61,7 @@ namespace eval ::bolsiz::spec {
         {design branch switch fingers} {1 64}
         {design pair multiple}         {1 16}
         {design load_resistor grid}    {0.01 5}
+        {design load_resistor strips}  {1 32}
         {design hold_resistor grid}    {0.01 5}
         {design capacitor side}        {5 14}
         {design gate_wiring_ff}        {0 1000}
