@@ -34,10 +34,13 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SIZES) lib/bolsiz
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* not written"; rm -f $@; exit 1; }
 
+# Magic exits 0 when it cannot parse a generator, so the old layout is removed
+# first and the generator's closing line is required
 build/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES) lib/bolsiz/sizes.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
-	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "layout of $* not written"; exit 1; }
+	@test -s $@ && grep -q '^$*: [0-9.]* um x [0-9.]* um$$' $(@D)/$*.magic.log || { tail -20 $(@D)/$*.magic.log; rm -f $@; echo "layout of $* not written"; exit 1; }
 
 # Magic exits 0 when it cannot source a script, so the summary line is
 # required as well as the exit status

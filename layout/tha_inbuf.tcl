@@ -79,6 +79,55 @@ proc ::bolsiz::inbuf::resistors {cells y below above} {
     return $lanes
 }
 
+# p-channel device of 1/0.15 um with its n-well edge at x (the well's right
+# edge when the anchor is right) and its diffusion starting at y; source and
+# n-tap ring to the VDDA lane, drain and gate to their lanes; returns the far
+# edge of the well
+proc ::bolsiz::inbuf::pmos {lanes x y drain gate anchor} {
+    set um ::bolsiz::layout::units
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 full_metal 1]
+    lassign [measure $cell {pdiff m1 nwell}] box drawn diff metal well
+    lassign $well wx1 wy1 wx2 wy2
+    if {$anchor eq "left"} {
+        set p_x [expr {$x - $wx1 + [lindex $box 0]}]
+    } else {
+        set p_x [expr {$x - $wx2 + [lindex $box 0]}]
+    }
+    set p_y [expr {$y - [lindex $diff 1] + [lindex $box 1]}]
+    box values $p_x $p_y $p_x $p_y
+    getcell $cell
+    set shift_x [expr {$p_x - [lindex $box 0]}]
+    set shift_y [expr {$p_y - [lindex $box 1]}]
+
+    # the source drops half a micron to the left of its stripe, so that the
+    # drain's via pad clears it
+    lassign $diff dx1 dy1 dx2 dy2
+    set bottom [expr {$dy1 + $shift_y}]
+    set source_x [expr {$dx1 + $shift_x + 30}]
+    set drain_x [expr {$dx2 + $shift_x - 30}]
+    set jog_x [expr {$source_x - 100}]
+    rect m1 [expr {$jog_x - 23}] $bottom [expr {$source_x + 23}] [expr {$bottom + 100}]
+    foreach stub [list $jog_x $drain_x] net [list VDDA $drain] {
+        set ly [stretch $lanes [list stripe $net] $stub]
+        rect m1 [expr {$stub - 23}] [expr {$ly - 26}] [expr {$stub + 23}] [expr {$bottom + 100}]
+        via 1 $stub $ly
+    }
+    set gate_x [expr {($dx1 + $dx2) / 2 + $shift_x}]
+    set ly [stretch $lanes [list gate $gate] $gate_x]
+    rect m1 [expr {$gate_x - 29}] [expr {[lindex $metal 3] + $shift_y - 40}] [expr {$gate_x + 29}] [expr {$ly + 26}]
+    via 1 $gate_x $ly
+
+    # n-tap ring to VDDA from its right band
+    set tap_x [expr {$wx2 + $shift_x - 53}]
+    set tap_y [expr {($dy1 + $dy2) / 2 + $shift_y}]
+    box values [expr {$tap_x - 17}] [expr {$tap_y - 17}] [expr {$tap_x + 17}] [expr {$tap_y + 17}]
+    sky130::mcon_draw
+    set ly [stretch $lanes {stripe VDDA} $tap_x]
+    rect m1 [expr {$tap_x - 23}] [expr {$ly - 26}] [expr {$tap_x + 23}] [expr {$tap_y + 23}]
+    via 1 $tap_x $ly
+    return [expr {$anchor eq "left" ? $wx2 + $shift_x : $wx1 + $shift_x}]
+}
+
 proc ::bolsiz::inbuf::resistor_cell {model length low high} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model l $length nx 1 m 1 guard 0]
     lassign [measure $name {m1}] box drawn metal
@@ -286,46 +335,21 @@ proc ::bolsiz::inbuf::draw {sizes} {
         set core [expr {max($core, -[dict get $first x], [dict get $last x] + [dict get $last width])}]
     }
 
-    # the inverter's p-channel device, beside row 4, in its own n-well ring
+    # p-channel devices beside row 4, each in its own n-well ring: the pull-ups
+    # of side 1 on the left, the inverter and the pull-ups of side 2 on the right
     set row_4 [lindex $placed 3]
     set lanes_4 [lindex $all_lanes 3]
     lassign [extent [dict get $row_4 islands]] left_4 right_4
-    set pmos [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 full_metal 1]
-    lassign [measure $pmos {pdiff m1 nwell}] p_box p_drawn p_diff p_metal p_well
-    set p_x [expr {$right_4 + [$um 3.0] - [lindex $p_well 0] + [lindex $p_box 0]}]
-    set p_y [expr {[dict get $row_4 y] - [lindex $p_diff 1] + [lindex $p_box 1]}]
-    box values $p_x $p_y $p_x $p_y
-    getcell $pmos
-    set shift_x [expr {$p_x - [lindex $p_box 0]}]
-    set shift_y [expr {$p_y - [lindex $p_box 1]}]
-    set core [expr {max($core, [lindex $p_well 2] + $shift_x + [$um 1.0])}]
-
-    # stripes: source on the left to VDDA, drain on the right to COMPENB;
-    # the gate pad rises to the COMPEN lane, and the n-tap ring reaches VDDA
-    lassign $p_diff dx1 dy1 dx2 dy2
-    set diff_bottom [expr {$dy1 + $shift_y}]
-    set source_x [expr {$dx1 + $shift_x + 30}]
-    set drain_x [expr {$dx2 + $shift_x - 30}]
-    # the source drops half a micron to the left of its stripe, so that the
-    # drain's via pad clears it
-    set jog_x [expr {$source_x - 100}]
-    rect m1 [expr {$jog_x - 23}] $diff_bottom [expr {$source_x + 23}] [expr {$diff_bottom + 100}]
-    foreach x [list $jog_x $drain_x] net {VDDA COMPENB} {
-        set ly [stretch $lanes_4 [list stripe $net] $x]
-        rect m1 [expr {$x - 23}] [expr {$ly - 26}] [expr {$x + 23}] [expr {$diff_bottom + 100}]
-        via 1 $x $ly
+    set x [expr {$left_4 - [$um 3.0]}]
+    foreach {drain gate} {D1 COMPENB C1 COMPEN} {
+        set x [expr {[pmos $lanes_4 $x [dict get $row_4 y] $drain $gate right] - [$um 2.0]}]
     }
-    set gate_x [expr {($dx1 + $dx2) / 2 + $shift_x}]
-    set ly [stretch $lanes_4 {gate COMPEN} $gate_x]
-    rect m1 [expr {$gate_x - 29}] [expr {[lindex $p_metal 3] + $shift_y - 40}] [expr {$gate_x + 29}] [expr {$ly + 26}]
-    via 1 $gate_x $ly
-    set tap_x [expr {[lindex $p_well 2] + $shift_x - 53}]
-    set tap_y [expr {($dy1 + $dy2) / 2 + $shift_y}]
-    box values [expr {$tap_x - 17}] [expr {$tap_y - 17}] [expr {$tap_x + 17}] [expr {$tap_y + 17}]
-    sky130::mcon_draw
-    set ly [stretch $lanes_4 {stripe VDDA} $tap_x]
-    rect m1 [expr {$tap_x - 23}] [expr {$ly - 26}] [expr {$tap_x + 23}] [expr {$tap_y + 23}]
-    via 1 $tap_x $ly
+    set core [expr {max($core, -$x + [$um 1.0])}]
+    set x [expr {$right_4 + [$um 3.0]}]
+    foreach {drain gate} {COMPENB COMPEN C2 COMPEN D2 COMPENB} {
+        set x [expr {[pmos $lanes_4 $x [dict get $row_4 y] $drain $gate left] + [$um 2.0]}]
+    }
+    set core [expr {max($core, $x + [$um 1.0])}]
 
     # side channels of metal3 trunks, one a net
     set left_nets {OUTN S1 INP GA1 GB1 C1 D1 T1 IBIAS}

@@ -36,7 +36,7 @@ design {
     switch_width_max 70
     pair {model nfet_01v8_lvt l 0.35 finger 5 multiple 4}
     pair_margin 0.05
-    tail_margin 0.02
+    tail_margin 0.04
     sink {model nfet_01v8 l 1 gmid 12.5 gmid_floor 5 margin 0.05 current 10}
     follower {model nfet_03v3_nvt l 0.9 finger 4 gmid 6.5}
     output_follower {model nfet_03v3_nvt l 0.5 finger 4 gmid 8}
@@ -44,7 +44,7 @@ design {
     steer {model nfet_01v8 l 0.15 finger 5 drop 0.05}
     hold_switch {model nfet_01v8 l 0.15 finger 4 drop 0.05}
     branch {
-        model nfet_01v8_lvt l 0.5 finger 4 gmid 18 sense_units 8 wiring_ff 20
+        model nfet_01v8_lvt l 0.5 finger 4 gmid 18 alpha_share 0.5 sense_units 8 wiring_ff 20
         resistor {model res_xhigh_po_0p35 l 35}
         switch {model nfet_01v8 l 0.15 finger 5 fingers 4}
     }

@@ -428,6 +428,54 @@ mult="tcleval(2)"
 C {lab_pin.sym} 800 570 0 0 {name=l_RX_p lab=VSS}
 C {lab_pin.sym} 800 630 0 0 {name=l_RX_m lab=VSS}
 C {lab_pin.sym} 780 600 0 0 {name=l_RX_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPC1
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 830 0 1 {name=l_MPC1_d lab=C1}
+C {lab_pin.sym} 20 770 0 1 {name=l_MPC1_s lab=VDDA}
+C {lab_pin.sym} -20 800 0 0 {name=l_MPC1_g lab=COMPEN}
+C {lab_pin.sym} 20 800 0 1 {name=l_MPC1_b lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 160 800 0 0 {name=MPD1
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 180 830 0 1 {name=l_MPD1_d lab=D1}
+C {lab_pin.sym} 180 770 0 1 {name=l_MPD1_s lab=VDDA}
+C {lab_pin.sym} 140 800 0 0 {name=l_MPD1_g lab=COMPENB}
+C {lab_pin.sym} 180 800 0 1 {name=l_MPD1_b lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 320 800 0 0 {name=MPC2
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 830 0 1 {name=l_MPC2_d lab=C2}
+C {lab_pin.sym} 340 770 0 1 {name=l_MPC2_s lab=VDDA}
+C {lab_pin.sym} 300 800 0 0 {name=l_MPC2_g lab=COMPEN}
+C {lab_pin.sym} 340 800 0 1 {name=l_MPC2_b lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=MPD2
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 500 830 0 1 {name=l_MPD2_d lab=D2}
+C {lab_pin.sym} 500 770 0 1 {name=l_MPD2_s lab=VDDA}
+C {lab_pin.sym} 460 800 0 0 {name=l_MPD2_g lab=COMPENB}
+C {lab_pin.sym} 500 800 0 1 {name=l_MPD2_b lab=VDDA}
 C {iopin.sym} -300 -170 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -140 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -110 0 0 {name=p3 lab=INP}

@@ -687,8 +687,8 @@ proc ::bolsiz::size::drift_slope {context corner width current degeneration load
     return [expr {[drift $context $corner $width $current $degeneration $small]/$small/(2*$degeneration)}]
 }
 
-# branch devices sized at tt for that g at the R1 of tt; at other corners the
-# same current gives the corner's g
+# branch devices sized at tt for a share of that g at the R1 of tt; at other
+# corners the same current gives the corner's g
 proc ::bolsiz::size::branch {context resistors unit} {
     return [branch_for $context [dict get $resistors corners tt degeneration]]
 }
@@ -702,9 +702,10 @@ proc ::bolsiz::size::branch_for {context degeneration} {
     set design [choice $context branch]
     set point [device $context tt [dict get $design model] [dict get $design l] 0 gmid [dict get $design gmid]]
     set gain 0.9
+    set share [dict get $design alpha_share]
     for {set pass 0} {$pass < 6} {incr pass} {
         set target [alpha $degeneration $gain]
-        set current [expr {[dict get $target gm]/[dict get $design gmid]}]
+        set current [expr {$share*[dict get $target gm]/[dict get $design gmid]}]
         set units [expr {max(1, int(ceil(2*$current/[target $context unit] - 1e-9)))}]
         set current [expr {$units*[target $context unit]/2.0}]
         set fingers [expr {max([least $context branch], int(round($current*1e6/[dict get $point idw]/[dict get $design finger])))}]
@@ -718,7 +719,7 @@ proc ::bolsiz::size::branch_for {context degeneration} {
         set here [device $context $corner [dict get $design model] [dict get $design l] 0 idw [expr {$current*1e6/$width}]]
         dict set corners $corner [dict create gm [expr {[dict get $here gmid]*$current}] gamma [dict get $here gamma] gmid [dict get $here gmid]]
     }
-    set memo($key) [dict create alpha [dict get $target alpha] gm [dict get $target gm] gain $gain \
+    set memo($key) [dict create alpha [dict get $target alpha] gm [dict get $target gm] share $share gain $gain \
         units $units current $current fingers $fingers width $width corners $corners sense $sense shunt 0]
     return $memo($key)
 }
@@ -1013,7 +1014,9 @@ proc ::bolsiz::size::solve {context} {
 
         # widen the device with the largest term that can still be widened
         set terms [dict get $offset terms]
-        set order [lsort -real -decreasing -stride 2 -index 1 [list branch [dict get $terms branches] output [dict get $terms output]]]
+        # the branch pair is not widened: its drains load the buffer outputs
+        # with junction capacitance that sets the buffer's distortion
+        set order [list output [dict get $terms output]]
         set widened 0
         foreach {key value} $order {
             if {$key in $spent} continue
@@ -1388,9 +1391,9 @@ proc ::bolsiz::size::offset {context best} {
 
     set design [choice $context branch]
     set branch [expr {1e-3*[pelgrom $context [dict get $design model] [dict get $design l]]}]
-    # each branch's pair offset reaches the output as g dV, which is dV / A_V
-    # at the input
-    dict set terms branches [expr {sqrt(2)*$branch/sqrt([dict get $branches width]*[dict get $design l])/[dict get $branches gain]}]
+    # each branch's pair offset reaches the output as g dV, which is
+    # share dV / A_V at the input
+    dict set terms branches [expr {sqrt(2)*$branch/sqrt([dict get $branches width]*[dict get $design l])*[dict get $branches share]/[dict get $branches gain]}]
 
     dict set terms resistors [expr {1e-3*[choice $context resistor_offset_mv]}]
 
@@ -1662,6 +1665,7 @@ proc ::bolsiz::size::report_text {context result source} {
     lappend lines "" "compensation branches"
     set sense [dict get $branches sense]
     lappend lines "  alpha = A_V g / 2          [format %.3f [expr {[dict get $branches alpha]*1e3}]] mS = 1/(2 R1), A_V [format %.3f [dict get $branches gain]], branch g [format %.3f [expr {[dict get $branches gm]*1e3}]] mS"
+    lappend lines "  built share of alpha       [dict get $branches share], branch g [format %.3f [expr {[dict get $branches share]*[dict get $branches gm]*1e3}]] mS at tt"
     lappend lines "  branch pair                [dict get $branches width] um a device, [dict get $branches units] tail units"
     lappend lines "  coupling                   C_C [format %.0f [expr {[dict get $sense coupling]*1e15}]] fF, gate [format %.0f [expr {[dict get $sense gate]*1e15}]] fF, shunt [dict get $branches shunt] units, input side [format %.3f [dict get $sense input]], epsilon [format %.3f [dict get $branches epsilon]]"
     lappend lines "  gain, either COMPEN        [format %.3f [expr {[dict get $resistors corners tt load]/[dict get $resistors corners tt degeneration]*[dict get $sense input]/[dict get $sense gain]}]] at tt, R2/R1 times input side over A_V"

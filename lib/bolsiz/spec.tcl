@@ -54,6 +54,7 @@ namespace eval ::bolsiz::spec {
         {design branch finger}         {0.42 20}
         {design branch gmid}           {3 25}
         {design branch sense_units}    {1 64}
+        {design branch alpha_share}    {0.05 2}
         {design branch wiring_ff}      {0 1000}
         {design branch resistor l}     {1 500}
         {design branch switch l}       {0.15 1}
