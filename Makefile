@@ -9,7 +9,7 @@ TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 
 export BOLSIZ_SIZES := $(abspath $(SIZES))
 
-.PHONY: all tables sizes netlist layout check-guard signoff test clean study
+.PHONY: all tables sizes netlist layout check-guard signoff test clean study study-inbuf
 
 all: sizes netlist layout signoff
 
@@ -56,9 +56,21 @@ test: tables
 clean:
 	rm -rf build
 
-STUDY = $(wildcard benches/study/*.sp)
+STUDY = $(filter-out benches/study/inbuf_%,$(wildcard benches/study/*.sp))
+INBUF_NETLIST ?= build/netlist/tha_inbuf.spice
 
-study: netlist layout
+study: netlist layout study-inbuf
 	signoff extract signoff/tha.toml tha_sampler
 	tclsh benches/study/variants.tcl build/netlist/tha_sampler.spice build/study/variants
 	bin/bolsiz study $(STUDY)
+
+# compensation study of the input buffer: the built buffer at the five
+# corners, then the alpha sweep and the limiters at tt and at the corner of
+# the lowest SFDR; INBUF_NETLIST=build/extracted/tha_inbuf.spice runs it
+# after signoff extract signoff/tha.toml tha_inbuf
+study-inbuf: netlist
+	tclsh benches/study/inbuf_variants.tcl $(INBUF_NETLIST) build/study/inbuf_variants
+	bin/bolsiz study benches/study/inbuf_sfdr.sp
+	worst=$$(tclsh benches/study/worst_corner.tcl build/study/inbuf_sfdr/inbuf_sfdr.txt on_sfdr_db min) && \
+	bin/bolsiz study benches/study/inbuf_alpha.sp benches/study/inbuf_limits.sp --corner tt --corner $$worst
+	python3 benches/study/alpha_plot.py build/study/inbuf_alpha/inbuf_alpha.txt build/study/inbuf_alpha/sfdr_alpha.svg

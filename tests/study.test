@@ -126,4 +126,9 @@ test study-4.1 {table has a column per corner and a dash where a figure is missi
     ::bolsiz::study::table {tt {gain {1 2}} ff_hot {gain 3 offset 0.5}}
 } -result "figure\ttt\tff_hot\ngain\[0\]\t1\t3\ngain\[1\]\t2\t-\noffset\t-\t0.5"
 
+test study-5.1 {a corner named twice runs once} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root bin bolsiz] study [file join $cases study_plain.sp] --corner tt --corner tt} output]
+    list $status [lindex [split $output \n] 1]
+} -result [list 0 "figure\ttt"]
+
 cleanupTests

@@ -1,0 +1,450 @@
+# writes the input buffer variants of the compensation study from a netlist
+# of tha_inbuf, schematic or extracted; devices are found by their nets,
+# because extraction renumbers them and may swap drain and source
+#   tclsh benches/study/inbuf_variants.tcl NETLIST FOLDER
+
+package require Tcl 8.6
+
+namespace eval ::inbuf {
+    variable nets {VDDA VSS INP INN OUTP OUTN COMPEN IBIAS COMPENB S1 S2 X C1 C2 D1 D2 T1 T2 GA1 GB1 GA2 GB2}
+    variable factors {0.25 0.5 1.5 2}
+
+    # branch pair devices: name, gate, the other gate of the pair, output, common source
+    variable pairs {
+        a1 GA1 GB1 OUTN C1
+        b1 GB1 GA1 OUTP C1
+        a2 GA2 GB2 OUTP C2
+        b2 GB2 GA2 OUTN C2
+    }
+}
+
+proc ::inbuf::fail {message} {
+    return -code error -errorcode {INBUF VARIANTS} "inbuf variants: $message"
+}
+
+# the cell as a dict of ports and items, an item being a device or a raw line
+proc ::inbuf::parse {text} {
+    regsub -all {\n\+} $text " " text
+    set lines [split $text \n]
+    set start -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {[regexp -nocase {^\s*\.subckt\s+tha_inbuf\s+(.*)$} [lindex $lines $index] -> ports]} {
+            set start $index
+            break
+        }
+    }
+    if {$start < 0} {
+        fail "the netlist holds no subcircuit tha_inbuf"
+    }
+    set items {}
+    set closed 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set closed 1
+            break
+        }
+        if {[regexp -nocase {^\s*\.subckt\M} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\s*x} $line]} {
+            lappend items [device $line]
+        } else {
+            lappend items [list raw $line]
+        }
+    }
+    if {!$closed} {
+        fail "the subcircuit tha_inbuf has no .ends"
+    }
+    set cell [dict create ports [string trim $ports] items $items]
+    check_nets $cell
+    return $cell
+}
+
+proc ::inbuf::device {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set model -1
+    for {set index 1} {$index < [llength $words]} {incr index} {
+        if {[string match -nocase sky130_* [lindex $words $index]]} {
+            set model $index
+            break
+        }
+    }
+    if {$model < 2} {
+        fail "device line without a model of the kit: [string trim $line]"
+    }
+    set parameters {}
+    foreach word [lrange $words [expr {$model + 1}] end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> key value]} {
+            fail "device line with a garbled parameter '$word': [string trim $line]"
+        }
+        lappend parameters $key $value
+    }
+    return [list device [lindex $words 0] [lrange $words 1 [expr {$model - 1}]] [lindex $words $model] $parameters]
+}
+
+proc ::inbuf::check_nets {cell} {
+    variable nets
+    set found [dict get $cell ports]
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "device"} {
+            lappend found {*}[lindex $item 2]
+        }
+    }
+    set found [lsort -unique [string toupper $found]]
+    foreach net $nets {
+        if {$net ni $found} {
+            fail "the netlist has no net $net"
+        }
+    }
+}
+
+proc ::inbuf::parameter {parameters key {default ""}} {
+    foreach {name value} $parameters {
+        if {[string equal -nocase $name $key]} {
+            return $value
+        }
+    }
+    return $default
+}
+
+proc ::inbuf::with_parameter {parameters key value} {
+    set result {}
+    set done 0
+    foreach {name old} $parameters {
+        if {[string equal -nocase $name $key]} {
+            lappend result $name $value
+            set done 1
+        } else {
+            lappend result $name $old
+        }
+    }
+    if {!$done} {
+        lappend result $key $value
+    }
+    return $result
+}
+
+proc ::inbuf::count {item} {
+    set value [parameter [lindex $item 4] m 1]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "device [lindex $item 1] has a device count of '$value'"
+    }
+    return $value
+}
+
+# indices of the MOS devices with this gate whose drain and source are the two nets
+proc ::inbuf::transistors {cell gate channel} {
+    set found {}
+    set index 0
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "device" && [string match -nocase *fet* [lindex $item 3]] && [llength [lindex $item 2]] == 4} {
+            lassign [string toupper [lindex $item 2]] drain on source
+            if {$on eq [string toupper $gate] && [lsort [list $drain $source]] eq [lsort [string toupper $channel]]} {
+                lappend found $index
+            }
+        }
+        incr index
+    }
+    if {![llength $found]} {
+        fail "no transistor with gate $gate between [join $channel { and }]"
+    }
+    return $found
+}
+
+# loads and degeneration: resistors of the load's model that touch a signal net
+proc ::inbuf::resistors {cell} {
+    set model ""
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "device" && [string match -nocase *res_* [lindex $item 3]] } {
+            if {[lsearch -exact [string toupper [lindex $item 2]] OUTP] < 0 && [lsearch -exact [string toupper [lindex $item 2]] OUTN] < 0} {
+                continue
+            }
+            set model [lindex $item 3]
+        }
+    }
+    if {$model eq ""} {
+        fail "no resistor on an output"
+    }
+    set found {}
+    set index 0
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "device" && [string equal -nocase [lindex $item 3] $model]} {
+            set terminals [lrange [string toupper [lindex $item 2]] 0 1]
+            if {[lsort -unique $terminals] ne "VSS"} {
+                lappend found $index
+            }
+        }
+        incr index
+    }
+    return $found
+}
+
+proc ::inbuf::replace_net {item from to} {
+    set nodes {}
+    foreach node [lindex $item 2] {
+        lappend nodes [expr {[string equal -nocase $node $from] ? $to : $node}]
+    }
+    return [lreplace $item 2 2 $nodes]
+}
+
+proc ::inbuf::add {cell line} {
+    dict lappend cell items [list raw $line]
+    return $cell
+}
+
+# a group of devices holding M in all takes round(factor M), at least one,
+# spread over its lines as evenly as whole counts allow
+proc ::inbuf::scale_group {cell indices factor} {
+    set items [dict get $cell items]
+    set total 0
+    foreach index $indices {
+        set total [expr {$total + [count [lindex $items $index]]}]
+    }
+    set wanted [expr {max(1, round($factor*$total))}]
+    set lines [llength $indices]
+    set base [expr {$wanted/$lines}]
+    set extra [expr {$wanted % $lines}]
+    set position 0
+    foreach index $indices {
+        set share [expr {$base + ($position < $extra ? 1 : 0)}]
+        set item [lindex $items $index]
+        if {$share == 0} {
+            lset items $index [list raw ""]
+        } else {
+            lset items $index [lreplace $item 4 4 [with_parameter [lindex $item 4] m $share]]
+        }
+        incr position
+    }
+    dict set cell items $items
+    return $cell
+}
+
+proc ::inbuf::scale_branches {cell factor} {
+    variable pairs
+    set groups {}
+    foreach {name gate other output common} $pairs {
+        lappend groups [transistors $cell $gate [list $output $common]]
+    }
+    foreach side {1 2} {
+        lappend groups [transistors $cell IBIAS [list T$side VSS]]
+        lappend groups [transistors $cell COMPEN [list C$side T$side]]
+    }
+    foreach group $groups {
+        set cell [scale_group $cell $group $factor]
+    }
+    return $cell
+}
+
+# zero-volt sources in series with the branch pair drains
+proc ::inbuf::probe_pairs {cell} {
+    variable pairs
+    set items [dict get $cell items]
+    foreach {name gate other output common} $pairs {
+        foreach index [transistors $cell $gate [list $output $common]] {
+            lset items $index [replace_net [lindex $items $index] $output probe_$name]
+        }
+        lappend items [list raw "Vprobe_$name $output probe_$name 0"]
+    }
+    dict set cell items $items
+    return $cell
+}
+
+# and with the input tails' drains
+proc ::inbuf::probe_tails {cell} {
+    set items [dict get $cell items]
+    foreach side {1 2} {
+        foreach index [transistors $cell IBIAS [list S$side VSS]] {
+            lset items $index [replace_net [lindex $items $index] S$side probe_t$side]
+        }
+        lappend items [list raw "Vprobe_t$side S$side probe_t$side 0"]
+    }
+    dict set cell items $items
+    return $cell
+}
+
+# and with the degeneration at S1, for R1 as the deck finds it
+proc ::inbuf::probe_degeneration {cell} {
+    set items [dict get $cell items]
+    set moved 0
+    foreach index [resistors $cell] {
+        if {"S1" in [string toupper [lindex $items $index 2]]} {
+            lset items $index [replace_net [lindex $items $index] S1 probe_r1]
+            incr moved
+        }
+    }
+    if {!$moved} {
+        fail "no degeneration resistor on S1"
+    }
+    lappend items [list raw "Vprobe_r1 S1 probe_r1 0"]
+    dict set cell items $items
+    return $cell
+}
+
+proc ::inbuf::probe {cell} {
+    return [probe_degeneration [probe_tails [probe_pairs $cell]]]
+}
+
+# input tails as current sources of the deck's itail, with ctail across them
+# when asked
+proc ::inbuf::ideal_tails {cell capacitance} {
+    foreach side {1 2} {
+        set items [dict get $cell items]
+        foreach index [transistors $cell IBIAS [list S$side VSS]] {
+            lset items $index [list raw ""]
+        }
+        dict set cell items $items
+        set cell [add $cell "Itail$side S$side VSS {itail}"]
+        if {$capacitance} {
+            set cell [add $cell "Ctail$side S$side VSS {ctail}"]
+        }
+    }
+    return $cell
+}
+
+# loads and degeneration as plain resistors of the deck's rbase + rlength L;
+# the kit's mult only scales the resistor's mismatch, so m alone divides
+proc ::inbuf::ideal_resistors {cell} {
+    set items [dict get $cell items]
+    foreach index [resistors $cell] {
+        lassign [lindex $items $index] kind name nodes model parameters
+        set length [parameter $parameters l ""]
+        if {![string is double -strict $length] || $length <= 0} {
+            fail "resistor $name has no length"
+        }
+        set parallel [count [lindex $items $index]]
+        lset items $index [list raw "Rideal[string range $name 1 end] [lindex $nodes 0] [lindex $nodes 1] {(rbase + rlength*$length)/$parallel}"]
+    }
+    dict set cell items $items
+    return $cell
+}
+
+# loads fed from the port VLOAD instead of VDDA
+proc ::inbuf::high_load {cell} {
+    set items [dict get $cell items]
+    set moved 0
+    foreach index [resistors $cell] {
+        if {"VDDA" in [string toupper [lindex $items $index 2]]} {
+            lset items $index [replace_net [lindex $items $index] VDDA VLOAD]
+            incr moved
+        }
+    }
+    if {!$moved} {
+        fail "no load resistor on VDDA"
+    }
+    dict set cell items $items
+    dict set cell ports "[dict get $cell ports] VLOAD"
+    return $cell
+}
+
+# branch pair drains held at the deck's vhold, and in their place linear
+# transconductors of gbranch/2 each with the DC current ibranch
+proc ::inbuf::ideal_branches {cell} {
+    variable pairs
+    set items [dict get $cell items]
+    foreach {name gate other output common} $pairs {
+        foreach index [transistors $cell $gate [list $output $common]] {
+            lset items $index [replace_net [lindex $items $index] $output hold_$name]
+        }
+        lappend items [list raw "Vhold_$name hold_$name VSS {vhold}"]
+        lappend items [list raw "Gideal_$name $output VSS $gate $other {gbranch/2}"]
+        lappend items [list raw "Iideal_$name $output VSS {ibranch}"]
+    }
+    dict set cell items $items
+    return $cell
+}
+
+# the dummy pairs that take the tails while COMPEN is low, removed
+proc ::inbuf::no_dummies {cell} {
+    set items [dict get $cell items]
+    foreach {input source} {INP D1 INN D2} {
+        foreach output {OUTP OUTN} {
+            foreach index [transistors $cell $input [list $output $source]] {
+                lset items $index [list raw ""]
+            }
+        }
+    }
+    dict set cell items $items
+    return $cell
+}
+
+proc ::inbuf::text {cell name {source ""}} {
+    set lines [list "* variant $name of tha_inbuf$source" ".subckt $name [dict get $cell ports]"]
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "raw"} {
+            if {[lindex $item 1] ne ""} {
+                lappend lines [lindex $item 1]
+            }
+        } else {
+            lassign $item kind device nodes model parameters
+            set words [concat [list $device] $nodes [list $model]]
+            foreach {key value} $parameters {
+                lappend words $key=$value
+            }
+            lappend lines [join $words]
+        }
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+proc ::inbuf::factor_name {factor} {
+    return inbuf_alpha_[string map {. p} [format %g $factor]]
+}
+
+# the scaled branches change the current through R2, so sources on the
+# outputs give back the difference, which the deck finds from the probes
+proc ::inbuf::keep_level {cell suffix} {
+    set cell [add $cell "Ilevel_n OUTN VSS {level_$suffix}"]
+    return [add $cell "Ilevel_p OUTP VSS {level_$suffix}"]
+}
+
+proc ::inbuf::variants {text} {
+    variable factors
+    set cell [parse $text]
+    set result [dict create inbuf_probed [text [probe $cell] inbuf_probed]]
+    foreach factor $factors {
+        set name [factor_name $factor]
+        set suffix [string map {inbuf_alpha_ ""} $name]
+        dict set result $name [text [keep_level [probe [scale_branches $cell $factor]] $suffix] $name]
+    }
+    set tails [ideal_tails $cell 0]
+    dict set result inbuf_ideal_resistors [text [probe_tails [probe_pairs [ideal_resistors [probe_degeneration $cell]]]] inbuf_ideal_resistors]
+    dict set result inbuf_ideal_tails [text [probe_pairs $tails] inbuf_ideal_tails]
+    dict set result inbuf_ideal_tails_cap [text [probe_pairs [ideal_tails $cell 1]] inbuf_ideal_tails_cap]
+    dict set result inbuf_high_load [text [probe [high_load $cell]] inbuf_high_load]
+    dict set result inbuf_ideal_tails_high_load [text [probe_pairs [high_load $tails]] inbuf_ideal_tails_high_load]
+    dict set result inbuf_ideal_branches [text [probe_tails [ideal_branches $cell]] inbuf_ideal_branches]
+    set rest [ideal_resistors [high_load $tails]]
+    dict set result inbuf_ideal_rest [text [probe_pairs $rest] inbuf_ideal_rest]
+    dict set result inbuf_all_ideal [text [ideal_branches $rest] inbuf_all_ideal]
+    dict set result inbuf_no_dummies [text [probe [no_dummies $cell]] inbuf_no_dummies]
+    dict set result inbuf_ideal_tails_no_dummies [text [probe_pairs [no_dummies $tails]] inbuf_ideal_tails_no_dummies]
+    return $result
+}
+
+proc ::inbuf::main {arguments} {
+    if {[llength $arguments] != 2} {
+        fail "usage: tclsh benches/study/inbuf_variants.tcl NETLIST FOLDER"
+    }
+    lassign $arguments netlist folder
+    if {![file readable $netlist]} {
+        fail "cannot read $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set variants [variants $text]
+    file mkdir $folder
+    dict for {name body} $variants {
+        set channel [open [file join $folder $name.spice] w]
+        puts -nonewline $channel [regsub {^(\* variant \S+ of tha_inbuf)} $body "\\1, from $netlist"]
+        close $channel
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::inbuf::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,275 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set work [file join $root build tests inbuf_study]
+file delete -force $work
+file mkdir $work
+source [file join $root benches study inbuf_variants.tcl]
+source [file join $root benches study worst_corner.tcl]
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write {name text} {
+    set path [file join $::work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc writer {netlist folder} {
+    set status [catch {exec [info nameofexecutable] [file join $::root benches study inbuf_variants.tcl] $netlist $folder 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+proc lines {text pattern} {
+    regexp -all -inline -line $pattern $text
+}
+
+# device counts of the lines that match, summed
+proc counted {text pattern} {
+    set total 0
+    foreach line [lines $text $pattern] {
+        set count 1
+        regexp { m=(\d+)} $line -> count
+        incr total $count
+    }
+    return $total
+}
+
+set schematic [read_case inbuf_netlist.spice]
+set extracted [read_case inbuf_extracted.spice]
+
+# variants of the schematic netlist
+
+test inbuf-1.1 {every variant is written under its own name, with the netlist it came from} -body {
+    set folder [file join $work out]
+    lassign [writer [file join $cases inbuf_netlist.spice] $folder] status
+    set names {}
+    foreach path [lsort [glob -directory $folder *.spice]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set name [file rootname [file tail $path]]
+        lappend names [expr {[regexp -line "^\\.subckt $name VDDA VSS INP INN OUTP OUTN COMPEN IBIAS( VLOAD)?\$" $text]
+            && [regexp -line "^\\.ends $name\$" $text] && [regexp {^\* variant \S+ of tha_inbuf, from \S+inbuf_netlist\.spice} $text]}]
+    }
+    list $status [llength $names] [lsort -unique $names]
+} -result {0 15 1}
+
+test inbuf-1.2 {a quarter: 41 pair devices to 10, 39 tail units to 10, 4 switch fingers to 1} -body {
+    set text [dict get [::inbuf::variants $schematic] inbuf_alpha_0p25]
+    lmap pattern {{^XMA1 .*$} {^XMB2 .*$} {^XMTB1 .*$} {^XMS2 .*$} {^XMDA1 .*$} {^XMT1 .*$}} {counted $text $pattern}
+} -result {10 10 10 1 41 57}
+
+test inbuf-1.3 {one and a half: 61.5 rounds to 62, 58.5 to 59, the switch to 6} -body {
+    set text [dict get [::inbuf::variants $schematic] inbuf_alpha_1p5]
+    lmap pattern {{^XMA2 .*$} {^XMTB2 .*$} {^XMS1 .*$}} {counted $text $pattern}
+} -result {62 59 6}
+
+test inbuf-1.4 {twice and a half draw the change of the branch current back through sources on both outputs} -body {
+    set variants [::inbuf::variants $schematic]
+    list [lines [dict get $variants inbuf_alpha_2] {^Ilevel.*$}] [lines [dict get $variants inbuf_alpha_0p5] {^Ilevel_p.*$}]
+} -result {{{Ilevel_n OUTN VSS {level_2}} {Ilevel_p OUTP VSS {level_2}}} {{Ilevel_p OUTP VSS {level_0p5}}}}
+
+test inbuf-1.5 {a factor that rounds to no device keeps one} -body {
+    set cell [::inbuf::parse $schematic]
+    set text [::inbuf::text [::inbuf::scale_branches $cell 0.1] small]
+    lmap pattern {{^XMS1 .*$} {^XMA1 .*$}} {counted $text $pattern}
+} -result {1 4}
+
+test inbuf-1.6 {probes sit between each branch drain and its output and between each tail and its source node} -body {
+    set text [dict get [::inbuf::variants $schematic] inbuf_probed]
+    list [lines $text {^XM(?:A1|B2|T1) \S+}] [lines $text {^Vprobe.*$}]
+} -result {{{XMT1 probe_t1} {XMA1 probe_a1} {XMB2 probe_b2}} {{Vprobe_a1 OUTN probe_a1 0} {Vprobe_b1 OUTP probe_b1 0} {Vprobe_a2 OUTP probe_a2 0} {Vprobe_b2 OUTN probe_b2 0} {Vprobe_t1 S1 probe_t1 0} {Vprobe_t2 S2 probe_t2 0} {Vprobe_r1 S1 probe_r1 0}}}
+
+test inbuf-1.7 {ideal resistors replace R1 and R2 and leave the dummy and the bias resistors} -body {
+    set text [dict get [::inbuf::variants $schematic] inbuf_ideal_resistors]
+    list [lines $text {^Rideal.*$}] [llength [lines $text {^XR(?:X|BA1|BB2) }]]
+} -result {{{RidealR1A X probe_r1 {(rbase + rlength*1.9)/1}} {RidealR1B S2 X {(rbase + rlength*1.9)/1}} {RidealR2A OUTN VDDA {(rbase + rlength*1.9)/1}} {RidealR2B OUTP VDDA {(rbase + rlength*1.9)/1}}} 3}
+
+test inbuf-1.8 {ideal tails with their capacitance, loads on VLOAD} -body {
+    set variants [::inbuf::variants $schematic]
+    set tails [dict get $variants inbuf_ideal_tails_cap]
+    set high [dict get $variants inbuf_high_load]
+    list [llength [lines $tails {^XMT[12] }]] [lines $tails {^[IC]tail1.*$}] [lines $high {^XR2[AB] \S+ \S+}] [lines $high {^\.subckt.*$}]
+} -result {0 {{Itail1 S1 VSS {itail}} {Ctail1 S1 VSS {ctail}}} {{XR2A OUTN VLOAD} {XR2B OUTP VLOAD}} {{.subckt inbuf_high_load VDDA VSS INP INN OUTP OUTN COMPEN IBIAS VLOAD}}}
+
+test inbuf-1.9 {ideal branches hold the pair drains and put linear transconductors on the outputs} -body {
+    set text [dict get [::inbuf::variants $schematic] inbuf_ideal_branches]
+    list [lines $text {^XMB1 \S+}] [lines $text {^[VGI](?:hold|ideal)_b1 .*$}]
+} -result {{{XMB1 hold_b1}} {{Vhold_b1 hold_b1 VSS {vhold}} {Gideal_b1 OUTP VSS GB1 GA1 {gbranch/2}} {Iideal_b1 OUTP VSS {ibranch}}}}
+
+test inbuf-1.10 {no dummies drops the four dummy devices and nothing else} -body {
+    set variants [::inbuf::variants $schematic]
+    set full [dict get $variants inbuf_probed]
+    set bare [dict get $variants inbuf_no_dummies]
+    list [llength [lines $bare {^XMD}]] [expr {[llength [lines $full {^X}]] - [llength [lines $bare {^X}]]}]
+} -result {0 4}
+
+# variants of an extracted netlist
+
+test inbuf-2.1 {extracted lines: half of four pair lines keeps two, half of three tail lines keeps two, half of one switch keeps it} -body {
+    set text [dict get [::inbuf::variants $extracted] inbuf_alpha_0p5]
+    list [llength [lines $text {^X\d+ \S+ GA1 }]] [counted $text {^X\d+ \S+ GA1 .*$}] [counted $text {^X\d+ (?:T1 IBIAS VSS|VSS IBIAS T1) .*$}] \
+        [counted $text {^X\d+ (?:T1 COMPEN C1|C1 COMPEN T1) .*$}]
+} -result {2 2 2 1}
+
+test inbuf-2.2 {extracted lines: twice spreads the count over the lines it has} -body {
+    set text [dict get [::inbuf::variants $extracted] inbuf_alpha_2]
+    list [lines $text {^X1[3-6] .* m=\d+$}] [counted $text {^X\d+ (?:T1 IBIAS VSS|VSS IBIAS T1) .*$}]
+} -match glob -result {{{X13 * m=2} {X14 * m=2} {X15 * m=2} {X16 * m=2}} 6}
+
+test inbuf-2.3 {extracted lines: probes find the tail by its nets whichever end is the drain} -body {
+    set text [dict get [::inbuf::variants $extracted] inbuf_probed]
+    list [lines $text {^X[4-7] \S+ \S+ \S+}] [lines $text {^X1[34] \S+ \S+ \S+}]
+} -result {{{X4 VSS IBIAS probe_t1} {X5 probe_t1 IBIAS VSS} {X6 probe_t2 IBIAS VSS} {X7 VSS IBIAS probe_t2}} {{X13 probe_a1 GA1 C1} {X14 C1 GA1 probe_a1}}}
+
+test inbuf-2.4 {extracted lines: continuation lines are joined and wiring capacitance is kept} -body {
+    set text [dict get [::inbuf::variants $extracted] inbuf_probed]
+    list [lines $text {^X53 .*$}] [llength [lines $text {^Cw}]]
+} -result {{{X53 COMPENB COMPEN VDDA VDDA sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15}} 4}
+
+# what must fail
+
+test inbuf-3.1 {a missing netlist fails} -body {
+    writer [file join $work no_such_netlist.spice] [file join $work bad]
+} -result [list 1 "inbuf variants: cannot read [file join $work no_such_netlist.spice]"]
+
+test inbuf-3.2 {a netlist without the cell fails} -body {
+    writer [write other.spice ".subckt other A B\nR1 A B 1k\n.ends\n"] [file join $work bad]
+} -result {1 {inbuf variants: the netlist holds no subcircuit tha_inbuf}}
+
+test inbuf-3.3 {a netlist cut short fails} -body {
+    set text [string range $schematic 0 [string first "XMA2 " $schematic]-1]
+    writer [write cut.spice $text] [file join $work bad]
+} -result {1 {inbuf variants: the subcircuit tha_inbuf has no .ends}}
+
+test inbuf-3.4 {a garbled device line fails} -body {
+    set text [string map {"XMB1 OUTP GB1 C1 VSS sky130_fd_pr__nfet_01v8_lvt" "XMB1 OUTP GB1 C1 VSS nfet"} $schematic]
+    lindex [writer [write garbled.spice $text] [file join $work bad]] 1
+} -result {inbuf variants: device line without a model of the kit: XMB1 OUTP GB1 C1 VSS nfet L=0.5 W=4 nf=1 m=41}
+
+test inbuf-3.5 {a garbled parameter fails} -body {
+    set text [string map {"XMS1 C1 COMPEN T1 VSS sky130_fd_pr__nfet_01v8 L=0.15" "XMS1 C1 COMPEN T1 VSS sky130_fd_pr__nfet_01v8 L=0.15 )"} $schematic]
+    lindex [writer [write parameter.spice $text] [file join $work bad]] 1
+} -match glob -result {inbuf variants: device line with a garbled parameter ')': XMS1*}
+
+test inbuf-3.6 {a netlist without a labelled net fails} -body {
+    set text [string map {GB2 GX2} $extracted]
+    lindex [writer [write unlabelled.spice $text] [file join $work bad]] 1
+} -result {inbuf variants: the netlist has no net GB2}
+
+test inbuf-3.7 {a netlist whose branch pair is missing fails} -body {
+    set text [regsub -all -line {^X(1[3-6]) .*$} $extracted ""]
+    lindex [writer [write no_pair.spice $text] [file join $work bad]] 1
+} -result {inbuf variants: no transistor with gate GA1 between OUTN and C1}
+
+test inbuf-3.8 {a device count that is not a number fails} -body {
+    set text [string map {"nf=1 m=39" "nf=1 m=many"} $schematic]
+    lindex [writer [write count.spice $text] [file join $work bad]] 1
+} -match glob -result {inbuf variants: device XMTB* has a device count of 'many'}
+
+test inbuf-3.9 {a degeneration not on S1 fails} -body {
+    set text [string map {"X9 X S1 VSS" "X9 X Y VSS"} $extracted]
+    lindex [writer [write no_degeneration.spice $text] [file join $work bad]] 1
+} -result {inbuf variants: no degeneration resistor on S1}
+
+# worst corner
+
+set table "figure\ttt\tss_hot\tff_cold\ncommon_mode\[0\]\t0.95\t0.95\t0.95\non_sfdr_db\[0\]\t55.5\t48.6\t62.5\non_sfdr_db\[1\]\t51.5\t45.8\t54.5\noff_sfdr_db\[0\]\t56.0\t40.0\t51.9\n"
+
+test inbuf-4.1 {the lowest over both rows, worst corner in the middle column} -body {
+    ::worst::pick $table on_sfdr_db min
+} -result ss_hot
+
+test inbuf-4.2 {the same values with the corners in the other order} -body {
+    ::worst::pick "figure\tff_cold\tss_hot\ttt\non_sfdr_db\[0\]\t62.5\t48.6\t55.5\non_sfdr_db\[1\]\t54.5\t45.8\t51.5\n" on_sfdr_db min
+} -result ss_hot
+
+test inbuf-4.3 {the worst in the first row beats the second, and the other way round} -body {
+    list [::worst::pick "figure\ttt\tss_hot\nsfdr\[0\]\t40\t50\nsfdr\[1\]\t45\t41\n" sfdr min] \
+        [::worst::pick "figure\ttt\tss_hot\nsfdr\[0\]\t45\t41\nsfdr\[1\]\t40\t50\n" sfdr min]
+} -result {tt tt}
+
+test inbuf-4.4 {a value just below the worst moves the pick} -body {
+    list [::worst::pick "figure\ttt\tss_hot\nsfdr\t45.8\t45.81\n" sfdr min] [::worst::pick "figure\ttt\tss_hot\nsfdr\t45.82\t45.81\n" sfdr min]
+} -result {tt ss_hot}
+
+test inbuf-4.5 {max picks the highest, in both orders} -body {
+    list [::worst::pick "figure\ttt\tss_hot\nhd3\t-55\t-46\n" hd3 max] [::worst::pick "figure\tss_hot\ttt\nhd3\t-46\t-55\n" hd3 max]
+} -result {ss_hot ss_hot}
+
+test inbuf-4.6 {a figure not in the table fails} -body {
+    ::worst::pick $table hd3_db min
+} -returnCodes error -result {worst corner: the table has no figure hd3_db}
+
+test inbuf-4.7 {a missing value fails} -body {
+    ::worst::pick "figure\ttt\tss_hot\nsfdr\t45\t-\n" sfdr min
+} -returnCodes error -result {worst corner: row sfdr has '-' at ss_hot}
+
+test inbuf-4.8 {a table without its header fails} -body {
+    ::worst::pick "sfdr\t45\t46\n" sfdr min
+} -returnCodes error -result {worst corner: the table has no header of figure and corners}
+
+test inbuf-4.9 {a short row fails} -body {
+    ::worst::pick "figure\ttt\tss_hot\nsfdr\t45\n" sfdr min
+} -returnCodes error -result {worst corner: row sfdr has 1 values for 2 corners}
+
+test inbuf-4.10 {a missing table fails from the command line} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root benches study worst_corner.tcl] [file join $work no_table.txt] sfdr 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result [list 1 "worst corner: cannot read [file join $work no_table.txt]"]
+
+test inbuf-4.11 {a sense other than min or max fails} -body {
+    ::worst::pick $table on_sfdr_db lowest
+} -returnCodes error -result {worst corner: the sense must be min or max, not lowest}
+
+# the plot
+
+proc plot {table image} {
+    set status [catch {exec python3 [file join $::root benches study alpha_plot.py] $table $image 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+test inbuf-5.1 {one line a corner and common mode, with the equation's alpha marked} -body {
+    set image [file join $work alpha.svg]
+    file delete $image
+    lassign [plot [file join $cases inbuf_alpha_table.txt] $image] status
+    set channel [open $image r]
+    set text [read $channel]
+    close $channel
+    list $status [regexp -all {<polyline } $text] [regexp -all {<circle } $text] [regexp -all {stroke-dasharray="4 3"} $text] \
+        [regexp {>ss_hot, 1.05 V<} $text]
+} -result {0 4 24 1 1}
+
+test inbuf-5.2 {a missing table fails} -body {
+    plot [file join $work no_table.txt] [file join $work none.svg]
+} -match glob -result {1 {alpha plot: *No such file*}}
+
+test inbuf-5.3 {a garbled table fails and writes no image} -body {
+    set image [file join $work garbled.svg]
+    file delete $image
+    set result [plot [write garbled.txt "figure\ttt\nsfdr_db\[0\]\tabc\n"] $image]
+    list {*}$result [file exists $image]
+} -result {1 {alpha plot: row sfdr_db[0] has 'abc' at tt} 0}
+
+test inbuf-5.4 {a table without the built point fails} -body {
+    set text [read_case inbuf_alpha_table.txt]
+    set text [regsub -all -line {^(factor\[[39]\]\t)1\t1$} $text "\\11.01\t1"]
+    plot [write unbuilt.txt $text] [file join $work unbuilt.svg]
+} -result {1 {alpha plot: no point at factor 1 for tt at 0.95 V}}
+
+test inbuf-5.5 {a table without alpha fails} -body {
+    set text [regsub -all -line {^alpha_ms\[\d+\].*\n} [read_case inbuf_alpha_table.txt] ""]
+    plot [write no_alpha.txt $text] [file join $work no_alpha.svg]
+} -result {1 {alpha plot: the table has no figure alpha_ms at tt}}
+
+cleanupTests
