@@ -62,7 +62,7 @@ test inbuf-1.1 {every variant is written under its own name, with the netlist it
             && [regexp -line "^\\.ends $name\$" $text] && [regexp {^\* variant \S+ of tha_inbuf, from \S+inbuf_netlist\.spice} $text]}]
     }
     list $status [llength $names] [lsort -unique $names]
-} -result {0 15 1}
+} -result {0 16 1}
 
 test inbuf-1.2 {a quarter: 41 pair devices to 10, 39 tail units to 10, 4 switch fingers to 1} -body {
     set text [dict get [::inbuf::variants $schematic] inbuf_alpha_0p25]
@@ -107,7 +107,12 @@ test inbuf-1.9 {ideal branches hold the pair drains and put linear transconducto
     list [lines $text {^XMB1 \S+}] [lines $text {^[VGI](?:hold|ideal)_b1 .*$}]
 } -result {{{XMB1 hold_b1}} {{Vhold_b1 hold_b1 VSS {vhold}} {Gideal_b1 OUTP VSS GB1 GA1 {gbranch/2}} {Iideal_b1 OUTP VSS {ibranch}}}}
 
-test inbuf-1.10 {no dummies drops the four dummy devices and nothing else} -body {
+test inbuf-1.10 {cascodes hold the drains of M1 and M2 and copy their currents} -body {
+    set text [dict get [::inbuf::variants $schematic] inbuf_cascodes]
+    list [lines $text {^XM[12] \S+}] [lines $text {^[VF]cascode_1 .*$}]
+} -result {{{XM1 cascode_1} {XM2 cascode_2}} {{Vcascode_1 cascode_1 VSS {vhold}} {Fcascode_1 OUTN VSS Vcascode_1 -1}}}
+
+test inbuf-1.11 {no dummies drops the four dummy devices and nothing else} -body {
     set variants [::inbuf::variants $schematic]
     set full [dict get $variants inbuf_probed]
     set bare [dict get $variants inbuf_no_dummies]

@@ -7,6 +7,7 @@ tha_inbuf: what sets the third harmonic, each part made ideal in turn, branches 
 *   tcap    the same with their drain capacitance across them
 *   high    R2 fed from vload, so M1 and the branch pairs gain vload - vdd of drain voltage
 *   thigh   tail and high together
+*   casc    M1 and M2 drains held at the level, their currents copied to the outputs
 *   gm      branch pairs' drains held at the level, linear transconductors in their place
 *   rest    tail, res and high together, M1 and the branch pairs real
 *   ideal   rest and gm together, M1 alone real
@@ -19,6 +20,7 @@ tha_inbuf: what sets the third harmonic, each part made ideal in turn, branches 
 .include $ROOT/build/study/inbuf_variants/inbuf_ideal_tails_cap.spice
 .include $ROOT/build/study/inbuf_variants/inbuf_high_load.spice
 .include $ROOT/build/study/inbuf_variants/inbuf_ideal_tails_high_load.spice
+.include $ROOT/build/study/inbuf_variants/inbuf_cascodes.spice
 .include $ROOT/build/study/inbuf_variants/inbuf_ideal_branches.spice
 .include $ROOT/build/study/inbuf_variants/inbuf_ideal_rest.spice
 .include $ROOT/build/study/inbuf_variants/inbuf_all_ideal.spice
@@ -64,6 +66,10 @@ IBthigh_on ibsup ibthigh_on 20u
 Xthigh_on vdda 0 inp inn outpthigh_on outnthigh_on compen ibthigh_on vl inbuf_ideal_tails_high_load
 IBthigh_off ibsup ibthigh_off 20u
 Xthigh_off vdda 0 inp inn outpthigh_off outnthigh_off 0 ibthigh_off vl inbuf_ideal_tails_high_load
+IBcasc_on ibsup ibcasc_on 20u
+Xcasc_on vdda 0 inp inn outpcasc_on outncasc_on compen ibcasc_on inbuf_cascodes
+IBcasc_off ibsup ibcasc_off 20u
+Xcasc_off vdda 0 inp inn outpcasc_off outncasc_off 0 ibcasc_off inbuf_cascodes
 IBgm_on ibsup ibgm_on 20u
 Xgm_on vdda 0 inp inn outpgm_on outngm_on compen ibgm_on inbuf_ideal_branches
 IBrest_on ibsup ibrest_on 20u
@@ -101,6 +107,10 @@ CPthigh_on outpthigh_on 0 {load}
 CNthigh_on outnthigh_on 0 {load}
 CPthigh_off outpthigh_off 0 {load}
 CNthigh_off outnthigh_off 0 {load}
+CPcasc_on outpcasc_on 0 {load}
+CNcasc_on outncasc_on 0 {load}
+CPcasc_off outpcasc_off 0 {load}
+CNcasc_off outncasc_off 0 {load}
 CPgm_on outpgm_on 0 {load}
 CNgm_on outngm_on 0 {load}
 CPrest_on outprest_on 0 {load}
@@ -183,7 +193,7 @@ foreach level 0.95 1.05
     linearize
     let fit_frequency = $frequency
     let fit_start = 2/fit_frequency
-    foreach variant ref_on ref_off res_on res_off tail_on tail_off tcap_on tcap_off high_on high_off thigh_on thigh_off gm_on rest_on rest_off ideal_on nodum_on tnodum_on
+    foreach variant ref_on ref_off res_on res_off tail_on tail_off tcap_on tcap_off high_on high_off thigh_on thigh_off casc_on casc_off gm_on rest_on rest_off ideal_on nodum_on tnodum_on
       let wave = v(outp$variant) - v(outn$variant)
       .include $ROOT/benches/study/harmonics.inc
       if fit_frequency > 50e6

@@ -353,6 +353,21 @@ proc ::inbuf::ideal_branches {cell} {
     return $cell
 }
 
+# M1 and M2 under ideal cascodes: drains held at the deck's vhold, their
+# currents copied into the outputs
+proc ::inbuf::cascodes {cell} {
+    set items [dict get $cell items]
+    foreach {side input output} {1 INP OUTN 2 INN OUTP} {
+        foreach index [transistors $cell $input [list $output S$side]] {
+            lset items $index [replace_net [lindex $items $index] $output cascode_$side]
+        }
+        lappend items [list raw "Vcascode_$side cascode_$side VSS {vhold}"]
+        lappend items [list raw "Fcascode_$side $output VSS Vcascode_$side -1"]
+    }
+    dict set cell items $items
+    return $cell
+}
+
 # the dummy pairs that take the tails while COMPEN is low, removed
 proc ::inbuf::no_dummies {cell} {
     set items [dict get $cell items]
@@ -417,6 +432,7 @@ proc ::inbuf::variants {text} {
     set rest [ideal_resistors [high_load $tails]]
     dict set result inbuf_ideal_rest [text [probe_pairs $rest] inbuf_ideal_rest]
     dict set result inbuf_all_ideal [text [ideal_branches $rest] inbuf_all_ideal]
+    dict set result inbuf_cascodes [text [probe [cascodes $cell]] inbuf_cascodes]
     dict set result inbuf_no_dummies [text [probe [no_dummies $cell]] inbuf_no_dummies]
     dict set result inbuf_ideal_tails_no_dummies [text [probe_pairs [no_dummies $tails]] inbuf_ideal_tails_no_dummies]
     return $result
