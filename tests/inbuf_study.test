@@ -87,8 +87,8 @@ test inbuf-1.5 {a factor that rounds to no device keeps one} -body {
 
 test inbuf-1.6 {probes sit between each branch drain and its output and between each tail and its source node} -body {
     set text [dict get [::inbuf::variants $schematic] inbuf_probed]
-    list [lines $text {^XM(?:A1|B2|T1) \S+}] [lines $text {^Vprobe.*$}]
-} -result {{{XMT1 probe_t1} {XMA1 probe_a1} {XMB2 probe_b2}} {{Vprobe_a1 OUTN probe_a1 0} {Vprobe_b1 OUTP probe_b1 0} {Vprobe_a2 OUTP probe_a2 0} {Vprobe_b2 OUTN probe_b2 0} {Vprobe_t1 S1 probe_t1 0} {Vprobe_t2 S2 probe_t2 0} {Vprobe_r1 S1 probe_r1 0}}}
+    list [lines $text {^XM(?:A1|B2|T1) \S+ \S+ \S+}] [lines $text {^Vprobe.*$}]
+} -result {{{XMT1 probe_t1 IBIAS VSS} {XMA1 C1 GA1 probe_a1} {XMB2 C2 GB2 probe_b2}} {{Vprobe_a1 OUTN probe_a1 0} {Vprobe_b1 OUTP probe_b1 0} {Vprobe_a2 OUTP probe_a2 0} {Vprobe_b2 OUTN probe_b2 0} {Vprobe_t1 S1 probe_t1 0} {Vprobe_t2 S2 probe_t2 0} {Vprobe_r1 S1 probe_r1 0}}}
 
 test inbuf-1.7 {ideal resistors replace R1 and R2 and leave the dummy and the bias resistors} -body {
     set text [dict get [::inbuf::variants $schematic] inbuf_ideal_resistors]
@@ -104,8 +104,8 @@ test inbuf-1.8 {ideal tails with their capacitance, loads on VLOAD} -body {
 
 test inbuf-1.9 {ideal branches hold the pair drains and put linear transconductors on the outputs} -body {
     set text [dict get [::inbuf::variants $schematic] inbuf_ideal_branches]
-    list [lines $text {^XMB1 \S+}] [lines $text {^[VGI](?:hold|ideal)_b1 .*$}]
-} -result {{{XMB1 hold_b1}} {{Vhold_b1 hold_b1 VSS {vhold}} {Gideal_b1 OUTP VSS GB1 GA1 {gbranch/2}} {Iideal_b1 OUTP VSS {ibranch}}}}
+    list [lines $text {^XMB1 \S+ \S+ \S+}] [lines $text {^[VGI](?:hold|ideal)_b1 .*$}]
+} -result {{{XMB1 C1 GB1 hold_b1}} {{Vhold_b1 hold_b1 VSS {vhold}} {Gideal_b1 OUTP VSS GB1 GA1 {gbranch/2}} {Iideal_b1 OUTP VSS {ibranch}}}}
 
 test inbuf-1.10 {cascodes hold the drains of M1 and M2 and copy their currents} -body {
     set text [dict get [::inbuf::variants $schematic] inbuf_cascodes]
@@ -121,26 +121,33 @@ test inbuf-1.11 {no dummies drops the four dummy devices and nothing else} -body
 
 # variants of an extracted netlist
 
-test inbuf-2.1 {extracted lines: half of four pair lines keeps two, half of three tail lines keeps two, half of one switch keeps it} -body {
+test inbuf-2.1 {extracted lines: four pair fingers merge into one line, half of it is two, half of three tail fingers two, half of one switch one} -body {
     set text [dict get [::inbuf::variants $extracted] inbuf_alpha_0p5]
     list [llength [lines $text {^X\d+ \S+ GA1 }]] [counted $text {^X\d+ \S+ GA1 .*$}] [counted $text {^X\d+ (?:T1 IBIAS VSS|VSS IBIAS T1) .*$}] \
         [counted $text {^X\d+ (?:T1 COMPEN C1|C1 COMPEN T1) .*$}]
-} -result {2 2 2 1}
+} -result {1 2 2 1}
 
-test inbuf-2.2 {extracted lines: twice spreads the count over the lines it has} -body {
+test inbuf-2.2 {extracted lines: twice four merged fingers is eight, twice three is six} -body {
     set text [dict get [::inbuf::variants $extracted] inbuf_alpha_2]
     list [lines $text {^X1[3-6] .* m=\d+$}] [counted $text {^X\d+ (?:T1 IBIAS VSS|VSS IBIAS T1) .*$}]
-} -match glob -result {{{X13 * m=2} {X14 * m=2} {X15 * m=2} {X16 * m=2}} 6}
+} -match glob -result {{{X13 C1 GA1 probe_a1 * m=8}} 6}
 
 test inbuf-2.3 {extracted lines: probes find the tail by its nets whichever end is the drain} -body {
     set text [dict get [::inbuf::variants $extracted] inbuf_probed]
     list [lines $text {^X[4-7] \S+ \S+ \S+}] [lines $text {^X1[34] \S+ \S+ \S+}]
-} -result {{{X4 VSS IBIAS probe_t1} {X5 probe_t1 IBIAS VSS} {X6 probe_t2 IBIAS VSS} {X7 VSS IBIAS probe_t2}} {{X13 probe_a1 GA1 C1} {X14 C1 GA1 probe_a1}}}
+} -result {{{X4 probe_t1 IBIAS VSS} {X6 probe_t2 IBIAS VSS}} {{X13 C1 GA1 probe_a1}}}
 
 test inbuf-2.4 {extracted lines: continuation lines are joined and wiring capacitance is kept} -body {
     set text [dict get [::inbuf::variants $extracted] inbuf_probed]
     list [lines $text {^X53 .*$}] [llength [lines $text {^Cw}]]
 } -result {{{X53 COMPENB COMPEN VDDA VDDA sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15}} 4}
+
+test inbuf-2.5 {fingers merge across drain and source with their areas swapped, and unequal fingers stay apart} -body {
+    set text [string map [list \
+        "X15 OUTN GA1 C1 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58" "X15 OUTN GA1 C1 VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=0.58" \
+        "X16 C1 GA1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29" "X16 C1 GA1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=1.16 ps=8.58"] $extracted]
+    lines [dict get [::inbuf::variants $text] inbuf_probed] {^X1[3-6] .*$}
+} -result {{X13 C1 GA1 probe_a1 VSS sky130_fd_pr__nfet_01v8_lvt as=0.58 ps=4.29 ad=0.58 pd=4.29 w=4 l=0.5 m=2} {X15 C1 GA1 probe_a1 VSS sky130_fd_pr__nfet_01v8_lvt as=1.16 ps=8.58 ad=0.58 pd=4.29 w=4 l=0.5 m=2}}
 
 # what must fail
 

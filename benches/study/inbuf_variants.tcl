@@ -55,9 +55,67 @@ proc ::inbuf::parse {text} {
     if {!$closed} {
         fail "the subcircuit tha_inbuf has no .ends"
     }
-    set cell [dict create ports [string trim $ports] items $items]
+    set cell [dict create ports [string trim $ports] items [merge $items]]
     check_nets $cell
     return $cell
+}
+
+# an extracted netlist holds one line a finger; fingers in parallel with the
+# same sizes become one line with their count, the same circuit with a tenth
+# of the devices to evaluate. Drain and source are put in name order, with
+# their areas and perimeters swapped to match.
+proc ::inbuf::merge {items} {
+    set order {}
+    set groups [dict create]
+    foreach item $items {
+        if {[lindex $item 0] ne "device" || [llength [lindex $item 2]] != 4 || ![string match -nocase *fet* [lindex $item 3]]} {
+            lappend order [list item $item]
+            continue
+        }
+        lassign $item kind name nodes model parameters
+        lassign $nodes drain gate source body
+        if {[string compare [string toupper $drain] [string toupper $source]] > 0} {
+            set nodes [list $source $gate $drain $body]
+            set swapped {}
+            foreach {key value} $parameters {
+                set key [string map -nocase {ad as as ad pd ps ps pd} $key]
+                lappend swapped $key $value
+            }
+            set parameters $swapped
+        }
+        set count [count $item]
+        set rest {}
+        foreach {key value} $parameters {
+            if {![string equal -nocase $key m]} {
+                lappend rest [string tolower $key] $value
+            }
+        }
+        set key [list [string toupper $nodes] [string tolower $model] [lsort -stride 2 -index 0 $rest]]
+        if {[dict exists $groups $key]} {
+            dict set groups $key count [expr {[dict get $groups $key count] + $count}]
+        } else {
+            dict set groups $key [dict create count $count item [list device $name $nodes $model $parameters]]
+            lappend order [list group $key]
+        }
+    }
+    set merged {}
+    foreach entry $order {
+        lassign $entry kind value
+        if {$kind eq "item"} {
+            lappend merged $value
+            continue
+        }
+        set item [dict get $groups $value item]
+        set count [dict get $groups $value count]
+        if {$count == int($count)} {
+            set count [expr {int($count)}]
+        }
+        if {$count != 1 || [parameter [lindex $item 4] m ""] ne ""} {
+            set item [lreplace $item 4 4 [with_parameter [lindex $item 4] m $count]]
+        }
+        lappend merged $item
+    }
+    return $merged
 }
 
 proc ::inbuf::device {line} {
