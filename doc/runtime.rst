@@ -99,3 +99,28 @@ Guard-ring check
 ----------------
 
 The guard-ring check, ``make check-guard`` on the built sampler, takes 0.8 s pinned to two cores (``taskset -c 0,1``), and tests/guard.test adds 3.8 s to ``make test``.
+
+Compensation study
+------------------
+
+``make study-inbuf`` is not part of CI. Its decks ran one corner after another on an 8-core machine shared with other work, unpinned, with one ngspice thread, on commit d75eace for the schematic and commit 420a418 for the extracted buffer. The whole study took 10 min 29 s on the schematic and 19 min 38 s on the extracted buffer.
+
+.. list-table:: Compensation study, time per corner (s)
+   :header-rows: 1
+
+   * - Deck
+     - Corners
+     - Schematic
+     - Extracted
+   * - benches/study/inbuf_sfdr.sp
+     - five
+     - 10 to 12
+     - 16 to 19
+   * - benches/study/inbuf_alpha.sp
+     - tt and ss_hot
+     - 36, 33
+     - 53, 47
+   * - benches/study/inbuf_limits.sp
+     - tt and ss_hot
+     - 248, 254
+     - 494, 497

@@ -95,12 +95,638 @@ Every size comes from ``bolsiz size specs/tha.tcl`` (sizes/tha.tcl, committed wi
      - 1 um, L = 0.15 um
      - logic, fixed in the schematic
 
-The report predicts the buffer's third harmonic at 96.875 MHz from the curvature of dVgs with the body effect of the moving source (``::bolsiz::size::drift``), and the branch pair's own third order from its drive and gm/ID. It gives -52 to -59 dB off and -68 to -90 dB on. It leaves out the drain side of M1 and the nonlinear capacitance at the sources, which set the figure at 96.875 MHz (Compensation study). The buffer's share of the SFDR limit is 52.4 dB, the third harmonic that the 48 dB row leaves once the switch, followers and output stage take theirs at their worst corner (``buffer_sfdr_share_db`` in the predicted block of the sizes).
+The report predicts the buffer's third harmonic at 96.875 MHz from the curvature of dVgs with the body effect of the moving source (``::bolsiz::size::drift``), and the branch pair's own third order from its drive and gm/ID. It gives -52 to -59 dB off and -68 to -90 dB on. It leaves out the tail sinks' curvature near the input trough and the dummy pairs, which set the figure of the built buffer (Compensation study). The buffer's share of the SFDR limit is 52.4 dB, the third harmonic that the 48 dB row leaves once the switch, followers and output stage take theirs at their worst corner (``buffer_sfdr_share_db`` in the predicted block of the sizes).
 
 Layout
 ~~~~~~
 
 layout/tha_inbuf.tcl draws the buffer from the sizes in rows of fingers with metal2 lanes, as the sampler is drawn. From the bottom up, the rows hold the tail sinks (two rows, M1's and M2's sinks interleaved), the branch tails with the bias diode, the steering switches with the inverter's n-channel device, the dummy pairs, the sensing pairs, and the input pair in two rows, ABBA over BAAB. Every matched row ends in a dummy finger on VSS at both sides. The loads and degeneration resistors lie in one row in the order R2A, R1A, R1B, R2B with a dummy strip at each end, and the bias resistors lie above them. The coupling and shunt capacitors are MIM units in five rows, one for each group, with a metal3 sheet for the lower plates and a metal5 strap for the upper ones. Every net that joins rows runs on a metal3 trunk in a side channel, side 1 on the left and side 2 on the right, and the inner nets are labelled so that the extracted netlist keeps their names. The inverter's p-channel device sits beside the switch row in its own n-well ring, tied to VDDA. A p+ ring on VSS encloses the whole buffer, and ``make check-guard`` checks it. The layout is clean in signoff's drc and lvs, and its dummies are in the schematic as MXP, MXB, MXT and RX.
+
+Compensation study
+~~~~~~~~~~~~~~~~~~
+
+The study drives ``tha_inbuf`` alone from ideal sources with 0.1 V peak on each input (0.4 Vpp differential) at 96.875 MHz, around an input common mode of 0.95 V and of 1.05 V. Each output carries 150 fF, IBIAS takes 20 uA and ``COMPEN`` is 1.2 V or 0 V. The differential output is fitted over four input periods after two, with its mean and drift removed (benches/study/harmonics.inc), and the SFDR is the fundamental over the largest of the harmonics 2 to 9. The fit also splits the third harmonic into the part in phase with the cube of the fundamental, which a static curvature gives, and the part in quadrature, which needs a capacitance or a delay. Both parts are given in percent of the fundamental.
+
+``make study-inbuf`` runs three decks in order. benches/study/inbuf_sfdr.sp measures the built buffer at the five corners, benches/study/worst_corner.tcl picks the corner of the lowest SFDR with the branches on, and benches/study/inbuf_alpha.sp and benches/study/inbuf_limits.sp then run at tt and at that corner. benches/study/alpha_plot.py draws the SFDR against the measured alpha into build/study/inbuf_alpha/sfdr_alpha.svg. The decks take their circuits from benches/study/inbuf_variants.tcl, which writes every variant from the netlist named by ``INBUF_NETLIST`` (build/netlist/tha_inbuf.spice by default). It finds each device by its nets, so ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` runs the same decks on the extracted buffer after ``signoff extract signoff/tha.toml tha_inbuf``. Fingers that lie in parallel with equal sizes are merged into one line with their count, which leaves the circuit unchanged and cuts the extracted buffer from 632 devices to 97. Zero-volt probes in series with the branch pairs' drains, the input tails and R1 at ``S1`` are in every variant.
+
+The figures below come from ``make study-inbuf`` on commit d75eace (schematic) and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` on commit 420a418 (extracted, from the layout of commit 5302e24). The two commits differ only in the merging of fingers.
+
+The lowest SFDR with the branches on is at ss hot with 1.05 V of common mode, on both netlists, so the sweep and the limiters run at tt and ss_hot. At ss hot and ff hot the largest spur at 1.05 V is often the fifth harmonic (marked H5).
+
+.. list-table:: SFDR of the built buffer at 96.875 MHz (dB), benches/study/inbuf_sfdr.sp
+   :header-rows: 1
+
+   * - Netlist
+     - Branches
+     - Common mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - schematic
+     - on
+     - 0.95 V
+     - 55.5
+     - 46.6
+     - 48.6
+     - 62.5
+     - 54.1
+   * - schematic
+     - on
+     - 1.05 V
+     - 51.5
+     - 53.2
+     - 45.8 (H5)
+     - 54.5
+     - 46.8 (H5)
+   * - schematic
+     - off
+     - 0.95 V
+     - 56.0
+     - 63.6
+     - 49.4
+     - 51.9
+     - 53.4 (H5)
+   * - schematic
+     - off
+     - 1.05 V
+     - 57.0 (H5)
+     - 55.1
+     - 45.1 (H5)
+     - 51.8
+     - 49.8 (H5)
+   * - extracted
+     - on
+     - 0.95 V
+     - 54.2
+     - 47.0
+     - 51.2
+     - 58.4
+     - 54.6 (H5)
+   * - extracted
+     - on
+     - 1.05 V
+     - 56.3
+     - 51.7
+     - 46.8 (H5)
+     - 54.8
+     - 51.0 (H5)
+   * - extracted
+     - off
+     - 0.95 V
+     - 55.7
+     - 60.1
+     - 47.9
+     - 52.0
+     - 51.9
+   * - extracted
+     - off
+     - 1.05 V
+     - 56.0 (H5)
+     - 53.4
+     - 44.1
+     - 52.0
+     - 48.1 (H5)
+
+*Alpha.* Alpha is scaled by the branch pair, its tail and its switch together, each count rounded to the nearest whole number (a quarter gives 10 pair devices of 41, 10 tail units of 39 and 1 switch finger of 4). The branch current flows in R2, so a scaled branch would move the level by (1 - factor) 390 uA R2, about 140 mV for each unit of factor at tt. At twice the built alpha, M1's margin at the input peak (build/sizes/tha.report) would fall from 212 mV to about 70 mV at tt and be gone at ss hot. Each scaled variant therefore draws the change from both outputs through ideal current sources, set from the probes of the built copy at each common mode, which holds the level within 0.2 mV (``level_v``). The point at zero is the built buffer with ``COMPEN`` low. Alpha is measured in an AC run with a tone on IBIAS, which moves ``S1`` and ``S2`` while the inputs stay still, as alpha = (i_A - i_B)/(2 v_S1) from the probes of the branch drains, averaged over both branches. The deck also prints g and the division from ``S1`` to the gate difference apart (``branch_g_ms``, ``sense_gain``). The target is the factor over 2 R1, with R1 measured from ``S1`` to ``X`` in the same run. Alpha at 1.05 V is within 1.2% of the value at 0.95 V given below.
+
+.. list-table:: Alpha sweep at 96.875 MHz, benches/study/inbuf_alpha.sp
+   :header-rows: 1
+
+   * - Corner
+     - Factor
+     - 1/(2 R1) times the factor (mS)
+     - Alpha, schematic (mS)
+     - SFDR, schematic, 0.95 V (dB)
+     - SFDR, schematic, 1.05 V (dB)
+     - Alpha, extracted (mS)
+     - SFDR, extracted, 0.95 V (dB)
+     - SFDR, extracted, 1.05 V (dB)
+   * - tt
+     - 0 (off)
+     - 0.00
+     - 0
+     - 56.0
+     - 57.0
+     - 0
+     - 55.7
+     - 56.0
+   * - tt
+     - 0.25
+     - 0.35
+     - 0.45
+     - 58.8
+     - 52.4
+     - 0.43
+     - 57.0
+     - 57.1
+   * - tt
+     - 0.5
+     - 0.70
+     - 0.88
+     - 60.6
+     - 52.3
+     - 0.84
+     - 57.2
+     - 57.3
+   * - tt
+     - 1
+     - 1.39
+     - 1.64
+     - 55.5
+     - 51.5
+     - 1.58
+     - 54.2
+     - 56.3
+   * - tt
+     - 1.5
+     - 2.08
+     - 2.39
+     - 51.6
+     - 50.5
+     - 2.32
+     - 51.3
+     - 54.6
+   * - tt
+     - 2
+     - 2.78
+     - 3.08
+     - 49.4
+     - 49.8
+     - 2.99
+     - 49.5
+     - 53.5
+   * - ss_hot
+     - 0 (off)
+     - 0.00
+     - 0
+     - 49.4
+     - 45.1
+     - 0
+     - 47.9
+     - 44.1
+   * - ss_hot
+     - 0.25
+     - 0.30
+     - 0.37
+     - 49.9
+     - 45.5
+     - 0.35
+     - 52.0
+     - 46.1
+   * - ss_hot
+     - 0.5
+     - 0.59
+     - 0.72
+     - 50.3
+     - 45.7
+     - 0.70
+     - 52.1
+     - 46.4
+   * - ss_hot
+     - 1
+     - 1.18
+     - 1.36
+     - 48.6
+     - 45.8
+     - 1.32
+     - 51.2
+     - 46.8
+   * - ss_hot
+     - 1.5
+     - 1.77
+     - 1.99
+     - 46.2
+     - 45.9
+     - 1.93
+     - 49.6
+     - 47.5
+   * - ss_hot
+     - 2
+     - 2.36
+     - 2.56
+     - 45.0
+     - 45.9
+     - 2.50
+     - 48.1
+     - 48.0
+
+The built point measures 1.64 mS at tt on the schematic and 1.58 mS extracted, against 1/(2 R1) = 1.39 mS. Its g is 3.61 mS against the 3.46 mS of the sizing step, and the division from ``S1`` to the gate difference is 0.91 (0.88 extracted) against A_V = 0.80, so on the schematic the branch pair loads the coupling node with about 200 fF where the sizing step took 486 fF.
+
+At 0.95 V the SFDR is highest near half the built alpha, 0.88 mS or 0.63 times 1/(2 R1) on the schematic, and at 1.05 V on the schematic it is highest with the branches off. The optimum lies below the equation's point for two reasons that the limiters separate. First, the part of the third harmonic in phase with the cube changes sign between factors 0.5 and 1 (-0.006% and +0.111% at tt, 0.95 V). With the tail sinks ideal it is -0.003% at the built point and the static third harmonic is -78.9 dB, close to the -81.6 dB that the report predicts, so the drift itself cancels at the equation's alpha. The real tail sinks, 62 mV from the edge of saturation at the input trough at tt (build/sizes/tha.report), add an in-phase term that is small with the branches off and of the opposite sign to M1's with the branches on, and it moves the in-phase zero to about half the built alpha. Second, the part in quadrature grows with alpha (0.008% off, 0.13% at the built point, 0.21% at twice, tt, 0.95 V). It comes from the idle dummy pairs, and it sets the figure at 1.05 V.
+
+*Limiters.* benches/study/inbuf_limits.sp runs the built buffer and the variants below side by side, each with the branches on at the built alpha and off. The values that the ideal parts take (tail current and drain capacitance, the resistance of the load model against length, the output level, the branch g and current) come from the built copy at each common mode before the tones. The drain capacitance of a tail sink at tt is 162 fF at 0.95 V and 117 fF at 1.05 V on the schematic, and 204 fF and 158 fF extracted.
+
+.. list-table:: Third harmonic at 96.875 MHz with one part made ideal (dB), schematic
+   :header-rows: 1
+
+   * - Change
+     - tt on, 0.95 V
+     - tt on, 1.05 V
+     - tt off, 0.95 V
+     - tt off, 1.05 V
+     - ss_hot on, 0.95 V
+     - ss_hot on, 1.05 V
+     - ss_hot off, 0.95 V
+     - ss_hot off, 1.05 V
+   * - as built
+     - -55.5
+     - -51.5
+     - -56.0
+     - -58.9
+     - -48.6
+     - -46.9
+     - -49.4
+     - -47.2
+   * - R1 and R2 plain resistors
+     - -55.5
+     - -51.5
+     - -56.0
+     - -58.9
+     - -48.6
+     - -46.9
+     - -49.4
+     - -47.2
+   * - tail sinks ideal
+     - -57.0
+     - -51.4
+     - -56.9
+     - -62.6
+     - -51.5
+     - -46.1
+     - -51.3
+     - -47.2
+   * - tail sinks ideal, with their drain capacitance
+     - -56.0
+     - -50.8
+     - -56.7
+     - -60.9
+     - -50.6
+     - -46.2
+     - -50.0
+     - -47.5
+   * - M1 and M2 under ideal cascodes
+     - -55.3
+     - -51.6
+     - -56.0
+     - -59.3
+     - -48.6
+     - -46.5
+     - -49.2
+     - -47.4
+   * - R2 fed from 1.5 V
+     - -57.9
+     - -64.9
+     - -56.3
+     - -56.2
+     - -51.7
+     - -63.1
+     - -60.6
+     - -59.8
+   * - tail sinks ideal, R2 from 1.5 V
+     - -64.3
+     - -65.2
+     - -57.7
+     - -57.6
+     - -58.2
+     - -63.6
+     - -59.8
+     - -60.5
+   * - branch pairs as linear transconductors
+     - -56.2
+     - -51.7
+     - not run
+     - not run
+     - -51.1
+     - -47.0
+     - not run
+     - not run
+   * - idle dummy pairs removed
+     - -57.2
+     - -64.1
+     - not run
+     - not run
+     - -52.1
+     - -61.7
+     - not run
+     - not run
+   * - tail sinks ideal, idle dummy pairs removed
+     - -64.3
+     - -64.2
+     - not run
+     - not run
+     - -64.2
+     - -60.3
+     - not run
+     - not run
+   * - tail sinks, R1, R2 ideal, R2 from 1.5 V
+     - -64.3
+     - -65.2
+     - -57.7
+     - -57.6
+     - -58.2
+     - -63.6
+     - -59.8
+     - -60.5
+   * - the same, branch pairs linear
+     - -67.9
+     - -68.4
+     - not run
+     - not run
+     - -58.0
+     - -64.5
+     - not run
+     - not run
+
+.. list-table:: Third harmonic at 6.05 MHz with one part made ideal (dB), schematic
+   :header-rows: 1
+
+   * - Change
+     - tt on, 0.95 V
+     - tt on, 1.05 V
+     - tt off, 0.95 V
+     - tt off, 1.05 V
+     - ss_hot on, 0.95 V
+     - ss_hot on, 1.05 V
+     - ss_hot off, 0.95 V
+     - ss_hot off, 1.05 V
+   * - as built
+     - -58.0
+     - -72.7
+     - -56.2
+     - -54.6
+     - -53.0
+     - -58.4
+     - -60.8
+     - -51.8
+   * - tail sinks ideal
+     - -78.9
+     - -79.9
+     - -56.4
+     - -55.2
+     - -75.3
+     - -55.4
+     - -56.9
+     - -51.6
+   * - tail sinks ideal, with their drain capacitance
+     - -78.6
+     - -79.4
+     - -56.4
+     - -55.2
+     - -75.8
+     - -55.4
+     - -57.0
+     - -51.6
+   * - R2 fed from 1.5 V
+     - -58.6
+     - -70.9
+     - -56.6
+     - -56.3
+     - -52.8
+     - -66.3
+     - -61.9
+     - -59.1
+   * - idle dummy pairs removed
+     - -58.0
+     - -72.3
+     - not run
+     - not run
+     - -52.5
+     - -72.2
+     - not run
+     - not run
+   * - tail sinks ideal, idle dummy pairs removed
+     - -79.2
+     - -81.2
+     - not run
+     - not run
+     - -96.3
+     - -74.2
+     - not run
+     - not run
+   * - tail sinks, R1, R2 ideal, R2 from 1.5 V, branch pairs linear
+     - -77.6
+     - -76.7
+     - not run
+     - not run
+     - -79.1
+     - -79.2
+     - not run
+     - not run
+
+.. list-table:: Third harmonic at 96.875 MHz with one part made ideal (dB), extracted
+   :header-rows: 1
+
+   * - Change
+     - tt on, 0.95 V
+     - tt on, 1.05 V
+     - tt off, 0.95 V
+     - tt off, 1.05 V
+     - ss_hot on, 0.95 V
+     - ss_hot on, 1.05 V
+     - ss_hot off, 0.95 V
+     - ss_hot off, 1.05 V
+   * - as built
+     - -54.2
+     - -56.3
+     - -55.7
+     - -59.2
+     - -51.2
+     - -50.5
+     - -47.9
+     - -44.1
+   * - R1 and R2 plain resistors
+     - -54.2
+     - -56.3
+     - -55.7
+     - -59.2
+     - -51.2
+     - -50.5
+     - -47.9
+     - -44.1
+   * - tail sinks ideal
+     - -56.2
+     - -56.0
+     - -56.5
+     - -61.9
+     - -64.1
+     - -49.5
+     - -47.4
+     - -44.5
+   * - tail sinks ideal, with their drain capacitance
+     - -55.1
+     - -56.1
+     - -56.1
+     - -61.0
+     - -71.6
+     - -49.9
+     - -47.4
+     - -44.2
+   * - M1 and M2 under ideal cascodes
+     - -53.9
+     - -56.8
+     - -55.7
+     - -59.6
+     - -51.2
+     - -49.8
+     - -47.8
+     - -43.4
+   * - R2 fed from 1.5 V
+     - -56.6
+     - -60.9
+     - -56.4
+     - -56.2
+     - -52.2
+     - -58.5
+     - -58.9
+     - -58.7
+   * - tail sinks ideal, R2 from 1.5 V
+     - -60.8
+     - -61.9
+     - -57.9
+     - -57.8
+     - -61.9
+     - -59.4
+     - -60.6
+     - -59.5
+   * - branch pairs as linear transconductors
+     - -55.3
+     - -58.4
+     - not run
+     - not run
+     - -49.9
+     - -49.4
+     - not run
+     - not run
+   * - idle dummy pairs removed
+     - -55.9
+     - -59.9
+     - not run
+     - not run
+     - -51.3
+     - -57.8
+     - not run
+     - not run
+   * - tail sinks ideal, idle dummy pairs removed
+     - -60.6
+     - -60.8
+     - not run
+     - not run
+     - -60.7
+     - -58.2
+     - not run
+     - not run
+   * - tail sinks, R1, R2 ideal, R2 from 1.5 V
+     - -60.8
+     - -61.9
+     - -57.9
+     - -57.8
+     - -61.9
+     - -59.4
+     - -60.6
+     - -59.5
+   * - the same, branch pairs linear
+     - -64.3
+     - -65.0
+     - not run
+     - not run
+     - -65.2
+     - -60.4
+     - not run
+     - not run
+
+.. list-table:: Third harmonic at 6.05 MHz with one part made ideal (dB), extracted
+   :header-rows: 1
+
+   * - Change
+     - tt on, 0.95 V
+     - tt on, 1.05 V
+     - tt off, 0.95 V
+     - tt off, 1.05 V
+     - ss_hot on, 0.95 V
+     - ss_hot on, 1.05 V
+     - ss_hot off, 0.95 V
+     - ss_hot off, 1.05 V
+   * - as built
+     - -58.8
+     - -75.0
+     - -56.1
+     - -54.6
+     - -53.4
+     - -58.5
+     - -61.6
+     - -51.8
+   * - tail sinks ideal
+     - -82.8
+     - -82.0
+     - -56.4
+     - -55.3
+     - -74.2
+     - -55.8
+     - -56.8
+     - -51.7
+   * - tail sinks ideal, with their drain capacitance
+     - -81.5
+     - -80.9
+     - -56.4
+     - -55.3
+     - -74.7
+     - -55.8
+     - -56.8
+     - -51.8
+   * - R2 fed from 1.5 V
+     - -59.4
+     - -73.3
+     - -56.5
+     - -56.2
+     - -53.2
+     - -67.3
+     - -61.9
+     - -59.0
+   * - idle dummy pairs removed
+     - -58.8
+     - -75.4
+     - not run
+     - not run
+     - -52.9
+     - -74.3
+     - not run
+     - not run
+   * - tail sinks ideal, idle dummy pairs removed
+     - -87.0
+     - -90.2
+     - not run
+     - not run
+     - -87.7
+     - -72.2
+     - not run
+     - not run
+   * - tail sinks, R1, R2 ideal, R2 from 1.5 V, branch pairs linear
+     - -82.5
+     - -81.0
+     - not run
+     - not run
+     - -85.4
+     - -81.4
+     - not run
+     - not run
+
+The limiters at tt on the schematic give the following.
+
+* With the branches on at 0.95 V, two terms of about equal size set the figure: the tail sinks (in phase) and the idle dummy pairs (in quadrature). Either one removed leaves -57.0 to -57.2 dB, and both removed give -64.3 dB.
+* With the branches on at 1.05 V, the idle dummy pairs set it. Without them the third harmonic falls from -51.5 dB to -64.1 dB. With ``COMPEN`` high the dummy pairs' common source floats, their gates follow the input and their drains sit on the outputs. Feeding R2 from 1.5 V, which gives them 0.3 V more drain voltage, has the same effect, while ideal cascodes on M1 and M2 change nothing.
+* With the branches off, M1's own Vgs curvature sets the figure at both common modes. With the tails, resistors and supply all ideal it is still -57.7 and -57.6 dB.
+* R1 and R2 as plain resistors change nothing, because the kit's ``res_high_po`` model has no voltage coefficient (its voltage-coefficient terms are commented out in the model file). A real resistor's coefficient cannot be judged by simulation.
+* M1's drain swing is not a term. Ideal cascodes on M1 and M2, which hold their drains at the level and copy their currents to the outputs, move the third harmonic by at most 0.4 dB at either common mode.
+* The branch pairs' own third order is small. As linear transconductors they move the built figure by 0.2 to 0.7 dB, and with everything else ideal they take -64.3 dB to -67.9 dB.
+* At 6.05 MHz the quadrature part is gone, and with the branches on the tail sinks set the figure: -58.0 dB at 0.95 V, -78.9 dB with ideal sinks. At 1.05 V, where ``S1`` sits 0.1 V higher, the real sinks give -72.7 dB.
+
+At ss hot the branches do not help at 1.05 V. The SFDR stays at 45.1 to 45.9 dB at every alpha on the schematic, limited by the fifth harmonic, and it rises to 61.7 dB without the idle dummy pairs and to 59.9 dB with R2 fed from 1.5 V. With the branches off the dummy pairs carry the branch tails and leave saturation at the input peak: R2 from 1.5 V takes the off figure from 45.1 dB to 58.3 dB, and ideal cascodes on M1 and M2 leave it at 44.9 dB.
+
+On the extracted buffer the terms are the same, but the quadrature part is larger and less of it goes with the dummy pairs. At tt the built point gives -54.2 dB at 0.95 V and -56.3 dB at 1.05 V. Without the idle dummy pairs it gives -55.9 and -59.9 dB, with ideal tail sinks as well -60.6 and -60.8 dB, and with the tail sinks, resistors and branch pairs ideal and R2 fed from 1.5 V -64.3 and -65.0 dB. The tail sinks still set the static figure at 0.95 V (-58.8 dB, and -82.8 dB with ideal sinks). At 1.05 V the built alpha gains 0.3 dB over the branches off and half of it gains 1.3 dB. At ss hot and 1.05 V the fifth harmonic again holds the SFDR at 44.1 to 48.0 dB over the sweep, and R2 fed from 1.5 V lifts it to 58.5 dB with the branches on and 58.7 dB off.
+
+The report's prediction of -81.6 dB at tt holds for the static third harmonic once the tail sinks are ideal (-78.9 dB on the schematic and -82.8 dB extracted at 6.05 MHz). At 96.875 MHz the buffer with the tail sinks, resistors and branch pairs ideal and R2 fed from 1.5 V keeps a quadrature part near 0.04 to 0.06%, which the report's static model leaves out. In the built buffer the idle dummy pairs and the tail sinks near the input trough set the third harmonic. The branches sense neither, so a larger alpha cannot cancel them, and the best SFDR lies near half the built alpha at 0.95 V.
 
 Sampler
 -------
