@@ -109,7 +109,7 @@ The study drives ``tha_inbuf`` alone from ideal sources with 0.1 V peak on each 
 
 ``make study-inbuf`` runs three decks in order. benches/study/inbuf_sfdr.sp measures the built buffer at the five corners, benches/study/worst_corner.tcl picks the corner of the lowest SFDR with the branches on, and benches/study/inbuf_alpha.sp and benches/study/inbuf_limits.sp then run at tt and at that corner. benches/study/alpha_plot.py draws the SFDR against the measured alpha into build/study/inbuf_alpha/sfdr_alpha.svg. The decks take their circuits from benches/study/inbuf_variants.tcl, which writes every variant from the netlist named by ``INBUF_NETLIST`` (build/netlist/tha_inbuf.spice by default). It finds each device by its nets, so ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` runs the same decks on the extracted buffer after ``signoff extract signoff/tha.toml tha_inbuf``. Fingers that lie in parallel with equal sizes are merged into one line with their count, which leaves the circuit unchanged and cuts the extracted buffer from 632 devices to 97. Zero-volt probes in series with the branch pairs' drains, the input tails and R1 at ``S1`` are in every variant.
 
-The figures below come from ``make study-inbuf`` on commit d75eace (schematic) and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` on commit 420a418 (extracted, from the layout of commit 5302e24). The two commits differ only in the merging of fingers.
+The figures below come from ``make study-inbuf`` on commit d75eace (schematic) and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` on commit 420a418 (extracted, from the layout of commit 5302e24). The two commits differ only in the merging of fingers. The sizes of commit 5a73119 (a branch pair of 60 devices, 35 branch tail units, R1 and R2 of eight strips) have not been through the study yet.
 
 The lowest SFDR with the branches on is at ss hot with 1.05 V of common mode, on both netlists, so the sweep and the limiters run at tt and ss_hot. At ss hot and ff hot the largest spur at 1.05 V is often the fifth harmonic (marked H5).
 
