@@ -291,12 +291,88 @@ Found while building the sizing step (doc/sizing.rst).
      - The cache key holds the widened finger count.
      - tests/size.test (size-11.3, the 330 uV and 12 mV specification, which meets every row only with the widening).
    * - Z-12
-     - At 96.875 MHz and 1.05 V common mode the buffer's third harmonic is set on M1's drain side and at the sources rather than by the Vgs drift. In a scratch deck at tt it was -55 dB with ideal tails, and -64.5 dB with R2 fed from 1.5 V. The sizing step's model leaves this out and predicts -68 to -90 dB with the branches on.
+     - At 96.875 MHz and 1.05 V common mode the buffer's third and fifth harmonics were set by the pair of each branch that was switched off. Its common source floated, its gates followed the input, and it conducted between ``OUTN`` and ``OUTP``. The compensation study on the extracted buffer of commit 5302e24 put the SFDR near 45 dB at ss hot whatever alpha was, and about 60 dB with the idle pairs removed. In a scratch deck, cascodes on M1 moved the figure by at most 0.4 dB, so M1's drain side is not the term.
      - serious
-     - None in this issue. The ``inbuf`` bench measures it on the extracted buffer and the compensation study separates the terms (doc/tha.rst). A row that the bench misses stands listed with its figures.
-     - Row ``inbuf_sfdr`` (at least the buffer's 52.4 dB share of the SFDR limit). The pending row of ``spec:sfdr``.
+     - P-channel pull-ups (MPC1, MPD1, MPC2, MPD2) hold the idle pair's common source at VDDA, where it cannot conduct. The sizing step does not widen the branch pair for offset any more, because the drains of a wide pair load the outputs with junction capacitance.
+     - Row ``inbuf_sfdr`` (at least the buffer's share of the SFDR limit). The compensation study (doc/tha.rst). The pending row of ``spec:sfdr``.
    * - Z-13
      - The coupled sensing has no compensation below about 0.3 MHz, and the bias resistors' noise, kT/C on each coupling node, is sampled whole. The sizing step puts it at 51 to 56 uV at the output over the hot corners, inside a hold noise that is already missed.
      - serious
      - None that fits. A DC-coupled sense needs a level shifter of about 0.6 V, whose noise enters at full weight unless it carries about as much current as the pair (0.4 mA or more against the 4 mA row). The term is in the sizing step's noise, and the row stays listed.
      - ``::bolsiz::size::sense_noise`` and tests/size.test (size-12.6). The ``noise`` bench (issue 9) will measure it.
+
+Input buffer review
+-------------------
+
+A reviewer who read only the requirements (the architecture, the earlier design review and the issue) and the plan of the input buffer (doc/tha.rst, Input buffer, as of commit f3a797e) found the cases below. The reviewer rebuilt the buffer from the plan and simulated it, without junction capacitance, so the figures show each mechanism and are not sign-off values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R7-1
+     - The branches over-compensated. Both gates of the sensing pair carry nearly the same signal, so its source follows them and bootstraps Cgs. The coupling gain is 0.94 to 0.96, not the 0.80 that the sizing step took with the whole gate capacitance, and g A_V R1 ran from 0.95 (ff hot) to 1.59 (ss cold). With COMPEN high the third harmonic was -45.3 dB at ss cold and 0.95 V. The optimum at tt was near half the sized alpha and moved with the corner.
+     - serious
+     - The sizing step loads the coupling with cgg - cgs of the branch device (``::bolsiz::size::sense_gain``), and the branches are built at half the equation's alpha (``alpha_share`` in specs/tha.tcl), near the optimum of the compensation study over corners.
+     - tests/size.test (size-12.1). The compensation study. Row ``inbuf_sfdr``.
+   * - R7-2
+     - The fault ``comp_quartered`` raises the SFDR of an over-compensated buffer, so it cannot fail an SFDR floor.
+     - minor
+     - The fault is run against ``inbuf_sfdr`` at the built half alpha. If it is not caught it stands as a listed miss with its figures.
+     - The fault ``comp_quartered``.
+   * - R7-3
+     - R2 of one 2.85 x 1.9 um strip, a third of it contact head, has 2.1% sigma of mismatch (40 seeds), about 11 mV sigma at the input against the 0.5 mV allowance, and about 35 mV at 3 sigma in all.
+     - serious
+     - R1 and R2 are each eight parallel strips of 22.9 um, interdigitated with dummy strips at both ends. A single 22 um strip has 0.16% sigma (40 seeds at tt, a scratch deck), so eight in parallel give about 0.06% and 0.3 mV at the input. Resistor mismatch is still an allowance in the sizing step.
+     - The ``offset`` bench (issue 9). The pending row of ``offset``.
+   * - R7-4
+     - The buffer's gain steps across the coupling corner (0.1 to 0.3 MHz), by up to 15% at ss cold, and settles with a time constant near 1 us, which a one-pole model cannot show.
+     - serious
+     - None in the buffer. The behavioural model must take the gain at the signal frequency and state the low-frequency gain, and a settling time of about 10 us after power-up or a common-mode step goes in the datasheet. The step was not measured again on the built buffer.
+     - The pending rows of ``model_gain`` and ``view:datasheet``.
+   * - R7-5
+     - At the third harmonic the sources' capacitance adds a quadrature term to 1/R1 that a real g A_V cannot cancel, so the best gain from the branches is 9 to 14 dB and the sizing step's -68 to -90 dB with the branches on is out of reach.
+     - minor
+     - None in this issue. doc/sizing.rst lists it among the limits of the models.
+     - The compensation study. The stretch row ``comp_sfdr_gain``.
+   * - R7-6
+     - The tail sinks had their least margin at ss 125 C (15 mV at 0.95 V), below the 20 mV basis.
+     - minor
+     - The tail margin rule is now 40 mV (specs/tha.tcl), which widens the pair to 140 um.
+     - Row ``inbuf_tail_margin``. build/sizes/tha.report.
+   * - R7-7
+     - The bias resistors' noise at the buffer output is 92 to 102 uV, and a noise bench that starts at 1 MHz misses most of it.
+     - minor
+     - At half alpha the term falls with g. The ``noise`` bench must integrate from 1 kHz or lower.
+     - The pending row of ``hold_noise`` carries the rule.
+   * - R7-8
+     - Switching COMPEN inside a run leaves the branch gates unsettled for microseconds.
+     - minor
+     - The ``inbuf`` bench runs each COMPEN state as its own transient from its operating point.
+     - benches/inbuf.sp.
+   * - R7-9
+     - RB is 219 to 297 kOhm over the corners, and the coupling nodes settle in 6 to 8 us after power-up or a common-mode step.
+     - minor
+     - Stated in doc/tha.rst. A wake-up time goes in the datasheet.
+     - The pending row of ``view:datasheet``.
+   * - R7-10
+     - The buffer and branches drew 1.92 mA, and the switch devices were not named.
+     - minor
+     - At half alpha the branches draw 0.34 mA. The switches are ``nfet_01v8`` in the sizes.
+     - The ``supply`` bench (issue 8).
+   * - R7-11
+     - The resistor row was not interdigitated, the capacitor groups lie one to a row, and an odd count of branch fingers cannot be centred.
+     - minor
+     - The resistors are interdigitated strips, and the branch fingers are even. The capacitor groups stay one to a row, because a mismatch of C_SH against C_C only moves beta/A_V, which sets the gain and not the cancellation.
+     - layout/tha_inbuf.tcl, tests/inbuf_layout.test.
+   * - R7-12
+     - The ports table gave 0.2 V peak a side (it is 0.1 V), and the level only at tt.
+     - minor
+     - Corrected in doc/tha.rst, with the level at every corner.
+     - doc/tha.rst.
+

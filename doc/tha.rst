@@ -8,22 +8,24 @@ Figures below name the run that made them. ``bolsiz study DECK`` runs a deck of 
 Input buffer
 ------------
 
-The input buffer is the degenerated differential pair of section 3.1 of the reference paper in CMOS. The ``nfet_01v8_lvt`` pair M1 and M2 has a tail sink on each source (MT1, MT2), two degeneration resistors R1 in series between the sources, and load resistors R2 from VDDA. M1 drives ``OUTN`` and M2 drives ``OUTP``, so the buffer does not invert. Without the compensation branches the differential output is R2/R1 (VIN - dVgs), where dVgs is the difference of the pair's gate-source voltages (Equation (1) of the paper with dVgs in place of dVbe).
+The input buffer is the degenerated differential pair of section 3.1 of the reference paper in CMOS. The ``nfet_01v8_lvt`` pair M1 and M2 has a tail sink on each source (MT1, MT2), two degeneration resistors R1 in series between the sources, and load resistors R2 from VDDA. M1 drives ``OUTN`` and M2 drives ``OUTP``, so the buffer does not invert. Without the compensation branches the differential output is R2/R1 (VIN - dVgs), where dVgs is the difference of the pair's gate-source voltages (Equation (1) of the paper with dVgs in place of dVbe). Each of R1 and R2 is eight parallel strips of ``res_high_po_2p85``, because a single short strip, a third of it contact head, mismatches by about 2% (design review R7-3).
 
 Compensation branches
 ~~~~~~~~~~~~~~~~~~~~~
 
-Branch I senses the Vgs of M1 and branch II that of M2. Each branch is an ``nfet_01v8_lvt`` pair (MA1 and MB1, or MA2 and MB2) with its own tail sink, whose differential current g vd is drawn from both outputs. MA1 drains ``OUTN`` and MB1 drains ``OUTP``, and branch II is connected the other way round. The gate of MB1 (node ``GB1``) is coupled to the source of M1 (``S1``) through C_C, and the gate of MA1 (``GA1``) is coupled to ``INP`` through another C_C and shunted to VSS by C_SH. Both gates take their DC level from ``INP`` through the xhigh-poly resistors RBA1 and RBB1, so the branch pair is balanced at every corner whatever the pair's Vgs. The 1.2 V supply leaves no room for a level shifter that would take the Vgs itself, which is 0.5 to 0.7 V.
+Branch I senses the Vgs of M1 and branch II that of M2. Each branch is an ``nfet_01v8_lvt`` pair (MA1 and MB1, or MA2 and MB2) with its own tail sink, whose differential current g vd is drawn from both outputs. MA1 drains ``OUTN`` and MB1 drains ``OUTP``, and branch II is connected the other way round. The gate of MB1 (node ``GB1``) is coupled to the source of M1 (``S1``) through C_C, and the gate of MA1 (``GA1``) is coupled to ``INP`` through another C_C and shunted to VSS by C_SH. C_C's lower plate (metal3) is on ``S1`` or ``INP`` and C_SH's on VSS. Both gates take their DC level from ``INP`` through the xhigh-poly resistors RBA1 and RBB1, so the branch pair is balanced at every corner whatever the pair's Vgs. The 1.2 V supply leaves no room for a level shifter that would take the Vgs itself, which is 0.6 to 0.7 V.
 
-With A_V = C_C/(C_C + C_G) the division from ``S1`` to ``GB1`` and beta the division from ``INP`` to ``GA1``, branch I drives vd1 = beta INP - A_V S1 = (beta - A_V) S1 + beta dVgs1. Summing both branches into the outputs gives
+With A_V the division from ``S1`` to ``GB1`` and beta the division from ``INP`` to ``GA1``, branch I drives vd1 = beta INP - A_V S1 = (beta - A_V) S1 + beta dVgs1. Summing both branches into the outputs gives
 
     VOUT = R2 [ (VIN - dVgs)/R1 + g (beta - A_V)(VIN - dVgs) + g beta dVgs ]
 
-whose dVgs term is R2 (g A_V - 1/R1) dVgs. This is Equation (2) of the paper with alpha = A_V g / 2, so the drift cancels when g A_V = 1/R1, and ``::bolsiz::size::alpha`` sizes g from that condition. The linear gain is then R2 g beta = (R2/R1)(beta/A_V). C_SH sets beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of dVgs1 (body effect of the moving source included). The branch pair then sees only the curvature of the drift and not its linear part, which is about a quarter of the signal at ``S1``. With beta = A_V the pair would see all of dVgs1, and its own third-order term would be as large as the one it cancels (design review Z-8). The same choice makes the gain equal with the branches on and off.
+whose dVgs term is R2 (g A_V - 1/R1) dVgs. This is Equation (2) of the paper with alpha = A_V g / 2, so the drift cancels when g A_V = 1/R1, and ``::bolsiz::size::alpha`` solves that condition. Both gates of a sensing pair carry nearly the same signal, so its common source follows them and only cgg - cgs of the device loads the coupling (A_V = 0.97 at tt). C_SH sets beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of dVgs1 with the body effect of the moving source. The branch pair then sees only the curvature of the drift, and the linear gain, (R2/R1) beta/A_V, is the same with the branches on and off. With beta = A_V the pair would see all of dVgs1, and its own third order would be as large as the term it cancels (design review Z-8).
 
-``COMPEN`` high steers each branch tail through MS1 (MS2) to the sensing pair. ``COMPEN`` low steers it through MSD1 (MSD2), driven by the inverter MIP and MIN, to a dummy pair (MDA1 and MDB1) whose gates are both on ``INP`` and whose drains share the outputs in the same way. The outputs then carry the same DC current in both states, so the buffer level and the supply current do not move with ``COMPEN``, and only the signal of the branches is removed.
+The branches are built at half the alpha of the equation (``alpha_share`` in specs/tha.tcl, g = 1.49 mS against 2.98 mS). The compensation study finds the best SFDR over corners near that point, because the tail sinks near the input trough and the capacitance at the sources add terms that the branches do not sense, and because g R1 spreads by about 30% over the corners (design review R7-1 and R7-5).
 
-The coupling has two costs. Below the corner of RB (about 0.2 MOhm) and C_C, near 0.3 MHz, the branches see nothing, so a slow input is not compensated. The bias resistors' noise, kT/(C_C + C_G) on each gate, lies below that corner and is sampled whole. The sizing step adds it to the hold noise (51 to 66 uV at the output over the hot corners, build/sizes/tha.report of the committed sizes), and the ``noise`` bench will measure it.
+``COMPEN`` high steers each branch tail through MS1 (MS2) to the sensing pair. ``COMPEN`` low steers it through MSD1 (MSD2), driven by the inverter MIP and MIN, to a dummy pair (MDA1 and MDB1) whose gates are both on ``INP`` and whose drains share the outputs in the same way. The outputs then carry the same DC current in both states, so the buffer level and the supply current do not move with ``COMPEN``, and only the signal of the branches is removed. The pair that is switched off would float and conduct between ``OUTN`` and ``OUTP`` through its gates on the input, so the p-channel pull-ups MPC1, MPD1, MPC2 and MPD2 hold its common source at VDDA (design review Z-12).
+
+The coupling has two costs. Below the corner of RB (219 to 297 kOhm over the corners) and C_C, near 0.3 MHz, the branches see nothing, so a slow input is not compensated, and the coupling nodes settle in 6 to 8 us after power-up or a common-mode step (design review R7-9). The bias resistors' noise, kT/(C_C + C_G) on each gate, lies below that corner and is sampled whole. The sizing step adds it to the hold noise (26 to 34 uV at the output over the hot corners, build/sizes/tha.report of the committed sizes), and the ``noise`` bench will measure it from 1 kHz.
 
 .. list-table:: Ports of ``tha_inbuf``
    :header-rows: 1
@@ -35,14 +37,14 @@ The coupling has two costs. Below the corner of RB (about 0.2 MOhm) and C_C, nea
    * - ``VDDA``, ``VSS``
      - supply
      - 1.2 V, 0 V
-     - loads, inverter and n-well, ground and substrate
+     - loads, pull-ups, inverter and n-wells, ground and substrate
    * - ``INP``, ``INN``
      - input
-     - 0.95 to 1.05 V common mode, 0.2 V peak per side
+     - 0.95 to 1.05 V common mode, 0.1 V peak a side (0.4 Vpp differential)
      - pair gates, dummy pairs, coupling capacitors and bias resistors
    * - ``OUTP``, ``OUTN``
      - output
-     - the ``plan`` level of the sizes (0.86 V)
+     - 0.80 V (ss hot) to 0.93 V (ff cold), 0.87 V at tt
      - to the sampler's ``INP`` and ``INN``
    * - ``COMPEN``
      - input
@@ -56,7 +58,7 @@ The coupling has two costs. Below the corner of RB (about 0.2 MOhm) and C_C, nea
 Sizes
 ~~~~~
 
-Every size comes from ``bolsiz size specs/tha.tcl`` (sizes/tha.tcl, committed with the report of that run). The table gives the committed sizes and the rule that set each.
+Every size comes from ``bolsiz size specs/tha.tcl`` (sizes/tha.tcl, committed with the report of that run on commit 3f5aff9). The table gives the committed sizes and the rule that set each.
 
 .. list-table:: Sizes of ``tha_inbuf``
    :header-rows: 1
@@ -65,42 +67,42 @@ Every size comes from ``bolsiz size specs/tha.tcl`` (sizes/tha.tcl, committed wi
      - Size
      - Basis
    * - M1, M2
-     - 12 x 5 um, L = 0.35 um
-     - narrowest pair whose tail sinks keep 20 mV at every corner, rounded up to a multiple of 4 for the common-centroid array
+     - 28 x 5 um, L = 0.35 um
+     - narrowest pair whose tail sinks keep 40 mV at every corner, a multiple of 4 for the common-centroid array
    * - MT1, MT2
-     - 57 units of 4/1 um, 570 uA
-     - least tail current that meets the noise target with the sampler and output stages
+     - 79 units of 4/1 um, 790 uA
+     - the quietest tail current within the supply target, because the hold noise cannot be met
    * - R1, R2
-     - ``res_high_po_2p85``, L = 1.9 um (360 ohm at tt)
-     - the level of 0.86 V from VDDA - R2 (I0 + I_branch), gain R2/R1 = 1
+     - 8 strips of ``res_high_po_2p85``, L = 22.9 um (344 ohm at tt)
+     - the level of 0.87 V from VDDA - R2 (I0 + I_branch), gain R2/R1 = 1
    * - MA, MB and the dummy pairs
-     - 41 x 4 um, L = 0.5 um
-     - g A_V = 1/R1 at gm/ID 18, widened from 27 fingers by the offset step
+     - 14 x 4 um, L = 0.5 um
+     - half of g A_V = 1/R1 at gm/ID 18, an even finger count
    * - MTB1, MTB2
-     - 39 units, 390 uA a branch
-     - the branch current for g = 3.46 mS
+     - 17 units, 170 uA a branch
+     - the branch current for g = 1.49 mS
    * - C_C
      - 8 units of 11 x 11 um MIM (2 pF)
-     - a design choice of specs/tha.tcl; A_V = 0.80 against 486 fF of gate
+     - a design choice of specs/tha.tcl; A_V = 0.97 against 52 fF of unbootstrapped gate
    * - C_SH
-     - 6 units
-     - beta/A_V = 1/(1 + epsilon) with epsilon = 0.564 at tt
+     - 3 units
+     - beta/A_V = 1/(1 + epsilon) with epsilon = 0.40 at tt
    * - RBA, RBB
      - ``res_xhigh_po_0p35``, L = 35 um
-     - a design choice; about 0.2 MOhm
-   * - MS, MSD
-     - 4 x 5 um, L = 0.15 um
      - a design choice
-   * - MIP, MIN
+   * - MS, MSD
+     - 4 x 5 um ``nfet_01v8``, L = 0.15 um
+     - a design choice
+   * - MIP, MIN, MPC, MPD
      - 1 um, L = 0.15 um
      - logic, fixed in the schematic
 
-The report predicts the buffer's third harmonic at 96.875 MHz from the curvature of dVgs with the body effect of the moving source (``::bolsiz::size::drift``), and the branch pair's own third order from its drive and gm/ID. It gives -52 to -59 dB off and -68 to -90 dB on. It leaves out the tail sinks' curvature near the input trough and the dummy pairs, which set the figure of the built buffer (Compensation study). The buffer's share of the SFDR limit is 52.4 dB, the third harmonic that the 48 dB row leaves once the switch, followers and output stage take theirs at their worst corner (``buffer_sfdr_share_db`` in the predicted block of the sizes).
+The report predicts the buffer's third harmonic at 96.875 MHz from the curvature of dVgs with the body effect of the moving source (``::bolsiz::size::drift``), and the branch pair's own third order from its drive and gm/ID. It gives -60 to -67 dB off and -67 to -75 dB on. It leaves out the tail sinks' curvature near the input trough and the capacitance at the sources and outputs, which the compensation study finds in the built buffer. The buffer's share of the SFDR limit is 53.6 dB, the third harmonic that the 48 dB row leaves once the switch, followers and output stage take theirs at their worst corner (``buffer_sfdr_share_db`` in the predicted block of the sizes).
 
 Layout
 ~~~~~~
 
-layout/tha_inbuf.tcl draws the buffer from the sizes in rows of fingers with metal2 lanes, as the sampler is drawn. From the bottom up, the rows hold the tail sinks (two rows, M1's and M2's sinks interleaved), the branch tails with the bias diode, the steering switches with the inverter's n-channel device, the dummy pairs, the sensing pairs, and the input pair in two rows, ABBA over BAAB. Every matched row ends in a dummy finger on VSS at both sides. The loads and degeneration resistors lie in one row in the order R2A, R1A, R1B, R2B with a dummy strip at each end, and the bias resistors lie above them. The coupling and shunt capacitors are MIM units in five rows, one for each group, with a metal3 sheet for the lower plates and a metal5 strap for the upper ones. Every net that joins rows runs on a metal3 trunk in a side channel, side 1 on the left and side 2 on the right, and the inner nets are labelled so that the extracted netlist keeps their names. The inverter's p-channel device sits beside the switch row in its own n-well ring, tied to VDDA. A p+ ring on VSS encloses the whole buffer, and ``make check-guard`` checks it. The layout is clean in signoff's drc and lvs, and its dummies are in the schematic as MXP, MXB, MXT and RX.
+layout/tha_inbuf.tcl draws the buffer from the sizes in rows of fingers with metal2 lanes, as the sampler is drawn. From the bottom up, the rows hold the tail sinks (two rows, M1's and M2's sinks interleaved), the branch tails with the bias diode, the steering switches with the inverter's n-channel device, the dummy pairs, the sensing pairs, and the input pair in two rows, ABBA over BAAB. Every matched row ends in a dummy finger on VSS at both sides. The p-channel devices sit beside the switch row, each in its own n-well ring tied to VDDA, the pull-ups of side 1 on the left and the inverter and the pull-ups of side 2 on the right. The 32 resistor strips lie in one row, interdigitated as R2A R1A R1B R2B, then the same reversed, with a dummy strip at each end. The bias resistors lie above them. The coupling and shunt capacitors are MIM units in five rows, one for each group and both shunts in the middle row, with a metal3 sheet for the lower plates and a metal5 strap for the upper ones. Every net that joins rows runs on a metal3 trunk in a side channel, side 1 on the left and side 2 on the right, and the inner nets are labelled so that the extracted netlist keeps their names. A p+ ring on VSS encloses the whole buffer, and ``make check-guard`` checks it. The layout is clean in signoff's drc and lvs, and its dummies are in the schematic as MXP, MXB, MXT and RX.
 
 Compensation study
 ~~~~~~~~~~~~~~~~~~
