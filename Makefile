@@ -67,13 +67,13 @@ study: netlist layout study-inbuf
 	tclsh benches/study/variants.tcl build/netlist/tha_sampler.spice build/study/variants
 	bin/bolsiz study $(STUDY)
 
-# compensation study of the input buffer: the built buffer at the five
-# corners, then the alpha sweep and the limiters at tt and at the corner of
-# the lowest SFDR; INBUF_NETLIST=build/extracted/tha_inbuf.spice runs it
-# after signoff extract signoff/tha.toml tha_inbuf
+# compensation study of the input buffer: the built buffer and the alpha
+# sweep at the five corners, then the limiters at tt and at the corner of the
+# lowest SFDR; INBUF_NETLIST=build/extracted/tha_inbuf.spice runs it after
+# signoff extract signoff/tha.toml tha_inbuf
 study-inbuf: netlist
-	tclsh benches/study/inbuf_variants.tcl $(INBUF_NETLIST) build/study/inbuf_variants
-	bin/bolsiz study benches/study/inbuf_sfdr.sp
+	tclsh benches/study/inbuf_variants.tcl $(INBUF_NETLIST) $(SPEC) build/study/inbuf_variants
+	bin/bolsiz study benches/study/inbuf_sfdr.sp benches/study/inbuf_alpha.sp
 	worst=$$(tclsh benches/study/worst_corner.tcl build/study/inbuf_sfdr/inbuf_sfdr.txt on_sfdr_db min) && \
-	bin/bolsiz study benches/study/inbuf_alpha.sp benches/study/inbuf_limits.sp --corner tt --corner $$worst
+	bin/bolsiz study benches/study/inbuf_limits.sp --corner tt --corner $$worst
 	python3 benches/study/alpha_plot.py build/study/inbuf_alpha/inbuf_alpha.txt build/study/inbuf_alpha/sfdr_alpha.svg

@@ -7,6 +7,7 @@ import re
 import sys
 
 FIGURES = ("common_mode", "factor", "alpha_target_ms", "alpha_ms", "sfdr_db")
+BUILT = "built_alpha_ms"
 WIDTH, HEIGHT = 640, 420
 LEFT, RIGHT, TOP, BOTTOM = 70, 170, 30, 60
 COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b")
@@ -41,10 +42,11 @@ def read_table(text):
 
 
 def points(columns):
-    """Per corner and common mode: alpha over the equation's alpha, and SFDR."""
+    """Per corner and common mode: alpha over the equation's alpha and SFDR,
+    and the built copy's alpha on the same scale."""
     series = []
     for corner, figures in columns.items():
-        for name in FIGURES:
+        for name in FIGURES + (BUILT,):
             if name not in figures:
                 raise TableError(f"the table has no figure {name} at {corner}")
         count = len(figures["factor"])
@@ -54,19 +56,22 @@ def points(columns):
         for mode in figures["common_mode"]:
             if mode not in modes:
                 modes.append(mode)
-        for mode in modes:
+        if len(figures[BUILT]) != len(modes):
+            raise TableError(f"{BUILT} has {len(figures[BUILT])} values for {len(modes)} common modes at {corner}")
+        for mode, built in zip(modes, figures[BUILT]):
             rows = [i for i in range(count) if figures["common_mode"][i] == mode]
             design = [figures["alpha_target_ms"][i] for i in rows if figures["factor"][i] == 1]
             if len(design) != 1 or design[0] <= 0:
                 raise TableError(f"no point at factor 1 for {corner} at {mode} V")
             line = sorted((figures["alpha_ms"][i] / design[0], figures["sfdr_db"][i]) for i in rows)
-            series.append((f"{corner}, {mode:.2f} V", line))
+            series.append((f"{corner}, {mode:.2f} V", line, built / design[0]))
     return series
 
 
 def svg(series):
-    xs = [x for _, line in series for x, _ in line] + [0.0, 1.0]
-    ys = [y for _, line in series for _, y in line]
+    xs = [x for _, line, _ in series for x, _ in line] + [0.0, 1.0]
+    ys = [y for _, line, _ in series for _, y in line]
+    built = sum(x for _, _, x in series) / len(series)
     x_high = max(xs) * 1.05
     y_low, y_high = 5 * int(min(ys) // 5), 5 * (int(max(ys) // 5) + 1)
     plot_width = WIDTH - LEFT - RIGHT
@@ -90,18 +95,22 @@ def svg(series):
     tick = 0.0
     while tick <= x_high:
         left, _ = place(tick, y_low)
-        parts.append(f'<text x="{left:.1f}" y="{TOP + plot_height + 18}" text-anchor="middle">{tick:.1f}</text>')
-        tick += 0.5
-    left, _ = place(1.0, y_low)
-    parts.append(f'<line x1="{left:.1f}" y1="{TOP}" x2="{left:.1f}" y2="{TOP + plot_height}" '
-                 'stroke="black" stroke-dasharray="4 3"/>')
+        parts.append(f'<text x="{left:.1f}" y="{TOP + plot_height + 18}" text-anchor="middle">{tick:g}</text>')
+        tick += 0.25
+
+    # the equation's alpha and the built copy's, averaged over the lines
+    for x, dash, label in ((1.0, "4 3", "equation"), (built, "1 3", "built")):
+        left, _ = place(x, y_low)
+        parts.append(f'<line x1="{left:.1f}" y1="{TOP}" x2="{left:.1f}" y2="{TOP + plot_height}" '
+                     f'stroke="black" stroke-dasharray="{dash}"/>')
+        parts.append(f'<text x="{left + 3:.1f}" y="{TOP + 12}">{label}</text>')
     parts.append(f'<text x="{LEFT + plot_width / 2}" y="{HEIGHT - 15}" text-anchor="middle">'
                  'alpha / (1/(2 R1)), alpha measured</text>')
     parts.append(f'<text x="18" y="{TOP + plot_height / 2}" text-anchor="middle" '
                  f'transform="rotate(-90 18 {TOP + plot_height / 2})">SFDR (dB)</text>')
 
     # one line a corner and common mode
-    for number, (label, line) in enumerate(series):
+    for number, (label, line, _) in enumerate(series):
         colour = COLOURS[(number // 2) % len(COLOURS)]
         dash = "" if number % 2 == 0 else ' stroke-dasharray="6 3"'
         path = " ".join("%.1f,%.1f" % place(x, y) for x, y in line)

@@ -1,13 +1,20 @@
 # writes the input buffer variants of the compensation study from a netlist
-# of tha_inbuf, schematic or extracted; devices are found by their nets,
-# because extraction renumbers them and may swap drain and source
-#   tclsh benches/study/inbuf_variants.tcl NETLIST FOLDER
+# of tha_inbuf, schematic or extracted; devices are found by their type and
+# nets, because extraction renumbers them and may swap drain and source
+#   tclsh benches/study/inbuf_variants.tcl NETLIST SPEC FOLDER
 
 package require Tcl 8.6
 
 namespace eval ::inbuf {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    foreach library {sizes spec} {
+        source [file join $root lib bolsiz $library.tcl]
+    }
+
     variable nets {VDDA VSS INP INN OUTP OUTN COMPEN IBIAS COMPENB S1 S2 X C1 C2 D1 D2 T1 T2 GA1 GB1 GA2 GB2}
-    variable factors {0.25 0.5 1.5 2}
+
+    # alpha of the scaled variants over the equation's alpha, 1/(2 R1)
+    variable factors {0.25 0.5 0.75 1 1.5}
 
     # branch pair devices: name, gate, the other gate of the pair, output, common source
     variable pairs {
@@ -190,12 +197,13 @@ proc ::inbuf::count {item} {
     return $value
 }
 
-# indices of the MOS devices with this gate whose drain and source are the two nets
-proc ::inbuf::transistors {cell gate channel} {
+# indices of the MOS devices of this type (nfet or pfet) with this gate whose
+# drain and source are the two nets
+proc ::inbuf::transistors {cell gate channel {type nfet}} {
     set found {}
     set index 0
     foreach item [dict get $cell items] {
-        if {[lindex $item 0] eq "device" && [string match -nocase *fet* [lindex $item 3]] && [llength [lindex $item 2]] == 4} {
+        if {[lindex $item 0] eq "device" && [string match -nocase "*${type}_*" [lindex $item 3]] && [llength [lindex $item 2]] == 4} {
             lassign [string toupper [lindex $item 2]] drain on source
             if {$on eq [string toupper $gate] && [lsort [list $drain $source]] eq [lsort [string toupper $channel]]} {
                 lappend found $index
@@ -204,7 +212,7 @@ proc ::inbuf::transistors {cell gate channel} {
         incr index
     }
     if {![llength $found]} {
-        fail "no transistor with gate $gate between [join $channel { and }]"
+        fail "no $type with gate $gate between [join $channel { and }]"
     }
     return $found
 }
@@ -251,7 +259,8 @@ proc ::inbuf::add {cell line} {
 }
 
 # a group of devices holding M in all takes round(factor M), at least one,
-# spread over its lines as evenly as whole counts allow
+# shared over its lines in proportion to their counts, the largest
+# remainders first, so that end fingers of their own sizes keep their share
 proc ::inbuf::scale_group {cell indices factor} {
     set items [dict get $cell items]
     set total 0
@@ -259,19 +268,28 @@ proc ::inbuf::scale_group {cell indices factor} {
         set total [expr {$total + [count [lindex $items $index]]}]
     }
     set wanted [expr {max(1, round($factor*$total))}]
-    set lines [llength $indices]
-    set base [expr {$wanted/$lines}]
-    set extra [expr {$wanted % $lines}]
-    set position 0
+    set shares {}
+    set remainders {}
+    set given 0
     foreach index $indices {
-        set share [expr {$base + ($position < $extra ? 1 : 0)}]
+        set exact [expr {$wanted*[count [lindex $items $index]]/double($total)}]
+        set share [expr {int(floor($exact))}]
+        lappend shares $share
+        lappend remainders [expr {$exact - $share}]
+        incr given $share
+    }
+    set order [lsort -real -decreasing -indices $remainders]
+    for {set position 0} {$given < $wanted} {incr position} {
+        lset shares [lindex $order $position] [expr {[lindex $shares [lindex $order $position]] + 1}]
+        incr given
+    }
+    foreach index $indices share $shares {
         set item [lindex $items $index]
         if {$share == 0} {
             lset items $index [list raw ""]
         } else {
             lset items $index [lreplace $item 4 4 [with_parameter [lindex $item 4] m $share]]
         }
-        incr position
     }
     dict set cell items $items
     return $cell
@@ -471,14 +489,19 @@ proc ::inbuf::keep_level {cell suffix} {
     return [add $cell "Ilevel_p OUTP VSS {level_$suffix}"]
 }
 
-proc ::inbuf::variants {text} {
+# share is the built alpha over the equation's, design branch alpha_share of
+# the specification
+proc ::inbuf::variants {text share} {
     variable factors
+    if {![string is double -strict $share] || $share <= 0} {
+        fail "the built share of alpha must be a positive number, not '$share'"
+    }
     set cell [parse $text]
     set result [dict create inbuf_probed [text [probe $cell] inbuf_probed]]
     foreach factor $factors {
         set name [factor_name $factor]
         set suffix [string map {inbuf_alpha_ ""} $name]
-        dict set result $name [text [keep_level [probe [scale_branches $cell $factor]] $suffix] $name]
+        dict set result $name [text [keep_level [probe [scale_branches $cell [expr {$factor/$share}]]] $suffix] $name]
     }
     set tails [ideal_tails $cell 0]
     dict set result inbuf_ideal_resistors [text [probe_tails [probe_pairs [ideal_resistors [probe_degeneration $cell]]]] inbuf_ideal_resistors]
@@ -496,18 +519,29 @@ proc ::inbuf::variants {text} {
     return $result
 }
 
-proc ::inbuf::main {arguments} {
-    if {[llength $arguments] != 2} {
-        fail "usage: tclsh benches/study/inbuf_variants.tcl NETLIST FOLDER"
+proc ::inbuf::share {path} {
+    variable root
+    if {[catch {::bolsiz::spec::read_file $path $root 0} spec]} {
+        fail $spec
     }
-    lassign $arguments netlist folder
+    if {[catch {::bolsiz::spec::lookup $spec {design branch alpha_share}} share]} {
+        fail "$path: $share"
+    }
+    return $share
+}
+
+proc ::inbuf::main {arguments} {
+    if {[llength $arguments] != 3} {
+        fail "usage: tclsh benches/study/inbuf_variants.tcl NETLIST SPEC FOLDER"
+    }
+    lassign $arguments netlist spec folder
     if {![file readable $netlist]} {
         fail "cannot read $netlist"
     }
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-    set variants [variants $text]
+    set variants [variants $text [share $spec]]
     file mkdir $folder
     dict for {name body} $variants {
         set channel [open [file join $folder $name.spice] w]
