@@ -103,7 +103,7 @@ The guard-ring check, ``make check-guard`` on the built sampler, takes 0.8 s pin
 Compensation study
 ------------------
 
-``make study-inbuf`` is not part of CI. Its decks ran one corner after another on an 8-core machine shared with other work, unpinned, with one ngspice thread, on commit d75eace for the schematic and commit 420a418 for the extracted buffer. The whole study took 10 min 29 s on the schematic and 19 min 38 s on the extracted buffer.
+``make study-inbuf`` is not part of CI. Its decks ran one corner after another, unpinned on a machine shared with other work, with one ngspice thread, on commit 1626b50 (``make study-inbuf`` for the schematic and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` for the extracted buffer). The whole study took 14 min 54 s on the schematic and 23 min 57 s on the extracted buffer. The alpha sweep at the five corners takes about a quarter of that time, and the limiters at two corners take most of the rest.
 
 .. list-table:: Compensation study, time per corner (s)
    :header-rows: 1
@@ -114,13 +114,13 @@ Compensation study
      - Extracted
    * - benches/study/inbuf_sfdr.sp
      - five
-     - 10 to 12
-     - 16 to 19
+     - 9 to 12
+     - 12 to 14
    * - benches/study/inbuf_alpha.sp
-     - tt and ss_hot
-     - 36, 33
-     - 53, 47
+     - five
+     - 38 to 44
+     - 55 to 73
    * - benches/study/inbuf_limits.sp
-     - tt and ss_hot
-     - 248, 254
-     - 494, 497
+     - tt and ss_cold
+     - 331, 305
+     - 573, 476

@@ -107,11 +107,9 @@ Compensation study
 
 The study drives ``tha_inbuf`` alone from ideal sources with 0.1 V peak on each input (0.4 Vpp differential) at 96.875 MHz, around an input common mode of 0.95 V and of 1.05 V. Each output carries 150 fF, IBIAS takes 20 uA and ``COMPEN`` is 1.2 V or 0 V. The differential output is fitted over four input periods after two, with its mean and drift removed (benches/study/harmonics.inc), and the SFDR is the fundamental over the largest of the harmonics 2 to 9. The fit also splits the third harmonic into the part in phase with the cube of the fundamental, which a static curvature gives, and the part in quadrature, which needs a capacitance or a delay. Both parts are given in percent of the fundamental.
 
-``make study-inbuf`` runs three decks in order. benches/study/inbuf_sfdr.sp measures the built buffer at the five corners, benches/study/worst_corner.tcl picks the corner of the lowest SFDR with the branches on, and benches/study/inbuf_alpha.sp and benches/study/inbuf_limits.sp then run at tt and at that corner. benches/study/alpha_plot.py draws the SFDR against the measured alpha into build/study/inbuf_alpha/sfdr_alpha.svg. The decks take their circuits from benches/study/inbuf_variants.tcl, which writes every variant from the netlist named by ``INBUF_NETLIST`` (build/netlist/tha_inbuf.spice by default). It finds each device by its nets, so ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` runs the same decks on the extracted buffer after ``signoff extract signoff/tha.toml tha_inbuf``. Fingers that lie in parallel with equal sizes are merged into one line with their count, which leaves the circuit unchanged and cuts the extracted buffer from 632 devices to 97. Zero-volt probes in series with the branch pairs' drains, the input tails and R1 at ``S1`` are in every variant.
+``make study-inbuf`` runs three decks. benches/study/inbuf_sfdr.sp measures the built buffer and benches/study/inbuf_alpha.sp sweeps alpha, both at the five corners. benches/study/worst_corner.tcl then picks the corner of the lowest SFDR with the branches on, and benches/study/inbuf_limits.sp runs at tt and at that corner. benches/study/alpha_plot.py draws the SFDR against the measured alpha into build/study/inbuf_alpha/sfdr_alpha.svg, with the equation's alpha and the built alpha marked. The decks take their circuits from benches/study/inbuf_variants.tcl, which writes every variant from the netlist named by ``INBUF_NETLIST`` (build/netlist/tha_inbuf.spice by default) and takes the built share of alpha from the specification named by ``SPEC``. It finds each device by its type and nets, so the p-channel pull-ups MPC1, MPD1, MPC2 and MPD2 stay as drawn in every variant, and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` runs the same decks on the extracted buffer after ``signoff extract signoff/tha.toml tha_inbuf``. Fingers that lie in parallel with equal sizes are merged into one line with their count, which leaves the circuit unchanged and cuts the extracted buffer from 474 device lines to 119. Zero-volt probes in series with the branch pairs' drains, the input tails and R1 at ``S1`` are in every variant.
 
-The figures below come from ``make study-inbuf`` on commit d75eace (schematic) and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` on commit 420a418 (extracted, from the layout of commit 5302e24). The two commits differ only in the merging of fingers. The sizes of commit 5a73119 (a branch pair of 60 devices, 35 branch tail units, R1 and R2 of eight strips) have not been through the study yet.
-
-The lowest SFDR with the branches on is at ss hot with 1.05 V of common mode, on both netlists, so the sweep and the limiters run at tt and ss_hot. At ss hot and ff hot the largest spur at 1.05 V is often the fifth harmonic (marked H5).
+The figures below come from ``make study-inbuf`` (schematic) and ``make study-inbuf INBUF_NETLIST=build/extracted/tha_inbuf.spice`` (extracted), both on commit 1626b50, whose circuit, sizes and layout are those of commit f475edf. The branches are built at half the equation's alpha (``alpha_share`` 0.5 in specs/tha.tcl). Every largest spur is the third harmonic.
 
 .. list-table:: SFDR of the built buffer at 96.875 MHz (dB), benches/study/inbuf_sfdr.sp
    :header-rows: 1
@@ -127,196 +125,362 @@ The lowest SFDR with the branches on is at ss hot with 1.05 V of common mode, on
    * - schematic
      - on
      - 0.95 V
-     - 55.5
-     - 46.6
-     - 48.6
-     - 62.5
-     - 54.1
+     - 78.0
+     - 55.0
+     - 61.1
+     - 65.2
+     - 61.5
    * - schematic
      - on
      - 1.05 V
-     - 51.5
-     - 53.2
-     - 45.8 (H5)
-     - 54.5
-     - 46.8 (H5)
+     - 60.8
+     - 70.2
+     - 57.0
+     - 61.1
+     - 57.0
    * - schematic
      - off
      - 0.95 V
-     - 56.0
-     - 63.6
-     - 49.4
-     - 51.9
-     - 53.4 (H5)
+     - 64.0
+     - 59.5
+     - 70.1
+     - 57.5
+     - 57.7
    * - schematic
      - off
      - 1.05 V
-     - 57.0 (H5)
+     - 58.7
+     - 63.4
+     - 55.6
+     - 56.9
      - 55.1
-     - 45.1 (H5)
-     - 51.8
-     - 49.8 (H5)
    * - extracted
      - on
      - 0.95 V
-     - 54.2
-     - 47.0
-     - 51.2
-     - 58.4
-     - 54.6 (H5)
+     - 66.6
+     - 55.4
+     - 58.3
+     - 63.6
+     - 59.5
    * - extracted
      - on
      - 1.05 V
-     - 56.3
-     - 51.7
-     - 46.8 (H5)
-     - 54.8
-     - 51.0 (H5)
+     - 58.7
+     - 63.7
+     - 55.6
+     - 59.3
+     - 55.8
    * - extracted
      - off
      - 0.95 V
-     - 55.7
-     - 60.1
-     - 47.9
-     - 52.0
-     - 51.9
+     - 65.7
+     - 62.7
+     - 66.3
+     - 57.8
+     - 57.4
    * - extracted
      - off
      - 1.05 V
-     - 56.0 (H5)
-     - 53.4
-     - 44.1
-     - 52.0
-     - 48.1 (H5)
+     - 57.9
+     - 62.7
+     - 55.0
+     - 56.5
+     - 54.6
 
-*Alpha.* Alpha is scaled by the branch pair, its tail and its switch together, each count rounded to the nearest whole number (a quarter gives 10 pair devices of 41, 10 tail units of 39 and 1 switch finger of 4). The branch current flows in R2, so a scaled branch would move the level by (1 - factor) 390 uA R2, about 140 mV for each unit of factor at tt. At twice the built alpha, M1's margin at the input peak (build/sizes/tha.report) would fall from 212 mV to about 70 mV at tt and be gone at ss hot. Each scaled variant therefore draws the change from both outputs through ideal current sources, set from the probes of the built copy at each common mode, which holds the level within 0.2 mV (``level_v``). The point at zero is the built buffer with ``COMPEN`` low. Alpha is measured in an AC run with a tone on IBIAS, which moves ``S1`` and ``S2`` while the inputs stay still, as alpha = (i_A - i_B)/(2 v_S1) from the probes of the branch drains, averaged over both branches. The deck also prints g and the division from ``S1`` to the gate difference apart (``branch_g_ms``, ``sense_gain``). The target is the factor over 2 R1, with R1 measured from ``S1`` to ``X`` in the same run. Alpha at 1.05 V is within 1.2% of the value at 0.95 V given below.
+The lowest SFDR with the branches on is at ss cold with 0.95 V of common mode on both netlists (55.0 dB on the schematic and 55.4 dB extracted), so the limiters run at tt and ss_cold. Both lie above the buffer's share of 53.6 dB in build/sizes/tha.report.
 
-.. list-table:: Alpha sweep at 96.875 MHz, benches/study/inbuf_alpha.sp
+*Alpha.* Alpha is given as a factor of the equation's alpha, 1/(2 R1), so the built point is 0.5 and the point at zero is the built buffer with ``COMPEN`` low. The other points scale the branch pair, its tail and its switch together by the factor over the built share, each count rounded to the nearest whole number (a quarter gives 7 pair devices of 14, 9 tail units of 17 and 2 switch fingers of 4). The dummy pairs, the input tails and the pull-ups are not scaled. On the extracted buffer the count of a group is shared over its lines in proportion, so the end fingers with their larger drain areas keep their share. The branch current flows in R2, so each scaled variant draws the change from both outputs through ideal current sources, set from the probes of a built copy at each common mode. The level then stays within 0.1 mV of the built copy's (``level_v``). Alpha is measured in an AC run with a tone on IBIAS, which moves ``S1`` and ``S2`` while the inputs stay still, as alpha = (i_A - i_B)/(2 v_S1) from the probes of the branch drains, averaged over both branches. The deck also prints g and the division from ``S1`` to the gate difference apart (``branch_g_ms``, ``sense_gain``). The target is the factor over 2 R1, with R1 measured from ``S1`` to ``X`` in the same run. Alpha at 1.05 V is within 1.2% of the value at 0.95 V given below.
+
+.. list-table:: Alpha at 0.95 V and 96.875 MHz, benches/study/inbuf_alpha.sp
    :header-rows: 1
 
    * - Corner
      - Factor
      - 1/(2 R1) times the factor (mS)
-     - Alpha, schematic (mS)
-     - SFDR, schematic, 0.95 V (dB)
-     - SFDR, schematic, 1.05 V (dB)
-     - Alpha, extracted (mS)
-     - SFDR, extracted, 0.95 V (dB)
-     - SFDR, extracted, 1.05 V (dB)
+     - Schematic (mS)
+     - Extracted (mS)
    * - tt
      - 0 (off)
      - 0.00
-     - 0
-     - 56.0
-     - 57.0
-     - 0
-     - 55.7
-     - 56.0
-   * - tt
-     - 0.25
-     - 0.35
-     - 0.45
-     - 58.8
-     - 52.4
-     - 0.43
-     - 57.0
-     - 57.1
-   * - tt
-     - 0.5
-     - 0.70
-     - 0.88
-     - 60.6
-     - 52.3
-     - 0.84
-     - 57.2
-     - 57.3
-   * - tt
-     - 1
-     - 1.39
-     - 1.64
-     - 55.5
-     - 51.5
-     - 1.58
-     - 54.2
-     - 56.3
-   * - tt
-     - 1.5
-     - 2.08
-     - 2.39
-     - 51.6
-     - 50.5
-     - 2.32
-     - 51.3
-     - 54.6
-   * - tt
-     - 2
-     - 2.78
-     - 3.08
-     - 49.4
-     - 49.8
-     - 2.99
-     - 49.5
-     - 53.5
-   * - ss_hot
-     - 0 (off)
      - 0.00
-     - 0
-     - 49.4
-     - 45.1
-     - 0
-     - 47.9
-     - 44.1
-   * - ss_hot
+     - 0.00
+   * - tt
      - 0.25
-     - 0.30
+     - 0.36
+     - 0.39
      - 0.37
-     - 49.9
-     - 45.5
-     - 0.35
-     - 52.0
-     - 46.1
-   * - ss_hot
+   * - tt
      - 0.5
-     - 0.59
+     - 0.73
      - 0.72
-     - 50.3
-     - 45.7
      - 0.70
-     - 52.1
-     - 46.4
-   * - ss_hot
+   * - tt
+     - 0.75
+     - 1.09
+     - 1.08
+     - 1.04
+   * - tt
      - 1
-     - 1.18
-     - 1.36
-     - 48.6
-     - 45.8
-     - 1.32
-     - 51.2
-     - 46.8
-   * - ss_hot
+     - 1.45
+     - 1.39
+     - 1.35
+   * - tt
      - 1.5
-     - 1.77
-     - 1.99
-     - 46.2
-     - 45.9
-     - 1.93
-     - 49.6
-     - 47.5
-   * - ss_hot
-     - 2
-     - 2.36
-     - 2.56
-     - 45.0
-     - 45.9
-     - 2.50
-     - 48.1
-     - 48.0
+     - 2.18
+     - 2.01
+     - 1.96
+   * - ss_cold
+     - 0 (off)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - ss_cold
+     - 0.25
+     - 0.33
+     - 0.43
+     - 0.42
+   * - ss_cold
+     - 0.5
+     - 0.66
+     - 0.81
+     - 0.79
+   * - ss_cold
+     - 0.75
+     - 0.99
+     - 1.22
+     - 1.18
+   * - ss_cold
+     - 1
+     - 1.32
+     - 1.57
+     - 1.53
+   * - ss_cold
+     - 1.5
+     - 1.98
+     - 2.29
+     - 2.23
 
-The built point measures 1.64 mS at tt on the schematic and 1.58 mS extracted, against 1/(2 R1) = 1.39 mS. Its g is 3.61 mS against the 3.46 mS of the sizing step, and the division from ``S1`` to the gate difference is 0.91 (0.88 extracted) against A_V = 0.80, so on the schematic the branch pair loads the coupling node with about 200 fF where the sizing step took 486 fF.
+The built point measures 0.72 mS at tt on the schematic and 0.70 mS extracted, against 0.73 mS for half of 1/(2 R1). Its g is 1.51 mS against the 1.492 mS of the sizing step, and the division from ``S1`` to the gate difference is 0.95 (0.93 extracted) against A_V = 0.974.
 
-At 0.95 V the SFDR is highest near half the built alpha, 0.88 mS or 0.63 times 1/(2 R1) on the schematic, and at 1.05 V on the schematic it is highest with the branches off. The optimum lies below the equation's point for two reasons that the limiters separate. First, the part of the third harmonic in phase with the cube changes sign between factors 0.5 and 1 (-0.006% and +0.111% at tt, 0.95 V). With the tail sinks ideal it is -0.003% at the built point and the static third harmonic is -78.9 dB, close to the -81.6 dB that the report predicts, so the drift itself cancels at the equation's alpha. The real tail sinks, 62 mV from the edge of saturation at the input trough at tt (build/sizes/tha.report), add an in-phase term that is small with the branches off and of the opposite sign to M1's with the branches on, and it moves the in-phase zero to about half the built alpha. Second, the part in quadrature grows with alpha (0.008% off, 0.13% at the built point, 0.21% at twice, tt, 0.95 V). It comes from the idle dummy pairs, and it sets the figure at 1.05 V.
+.. list-table:: SFDR against alpha at 96.875 MHz (dB), schematic, benches/study/inbuf_alpha.sp
+   :header-rows: 1
 
-*Limiters.* benches/study/inbuf_limits.sp runs the built buffer and the variants below side by side, each with the branches on at the built alpha and off. The values that the ideal parts take (tail current and drain capacitance, the resistance of the load model against length, the output level, the branch g and current) come from the built copy at each common mode before the tones. The drain capacitance of a tail sink at tt is 162 fF at 0.95 V and 117 fF at 1.05 V on the schematic, and 204 fF and 158 fF extracted.
+   * - Common mode
+     - Factor
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Lowest
+   * - 0.95 V
+     - 0 (off)
+     - 64.0
+     - 59.5
+     - 70.1
+     - 57.5
+     - 57.7
+     - 57.5 (ff_cold)
+   * - 0.95 V
+     - 0.25
+     - 72.0
+     - 57.1
+     - 65.0
+     - 61.0
+     - 59.8
+     - 57.1 (ss_cold)
+   * - 0.95 V
+     - 0.5
+     - 78.0
+     - 55.0
+     - 61.1
+     - 65.2
+     - 61.5
+     - 55.0 (ss_cold)
+   * - 0.95 V
+     - 0.75
+     - 67.9
+     - 53.0
+     - 58.4
+     - 72.8
+     - 63.2
+     - 53.0 (ss_cold)
+   * - 0.95 V
+     - 1
+     - 63.7
+     - 51.7
+     - 56.6
+     - 77.0
+     - 64.3
+     - 51.7 (ss_cold)
+   * - 0.95 V
+     - 1.5
+     - 59.0
+     - 49.5
+     - 54.1
+     - 64.3
+     - 64.2
+     - 49.5 (ss_cold)
+   * - 1.05 V
+     - 0 (off)
+     - 58.7
+     - 63.4
+     - 55.6
+     - 56.9
+     - 55.1
+     - 55.1 (ff_hot)
+   * - 1.05 V
+     - 0.25
+     - 59.9
+     - 67.5
+     - 56.6
+     - 59.3
+     - 56.3
+     - 56.3 (ff_hot)
+   * - 1.05 V
+     - 0.5
+     - 60.8
+     - 70.2
+     - 57.0
+     - 61.1
+     - 57.0
+     - 57.0 (ss_hot)
+   * - 1.05 V
+     - 0.75
+     - 61.5
+     - 68.5
+     - 57.3
+     - 63.0
+     - 57.5
+     - 57.3 (ss_hot)
+   * - 1.05 V
+     - 1
+     - 61.6
+     - 65.4
+     - 57.4
+     - 63.9
+     - 57.9
+     - 57.4 (ss_hot)
+   * - 1.05 V
+     - 1.5
+     - 60.9
+     - 60.8
+     - 57.4
+     - 63.2
+     - 58.3
+     - 57.4 (ss_hot)
+
+.. list-table:: SFDR against alpha at 96.875 MHz (dB), extracted, benches/study/inbuf_alpha.sp
+   :header-rows: 1
+
+   * - Common mode
+     - Factor
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Lowest
+   * - 0.95 V
+     - 0 (off)
+     - 65.7
+     - 62.7
+     - 66.3
+     - 57.8
+     - 57.4
+     - 57.4 (ff_hot)
+   * - 0.95 V
+     - 0.25
+     - 68.4
+     - 58.2
+     - 60.6
+     - 61.0
+     - 58.6
+     - 58.2 (ss_cold)
+   * - 0.95 V
+     - 0.5
+     - 66.6
+     - 55.4
+     - 58.3
+     - 63.6
+     - 59.5
+     - 55.4 (ss_cold)
+   * - 0.95 V
+     - 0.75
+     - 63.4
+     - 53.3
+     - 56.5
+     - 65.6
+     - 60.2
+     - 53.3 (ss_cold)
+   * - 0.95 V
+     - 1
+     - 61.0
+     - 51.9
+     - 55.2
+     - 65.1
+     - 60.4
+     - 51.9 (ss_cold)
+   * - 0.95 V
+     - 1.5
+     - 57.7
+     - 49.7
+     - 53.2
+     - 61.3
+     - 60.1
+     - 49.7 (ss_cold)
+   * - 1.05 V
+     - 0 (off)
+     - 57.9
+     - 62.7
+     - 55.0
+     - 56.5
+     - 54.6
+     - 54.6 (ff_hot)
+   * - 1.05 V
+     - 0.25
+     - 58.2
+     - 63.5
+     - 55.5
+     - 58.2
+     - 55.4
+     - 55.4 (ff_hot)
+   * - 1.05 V
+     - 0.5
+     - 58.7
+     - 63.7
+     - 55.6
+     - 59.3
+     - 55.8
+     - 55.6 (ss_hot)
+   * - 1.05 V
+     - 0.75
+     - 59.0
+     - 62.9
+     - 55.8
+     - 60.3
+     - 56.2
+     - 55.8 (ss_hot)
+   * - 1.05 V
+     - 1
+     - 59.0
+     - 61.6
+     - 55.7
+     - 60.7
+     - 56.4
+     - 55.7 (ss_hot)
+   * - 1.05 V
+     - 1.5
+     - 58.6
+     - 59.0
+     - 55.6
+     - 60.4
+     - 56.7
+     - 55.6 (ss_hot)
+
+At tt and 0.95 V the built point is the best of the sweep on the schematic, because there the tail sinks' curvature cancels the half of M1's drift that the branches leave (Limiters, below). Extracted, the point at 0.25 is 1.7 dB higher. Elsewhere the best factor moves with the corner. At 0.95 V it is 0 at ss cold and ss hot and 0.75 to 1 at the fast corners, and at 1.05 V it is 0.5 at ss cold and 0.75 to 1.5 at the other corners. The lowest SFDR over the five corners and both common modes is set at ff hot and 1.05 V below 0.5 and at ss cold and 0.95 V from 0.5 up. It is 55.1, 56.3, 55.0, 53.1, 51.7 and 49.5 dB at the factors 0 to 1.5 on the schematic, and 54.6, 55.4, 55.4, 53.3, 51.9 and 49.7 dB extracted. The built share of 0.5 is therefore near the optimum over corners: it equals the best sampled point extracted and lies 1.3 dB below it on the schematic, where the two limiting corners cross between 0.25 and 0.5. Above 0.5 the worst corner loses about 2 dB for each quarter of the equation's alpha.
+
+*Limiters.* benches/study/inbuf_limits.sp runs the built buffer and the variants below side by side, each with the branches on at the built alpha and off. The values that the ideal parts take (tail current and drain capacitance, the resistance of the load model against length, the output level, the branch g and current) come from the built copy at each common mode before the tones. The drain capacitance of a tail sink at tt is 190 fF at 0.95 V and 153 fF at 1.05 V on the schematic, and 247 fF and 208 fF extracted.
 
 .. list-table:: Third harmonic at 96.875 MHz with one part made ideal (dB), schematic
    :header-rows: 1
@@ -326,116 +490,116 @@ At 0.95 V the SFDR is highest near half the built alpha, 0.88 mS or 0.63 times 1
      - tt on, 1.05 V
      - tt off, 0.95 V
      - tt off, 1.05 V
-     - ss_hot on, 0.95 V
-     - ss_hot on, 1.05 V
-     - ss_hot off, 0.95 V
-     - ss_hot off, 1.05 V
+     - ss_cold on, 0.95 V
+     - ss_cold on, 1.05 V
+     - ss_cold off, 0.95 V
+     - ss_cold off, 1.05 V
    * - as built
-     - -55.5
-     - -51.5
-     - -56.0
-     - -58.9
-     - -48.6
-     - -46.9
-     - -49.4
-     - -47.2
+     - -78.0
+     - -60.8
+     - -64.0
+     - -58.7
+     - -55.0
+     - -70.2
+     - -59.5
+     - -63.4
    * - R1 and R2 plain resistors
-     - -55.5
-     - -51.5
-     - -56.0
-     - -58.9
-     - -48.6
-     - -46.9
-     - -49.4
-     - -47.2
+     - -76.7
+     - -61.0
+     - -63.7
+     - -58.7
+     - -54.8
+     - -70.9
+     - -59.1
+     - -63.4
    * - tail sinks ideal
-     - -57.0
-     - -51.4
-     - -56.9
      - -62.6
-     - -51.5
-     - -46.1
-     - -51.3
-     - -47.2
+     - -59.8
+     - -60.8
+     - -58.9
+     - -66.5
+     - -62.8
+     - -64.2
+     - -61.8
    * - tail sinks ideal, with their drain capacitance
-     - -56.0
-     - -50.8
-     - -56.7
-     - -60.9
-     - -50.6
-     - -46.2
-     - -50.0
-     - -47.5
-   * - M1 and M2 under ideal cascodes
-     - -55.3
-     - -51.6
-     - -56.0
-     - -59.3
-     - -48.6
-     - -46.5
-     - -49.2
-     - -47.4
-   * - R2 fed from 1.5 V
-     - -57.9
-     - -64.9
-     - -56.3
-     - -56.2
-     - -51.7
-     - -63.1
-     - -60.6
-     - -59.8
-   * - tail sinks ideal, R2 from 1.5 V
-     - -64.3
-     - -65.2
-     - -57.7
-     - -57.6
-     - -58.2
+     - -61.7
+     - -59.2
+     - -60.4
+     - -58.6
+     - -65.0
+     - -62.0
      - -63.6
-     - -59.8
-     - -60.5
+     - -61.4
+   * - M1 and M2 under ideal cascodes
+     - -74.2
+     - -62.1
+     - -64.7
+     - -60.0
+     - -54.4
+     - -72.5
+     - -59.1
+     - -64.9
+   * - R2 fed from 1.5 V
+     - -70.0
+     - -68.1
+     - -63.9
+     - -61.6
+     - -55.2
+     - -79.9
+     - -59.6
+     - -65.5
+   * - tail sinks ideal, R2 from 1.5 V
+     - -65.6
+     - -66.0
+     - -62.2
+     - -62.2
+     - -69.1
+     - -69.9
+     - -65.2
+     - -64.9
    * - branch pairs as linear transconductors
-     - -56.2
-     - -51.7
-     - not run
-     - not run
-     - -51.1
-     - -47.0
-     - not run
-     - not run
-   * - idle dummy pairs removed
-     - -57.2
-     - -64.1
-     - not run
-     - not run
-     - -52.1
+     - -71.9
      - -61.7
      - not run
      - not run
+     - -54.2
+     - -71.9
+     - not run
+     - not run
+   * - idle dummy pairs removed
+     - -69.1
+     - -65.5
+     - not run
+     - not run
+     - -54.6
+     - -82.7
+     - not run
+     - not run
    * - tail sinks ideal, idle dummy pairs removed
-     - -64.3
-     - -64.2
+     - -64.9
+     - -63.9
      - not run
      - not run
-     - -64.2
-     - -60.3
+     - -68.6
+     - -67.8
      - not run
      - not run
    * - tail sinks, R1, R2 ideal, R2 from 1.5 V
-     - -64.3
+     - -65.7
+     - -66.1
+     - -62.2
+     - -62.2
+     - -69.3
+     - -70.2
      - -65.2
-     - -57.7
-     - -57.6
-     - -58.2
-     - -63.6
-     - -59.8
-     - -60.5
+     - -64.9
    * - the same, branch pairs linear
-     - -67.9
-     - -68.4
+     - -67.2
+     - -67.1
      - not run
      - not run
-     - -58.0
-     - -64.5
+     - -70.8
+     - -70.9
      - not run
      - not run
 
@@ -447,71 +611,71 @@ At 0.95 V the SFDR is highest near half the built alpha, 0.88 mS or 0.63 times 1
      - tt on, 1.05 V
      - tt off, 0.95 V
      - tt off, 1.05 V
-     - ss_hot on, 0.95 V
-     - ss_hot on, 1.05 V
-     - ss_hot off, 0.95 V
-     - ss_hot off, 1.05 V
+     - ss_cold on, 0.95 V
+     - ss_cold on, 1.05 V
+     - ss_cold off, 0.95 V
+     - ss_cold off, 1.05 V
    * - as built
-     - -58.0
-     - -72.7
-     - -56.2
-     - -54.6
-     - -53.0
-     - -58.4
-     - -60.8
-     - -51.8
+     - -75.2
+     - -66.4
+     - -64.3
+     - -59.7
+     - -56.1
+     - -81.1
+     - -62.2
+     - -63.8
    * - tail sinks ideal
-     - -78.9
-     - -79.9
-     - -56.4
-     - -55.2
-     - -75.3
-     - -55.4
-     - -56.9
-     - -51.6
+     - -66.1
+     - -65.2
+     - -60.9
+     - -59.8
+     - -70.2
+     - -69.8
+     - -63.4
+     - -62.4
    * - tail sinks ideal, with their drain capacitance
-     - -78.6
-     - -79.4
-     - -56.4
-     - -55.2
-     - -75.8
-     - -55.4
-     - -57.0
-     - -51.6
+     - -66.1
+     - -65.2
+     - -60.9
+     - -59.8
+     - -70.1
+     - -69.7
+     - -63.4
+     - -62.4
    * - R2 fed from 1.5 V
-     - -58.6
-     - -70.9
-     - -56.6
-     - -56.3
-     - -52.8
-     - -66.3
-     - -61.9
-     - -59.1
+     - -76.3
+     - -69.1
+     - -65.0
+     - -61.8
+     - -56.9
+     - -87.5
+     - -63.1
+     - -65.8
    * - idle dummy pairs removed
-     - -58.0
-     - -72.3
+     - -75.9
+     - -66.6
      - not run
      - not run
-     - -52.5
-     - -72.2
+     - -56.1
+     - -83.1
      - not run
      - not run
    * - tail sinks ideal, idle dummy pairs removed
-     - -79.2
-     - -81.2
+     - -66.1
+     - -65.3
      - not run
      - not run
-     - -96.3
-     - -74.2
+     - -70.2
+     - -69.8
      - not run
      - not run
    * - tail sinks, R1, R2 ideal, R2 from 1.5 V, branch pairs linear
-     - -77.6
-     - -76.7
+     - -67.9
+     - -68.1
      - not run
      - not run
-     - -79.1
-     - -79.2
+     - -72.2
+     - -72.6
      - not run
      - not run
 
@@ -523,116 +687,116 @@ At 0.95 V the SFDR is highest near half the built alpha, 0.88 mS or 0.63 times 1
      - tt on, 1.05 V
      - tt off, 0.95 V
      - tt off, 1.05 V
-     - ss_hot on, 0.95 V
-     - ss_hot on, 1.05 V
-     - ss_hot off, 0.95 V
-     - ss_hot off, 1.05 V
+     - ss_cold on, 0.95 V
+     - ss_cold on, 1.05 V
+     - ss_cold off, 0.95 V
+     - ss_cold off, 1.05 V
    * - as built
-     - -54.2
-     - -56.3
-     - -55.7
-     - -59.2
-     - -51.2
-     - -50.5
-     - -47.9
-     - -44.1
-   * - R1 and R2 plain resistors
-     - -54.2
-     - -56.3
-     - -55.7
-     - -59.2
-     - -51.2
-     - -50.5
-     - -47.9
-     - -44.1
-   * - tail sinks ideal
-     - -56.2
-     - -56.0
-     - -56.5
-     - -61.9
-     - -64.1
-     - -49.5
-     - -47.4
-     - -44.5
-   * - tail sinks ideal, with their drain capacitance
-     - -55.1
-     - -56.1
-     - -56.1
-     - -61.0
-     - -71.6
-     - -49.9
-     - -47.4
-     - -44.2
-   * - M1 and M2 under ideal cascodes
-     - -53.9
-     - -56.8
-     - -55.7
-     - -59.6
-     - -51.2
-     - -49.8
-     - -47.8
-     - -43.4
-   * - R2 fed from 1.5 V
-     - -56.6
-     - -60.9
-     - -56.4
-     - -56.2
-     - -52.2
-     - -58.5
-     - -58.9
+     - -66.6
      - -58.7
-   * - tail sinks ideal, R2 from 1.5 V
-     - -60.8
-     - -61.9
+     - -65.7
      - -57.9
+     - -55.4
+     - -63.7
+     - -62.7
+     - -62.7
+   * - R1 and R2 plain resistors
+     - -67.2
+     - -58.8
+     - -65.8
+     - -57.9
+     - -55.4
+     - -64.1
+     - -62.5
+     - -62.8
+   * - tail sinks ideal
+     - -60.9
+     - -58.5
+     - -60.2
+     - -58.3
+     - -63.9
+     - -61.1
+     - -63.5
+     - -61.1
+   * - tail sinks ideal, with their drain capacitance
+     - -59.8
+     - -57.7
+     - -59.6
      - -57.8
+     - -62.2
+     - -60.1
+     - -62.6
+     - -60.5
+   * - M1 and M2 under ideal cascodes
+     - -66.3
+     - -59.7
+     - -66.8
+     - -59.0
+     - -54.7
+     - -64.6
      - -61.9
-     - -59.4
-     - -60.6
-     - -59.5
+     - -64.0
+   * - R2 fed from 1.5 V
+     - -70.8
+     - -64.8
+     - -67.1
+     - -61.2
+     - -55.9
+     - -72.0
+     - -63.3
+     - -66.4
+   * - tail sinks ideal, R2 from 1.5 V
+     - -63.7
+     - -64.1
+     - -61.8
+     - -61.8
+     - -65.9
+     - -67.0
+     - -64.8
+     - -64.5
    * - branch pairs as linear transconductors
-     - -55.3
-     - -58.4
+     - -68.2
+     - -59.6
      - not run
      - not run
-     - -49.9
-     - -49.4
+     - -54.7
+     - -65.1
      - not run
      - not run
    * - idle dummy pairs removed
-     - -55.9
-     - -59.9
+     - -70.8
+     - -62.9
      - not run
      - not run
-     - -51.3
-     - -57.8
+     - -55.2
+     - -70.4
      - not run
      - not run
    * - tail sinks ideal, idle dummy pairs removed
-     - -60.6
-     - -60.8
+     - -63.2
+     - -62.2
      - not run
      - not run
-     - -60.7
-     - -58.2
+     - -65.6
+     - -65.3
      - not run
      - not run
    * - tail sinks, R1, R2 ideal, R2 from 1.5 V
-     - -60.8
+     - -63.9
+     - -64.2
      - -61.9
-     - -57.9
-     - -57.8
      - -61.9
-     - -59.4
-     - -60.6
-     - -59.5
+     - -66.1
+     - -67.2
+     - -64.8
+     - -64.6
    * - the same, branch pairs linear
-     - -64.3
-     - -65.0
+     - -65.6
+     - -65.5
      - not run
      - not run
-     - -65.2
-     - -60.4
+     - -68.5
+     - -68.6
      - not run
      - not run
 
@@ -644,89 +808,88 @@ At 0.95 V the SFDR is highest near half the built alpha, 0.88 mS or 0.63 times 1
      - tt on, 1.05 V
      - tt off, 0.95 V
      - tt off, 1.05 V
-     - ss_hot on, 0.95 V
-     - ss_hot on, 1.05 V
-     - ss_hot off, 0.95 V
-     - ss_hot off, 1.05 V
+     - ss_cold on, 0.95 V
+     - ss_cold on, 1.05 V
+     - ss_cold off, 0.95 V
+     - ss_cold off, 1.05 V
    * - as built
-     - -58.8
-     - -75.0
-     - -56.1
-     - -54.6
-     - -53.4
-     - -58.5
-     - -61.6
-     - -51.8
-   * - tail sinks ideal
-     - -82.8
-     - -82.0
-     - -56.4
-     - -55.3
-     - -74.2
-     - -55.8
-     - -56.8
-     - -51.7
-   * - tail sinks ideal, with their drain capacitance
-     - -81.5
-     - -80.9
-     - -56.4
-     - -55.3
-     - -74.7
-     - -55.8
-     - -56.8
-     - -51.8
-   * - R2 fed from 1.5 V
-     - -59.4
-     - -73.3
-     - -56.5
+     - -74.6
+     - -66.1
+     - -64.2
+     - -59.6
      - -56.2
-     - -53.2
-     - -67.3
-     - -61.9
-     - -59.0
+     - -78.8
+     - -62.1
+     - -63.6
+   * - tail sinks ideal
+     - -65.9
+     - -65.0
+     - -60.9
+     - -59.8
+     - -69.8
+     - -69.4
+     - -63.4
+     - -62.4
+   * - tail sinks ideal, with their drain capacitance
+     - -65.8
+     - -65.0
+     - -60.9
+     - -59.8
+     - -69.8
+     - -69.4
+     - -63.4
+     - -62.4
+   * - R2 fed from 1.5 V
+     - -75.7
+     - -68.8
+     - -64.9
+     - -61.7
+     - -57.0
+     - -83.8
+     - -63.0
+     - -65.6
    * - idle dummy pairs removed
-     - -58.8
-     - -75.4
+     - -75.3
+     - -66.3
      - not run
      - not run
-     - -52.9
-     - -74.3
+     - -56.2
+     - -80.3
      - not run
      - not run
    * - tail sinks ideal, idle dummy pairs removed
-     - -87.0
-     - -90.2
+     - -65.9
+     - -65.1
      - not run
      - not run
-     - -87.7
-     - -72.2
+     - -69.9
+     - -69.5
      - not run
      - not run
    * - tail sinks, R1, R2 ideal, R2 from 1.5 V, branch pairs linear
-     - -82.5
-     - -81.0
+     - -67.6
+     - -67.8
      - not run
      - not run
-     - -85.4
-     - -81.4
+     - -71.9
+     - -72.2
      - not run
      - not run
 
-The limiters at tt on the schematic give the following.
+The limiters give the following.
 
-* With the branches on at 0.95 V, two terms of about equal size set the figure: the tail sinks (in phase) and the idle dummy pairs (in quadrature). Either one removed leaves -57.0 to -57.2 dB, and both removed give -64.3 dB.
-* With the branches on at 1.05 V, the idle dummy pairs set it. Without them the third harmonic falls from -51.5 dB to -64.1 dB. With ``COMPEN`` high the dummy pairs' common source floats, their gates follow the input and their drains sit on the outputs. Feeding R2 from 1.5 V, which gives them 0.3 V more drain voltage, has the same effect, while ideal cascodes on M1 and M2 change nothing.
-* With the branches off, M1's own Vgs curvature sets the figure at both common modes. With the tails, resistors and supply all ideal it is still -57.7 and -57.6 dB.
-* R1 and R2 as plain resistors change nothing, because the kit's ``res_high_po`` model has no voltage coefficient (its voltage-coefficient terms are commented out in the model file). A real resistor's coefficient cannot be judged by simulation.
-* M1's drain swing is not a term. Ideal cascodes on M1 and M2, which hold their drains at the level and copy their currents to the outputs, move the third harmonic by at most 0.4 dB at either common mode.
-* The branch pairs' own third order is small. As linear transconductors they move the built figure by 0.2 to 0.7 dB, and with everything else ideal they take -64.3 dB to -67.9 dB.
-* At 6.05 MHz the quadrature part is gone, and with the branches on the tail sinks set the figure: -58.0 dB at 0.95 V, -78.9 dB with ideal sinks. At 1.05 V, where ``S1`` sits 0.1 V higher, the real sinks give -72.7 dB.
+* At ss cold and 0.95 V, the worst corner, the tail sinks set the figure. With the branches on, the third harmonic is -55.0 dB (-55.4 dB extracted) and -66.5 dB (-63.9 dB) with ideal tail sinks, and at 6.05 MHz it is -56.1 dB and -70.2 dB. With ideal tail sinks its in-phase part falls from +0.158% to -0.031%. The input trough takes the tail sinks close to the edge of saturation, which build/sizes/tha.report puts 49 mV away at ss cold against 79 mV at tt. Their term has the sign that the branches add, so every step of alpha lowers this corner. No other change moves it by more than 0.8 dB.
+* At tt and 0.95 V the built point lies in a null of two terms of opposite sign: the half of M1's drift that the branches leave and the tail sinks' curvature. The in-phase part is +0.010% as built and -0.053% with ideal tail sinks, which give -62.6 dB. The null is narrow, so it shows as -78.0 dB on the schematic and -66.6 dB extracted, where the part in quadrature is larger (0.045% against 0.008%). With every part but M1 ideal the third harmonic is -67.2 dB (-65.6 dB extracted), the drift that half of alpha leaves.
+* At 1.05 V the part in quadrature sets the figure (0.072% at tt, 0.097% extracted). It goes mostly with the idle dummy pairs and the output level. Without the dummy pairs tt gives -65.5 dB (-62.9 dB extracted) against -60.8 dB (-58.7 dB), and R2 fed from 1.5 V gives -68.1 dB (-64.8 dB). The pull-ups keep the idle pairs out of conduction, so what remains is most likely their capacitance from the inputs to the outputs, which is nonlinear while their channel nears inversion at the input peak. Ideal tail sinks do not help at 1.05 V.
+* R1 and R2 as plain resistors move the figure by at most 1.3 dB, at the null at tt, because the kit's ``res_high_po`` model has no voltage coefficient (its voltage-coefficient terms are commented out in the model file). A real resistor's coefficient cannot be judged by simulation.
+* M1's drain swing is a small term. Ideal cascodes on M1 and M2 move the third harmonic by at most 2.3 dB away from the null at tt.
+* The branch pairs' own third order is small. As linear transconductors they move the built figure by 0.7 to 1.7 dB away from the null at tt, and with the rest ideal they take -65.7 dB to -67.2 dB on the schematic.
+* With the branches off, M1's own Vgs curvature sets the figure. With the tail sinks, resistors and supply ideal it is -62.2 dB at tt on the schematic and -61.9 dB extracted, at both common modes.
+* At 6.05 MHz the part in quadrature is gone. With every part but M1 ideal and the branch pairs linear, the static third harmonic is -67.9 dB at tt and -72.2 dB at ss cold on the schematic, against the -74.3 dB and -71.4 dB that build/sizes/tha.report predicts with the branches on.
 
-At ss hot the branches do not help at 1.05 V. The SFDR stays at 45.1 to 45.9 dB at every alpha on the schematic, limited by the fifth harmonic, and it rises to 61.7 dB without the idle dummy pairs and to 59.9 dB with R2 fed from 1.5 V. With the branches off the dummy pairs carry the branch tails and leave saturation at the input peak: R2 from 1.5 V takes the off figure from 45.1 dB to 58.3 dB, and ideal cascodes on M1 and M2 leave it at 44.9 dB.
+*Earlier run.* The study first ran on the sizes of commit 5302e24 (``make study-inbuf`` on commit d75eace for the schematic and with ``INBUF_NETLIST=build/extracted/tha_inbuf.spice`` on commit 420a418 for its layout). There the branches were built at the equation's alpha and widened for offset (41 pair devices and 39 tail units), the input tails had 57 units and a margin of 62 mV at tt, and R1 and R2 were single strips. With the branches on, tt gave 55.5 dB at 0.95 V and 51.5 dB at 1.05 V on the schematic, and the lowest SFDR was 45.8 dB at ss hot and 1.05 V, set by the fifth harmonic. The SFDR was highest near half the built alpha at 0.95 V, and at 1.05 V it was highest with the branches off. The limiters traced the part in quadrature to the idle dummy pairs. With ``COMPEN`` high their common source floated, and they conducted between ``OUTN`` and ``OUTP`` with their gates on the input. Without them the third harmonic at tt and 1.05 V fell from -51.5 dB to -64.1 dB, and the SFDR at ss hot and 1.05 V rose to 61.7 dB. The tail sinks near the input trough added an in-phase term that moved the in-phase zero to about half the built alpha.
 
-On the extracted buffer the terms are the same, but the quadrature part is larger and less of it goes with the dummy pairs. At tt the built point gives -54.2 dB at 0.95 V and -56.3 dB at 1.05 V. Without the idle dummy pairs it gives -55.9 and -59.9 dB, with ideal tail sinks as well -60.6 and -60.8 dB, and with the tail sinks, resistors and branch pairs ideal and R2 fed from 1.5 V -64.3 and -65.0 dB. The tail sinks still set the static figure at 0.95 V (-58.8 dB, and -82.8 dB with ideal sinks). At 1.05 V the built alpha gains 0.3 dB over the branches off and half of it gains 1.3 dB. At ss hot and 1.05 V the fifth harmonic again holds the SFDR at 44.1 to 48.0 dB over the sweep, and R2 fed from 1.5 V lifts it to 58.5 dB with the branches on and 58.7 dB off.
-
-The report's prediction of -81.6 dB at tt holds for the static third harmonic once the tail sinks are ideal (-78.9 dB on the schematic and -82.8 dB extracted at 6.05 MHz). At 96.875 MHz the buffer with the tail sinks, resistors and branch pairs ideal and R2 fed from 1.5 V keeps a quadrature part near 0.04 to 0.06%, which the report's static model leaves out. In the built buffer the idle dummy pairs and the tail sinks near the input trough set the third harmonic. The branches sense neither, so a larger alpha cannot cancel them, and the best SFDR lies near half the built alpha at 0.95 V.
+The design then changed on these findings (commit 3f5aff9). The pull-ups MPC1, MPD1, MPC2 and MPD2 hold the idle pair's common source at VDDA, so it no longer conducts between the outputs. The branch pairs are built at half the equation's alpha and no longer widened for offset (14 fingers of 4 um and 17 tail units). The tail margin rule is 40 mV and the input tails have 79 units. R1 and R2 are eight parallel strips each, the pair has 28 fingers and the level is 0.87 V. With these changes the SFDR with the branches on rises by 22.5 dB at tt and 0.95 V and by 9.3 dB at tt and 1.05 V on the schematic, and the lowest SFDR over the corners rises from 45.8 dB to 55.0 dB.
 
 Sampler
 -------

@@ -302,14 +302,15 @@ test inbuf-4.11 {a sense other than min or max fails} -body {
     ::worst::pick $table on_sfdr_db lowest
 } -returnCodes error -result {worst corner: the sense must be min or max, not lowest}
 
-# the plot
+# the plot; inbuf_alpha_table.txt is build/study/inbuf_alpha/inbuf_alpha.txt
+# of make study-inbuf on commit 1626b50, schematic, five corners
 
 proc plot {table image} {
     set status [catch {exec python3 [file join $::root benches study alpha_plot.py] $table $image 2>@1} output]
     return [list $status [lindex [split $output \n] 0]]
 }
 
-test inbuf-5.1 {one line a corner and common mode, with the equation's alpha marked} -body {
+test inbuf-5.1 {one line a corner and common mode, with the equation's alpha and the built alpha marked} -body {
     set image [file join $work alpha.svg]
     file delete $image
     lassign [plot [file join $cases inbuf_alpha_table.txt] $image] status
@@ -317,8 +318,8 @@ test inbuf-5.1 {one line a corner and common mode, with the equation's alpha mar
     set text [read $channel]
     close $channel
     list $status [regexp -all {<polyline } $text] [regexp -all {<circle } $text] [regexp -all {stroke-dasharray="4 3"} $text] \
-        [regexp {>ss_hot, 1.05 V<} $text]
-} -result {0 4 24 1 1}
+        [regexp -all {stroke-dasharray="1 3"} $text] [regexp {>ss_cold, 1.05 V<} $text]
+} -result {0 10 60 1 1 1}
 
 test inbuf-5.2 {a missing table fails} -body {
     plot [file join $work no_table.txt] [file join $work none.svg]
@@ -331,9 +332,9 @@ test inbuf-5.3 {a garbled table fails and writes no image} -body {
     list {*}$result [file exists $image]
 } -result {1 {alpha plot: row sfdr_db[0] has 'abc' at tt} 0}
 
-test inbuf-5.4 {a table without the built point fails} -body {
+test inbuf-5.4 {a table without the equation's point fails} -body {
     set text [read_case inbuf_alpha_table.txt]
-    set text [regsub -all -line {^(factor\[[39]\]\t)1\t1$} $text "\\11.01\t1"]
+    set text [regsub -all -line {^(factor\[(?:4|10)\]\t)1\t} $text "\\11.01\t"]
     plot [write unbuilt.txt $text] [file join $work unbuilt.svg]
 } -result {1 {alpha plot: no point at factor 1 for tt at 0.95 V}}
 
@@ -341,5 +342,11 @@ test inbuf-5.5 {a table without alpha fails} -body {
     set text [regsub -all -line {^alpha_ms\[\d+\].*\n} [read_case inbuf_alpha_table.txt] ""]
     plot [write no_alpha.txt $text] [file join $work no_alpha.svg]
 } -result {1 {alpha plot: the table has no figure alpha_ms at tt}}
+
+test inbuf-5.6 {a table without the built alpha, or with one value for two common modes, fails} -body {
+    set table [read_case inbuf_alpha_table.txt]
+    list [plot [write no_built.txt [regsub -all -line {^built_alpha_ms\[\d+\].*\n} $table ""]] [file join $work no_built.svg]] \
+        [plot [write one_built.txt [regsub -all -line {^built_alpha_ms\[1\].*\n} $table ""]] [file join $work one_built.svg]]
+} -result {{1 {alpha plot: the table has no figure built_alpha_ms at tt}} {1 {alpha plot: built_alpha_ms has 1 values for 2 common modes at tt}}}
 
 cleanupTests
