@@ -340,6 +340,11 @@ test size-10.4 {a number that would print with an exponent is refused} -body {
     ::bolsiz::size::number 1.5e-7
 } -returnCodes error -result {size: a size or figure of 1.5e-7 cannot be written plainly}
 
+test size-10.5 {the buffer's SFDR floor is the share that the sizing step leaves it} -body {
+    set limits [::bolsiz::limits::load [file join $root signoff tha.toml]]
+    expr {[::bolsiz::limits::bound $limits inbuf_sfdr min] == [dict get $committed predicted buffer_sfdr_share_db]}
+} -result 1
+
 # bolsiz size on moved specifications, against their expected outcomes
 
 proc outcome {name} {

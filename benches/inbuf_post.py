@@ -1,0 +1,156 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy
+
+
+# the inputs are ideal sources, so a spur on their samples comes from the
+# record itself (uneven instants, or a tone off its bin), not from the buffer
+LEAST_INPUT_PURITY_DB = 80.0
+
+COLUMNS = ["time", "v(phit)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "m1p", "m1n", "tailp", "tailn"]
+
+
+def fail(message):
+    print(f"inbuf_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_record(path):
+    if not os.path.isfile(path):
+        fail(f"no data file {path}")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    header = lines[0].split()
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        fail(f"{path} has no column {' '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            fail(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            fail(f"{path} line {number} is not numeric")
+    if len(rows) < 2:
+        fail(f"{path} holds {len(rows)} rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        fail(f"{path} holds a value that is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        fail(f"{path} has a time that does not rise")
+    return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+# falling crossings of the track phase through half its swing
+def sampling_instants(path, time, phase):
+    if phase.max() - phase.min() < 0.5:
+        fail(f"the track phase in {path} never switches")
+    threshold = 0.5 * (phase.max() + phase.min())
+    above = phase > threshold
+    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (phase[falls] - threshold) / (phase[falls] - phase[falls + 1])
+    return time[falls] + fraction * (time[falls + 1] - time[falls])
+
+
+# amplitude of each bin from DC to half the sample rate
+def spectrum(samples):
+    count = len(samples)
+    amplitudes = 2 * numpy.abs(numpy.fft.rfft(samples)) / count
+    amplitudes[0] /= 2
+    amplitudes[-1] /= 2
+    return amplitudes
+
+
+# fundamental over the largest other bin, DC left out
+def spurious_free(path, what, amplitudes, tone):
+    peak = int(numpy.argmax(amplitudes[1:])) + 1
+    if peak != tone:
+        fail(f"the {what} tone in {path} is on bin {peak}, not {tone}")
+    others = numpy.delete(amplitudes, [0, tone])
+    spur = others.max()
+    if spur <= 0:
+        fail(f"the {what} spectrum in {path} holds no spur")
+    return 20 * math.log10(amplitudes[tone] / spur)
+
+
+def tone_bin(frequency, clock, count):
+    cycles = frequency * count / clock
+    tone = round(cycles)
+    if abs(cycles - tone) > 1e-9:
+        fail(f"{count} samples hold {cycles:.6g} input cycles, not a whole number")
+    if tone < 1 or 2 * tone >= count or math.gcd(tone, count) != 1:
+        fail(f"bin {tone} of {count} samples is not coherent")
+    return tone
+
+
+def analyse(path, tone, count):
+    columns = read_record(path)
+    instants = sampling_instants(path, columns["time"], columns["v(phit)"])
+    if len(instants) != count:
+        fail(f"{path} holds {len(instants)} sampling instants, not {count}")
+
+    def sampled(name):
+        return numpy.interp(instants, columns["time"], columns[name])
+
+    source = sampled("v(inp)") - sampled("v(inn)")
+    purity = spurious_free(path, "input", spectrum(source), tone)
+    if purity < LEAST_INPUT_PURITY_DB:
+        fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
+    output = spectrum(sampled("v(outp)") - sampled("v(outn)"))
+    return {
+        "sfdr": spurious_free(path, "output", output, tone),
+        "gain": output[tone] / spectrum(source)[tone],
+        "level": numpy.mean((sampled("v(outp)") + sampled("v(outn)")) / 2),
+        "m1": min(columns["m1p"].min(), columns["m1n"].min()),
+        "tail": min(columns["tailp"].min(), columns["tailn"].min()),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fin", type=float, required=True)
+    parser.add_argument("--fclk", type=float, required=True)
+    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--common-modes", nargs="+", required=True)
+    parser.add_argument("--folder", default=None)
+    arguments = parser.parse_args()
+
+    folder = arguments.folder
+    if folder is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            fail("SIGNOFF_DIR is not set")
+    tone = tone_bin(arguments.fin, arguments.fclk, arguments.samples)
+
+    runs = {}
+    for state in ("on", "off"):
+        for mode in arguments.common_modes:
+            path = os.path.join(folder, f"inbuf_{state}_{mode}.txt")
+            runs[state, mode] = analyse(path, tone, arguments.samples)
+
+    for state in ("on", "off"):
+        for mode in arguments.common_modes:
+            print(f"sfdr_{state}_{round(1000 * float(mode))}_db = {runs[state, mode]['sfdr']:.6g}")
+
+    # the lower common mode on a tie
+    worst = {state: min(arguments.common_modes, key=lambda mode: runs[state, mode]["sfdr"]) for state in ("on", "off")}
+    sfdr_on = runs["on", worst["on"]]["sfdr"]
+    sfdr_off = runs["off", worst["off"]]["sfdr"]
+    print(f"sfdr_db = {sfdr_on:.6g}")
+    print(f"sfdr_off_db = {sfdr_off:.6g}")
+    print(f"comp_gain_db = {sfdr_on - sfdr_off:.6g}")
+    print(f"gain = {runs['on', worst['on']]['gain']:.6g}")
+    print(f"level_v = {numpy.mean([run['level'] for run in runs.values()]):.6g}")
+    print(f"m1_margin_mv = {1000 * min(run['m1'] for run in runs.values()):.6g}")
+    print(f"tail_margin_mv = {1000 * min(run['tail'] for run in runs.values()):.6g}")
+
+
+if __name__ == "__main__":
+    main()
