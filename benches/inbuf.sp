@@ -5,7 +5,10 @@ tha_inbuf testbench: distortion, gain, level and headroom with and without the c
 .param pairw=5 pairl=0.35 tailw=4 taill=1
 
 .param fin=96.875e6 tclk=5n gap=100p edge=50p
-.param settle=8 periods=64
+
+* the common source of the idle pair floats and takes about 4 us to settle at
+* tt, which moves the SFDR by 6 dB, so the record starts after 1000 periods
+.param settle=1000 periods=128
 .csparam start={settle*tclk} stop={(settle+periods)*tclk}
 
 * run controls, changed by alterparam between the runs below
@@ -72,7 +75,7 @@ foreach volts 1.2 0
   foreach cm 0.95 1.05
     alterparam cm=$cm
     reset
-    tran 10p $&stop $&start 10p
+    tran 10p $&stop $&start 100p
     let m1p = v(outn)-v(xdut.s1)-@m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let m1n = v(outp)-v(xdut.s2)-@m.xp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let tailp = v(xdut.s1)-@m.xt1.msky130_fd_pr__nfet_01v8[vdsat]

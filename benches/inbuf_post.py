@@ -10,6 +10,9 @@ import numpy
 # record itself (uneven instants, or a tone off its bin), not from the buffer
 LEAST_INPUT_PURITY_DB = 80.0
 
+# the first window of the record may differ from the last by at most this
+SETTLED_DB = 0.2
+
 COLUMNS = ["time", "v(phit)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "m1p", "m1n", "tailp", "tailn"]
 
 
@@ -90,27 +93,37 @@ def tone_bin(frequency, clock, count):
     return tone
 
 
-def analyse(path, tone, count):
+def analyse(path, tone, samples, periods):
     columns = read_record(path)
     instants = sampling_instants(path, columns["time"], columns["v(phit)"])
-    if len(instants) != count:
-        fail(f"{path} holds {len(instants)} sampling instants, not {count}")
+    if len(instants) != periods:
+        fail(f"{path} holds {len(instants)} sampling instants, not {periods}")
 
-    def sampled(name):
-        return numpy.interp(instants, columns["time"], columns[name])
+    def sampled(name, window):
+        return numpy.interp(window, columns["time"], columns[name])
 
-    source = sampled("v(inp)") - sampled("v(inn)")
-    purity = spurious_free(path, "input", spectrum(source), tone)
-    if purity < LEAST_INPUT_PURITY_DB:
-        fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
-    output = spectrum(sampled("v(outp)") - sampled("v(outn)"))
-    return {
-        "sfdr": spurious_free(path, "output", output, tone),
-        "gain": output[tone] / spectrum(source)[tone],
-        "level": numpy.mean((sampled("v(outp)") + sampled("v(outn)")) / 2),
-        "m1": min(columns["m1p"].min(), columns["m1n"].min()),
-        "tail": min(columns["tailp"].min(), columns["tailn"].min()),
-    }
+    # the figures come from the last window, and the first must agree with it
+    figures = []
+    for window in (instants[-samples:], instants[:samples]):
+        source = spectrum(sampled("v(inp)", window) - sampled("v(inn)", window))
+        purity = spurious_free(path, "input", source, tone)
+        if purity < LEAST_INPUT_PURITY_DB:
+            fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
+        positive = sampled("v(outp)", window)
+        negative = sampled("v(outn)", window)
+        output = spectrum(positive - negative)
+        figures.append({
+            "sfdr": spurious_free(path, "output", output, tone),
+            "gain": output[tone] / source[tone],
+            "level": numpy.mean((positive + negative) / 2),
+        })
+    late, early = figures
+    if abs(late["sfdr"] - early["sfdr"]) > SETTLED_DB:
+        fail(f"the SFDR in {path} moves from {early['sfdr']:.4g} to {late['sfdr']:.4g} dB over the record, "
+             f"more than {SETTLED_DB:g} dB, so the run has not settled")
+    late["m1"] = min(columns["m1p"].min(), columns["m1n"].min())
+    late["tail"] = min(columns["tailp"].min(), columns["tailn"].min())
+    return late
 
 
 def main():
@@ -118,6 +131,7 @@ def main():
     parser.add_argument("--fin", type=float, required=True)
     parser.add_argument("--fclk", type=float, required=True)
     parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--periods", type=int, required=True)
     parser.add_argument("--common-modes", nargs="+", required=True)
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
@@ -128,18 +142,22 @@ def main():
         if not folder:
             fail("SIGNOFF_DIR is not set")
     tone = tone_bin(arguments.fin, arguments.fclk, arguments.samples)
+    if arguments.periods <= arguments.samples:
+        fail(f"a record of {arguments.periods} periods leaves no earlier window of {arguments.samples} samples")
 
     runs = {}
     for state in ("on", "off"):
         for mode in arguments.common_modes:
             path = os.path.join(folder, f"inbuf_{state}_{mode}.txt")
-            runs[state, mode] = analyse(path, tone, arguments.samples)
+            runs[state, mode] = analyse(path, tone, arguments.samples, arguments.periods)
 
     for state in ("on", "off"):
         for mode in arguments.common_modes:
-            print(f"sfdr_{state}_{round(1000 * float(mode))}_db = {runs[state, mode]['sfdr']:.6g}")
+            millivolts = round(1000 * float(mode))
+            print(f"sfdr_{state}_{millivolts}_db = {runs[state, mode]['sfdr']:.6g}")
+            print(f"gain_{state}_{millivolts} = {runs[state, mode]['gain']:.6g}")
 
-    # the lower common mode on a tie
+    # the first common mode named, on a tie
     worst = {state: min(arguments.common_modes, key=lambda mode: runs[state, mode]["sfdr"]) for state in ("on", "off")}
     sfdr_on = runs["on", worst["on"]]["sfdr"]
     sfdr_off = runs["off", worst["off"]]["sfdr"]

@@ -166,8 +166,9 @@ test benches-3.6 {inbuf deck connects the cell in its netlist port order} -body 
 test benches-3.7 {inbuf post command takes the deck's input frequency, clock and record} -body {
     list [expr {[inbuf_post_option fin] == [dict get $inbuf_params fin]}] \
         [expr {abs([inbuf_post_option fclk] * [string map {n e-9} [dict get $inbuf_params tclk]] - 1) < 1e-9}] \
-        [expr {[inbuf_post_option samples] == [dict get $inbuf_params periods]}]
-} -result {1 1 1}
+        [expr {[inbuf_post_option periods] == [dict get $inbuf_params periods]}] \
+        [expr {[inbuf_post_option samples] < [dict get $inbuf_params periods]}]
+} -result {1 1 1 1}
 
 test benches-3.8 {inbuf post command reads the common modes that the deck runs} -body {
     regexp -line {^\s*foreach cm (.*)$} [deck_text $inbuf] -> modes

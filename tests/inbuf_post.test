@@ -10,7 +10,7 @@ set fclk 200e6
 
 proc post {folder args} {
     set command [list python3 [file join $::root benches inbuf_post.py] --fin $::fin --fclk $::fclk \
-        --samples 64 --common-modes 0.95 1.05 --folder $folder {*}$args]
+        --samples 64 --periods 96 --common-modes 0.95 1.05 --folder $folder {*}$args]
     if {[catch {exec {*}$command 2>@1} output]} {
         return -code error $output
     }
@@ -24,20 +24,25 @@ proc post {folder args} {
 }
 
 # one run as the deck writes it, with rows only at the track phase's corners
-# and at the middle of its fall, where the signals are exact
+# and at the middle of its fall, where the signals are exact; the periods
+# before settled carry the early harmonic
 proc record {path options} {
-    set defaults {cycles 31 periods 64 gain 0.6 harmonic 0 spur 0 level 0.87
-        m1p 0.3 m1n 0.3 tailp 0.06 tailn 0.06}
+    set defaults {cycles 31 periods 96 gain 0.6 harmonic 0 spur 0 level 0.87
+        m1p 0.3 m1n 0.3 tailp 0.06 tailn 0.06 settled 0}
     set option [dict merge $defaults $options]
+    if {![dict exists $option early]} {
+        dict set option early [dict get $option harmonic]
+    }
     set omega [expr {2*acos(-1)*[dict get $option cycles]*$::fclk/64}]
     set period [expr {1/$::fclk}]
     set lines [list "time v(phit) v(inp) v(inn) v(outp) v(outn) m1p m1n tailp tailn"]
     for {set index 0} {$index < [dict get $option periods]} {incr index} {
         set start [expr {40e-9 + $index*$period}]
+        set harmonic [dict get $option [expr {$index < [dict get $option settled] ? "early" : "harmonic"}]]
         foreach offset {0 100e-12 150e-12 2.5e-9 2.525e-9 2.55e-9} phase {0 0 1.8 1.8 0.9 0} {
             set time [expr {$start + $offset}]
             set input [expr {0.1*(sin($omega*$time) + [dict get $option spur]*sin(3*$omega*$time))}]
-            set output [expr {[dict get $option gain]*$input + [dict get $option gain]*0.1*[dict get $option harmonic]*sin(3*$omega*$time)}]
+            set output [expr {[dict get $option gain]*($input + 0.1*$harmonic*sin(3*$omega*$time))}]
             lappend lines [format "%.12e %g %.12e %.12e %.12e %.12e %g %g %g %g" $time $phase \
                 [expr {0.95 + $input}] [expr {0.95 - $input}] \
                 [expr {[dict get $option level] + $output}] [expr {[dict get $option level] - $output}] \
@@ -162,8 +167,8 @@ test inbuf-2.5 {the compensation gain is the difference of the two lower figures
 test inbuf-2.6 {the gain is read where the SFDR with compensation is lower, at 1.05 V} -body {
     set figures [post [runs gain_high {} [list gain 0.6 harmonic [decibels 60]] [list gain 0.5 harmonic [decibels 55]] \
         [list gain 0.7 harmonic [decibels 40]] [list gain 0.7 harmonic [decibels 40]]]]
-    format %.3f [dict get $figures gain]
-} -result 0.500
+    list [format %.3f [dict get $figures gain]] [format %.3f [dict get $figures gain_on_950]] [format %.3f [dict get $figures gain_off_1050]]
+} -result {0.500 0.600 0.700}
 
 test inbuf-2.7 {the gain is read where the SFDR with compensation is lower, at 0.95 V} -body {
     set figures [post [runs gain_low {} [list gain 0.6 harmonic [decibels 55]] [list gain 0.5 harmonic [decibels 60]] \
@@ -213,13 +218,13 @@ test inbuf-3.6 {a dip on a single row is found} -body {
 
 # record length and coherence
 
-test inbuf-4.1 {a record of 63 sampling instants fails} -body {
-    post [runs short {harmonic 0.001} {} {} {periods 63} {}]
-} -returnCodes error -match glob -result {*inbuf_off_0.95.txt holds 63 sampling instants, not 64*}
+test inbuf-4.1 {a record of 95 sampling instants fails} -body {
+    post [runs short {harmonic 0.001} {} {} {periods 95} {}]
+} -returnCodes error -match glob -result {*inbuf_off_0.95.txt holds 95 sampling instants, not 96*}
 
-test inbuf-4.2 {a record of 65 sampling instants fails} -body {
-    post [runs long {harmonic 0.001} {periods 65} {} {} {}]
-} -returnCodes error -match glob -result {*inbuf_on_0.95.txt holds 65 sampling instants, not 64*}
+test inbuf-4.2 {a record of 97 sampling instants fails} -body {
+    post [runs long {harmonic 0.001} {periods 97} {} {} {}]
+} -returnCodes error -match glob -result {*inbuf_on_0.95.txt holds 97 sampling instants, not 96*}
 
 test inbuf-4.3 {a tone a quarter bin off fails} -body {
     post [runs off_bin {harmonic 0.001 cycles 31.25}]
@@ -273,6 +278,29 @@ test inbuf-4.10 {a tone whose samples repeat within the record fails} -body {
         set ::fin 96.875e6
     }
 } -returnCodes error -match glob -result {*bin 30 of 64 samples is not coherent*}
+
+# settling, from two windows of the same record
+
+test inbuf-6.1 {windows that differ by 0.18 dB are taken as settled, and the later one is reported} -body {
+    set figures [post [runs settled_near [list periods 128 settled 64 early [decibels 55.18] harmonic [decibels 55]]] --periods 128]
+    format %.2f [dict get $figures sfdr_db]
+} -result 55.00
+
+test inbuf-6.2 {windows that differ by 0.22 dB fail} -body {
+    post [runs settled_far {periods 128 harmonic 0.001} {} {} {} [list settled 64 early [decibels 55.22] harmonic [decibels 55]]] --periods 128
+} -returnCodes error -match glob -result {*the SFDR in *inbuf_off_1.05.txt moves from 55.22 to 55 dB over the record, more than 0.2 dB, so the run has not settled*}
+
+test inbuf-6.3 {a harmonic that falls 0.22 dB as the run settles fails as well} -body {
+    post [runs settled_rising {periods 128 harmonic 0.001} [list settled 64 early [decibels 54.78] harmonic [decibels 55]]] --periods 128
+} -returnCodes error -match glob -result {*moves from 54.78 to 55 dB over the record*}
+
+test inbuf-6.4 {overlapping windows see a change in the first periods} -body {
+    post [runs settled_overlap [list settled 16 early [decibels 50] harmonic [decibels 60]]]
+} -returnCodes error -match glob -result {*so the run has not settled*}
+
+test inbuf-6.5 {a record no longer than one window fails} -body {
+    post [runs one_window {harmonic 0.001 periods 64}] --periods 64
+} -returnCodes error -match glob -result {*a record of 64 periods leaves no earlier window of 64 samples*}
 
 # missing and garbled records
 
@@ -346,7 +374,7 @@ test inbuf-5.9 {no SIGNOFF_DIR and no folder named fails} -body {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
     try {
-        exec python3 [file join $root benches inbuf_post.py] --fin $fin --fclk $fclk --samples 64 --common-modes 0.95 1.05 2>@1
+        exec python3 [file join $root benches inbuf_post.py] --fin $fin --fclk $fclk --samples 64 --periods 96 --common-modes 0.95 1.05 2>@1
     } finally {
         array set ::env $saved
     }
@@ -356,7 +384,7 @@ test inbuf-5.10 {the folder comes from SIGNOFF_DIR when none is named} -body {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [runs from_environment [list harmonic [decibels 60]]]
     try {
-        set output [exec python3 [file join $root benches inbuf_post.py] --fin $fin --fclk $fclk --samples 64 --common-modes 0.95 1.05]
+        set output [exec python3 [file join $root benches inbuf_post.py] --fin $fin --fclk $fclk --samples 64 --periods 96 --common-modes 0.95 1.05]
     } finally {
         unset ::env(SIGNOFF_DIR)
         array set ::env $saved
