@@ -6,8 +6,8 @@ tha_inbuf testbench: distortion, gain, level and headroom with and without the c
 
 .param fin=96.875e6 tclk=5n gap=100p edge=50p
 
-* the common source of the idle pair floats and takes about 4 us to settle at
-* tt, which moves the SFDR by 6 dB, so the record starts after 1000 periods
+* the common source of the idle pair floats and takes about 4.5 us to settle
+* at tt, which moves the SFDR by 6 dB, so the record starts after 1000 periods
 .param settle=1000 periods=128
 .csparam start={settle*tclk} stop={(settle+periods)*tclk}
 
@@ -24,20 +24,20 @@ VINN inn 0 dc {cm} sin({cm} {-amp} {fin} 0 0 0)
 
 XDUT vdda vss inp inn outp outn compen ibias tha_inbuf
 
-* sampler load on each output: C_G of the sizing report (126 fF at tt), which
-* holds half the S_G channel, plus the other half (17 fF) and the wire, rounded
-* up to 150 fF; the hold sink (hold_units of 10 uA) pulls while PHIH is high
+* sampler load, C_G of the sizing report (126 fF at tt, with half the S_G
+* channel) plus the other half of the channel (17 fF) and the wire
 CLP outp 0 150f
 CLN outn 0 150f
+
+* hold sink of the sampler while PHIH would be high
 IHP outp 0 dc 0 pulse(0 {hold} {tclk/2+gap} {edge} {edge} {tclk/2-gap-edge} {tclk})
 IHN outn 0 dc 0 pulse(0 {hold} {tclk/2+gap} {edge} {edge} {tclk/2-gap-edge} {tclk})
 
 * track phase of the sampler, whose falling edges are the sampling instants
 VPHIT phit 0 dc 0 pulse(0 {vddh} {gap} {edge} {edge} {tclk/2-gap-edge} {tclk})
-RPHIT phit 0 1meg
 
-* copies of M1, M2 and the tail sinks on the DUT's node voltages: an extracted
-* cell renumbers its devices, so their Vdsat is read from these instead
+* an extracted cell renumbers its devices, so Vdsat of M1, M2 and the tail
+* sinks is read from copies driven with the DUT's node voltages
 EP1D p1d 0 outn 0 1
 EP1G p1g 0 inp 0 1
 EP1S p1s 0 xdut.s1 0 1
@@ -52,11 +52,11 @@ ETG tg 0 ibias 0 1
 XT1 t1d tg 0 0 sky130_fd_pr__nfet_01v8 l={taill} w={tailw} nf=1 m=1
 XT2 t2d tg 0 0 sky130_fd_pr__nfet_01v8 l={taill} w={tailw} nf=1 m=1
 
-.save all
+.save v(phit) v(inp) v(inn) v(outp) v(outn) v(xdut.s1) v(xdut.s2)
 .save @m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
 * ngspice runs a second BSIM4 thread unless told, and each reset below takes this
@@ -75,7 +75,7 @@ foreach volts 1.2 0
   foreach cm 0.95 1.05
     alterparam cm=$cm
     reset
-    tran 10p $&stop $&start 100p
+    tran 10p $&stop $&start 200p
     let m1p = v(outn)-v(xdut.s1)-@m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let m1n = v(outp)-v(xdut.s2)-@m.xp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let tailp = v(xdut.s1)-@m.xt1.msky130_fd_pr__nfet_01v8[vdsat]
