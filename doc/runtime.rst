@@ -99,3 +99,8 @@ Guard-ring check
 ----------------
 
 The guard-ring check, ``make check-guard`` on the built sampler, takes 0.8 s pinned to two cores (``taskset -c 0,1``), and tests/guard.test adds 3.8 s to ``make test``.
+
+Input buffer bench
+------------------
+
+The ``inbuf`` bench runs four transients of 1128 clock periods at each corner, one after another in one ngspice run with one thread. On the schematic a corner takes 84 to 106 s, 98 s at tt (``signoff sim signoff/tha.toml inbuf --schematic --corner NAME`` on commit 762e849, unpinned on an 8-core machine shared with other work). The extracted cell has one device for each finger, and tt took 1477 s with the extraction (``signoff sim signoff/tha.toml inbuf --corner tt`` on the same commit), so ``signoff run`` spends about five times that on the bench. Of each transient, 1000 of the 1128 periods settle the idle pair's floating source (doc/tha.rst), and the bench's ``minutes`` is 45.

@@ -102,6 +102,202 @@ Layout
 
 layout/tha_inbuf.tcl draws the buffer from the sizes in rows of fingers with metal2 lanes, as the sampler is drawn. From the bottom up, the rows hold the tail sinks (two rows, M1's and M2's sinks interleaved), the branch tails with the bias diode, the steering switches with the inverter's n-channel device, the dummy pairs, the sensing pairs, and the input pair in two rows, ABBA over BAAB. Every matched row ends in a dummy finger on VSS at both sides. The loads and degeneration resistors lie in one row in the order R2A, R1A, R1B, R2B with a dummy strip at each end, and the bias resistors lie above them. The coupling and shunt capacitors are MIM units in five rows, one for each group, with a metal3 sheet for the lower plates and a metal5 strap for the upper ones. Every net that joins rows runs on a metal3 trunk in a side channel, side 1 on the left and side 2 on the right, and the inner nets are labelled so that the extracted netlist keeps their names. The inverter's p-channel device sits beside the switch row in its own n-well ring, tied to VDDA. A p+ ring on VSS encloses the whole buffer, and ``make check-guard`` checks it. The layout is clean in signoff's drc and lvs, and its dummies are in the schematic as MXP, MXB, MXT and RX.
 
+Input buffer bench
+~~~~~~~~~~~~~~~~~~
+
+The bench ``inbuf`` (benches/inbuf.sp, post-processed by benches/inbuf_post.py) drives ``tha_inbuf`` from ideal sources, 20 uA into ``IBIAS`` and a sine of 0.1 V amplitude on each input, in antiphase, at 96.875 MHz (31/64 of 200 MHz). Each output is loaded as the sampler loads it. A capacitor of 150 fF stands for C_G of the sizing report (126 fF at tt, which holds half the S_G channel), the other half of the channel (17 fF at 0.86 V) and the wire. A current source draws the hold sink's I_H from each output while the sampler's PHIH would be high (2.6 to 5.05 ns of each 5 ns period, with 50 ps edges). I_H is ``hold_units`` of 10 uA (110 uA), and tests/benches.test keeps it, the bias current, the amplitude and the probe sizes equal to sizes/tha.tcl.
+
+Four transients are run at each corner, with the input common mode at 0.95 V and 1.05 V and ``COMPEN`` at 1.2 V (branches on) and 0 V (branches off). Each run settles for 1000 clock periods and then records 128. The long settling is needed because the common source of the idle pair floats (D1 and D2 with ``COMPEN`` high, C1 and C2 with it low). At tt, with the branches on and the common mode at 1.05 V, D1 fell by 85 mV over about 4.5 us in a 6 us run of the same deck. ``sfdr_on_1050_db`` was 55.0 dB after 8 settling periods (``signoff sim signoff/tha.toml inbuf --schematic --corner tt`` on commit 466ced9) and is 48.3 dB after 1000. At the cold corners the node barely moves within the run, because it is charged only by leakage, so the bench sees it near its operating point.
+
+OUTP - OUTN and INP - INN are sampled at the middle of each falling edge of an ideal PHIT, the sampler bench's track phase, by linear interpolation between time points. The last 64 samples of a run hold 31 input cycles. Their FFT gives the SFDR, the fundamental over the largest other bin up to half the sample rate with DC left out. The post-processing fails a run that does not hold exactly 128 sampling instants, whose input samples are less than 80 dB pure or whose input or output tone is not on bin 31, or whose first 64 samples give an SFDR more than 0.2 dB from the last 64, which shows a run that has not settled. M1 and M2 and the tail sinks are copied by kit devices of the same width and length whose terminals follow the DUT's nodes through voltage sources (``INP``, ``S1``, ``OUTN`` for M1, and ``S1``, ``IBIAS`` for MT1), because an extracted cell renumbers its devices. Their Vdsat is read at every time point of the record.
+
+The time step is at most 200 ps and ``reltol`` is 1e-4. Against a step of 100 ps and ``reltol`` of 1e-5 (commit 70baa33) this halves the run time, and no SFDR figure moves by more than 0.2 dB on the schematic.
+
+.. list-table:: Figures of the ``inbuf`` bench
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - ``sfdr_db``
+     - SFDR with the branches on, the lower of the two common modes
+   * - ``sfdr_off_db``
+     - SFDR with the branches off, the lower of the two common modes
+   * - ``comp_gain_db``
+     - ``sfdr_db`` less ``sfdr_off_db``, so the two terms may come from different common modes
+   * - ``gain``
+     - fundamental of OUTP - OUTN over that of INP - INN, branches on, at the common mode of ``sfdr_db``
+   * - ``level_v``
+     - mean of OUTP and OUTN at the sampling instants (I_H off) over the four runs
+   * - ``m1_margin_mv``
+     - least Vds - Vdsat of M1 and M2 over the record of the four runs, track and hold
+   * - ``tail_margin_mv``
+     - least Vds - Vdsat of MT1 and MT2 over the same
+   * - ``sfdr_on_950_db``, ``gain_on_950`` and so on
+     - SFDR and gain of each run, named by ``on`` or ``off`` and the common mode in mV
+
+.. list-table:: Input buffer rows (signoff/tha.toml)
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - Reason
+   * - ``inbuf_m1_margin``
+     - ``m1_margin_mv``
+     - at least 0 mV
+     - M1 stays saturated in both phases (DR-1, SR-3)
+   * - ``inbuf_tail_margin``
+     - ``tail_margin_mv``
+     - at least 0 mV
+     - the tail sinks stay saturated at the input trough (SR-4)
+   * - ``inbuf_sfdr``
+     - ``sfdr_db``
+     - at least 52.4 dB
+     - the buffer's share of ``spec:sfdr`` (``buffer_sfdr_share_db``), kept equal by tests/size.test
+   * - ``inbuf_sfdr_off``, ``inbuf_comp_gain``, ``inbuf_gain``, ``inbuf_level``
+     - ``sfdr_off_db``, ``comp_gain_db``, ``gain``, ``level_v``
+     - stretch
+     - printed only, and ``inbuf_comp_gain`` is the buffer's part of the stretch row ``comp_sfdr_gain``
+
+Bench results
+~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/tha.toml inbuf --schematic --corner NAME`` on commit 762e849, one corner at a time.
+
+.. list-table:: Input buffer bench on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``sfdr_db`` (bound missed at four corners)
+     - 48.3
+     - 46.6
+     - 43.4
+     - 54.2
+     - 45.9
+   * - ``sfdr_off_db``
+     - 53.8
+     - 54.8
+     - 44.6
+     - 51.8
+     - 49.0
+   * - ``comp_gain_db``
+     - -5.4
+     - -8.3
+     - -1.2
+     - 2.4
+     - -3.1
+   * - ``sfdr_on_950_db``
+     - 54.9
+     - 46.6
+     - 46.5
+     - 62.6
+     - 49.3
+   * - ``sfdr_on_1050_db``
+     - 48.3
+     - 52.6
+     - 43.4
+     - 54.2
+     - 45.9
+   * - ``sfdr_off_950_db``
+     - 56.1
+     - 64.3
+     - 47.5
+     - 51.9
+     - 51.6
+   * - ``sfdr_off_1050_db``
+     - 53.8
+     - 54.8
+     - 44.6
+     - 51.8
+     - 49.0
+   * - ``gain``
+     - 0.564
+     - 0.585
+     - 0.566
+     - 0.563
+     - 0.563
+   * - ``gain_off_950``
+     - 0.620
+     - 0.668
+     - 0.628
+     - 0.615
+     - 0.571
+   * - ``gain_off_1050``
+     - 0.609
+     - 0.647
+     - 0.599
+     - 0.611
+     - 0.563
+   * - ``level_v``
+     - 0.874
+     - 0.846
+     - 0.817
+     - 0.925
+     - 0.903
+   * - ``m1_margin_mv``
+     - 227.1
+     - 264.8
+     - 118.4
+     - 312.2
+     - 173.0
+   * - ``tail_margin_mv``
+     - 51.7
+     - 29.9
+     - 14.1
+     - 83.5
+     - 70.2
+
+The extracted buffer was run at tt only (``signoff sim signoff/tha.toml inbuf --corner tt`` on commit 762e849 with the layout of commit 5302e24), because a corner takes about 25 minutes. The SFDR figures move by up to 1.2 dB, the gain by 0.005 and the margins by less than 1 mV.
+
+.. list-table:: Input buffer bench at tt, schematic and extracted
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - ``sfdr_db``
+     - 48.3
+     - 47.7
+   * - ``sfdr_off_db``
+     - 53.8
+     - 54.2
+   * - ``comp_gain_db``
+     - -5.4
+     - -6.5
+   * - ``sfdr_on_950_db``
+     - 54.9
+     - 53.7
+   * - ``sfdr_on_1050_db``
+     - 48.3
+     - 47.7
+   * - ``sfdr_off_950_db``
+     - 56.1
+     - 55.7
+   * - ``sfdr_off_1050_db``
+     - 53.8
+     - 54.2
+   * - ``gain``
+     - 0.564
+     - 0.568
+   * - ``level_v``
+     - 0.874
+     - 0.874
+   * - ``m1_margin_mv``
+     - 227.1
+     - 227.7
+   * - ``tail_margin_mv``
+     - 51.7
+     - 51.6
+
+With the branches off the gain at tt is 0.620 at 0.95 V and 0.609 at 1.05 V (``gain_off_950``, ``gain_off_1050``), against R2/R1 times the input side over A_V of the sizing report, 1 x 0.501 / 0.804 = 0.624. With the branches on it is 0.583 and 0.564, 7 to 10% below that value, so the gain does change with ``COMPEN``. The level sits 13 to 28 mV above the sizing step's prediction at each corner. Both margins hold at every corner, and the tails keep least room at ss hot (14 mV, against the sizing step's 23 mV at the input trough).
+
+The branches raise the SFDR at 96.875 MHz only at ff cold. At tt and at the cold corners the largest spur is the third harmonic, and with the branches on at ss cold it is 18 dB above the uncompensated one at 0.95 V. At the hot corners the seventh harmonic, and with the branches on the fifth, reaches or exceeds the third in both states of ``COMPEN``. This points at a hard nonlinearity such as the idle pair, whose gates follow the input while its source floats. ``inbuf_sfdr`` is missed at four corners and stands in signoff/pending.
+
 Sampler
 -------
 
