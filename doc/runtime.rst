@@ -100,6 +100,12 @@ Guard-ring check
 
 The guard-ring check, ``make check-guard`` on the built sampler, takes 0.8 s pinned to two cores (``taskset -c 0,1``), and tests/guard.test adds 3.8 s to ``make test``.
 
+Input buffer bench
+------------------
+
+The ``inbuf`` bench runs four transients of 168 clock periods at each corner (40 to settle, 128 recorded), one after another in one ngspice run with one thread. On the extracted cell a corner took 2 min (``signoff sim`` of the bench at tt on commit 3f5aff9, extraction included, unpinned). An earlier form of the bench settled 1000 periods, because the idle pair's common source floated before the pull-ups were added, and took 25 min a corner on the extracted cell.
+
+
 Compensation study
 ------------------
 
