@@ -1,7 +1,7 @@
 tha_inbuf testbench: distortion, gain, level and headroom with and without the compensation branches
 
 * size-derived values, kept equal to sizes/tha.tcl by tests/benches.test
-.param ibias=20u amp=0.1 hold=110u
+.param ibias=20u amp=0.1 hold=120u
 .param pairw=5 pairl=0.35 tailw=4 taill=1
 
 .param fin=96.875e6 tclk=5n gap=100p edge=50p
