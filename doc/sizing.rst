@@ -137,13 +137,13 @@ The step searches, for a fixed buffer level, every count of hold and load capaci
 
 with G_1 = 1/R1, because a tail sink's and R1's noise current splits between M1 and R1 while M1's own is degenerated. It is sampled on H through the follower's bandwidth, 2 S A^2 (pi/2) f_H. The follower and its sink add 2kT/C_H (gamma_F A + gamma_S gm_S A/gm_F), the output follower and its sink the same on their load, and the total passes the output follower's gain.
 
-*Compensation branches.* alpha = A_V g_m with 2 alpha = 1/R1 (Equation (2) of section 3.1 of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology"). Each branch is an ``nfet_01v8_lvt`` pair (L = 0.5 um, 4 um devices, gm/ID 18 at tt) whose differential current g vd is drawn from both outputs, so one branch gives alpha = A_V g/2 and the condition is g A_V = 1/R1 (``::bolsiz::size::alpha``). A_V = C_C/(C_C + C_G) is the division of the coupling capacitor C_C (``sense_units`` of the MIM unit) by the branch device's gate capacitance (width times cgg from the table, plus ``wiring_ff``), and the branch is sized for g, then A_V found again, six times (``::bolsiz::size::branch_for``). The input side of the branch is divided further by a shunt of whole units (``::bolsiz::size::branch_shunt``) so that beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of M1's Vgs drift at tt (``::bolsiz::size::drift_slope``). The buffer's linear gain is then (R2/R1) beta/A_V with the branches on or off.
+*Compensation branches.* alpha = A_V g_m with 2 alpha = 1/R1 (Equation (2) of section 3.1 of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology"). Each branch is an ``nfet_01v8_lvt`` pair (L = 0.5 um, 4 um devices, gm/ID 18 at tt) whose differential current g vd is drawn from both outputs, so one branch gives alpha = A_V g/2 and the condition is g A_V = 1/R1 (``::bolsiz::size::alpha``). A_V = C_C/(C_C + C_G) is the division of the coupling capacitor C_C (``sense_units`` of the MIM unit) by the branch device's gate capacitance (width times cgg - cgs from the table, plus ``wiring_ff``), and the branch is sized for g, then A_V found again, six times (``::bolsiz::size::branch_for``). Only cgg - cgs loads the coupling, because the pair's common source follows its two gates. The branches are built at ``alpha_share`` of that g (0.5, near the optimum of the compensation study over corners, doc/tha.rst), with an even finger count. The input side of the branch is divided further by a shunt of whole units (``::bolsiz::size::branch_shunt``) so that beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of M1's Vgs drift at tt (``::bolsiz::size::drift_slope``). The buffer's linear gain is then (R2/R1) beta/A_V with the branches on or off.
 
 The drift dVgs(i) is the Vgs difference of the pair at I_0 + i and I_0 - i with each source moved by R1 i, so the body effect of the moving source is part of it (``::bolsiz::size::drift``). Its odd cubic at half and full current swing gives k1 and k3, and the buffer's third harmonic is HD3 = |k3|/B^2 |alpha/(1 + alpha k1) - 1/B| A^2/4 with B = 2 R1 + k1, which is zero when 2 alpha = 1/R1. The branch pair adds its own third order, (g d/2)(x^2/12) over the signal current, with d its drive (the cubic of the drift plus what the shunt leaves of the linear part) and x = d (gm/ID)/2. The uncompensated, compensated and quartered figures are printed at every corner. The quartered branch runs at four times the density with a quarter of the gate on its coupling.
 
 The coupling nodes take their DC level from the input through xhigh-poly resistors, whose noise lies below the track band. Each gate carries kT/(C_C + C_G), or kT over the coupling, gate and shunt on the input side, so 2 (g R2)^2 kT (1/C_source + 1/C_input) is added to the differential buffer noise before the track gain (``::bolsiz::size::sense_noise``).
 
-*Offset* (3 sigma, input-referred, tt). The terms are the pair, the tail currents through R1, the branch pairs (each pair's offset reaches the output as g dV, which is dV/A_V at the input), the resistors, the follower and its sinks over the buffer gain, and the output follower and its sinks over the buffer and track gains, each from the Pelgrom coefficient of its length. When the sum exceeds the target, the branch pair or the output follower, whichever has the larger term, is widened by half, up to three times its width. The input pair is not widened, because a wider pair lowers M1's margin and raises the level that S_G must pass.
+*Offset* (3 sigma, input-referred, tt). The terms are the pair, the tail currents through R1, the branch pairs (each pair's offset reaches the output as g dV, which is dV/A_V at the input), the resistors, the follower and its sinks over the buffer gain, and the output follower and its sinks over the buffer and track gains, each from the Pelgrom coefficient of its length. When the sum exceeds the target, the output follower is widened by half, up to three times its width. The branch pair is not widened, because its drains load the buffer outputs with junction capacitance that sets the buffer's distortion (design review Z-12). The input pair is not widened, because a wider pair lowers M1's margin and raises the level that S_G must pass.
 
 *Track switch.* S_G is the narrowest (5 um devices) whose third harmonic omega C_G b/4 stays below -64 dB at every corner, where b = (R(V_L + a) + R(V_L - a))/2 - R(V_L) from the switch table at a 1.8 V gate, and C_G is the follower's gate capacitance less its bootstrapped part, the replica's, half of the switch channel and ``gate_wiring_ff``.
 
@@ -156,7 +156,7 @@ The coupling nodes take their DC level from the input through xhigh-poly resisto
 Budget of the committed sizes
 -----------------------------
 
-From ``bolsiz size specs/tha.tcl`` on commit 0a5a16a (build/sizes/tha.report), the first with the input buffer's compensation branches in their built form. The supply current is the same at every corner, because the mirrors are taken as ideal.
+From ``bolsiz size specs/tha.tcl`` on commit 3f5aff9 (build/sizes/tha.report), with the input buffer's compensation branches in their built form. The supply current is the same at every corner, because the mirrors are taken as ideal.
 
 .. list-table:: Budget rows
    :header-rows: 1
@@ -167,30 +167,30 @@ From ``bolsiz size specs/tha.tcl`` on commit 0a5a16a (build/sizes/tha.report), t
      - Limit
      - Margin
    * - ``hold_noise``
-     - 304 uV
+     - 297 uV
      - ff_hot
      - at most 250 uV
-     - missed by 54 uV (listed)
+     - missed by 47 uV (listed)
    * - ``supply_current``
-     - 3.59 mA
+     - 3.60 mA
      - every corner
      - at most 4 mA
-     - 0.41 mA
+     - 0.40 mA
    * - ``offset``
-     - 11.49 mV
+     - 10.62 mV
      - tt
      - at most 10 mV
-     - missed by 1.49 mV (listed)
+     - missed by 0.62 mV (listed)
    * - ``sfdr``
-     - 54.1 dB
+     - 53.3 dB
      - ss_cold
      - at least 48 dB
-     - 6.1 dB
+     - 5.3 dB
    * - ``feedthrough``
-     - -78.1 dB
+     - -78.4 dB
      - ff_hot
      - at most -50 dB
-     - 28.1 dB
+     - 28.4 dB
 
 .. list-table:: Terms of the unmet rows
    :header-rows: 1
@@ -198,11 +198,11 @@ From ``bolsiz size specs/tha.tcl`` on commit 0a5a16a (build/sizes/tha.report), t
    * - Row
      - Terms
    * - hold noise at ff_hot (uV)
-     - buffer 167 (the branches' coupling nodes 56 of it), follower and sink 208, output follower 147
+     - buffer 152 (the branches' coupling nodes 26 of it), follower and sink 208, output follower 147
    * - offset sigma at tt (mV)
-     - pair 1.58, tails 0.68, branches 1.41, resistors 0.50, follower 2.03, its sinks 0.88, output follower 2.06, its sinks 0.57
+     - pair 1.03, tails 0.87, branches 0.99, resistors 0.50, follower 2.03, its sinks 0.88, output follower 2.06, its sinks 0.57
 
-Before the branches took their built form (commit f6fec43), the same step predicted 313 uV, 3.57 mA, 10.96 mV, 54.7 dB and -80.7 dB, with the branches sized as one pair at g = alpha. The built form needs twice that transconductance over a coupling gain near 0.8, and the step then chose less tail current (570 against 800 uA) and a smaller R2.
+Before the branches took their built form (commit f6fec43), the same step predicted 313 uV, 3.57 mA, 10.96 mV, 54.7 dB and -80.7 dB, with the branches sized as one pair at g = alpha. The built form needs g = 2 alpha/A_V, and it is built at half that (``alpha_share``), so the branches draw 0.34 mA against 0.32 mA before. R1 and R2 became eight strips, the tail margin rule 40 mV, and the level 0.87 V.
 
 The hold noise is missed with every count of hold and load capacitor units and any tail current within the 3.6 mA supply target. Three attempts (before the branches' built form) were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
 

@@ -896,9 +896,9 @@ The design then changed on these findings (commit 3f5aff9). The pull-ups MPC1, M
 Input buffer bench
 ~~~~~~~~~~~~~~~~~~
 
-The bench ``inbuf`` (benches/inbuf.sp, post-processed by benches/inbuf_post.py) drives ``tha_inbuf`` from ideal sources, 20 uA into ``IBIAS`` and a sine of 0.1 V amplitude on each input, in antiphase, at 96.875 MHz (31/64 of 200 MHz). Each output is loaded as the sampler loads it. A capacitor of 150 fF stands for C_G of the sizing report (126 fF at tt, which holds half the S_G channel), the other half of the channel (17 fF at 0.86 V) and the wire. A current source draws the hold sink's I_H from each output while the sampler's PHIH would be high (2.6 to 5.05 ns of each 5 ns period, with 50 ps edges). I_H is ``hold_units`` of 10 uA (110 uA), and tests/benches.test keeps it, the bias current, the amplitude and the probe sizes equal to sizes/tha.tcl.
+The bench ``inbuf`` (benches/inbuf.sp, post-processed by benches/inbuf_post.py) drives ``tha_inbuf`` from ideal sources, 20 uA into ``IBIAS`` and a sine of 0.1 V amplitude on each input, in antiphase, at 96.875 MHz (31/64 of 200 MHz). Each output is loaded as the sampler loads it. A capacitor of 150 fF stands for C_G of the sizing report (about 130 fF at tt, which holds half the S_G channel), the other half of the channel and the wire. A current source draws the hold sink's I_H from each output while the sampler's PHIH would be high (2.6 to 5.05 ns of each 5 ns period, with 50 ps edges). I_H is ``hold_units`` of 10 uA (120 uA), and tests/benches.test keeps it, the bias current, the amplitude and the probe sizes equal to sizes/tha.tcl.
 
-Four transients are run at each corner, with the input common mode at 0.95 V and 1.05 V and ``COMPEN`` at 1.2 V (branches on) and 0 V (branches off). Each run settles for 1000 clock periods and then records 128. The long settling is needed because the common source of the idle pair floats (D1 and D2 with ``COMPEN`` high, C1 and C2 with it low). At tt, with the branches on and the common mode at 1.05 V, D1 fell by 85 mV over about 4.5 us in a 6 us run of the same deck. ``sfdr_on_1050_db`` was 55.0 dB after 8 settling periods (``signoff sim signoff/tha.toml inbuf --schematic --corner tt`` on commit 466ced9) and is 48.3 dB after 1000. At the cold corners the node barely moves within the run, because it is charged only by leakage, so the bench sees it near its operating point.
+Four transients are run at each corner, with the input common mode at 0.95 V and 1.05 V and ``COMPEN`` at 1.2 V (branches on) and 0 V (branches off). Each run settles for 40 clock periods and then records 128. Before the pull-ups were added, the common source of the idle pair floated and drifted for microseconds (D1 fell by 85 mV over about 4.5 us at tt), and this bench settled 1000 periods (commit 762e849). With the pull-ups the only slow node is the coupling network, whose start-up drift is the input amplitude over omega RB C_C, a fraction of a millivolt, and the window check below bounds its effect.
 
 OUTP - OUTN and INP - INN are sampled at the middle of each falling edge of an ideal PHIT, the sampler bench's track phase, by linear interpolation between time points. The last 64 samples of a run hold 31 input cycles. Their FFT gives the SFDR, the fundamental over the largest other bin up to half the sample rate with DC left out. The post-processing fails a run that does not hold exactly 128 sampling instants, whose input samples are less than 80 dB pure or whose input or output tone is not on bin 31, or whose first 64 samples give an SFDR more than 0.2 dB from the last 64, which shows a run that has not settled. M1 and M2 and the tail sinks are copied by kit devices of the same width and length whose terminals follow the DUT's nodes through voltage sources (``INP``, ``S1``, ``OUTN`` for M1, and ``S1``, ``IBIAS`` for MT1), because an extracted cell renumbers its devices. Their Vdsat is read at every time point of the record.
 
@@ -943,7 +943,7 @@ The time step is at most 200 ps and ``reltol`` is 1e-4. Against a step of 100 ps
      - the tail sinks stay saturated at the input trough (SR-4)
    * - ``inbuf_sfdr``
      - ``sfdr_db``
-     - at least 52.4 dB
+     - at least 53.6 dB
      - the buffer's share of ``spec:sfdr`` (``buffer_sfdr_share_db``), kept equal by tests/size.test
    * - ``inbuf_sfdr_off``, ``inbuf_comp_gain``, ``inbuf_gain``, ``inbuf_level``
      - ``sfdr_off_db``, ``comp_gain_db``, ``gain``, ``level_v``
@@ -953,9 +953,9 @@ The time step is at most 200 ps and ``reltol`` is 1e-4. Against a step of 100 ps
 Bench results
 ~~~~~~~~~~~~~
 
-The figures below come from ``signoff sim signoff/tha.toml inbuf --schematic --corner NAME`` on commit 762e849, one corner at a time.
+The figures below come from the sign-off run of ``make`` on commit acabede (``signoff run signoff/tha.toml``), on the extracted buffer. Every row of the buffer is met at every corner. The lowest SFDR with the branches on is 55.2 dB at ss cold and 0.95 V, against the share of 53.6 dB.
 
-.. list-table:: Input buffer bench on the schematic
+.. list-table:: Input buffer bench after extraction
    :header-rows: 1
 
    * - Figure
@@ -964,130 +964,86 @@ The figures below come from ``signoff sim signoff/tha.toml inbuf --schematic --c
      - ss_hot
      - ff_cold
      - ff_hot
-   * - ``sfdr_db`` (bound missed at four corners)
-     - 48.3
-     - 46.6
-     - 43.4
-     - 54.2
-     - 45.9
-   * - ``sfdr_off_db``
-     - 53.8
-     - 54.8
-     - 44.6
-     - 51.8
-     - 49.0
-   * - ``comp_gain_db``
-     - -5.4
-     - -8.3
-     - -1.2
-     - 2.4
-     - -3.1
-   * - ``sfdr_on_950_db``
-     - 54.9
-     - 46.6
-     - 46.5
-     - 62.6
-     - 49.3
-   * - ``sfdr_on_1050_db``
-     - 48.3
-     - 52.6
-     - 43.4
-     - 54.2
-     - 45.9
-   * - ``sfdr_off_950_db``
-     - 56.1
-     - 64.3
-     - 47.5
-     - 51.9
-     - 51.6
-   * - ``sfdr_off_1050_db``
-     - 53.8
-     - 54.8
-     - 44.6
-     - 51.8
-     - 49.0
-   * - ``gain``
-     - 0.564
-     - 0.585
-     - 0.566
-     - 0.563
-     - 0.563
-   * - ``gain_off_950``
-     - 0.620
-     - 0.668
-     - 0.628
-     - 0.615
-     - 0.571
-   * - ``gain_off_1050``
-     - 0.609
-     - 0.647
-     - 0.599
-     - 0.611
-     - 0.563
-   * - ``level_v``
-     - 0.874
-     - 0.846
-     - 0.817
-     - 0.925
-     - 0.903
-   * - ``m1_margin_mv``
-     - 227.1
-     - 264.8
-     - 118.4
-     - 312.2
-     - 173.0
-   * - ``tail_margin_mv``
-     - 51.7
-     - 29.9
-     - 14.1
-     - 83.5
-     - 70.2
-
-The extracted buffer was run at tt only (``signoff sim signoff/tha.toml inbuf --corner tt`` on commit 762e849 with the layout of commit 5302e24), because a corner takes about 25 minutes. The SFDR figures move by up to 1.2 dB, the gain by 0.005 and the margins by less than 1 mV.
-
-.. list-table:: Input buffer bench at tt, schematic and extracted
-   :header-rows: 1
-
-   * - Figure
-     - Schematic
-     - Extracted
    * - ``sfdr_db``
-     - 48.3
-     - 47.7
-   * - ``sfdr_off_db``
-     - 53.8
-     - 54.2
-   * - ``comp_gain_db``
-     - -5.4
-     - -6.5
-   * - ``sfdr_on_950_db``
-     - 54.9
-     - 53.7
-   * - ``sfdr_on_1050_db``
-     - 48.3
-     - 47.7
-   * - ``sfdr_off_950_db``
-     - 56.1
+     - 58.5
+     - 55.2
+     - 55.5
+     - 59.2
      - 55.7
+   * - ``sfdr_off_db``
+     - 57.8
+     - 62.0
+     - 54.9
+     - 56.4
+     - 54.5
+   * - ``comp_gain_db``
+     - 0.7
+     - -6.9
+     - 0.6
+     - 2.8
+     - 1.1
+   * - ``sfdr_on_950_db``
+     - 66.6
+     - 55.2
+     - 58.2
+     - 63.6
+     - 59.4
+   * - ``sfdr_on_1050_db``
+     - 58.5
+     - 63.7
+     - 55.5
+     - 59.2
+     - 55.7
+   * - ``sfdr_off_950_db``
+     - 66.0
+     - 62.0
+     - 66.1
+     - 57.9
+     - 57.3
    * - ``sfdr_off_1050_db``
-     - 53.8
-     - 54.2
+     - 57.8
+     - 62.8
+     - 54.9
+     - 56.4
+     - 54.5
    * - ``gain``
-     - 0.564
-     - 0.568
+     - 0.723
+     - 0.773
+     - 0.724
+     - 0.718
+     - 0.689
+   * - ``gain_off_950``
+     - 0.715
+     - 0.759
+     - 0.727
+     - 0.705
+     - 0.670
+   * - ``gain_off_1050``
+     - 0.705
+     - 0.739
+     - 0.702
+     - 0.701
+     - 0.663
    * - ``level_v``
-     - 0.874
-     - 0.874
+     - 0.886
+     - 0.860
+     - 0.822
+     - 0.939
+     - 0.911
    * - ``m1_margin_mv``
-     - 227.1
-     - 227.7
+     - 213.7
+     - 254.5
+     - 98.3
+     - 302.4
+     - 156.9
    * - ``tail_margin_mv``
-     - 51.7
-     - 51.6
+     - 76.3
+     - 50.8
+     - 44.1
+     - 103.8
+     - 99.8
 
-With the branches off the gain at tt is 0.620 at 0.95 V and 0.609 at 1.05 V (``gain_off_950``, ``gain_off_1050``), against R2/R1 times the input side over A_V of the sizing report, 1 x 0.501 / 0.804 = 0.624. With the branches on it is 0.583 and 0.564, 7 to 10% below that value, so the gain does change with ``COMPEN``. The level sits 13 to 28 mV above the sizing step's prediction at each corner. Both margins hold at every corner, and the tails keep least room at ss hot (14 mV, against the sizing step's 23 mV at the input trough).
-
-The branches raise the SFDR at 96.875 MHz only at ff cold. At tt and at the cold corners the largest spur is the third harmonic, and with the branches on at ss cold it is 18 dB above the uncompensated one at 0.95 V. At the hot corners the seventh harmonic, and with the branches on the fifth, reaches or exceeds the third in both states of ``COMPEN``. This points at a hard nonlinearity such as the idle pair, whose gates follow the input while its source floats. ``inbuf_sfdr`` is missed at four corners and stands in signoff/pending.
+The branches gain 0.6 to 2.8 dB at four corners and lose 6.9 dB at ss cold, where the tail sinks are 51 mV from saturation at the input trough. Their curvature there partly cancelled M1's drift, and the branches take the drift away (Compensation study). The gain by hand at tt is R2/R1 times beta/A_V, 0.732 from build/sizes/tha.report. The bench reads 0.715 and 0.705 with the branches off and 0.737 and 0.723 with them on, at 0.95 and 1.05 V, within 4% of the hand value, so the gain moves by 2 to 3% with ``COMPEN``.
 
 Sampler
 -------
@@ -1730,9 +1686,9 @@ The two size mutations of the first cut are planted as faults of the sizing step
 Sizes with the input buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When the compensation branches took their built form (commit 0a5a16a), their tail current began to flow in R2, and the sizing step chose a smaller R2 (``res_high_po_2p85``, L = 1.9 um, 360 ohm at tt) at the same level of 0.86 V. The sampler followed: S_G of 8 x 5 um, a hold sink of 11 units and R_G of 20 um. The sampler bench takes L = 1.9 um for its R2. The sampler's rows after extraction are below (``signoff run signoff/tha.toml`` on commit 5302e24). Every row met before is still met, and ``hold_droop_mv`` stays missed and listed. The layout is 10649 um2.
+The input buffer moved the sampler's sizes twice. When the compensation branches took their built form, their tail current began to flow in R2. R2 became eight parallel strips (``res_high_po_2p85``, L = 22.9 um, 344 ohm at tt), and the level rose to 0.87 V, the lowest at which M1 keeps its margin with the wider pair. The sampler followed with S_G of 13 x 5 um, which keeps its third harmonic below -64 dB at that level, a hold sink of 12 units and R_G of 19 um. The sampler bench takes the level and eight strips of L = 22.9 um for its R2. The sampler's rows after extraction are below (``make`` on commit acabede). Every row met before is still met, and ``hold_droop_mv`` stays missed and listed.
 
-.. list-table:: Sampler bench after extraction, sizes of commit 0a5a16a
+.. list-table:: Sampler bench after extraction, sizes of commit 3f5aff9
    :header-rows: 1
 
    * - Figure
@@ -1742,43 +1698,41 @@ When the compensation branches took their built form (commit 0a5a16a), their tai
      - ff_cold
      - ff_hot
    * - ``feedthrough_db``
-     - -77.0
-     - -80.3
-     - -77.5
-     - -76.0
-     - -73.4
+     - -77.2
+     - -80.5
+     - -77.6
+     - -76.3
+     - -73.7
    * - ``buffer_step_mv``
-     - 15.5
-     - 16.2
-     - 15.5
+     - 15.7
+     - 16.3
+     - 16.1
      - 15.3
-     - 14.7
+     - 15.0
    * - ``hold_droop_mv`` (bound missed)
-     - 7.93
-     - 7.47
-     - 6.82
-     - 8.46
-     - 7.81
+     - 6.56
+     - 6.14
+     - 5.96
+     - 6.58
+     - 6.51
    * - ``hold_step_mv``
-     - 0.18
-     - 0.12
-     - 0.32
      - 0.08
-     - 0.33
+     - 0.04
+     - 0.17
+     - 0.03
+     - 0.16
    * - ``track_bw_ghz``
-     - 0.324
-     - 0.341
-     - 0.236
-     - 0.437
-     - 0.301
+     - 0.326
+     - 0.344
+     - 0.238
+     - 0.440
+     - 0.303
    * - ``track_tone_mv``
-     - 154.9
-     - 157.7
-     - 146.6
+     - 154.7
+     - 157.5
+     - 146.4
      - 160.0
-     - 150.7
-
-The faults ``track_sink_halved`` (0.181 GHz at ss hot) and ``follower_narrowed`` (0.134 GHz at ss hot, four corners below the bound) are still caught by ``sampler_track_bandwidth``, and ``ff_cap_removed`` is still missed.
+     - 150.5
 
 Layout
 ------

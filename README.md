@@ -2,7 +2,7 @@
 
 Bolsiz sizes, draws and signs off a low-noise open-loop track-and-hold and its sampling-clock driver on SKY130 at 1.2 V, for the front end of an 8-bit, 200 MS/s converter. From a specification it builds gm/ID tables with ngspice, solves the design equations, writes the sizes into xschem schematics, draws the layouts with Magic Tcl and signs them off after extraction over corners and mismatch. When the specification moves, the flow is run again.
 
-The design is described in doc/tha.rst and the sizing step in doc/sizing.rst. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
+The design is described in doc/tha.rst and the sizing step in doc/sizing.rst. The cells built so far are the input buffer `tha_inbuf` and the sampler `tha_sampler`. The output buffer, the bias block, the clock driver and the top cell `tha` are not built yet. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
 
 ## Tools
 
@@ -20,9 +20,9 @@ The SKY130 process kit (sky130A) must be installed under `PDK_ROOT`. xschem need
 
 ## Use
 
-    make          # tables, sizes, netlists, layouts, then signoff run signoff/tha.toml
+    make          # tables, sizes, netlists, layouts, the guard-ring check, then signoff run signoff/tha.toml
     make test     # the tables, then the tests of the tool, ending with 'N passed, N failed'
-    make study    # the design studies of benches/study at the five corners
+    make study    # the design studies of benches/study, the input buffer's compensation study among them
     make check-guard   # the guard rings of the cells in layout/guard.txt (doc/tha.rst)
 
 The specification is specs/tha.tcl, which reads its limits from signoff/tha.limits.toml. `bin/bolsiz tables` writes the device tables under build/tables, and `bin/bolsiz size specs/tha.tcl` solves the design equations and writes build/sizes/tha.tcl with its report build/sizes/tha.report (doc/sizing.rst). The netlists and layouts read those sizes (`make SIZES=other.tcl` takes another file). sizes/tha.tcl is the committed copy, held equal to the written one by `signoff`.
