@@ -43,7 +43,7 @@ First review
      - With 0.35 V across R2 the compensation branches have nothing to cancel.
      - serious
      - The sizing step chooses the drop from the binding rows and prints both third-harmonic figures.
-     - The sizing step puts the level at 0.86 V from M1's margin and prints the buffer's third harmonic off, on and quartered at every corner (build/sizes/tha.report). The ``inbuf`` bench measures ``sfdr_db``, ``sfdr_off_db`` and ``comp_gain_db`` after extraction, the fault ``comp_quartered`` is run against ``inbuf_sfdr``, and the compensation study sweeps alpha (doc/tha.rst). ``spec:sfdr`` on the tha is not built yet.
+     - The sizing step prints the buffer's third harmonic off, on and quartered at every corner (build/sizes/tha.report). The ``inbuf`` bench measures ``sfdr_db``, ``sfdr_off_db`` and ``comp_gain_db`` after extraction: the branches gain -6.9 to 2.8 dB over the corners, with an uncompensated SFDR of 54.5 to 62.0 dB (sign-off run of commit acabede). The fault ``comp_quartered`` is run against ``inbuf_sfdr`` and is missed, and the compensation study sweeps alpha (doc/tha.rst). ``spec:sfdr`` on the tha is not built yet.
    * - DR-6
      - Regenerative stages have no valid static noise point.
      - serious
@@ -300,6 +300,11 @@ Found while building the sizing step (doc/sizing.rst).
      - serious
      - None that fits. A DC-coupled sense needs a level shifter of about 0.6 V, whose noise enters at full weight unless it carries about as much current as the pair (0.4 mA or more against the 4 mA row). The term is in the sizing step's noise, and the row stays listed.
      - ``::bolsiz::size::sense_noise`` and tests/size.test (size-12.6). The ``noise`` bench (issue 9) will measure it.
+   * - Z-14
+     - The fault ``comp_quartered`` raises the buffer's SFDR at every corner (57.2 to 61.4 dB against 55.2 to 59.2 dB built, sign-off run of commit acabede). A branch pair of a quarter of the width at the same current loads the outputs with less junction capacitance, so gm/ID 18 is not the best choice for the branch devices.
+     - minor
+     - None in this issue. A narrower branch pair at lower gm/ID is the next step, weighed against its offset term, which grows as the area falls. The fault stands listed as missed.
+     - The fault ``comp_quartered`` and its pending row.
 
 Input buffer review
 -------------------

@@ -1438,9 +1438,11 @@ Faults
      - 66.0
      - 39.0
 
-*Compensation device quartered* (``comp_quartered``). At a drop of 0.35 V the uncompensated third harmonic of the input buffer is near -56 to -64 dB (DR-5), so a quartered branch leaves the SFDR above 48 dB, and the fault is predicted to be missed. It needs the input buffer and is not built yet. The design is not changed to make it visible.
+*Compensation device quartered* (``comp_quartered``). The patch writes the sensing pairs (and the dummy pairs, which share their size) at a quarter of their fingers with the same tail current, and the fault is run against ``inbuf_sfdr``. It is missed. In the sign-off run of commit acabede the buffer's SFDR with the branches on rises to 61.4, 57.3, 59.0, 59.4 and 57.2 dB (tt, ss cold, ss hot, ff cold, ff hot), against 58.5, 55.2, 55.5, 59.2 and 55.7 dB built. The uncompensated buffer is already at 54.5 to 62.0 dB, far from the -38 to -45 dB where a quartered branch would show (DR-5), and the narrower pair loads the outputs with less junction capacitance (design review Z-14). The design is not changed to make it visible.
 
-For the same reason the stretch row ``comp_sfdr_gain`` (about 10 dB) is predicted to be missed. With the buffer's own third harmonic near -56 to -64 dB and the extracted sampler at 57.5 to 65.9 dB, turning the branches on can gain a few dB at most.
+*Guard ring deleted* (``guard_ring_deleted``). The patch deletes the one line of layout/tha_inbuf.tcl that draws the buffer's ring, and ``make check-guard`` then fails with ``FAIL tha_inbuf: no ring around the devices``. It is caught in the same run.
+
+The stretch row ``comp_sfdr_gain`` (about 10 dB) is out of reach in this design. The buffer alone gains -6.9 to 2.8 dB with its branches on (``inbuf_comp_gain``), and a hand estimate of the quadrature term at the sources limits what any branch can gain to 9 to 14 dB (design review R7-5).
 
 Size mutations
 ~~~~~~~~~~~~~~
