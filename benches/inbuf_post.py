@@ -5,6 +5,8 @@ import sys
 
 import numpy
 
+import wrdata
+
 
 # the inputs are ideal sources, so a spur on their samples comes from the
 # record itself (uneven instants, or a tone off its bin), not from the buffer
@@ -22,33 +24,13 @@ def fail(message):
 
 
 def read_record(path):
-    if not os.path.isfile(path):
-        fail(f"no data file {path}")
-    with open(path) as handle:
-        lines = handle.read().split("\n")
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        fail(f"{path} has no column {' '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            fail(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            fail(f"{path} line {number} is not numeric")
-    if len(rows) < 2:
-        fail(f"{path} holds {len(rows)} rows")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        fail(f"{path} holds a value that is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+    try:
+        columns = wrdata.read_columns(path, COLUMNS, 2)
+    except wrdata.RecordError as error:
+        fail(str(error))
+    if numpy.any(numpy.diff(columns["time"]) <= 0):
         fail(f"{path} has a time that does not rise")
-    return {name: table[:, header.index(name)] for name in COLUMNS}
+    return columns
 
 
 # falling crossings of the track phase through half its swing

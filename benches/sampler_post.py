@@ -6,6 +6,8 @@ import sys
 
 import numpy
 
+import wrdata
+
 
 # a fitted input tone below 1 uV is taken as none, because the fit of a flat
 # record returns rounding noise rather than zero
@@ -18,31 +20,10 @@ def fail(message):
 
 
 def read_columns(path, names):
-    if not os.path.isfile(path):
-        fail(f"no data file {path}")
-    with open(path) as handle:
-        lines = handle.read().split("\n")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        fail(f"{path} has no column {' '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            fail(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            fail(f"{path} line {number} is not numeric")
-    if len(rows) < 16:
-        fail(f"{path} holds {len(rows)} rows")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        fail(f"{path} holds a value that is not finite")
-    return {name: table[:, header.index(name)] for name in names}
+    try:
+        return wrdata.read_columns(path, names, 16)
+    except wrdata.RecordError as error:
+        fail(str(error))
 
 
 # last falling crossing of the track phase through half its high level
