@@ -1,7 +1,25 @@
 Run times
 =========
 
-CI must finish within 60 minutes on a machine that may have two cores. The times below were measured on commit 64e8aaa in a fresh clone with an empty HOME, with every command pinned to two cores (``taskset -c 0,1``) on an 8-core machine with nothing else running. Each ngspice run uses one thread.
+CI must finish within 60 minutes on a machine that may have two cores. With the input buffer, .ci/run took 1299 s (21 min 39 s) on commit fd5cc7b, in a fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``) on a machine shared with other work. Each ngspice run uses one thread.
+
+.. list-table:: Sign-off checks on commit fd5cc7b, two cores
+   :header-rows: 1
+
+   * - Check
+     - Time (s)
+     - Holds
+   * - ``drc``, ``lvs``, ``pex``
+     - 12, 3, 2
+     - both cells
+   * - ``spec``
+     - 487
+     - the sampler and input buffer benches at five corners
+   * - ``faults``
+     - 678
+     - five faults, of which ``comp_quartered`` rebuilds the sizes and the layouts and runs the buffer bench again
+
+The times below were measured earlier, on commit 64e8aaa in a fresh clone with an empty HOME, with every command pinned to two cores (``taskset -c 0,1``) on an 8-core machine with nothing else running. Each ngspice run uses one thread.
 
 .. list-table:: CI stages on two cores
    :header-rows: 1
