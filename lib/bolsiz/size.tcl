@@ -743,7 +743,6 @@ proc ::bolsiz::size::branch_shunt {context branches pair_width current resistors
 # branches at a given alpha (zero for off)
 proc ::bolsiz::size::buffer_harmonic {context corner width current resistors alpha {branch {}}} {
     set degeneration [dict get $resistors corners $corner degeneration]
-    set input [target $context common_mode]
     set amplitude [expr {2*[target $context input_amplitude]}]
     set peak [expr {[target $context output_amplitude]/[dict get $resistors corners $corner load]}]
     foreach share {0.5 1.0} {
