@@ -153,7 +153,7 @@ Sampler
    * - S-4
      - Because G rests on the sink's floor in hold, it carries only 9 to 14% of the input, and the follower's coupling reaches H about 18 dB lower than the plan assumed. Without C_FF the feedthrough is -52.2 dB at worst, which meets -50 dB, so the fault ``ff_cap_removed`` is not caught (fault run of the sign-off of commit 64e8aaa).
      - minor
-     - None. The replica still gains 22 dB of margin, and the design is not weakened to make the fault visible. The fault stays planted and listed as a miss. With the sizes of the sizing step G carries 3 to 5% of the input, and without C_FF the feedthrough is -60.8 dB at worst (sign-off run of .ci/run on commit f6fec43).
+     - None. The replica still gains 22 dB of margin, and the design is not weakened to make the fault visible. The fault stays planted and listed as a miss. With the sizes of the sizing step G carries 3 to 5% of the input, and without C_FF the feedthrough is -60.8 dB at worst (sign-off run of .ci/run on commit f6fec43), and -58.3 dB with the sizes of commit 3f5aff9 (sign-off run of commit 4e30c97).
      - The fault ``ff_cap_removed`` against ``sampler_feedthrough``, listed in signoff/pending.
    * - S-5
      - xschem takes the port order of a netlist from the cell's symbol when one exists, so a symbol drawn with another pin order reorders the ports and silently miswires the bench.

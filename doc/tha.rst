@@ -1736,6 +1736,8 @@ The input buffer moved the sampler's sizes twice. When the compensation branches
      - 160.0
      - 150.5
 
+In the sign-off run of commit 4e30c97 the faults ``track_sink_halved`` and ``follower_narrowed`` are still caught by ``sampler_track_bandwidth``, and ``ff_cap_removed`` is still missed, with the feedthrough at -62.7, -66.3, -62.3, -62.1 and -58.3 dB (tt, ss cold, ss hot, ff cold, ff hot) against -50 dB.
+
 Layout
 ------
 

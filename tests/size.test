@@ -443,6 +443,23 @@ test size-12.11 {the loads carry the branch current, so the level is met with it
     list [expr {$extra > 0}] [near $level 0.86 0.02]
 } -result {1 near}
 
+test size-12.14 {the most tail units: their load is in the table and one more unit is not} -body {
+    set single $full
+    dict set single design load_resistor strips 1
+    ::bolsiz::size::clear
+    set units [::bolsiz::size::most_units $single 0.87 400]
+    set unit [::bolsiz::size::target $single unit]
+    ::bolsiz::size::loads $single 0.87 [expr {$units*$unit}]
+    set result [list [expr {$units < 400}] [catch {::bolsiz::size::loads $single 0.87 [expr {($units + 1)*$unit}]} message options] \
+        [dict get $options -errorcode]]
+    ::bolsiz::size::clear
+    set result
+} -result {1 1 {BOLSIZ PASSIVES}}
+
+test size-12.15 {a bound inside the table is kept} -body {
+    ::bolsiz::size::most_units $full 0.87 40
+} -result 40
+
 test size-12.12 {the committed pair is a multiple of four fingers for the centroid} -body {
     expr {[dict get $committed inbuf pair m] % 4}
 } -result 0

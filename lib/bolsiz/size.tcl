@@ -516,14 +516,21 @@ proc ::bolsiz::size::loads {context level current} {
     # the branch tails add their current to each load, and their size
     # follows R1, so the two are solved together
     set extra 0
+    set settled 0
     for {set pass 0} {$pass < 8} {incr pass} {
         set ohms [expr {([target $context vdda] - $level)/($current + $extra)}]
         set length [round_to [::bolsiz::passives::length [dict get $context passives] tt $model [expr {$strips*$ohms}]] [dict get $resistor grid]]
         set source [round_to [expr {$length/[target $context gain]}] [dict get $resistor grid]]
         set branches [branch_for $context [expr {[resistance $context tt $model $source]/$strips}]]
         set next [expr {2*[dict get $branches current]}]
-        if {$next == $extra} break
+        if {$next == $extra} {
+            set settled 1
+            break
+        }
         set extra $next
+    }
+    if {!$settled} {
+        fail "the load and the branch current do not settle at a level of $level V and a tail of [expr {$current*1e6}] uA"
     }
     set corners {}
     foreach corner [corner_names $context] {
@@ -835,8 +842,15 @@ proc ::bolsiz::size::most_units {context level bound} {
         return $memo($key)
     }
     set units $bound
-    while {$units > 10 && [catch {loads $context $level [expr {$units*[target $context unit]}]}]} {
-        incr units -1
+    # only a load below the resistor table's range ends a count; any other
+    # error is passed on
+    while {$units > 10} {
+        try {
+            loads $context $level [expr {$units*[target $context unit]}]
+            break
+        } trap {BOLSIZ PASSIVES} {} {
+            incr units -1
+        }
     }
     set memo($key) $units
     return $units
