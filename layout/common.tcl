@@ -379,3 +379,105 @@ proc ::bolsiz::layout::extent {islands} {
     set last [lindex $islands end]
     return [list [dict get $first x] [expr {[dict get $last x] + [dict get $last width]}]]
 }
+
+# placed blocks
+
+# vias from metal low up to metal high, stacked on x y
+proc ::bolsiz::layout::climb {low high x y} {
+    for {set level $low} {$level < $high} {incr level} {
+        via $level $x $y
+    }
+}
+
+proc ::bolsiz::layout::level {layer} {
+    if {![regexp {^(?:metal|m)([1-5])$} $layer -> level]} {
+        fail "no metal level for layer $layer"
+    }
+    return $level
+}
+
+# port labels of a cell read from GDS: name -> {level x1 y1 x2 y2}
+proc ::bolsiz::layout::ports {cell} {
+    variable top
+    load $cell
+    select top cell
+    set area [box values]
+    select clear
+    box values {*}$area
+    select area labels
+    set found [lindex [what -list] 1]
+    select clear
+    set ports {}
+    foreach item $found {
+        lassign $item name layer owner
+        if {$owner ne "" || [dict exists $ports $name]} continue
+        findlabel $name
+        dict set ports $name [list [level $layer] {*}[box values]]
+    }
+    load $top
+    return $ports
+}
+
+# paint of one layer in a cell, saved as a selection and read back; Magic
+# writes half units when it can, so the scale line of the file is honoured
+proc ::bolsiz::layout::shapes {cell layer file} {
+    variable top
+    load $cell
+    select top cell
+    set area [box values]
+    select clear
+    box values {*}$area
+    select area $layer
+    select save $file
+    select clear
+    load $top
+    set channel [open $file.mag r]
+    set text [read $channel]
+    close $channel
+    file delete $file.mag
+    set scale 2
+    set section {}
+    set rects {}
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        } elseif {$section ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend rects [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $rects
+}
+
+# instance of a cell whose box's lower left lands on x y, mirrored left to
+# right when flip is h; returns what is needed to map the cell's points
+proc ::bolsiz::layout::instance {name cell x y flip} {
+    lassign [measure $cell {}] box
+    box values $x $y $x $y
+    if {$flip eq "h"} {
+        getcell $cell h
+    } else {
+        getcell $cell
+    }
+    identify $name
+    select clear
+    return [dict create cell $cell box $box x $x y $y flip $flip]
+}
+
+proc ::bolsiz::layout::map {instance px py} {
+    lassign [dict get $instance box] bx1 by1 bx2 by2
+    set y [expr {$py - $by1 + [dict get $instance y]}]
+    if {[dict get $instance flip] eq "h"} {
+        return [list [expr {$bx2 - $px + [dict get $instance x]}] $y]
+    }
+    return [list [expr {$px - $bx1 + [dict get $instance x]}] $y]
+}
+
+# outline of a placed instance in the parent's coordinates
+proc ::bolsiz::layout::outline {instance} {
+    lassign [dict get $instance box] bx1 by1 bx2 by2
+    set x [dict get $instance x]
+    set y [dict get $instance y]
+    return [list $x $y [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
+}
