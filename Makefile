@@ -4,6 +4,7 @@ JOBS ?= 2
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
 CELLS = tha_sampler tha_inbuf
+NETLISTS = $(CELLS) tha_outbuf tha_bias tha
 GUARDED = $(shell awk '!/^[[:space:]]*\#/ && NF {print $$1}' layout/guard.txt)
 TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 
@@ -17,7 +18,7 @@ tables: build/tables/done
 
 sizes: build/sizes/tha.tcl
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(NETLISTS:%=build/netlist/%.spice)
 
 layout: $(CELLS:%=build/layout/%.gds)
 
@@ -33,6 +34,8 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SIZES) lib/bolsiz
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* not written"; rm -f $@; exit 1; }
+
+build/netlist/tha.spice: $(filter-out xschem/tha.sch,$(wildcard xschem/tha_*.sch))
 
 # Magic exits 0 when it cannot parse a generator, so the old layout is removed
 # first and the generator's closing line is required

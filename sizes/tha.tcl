@@ -43,6 +43,13 @@ outbuf {
     sink      {model nfet_01v8 w 1.5 l 1}
     sink_units 39
     load_cap  {model cap_mim_m3_1 w 11 l 11 m 4}
+    bias_units 2
+    trim_units 9
+}
+bias {
+    sink   {model nfet_01v8 w 4 l 1}
+    sink_units 2
+    source {model pfet_01v8_lvt w 4 l 1 m 7}
 }
 predicted {
     level {tt 0.87 ss_cold 0.836 ss_hot 0.804 ff_cold 0.925 ff_hot 0.901}
@@ -57,7 +64,7 @@ predicted {
     buffer_sfdr_db {tt 74.3 ss_cold 71.4 ss_hot 74.5 ff_cold 68.4 ff_hot 67.3}
     buffer_sfdr_share_db 53.6
     noise_uv 297
-    supply_ma 3.6
+    supply_ma 3.68
     offset_mv 10.6
     sfdr_db 53.3
     feedthrough_db -78.4

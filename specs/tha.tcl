@@ -28,7 +28,7 @@ design {
     noise_share 0.84
     offset_share 0.84
     sfdr_margin_db 6
-    supply_share 0.9
+    supply_share 0.92
     track_memory 0.05
     bandwidth_margin 0.1
     slew_share 0.25
@@ -53,6 +53,8 @@ design {
     capacitor {model cap_mim_m3_1 side 11}
     hold_cap_units {2 4}
     load_cap_units {0 1 2 3 4}
+    bias {model pfet_01v8_lvt l 1 finger 4 gmid 10 outputs 3 margin 0.05}
+    trim_range 2
     gate_wiring_ff 40
     hold_wiring_ff 240
     resistor_offset_mv 0.5

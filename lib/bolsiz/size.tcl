@@ -504,6 +504,49 @@ proc ::bolsiz::size::output_sized {context count holds} {
         width $width model $model length $length corners $corners settle $settle unit $unit room $room]
 }
 
+# bias block: an n-channel diode and mirror turn IBIAS round into a
+# p-channel diode whose copies feed each block's own diode; the copies must
+# keep their Vdsat and margin above the highest block diode at every corner
+proc ::bolsiz::size::bias_block {context units} {
+    set design [choice $context bias]
+    set model [dict get $design model]
+    set length [dict get $design l]
+    set finger [dict get $design finger]
+    set current [target $context ibias]
+    set point [device $context tt $model $length 0 gmid [dict get $design gmid]]
+    set fingers [expr {max(1, int(round($current*1e6/[dict get $point idw]/$finger)))}]
+    set width [expr {$fingers*$finger}]
+    set density [expr {$current*1e6/$width}]
+    set corners {}
+    foreach corner [corner_names $context] {
+        set source [device $context $corner $model $length 0 idw $density]
+        set highest 0
+        foreach unit $units {
+            set highest [expr {max($highest, [dict get [unit_point $context $corner $unit] vgs])}]
+        }
+        set room [expr {[target $context vdda] - $highest - [dict get $source vdsat]}]
+        if {$room < [dict get $design margin]} {
+            infeasible supply_current "the bias copies keep [format %.0f [expr {$room*1e3}]] mV over Vdsat at $corner above a block diode of [format %.3f $highest] V, against [format %.0f [expr {[dict get $design margin]*1e3}]] mV"
+        }
+        dict set corners $corner [dict create vsg [dict get $source vgs] vdsat [dict get $source vdsat] diode $highest room $room]
+    }
+    return [dict create model $model length $length finger $finger fingers $fingers width $width corners $corners]
+}
+
+# offset trim of the output buffer: a diode of the block's bias units on
+# OFFP or OFFN whose copy adds to that side's sink; at a pin current of
+# IBIAS the copy moves the output by trim_range times the offset limit
+# referred to the input
+proc ::bolsiz::size::trim_units {context core output} {
+    set state [dict get $core corners tt]
+    set stage [dict get $output corners tt]
+    set through [expr {[target $context gain]*[dict get $state gain]}]
+    set needed [expr {[choice $context trim_range]*[target $context offset_limit]*$through*[dict get $stage gm]}]
+    set units [expr {int(ceil($needed/[target $context unit] - 1e-9))}]
+    return [dict create units $units current [expr {$units*[target $context unit]}] \
+        range_mv [expr {1e3*$units*[target $context unit]/[dict get $stage gm]/$through}]]
+}
+
 # input buffer
 
 # load resistor for a level and current: nominal length on its grid, and the
@@ -917,8 +960,9 @@ proc ::bolsiz::size::buffer_design {context level current core output step} {
 proc ::bolsiz::size::supply {context buffer core output hold_units} {
     set unit [target $context unit]
     set duty [expr {[target $context hold_time]/[target $context period]}]
+    set bias [expr {([choice $context bias outputs] + 1)*[target $context ibias]}]
     return [expr {2*[dict get $buffer current] + 2*[dict get $core current] + 2*$hold_units*$unit*$duty + \
-        2*[dict get $output current] + 2*[dict get $buffer branches units]*$unit}]
+        2*[dict get $output current] + 2*[dict get $buffer branches units]*$unit + $bias}]
 }
 
 # one pass at a fixed level over the hold and load capacitor counts: the
@@ -1485,6 +1529,8 @@ proc ::bolsiz::size::run {context} {
         dict set parts $corner $terms
         dict set noise $corner [expr {[dict get $terms total]*1e6}]
     }
+    set bias [bias_block $context [list [dict get $buffer unit] [dict get $core unit] [dict get $output unit]]]
+    set trim [trim_units $context $core $output]
     set supply [supply $context $buffer $core $output [dict get $rest hold_units]]
     set figures [dict create \
         noise_uv $noise \
@@ -1494,7 +1540,7 @@ proc ::bolsiz::size::run {context} {
         feedthrough_db [dict map {corner entry} $corners {dict get $entry feedthrough}]]
     set rows [budget $figures [dict get $context spec limits]]
     return [dict create best $best rest $rest corners $corners offset $offset noise $parts \
-        supply $supply figures $figures rows $rows]
+        supply $supply figures $figures rows $rows bias $bias trim $trim]
 }
 
 # a budget row that misses its limit is an error naming it, unless the row
@@ -1608,7 +1654,15 @@ proc ::bolsiz::size::sizes_text {context result source} {
         "    follower  [mos [dict get $output model] [dict get $stage finger] [dict get $output length] [dict get $output fingers]]" \
         "    sink      [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
         "    sink_units [dict get $output units]" \
-        "    load_cap  \{model [dict get $capacitor model] w $side l $side m [dict get $output count]\}" "\}"
+        "    load_cap  \{model [dict get $capacitor model] w $side l $side m [dict get $output count]\}" \
+        "    bias_units [expr {int(round([target $context ibias]/[target $context unit]))}]" \
+        "    trim_units [dict get $result trim units]" "\}"
+    set bias [dict get $result bias]
+    set unit [dict get $buffer unit]
+    lappend lines "bias \{" \
+        "    sink   [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
+        "    sink_units [expr {int(round([target $context ibias]/[target $context unit]))}]" \
+        "    source [mos [dict get $bias model] [dict get $bias finger] [dict get $bias length] [dict get $bias fingers]]" "\}"
 
     # predicted figures the benches measure, by corner
     lappend lines "predicted \{"
@@ -1742,6 +1796,13 @@ proc ::bolsiz::size::report_text {context result source} {
         lappend cells "$corner [format %.0f [expr {[dict get $entry tau]*1e12}]]"
     }
     lappend lines "  settling tau (ps)          [join $cells {, }]  (at most [format %.0f [expr {[dict get $output settle]*1e12}]])"
+    set trim [dict get $result trim]
+    lappend lines "  offset trim                [dict get $trim units] units on each side, [format %.0f [expr {[dict get $trim current]*1e6}]] uA at [format %.0f [expr {[target $context ibias]*1e6}]] uA into OFFP or OFFN, [format %.1f [dict get $trim range_mv]] mV at the input at tt"
+
+    set bias [dict get $result bias]
+    lappend lines "" "bias"
+    lappend lines "  copies                     [choice $context bias outputs] of [format %.0f [expr {[target $context ibias]*1e6}]] uA, [dict get $bias width] um [dict get $bias model] at L = [dict get $bias length] um each"
+    lappend lines "  room over Vdsat (mV)       [by_corner [dict get $bias corners] room 1e3 %.0f]  (at least [format %.0f [expr {[choice $context bias margin]*1e3}]], above the highest block diode)"
 
     lappend lines "" "budgets"
     lappend lines [format "  %-16s %-10s %10s %-8s %10s %10s" row corner predicted unit limit margin]
