@@ -529,4 +529,85 @@ test size-11.3 {limits of 330 uV and 12 mV give new sizes that meet every row} -
     outcome noise330
 } -result {}
 
+# bias copies and offset trim; the excerpt tables hold no p-channel device,
+# so the copies are looked up as nfet_01v8, which the procedure allows
+proc bias_context {margin} {
+    set trial $::context
+    dict set trial design bias [dict create model nfet_01v8 l 1 finger 4 gmid 10 outputs 3 margin $margin]
+    return $trial
+}
+set narrow [dict create model nfet_01v8 w 1.5 l 1 current 10e-6]
+set wide [dict create model nfet_01v8 w 4 l 1 current 10e-6]
+
+test size-13.1 {room of the bias copies by hand at every corner} -body {
+    set trial [bias_context 0]
+    set bias [::bolsiz::size::bias_block $trial [list $wide]]
+    set misses {}
+    foreach corner [::bolsiz::size::corner_names $trial] {
+        set density [expr {20.0/[dict get $bias width]}]
+        set source [::bolsiz::tables::lookup $::tables $corner nfet_01v8 1 0 idw $density]
+        set diode [::bolsiz::tables::lookup $::tables $corner nfet_01v8 1 0 idw 2.5]
+        set room [expr {1.2 - [dict get $diode vgs] - [dict get $source vdsat]}]
+        if {[near [dict get $bias corners $corner room] $room 1e-9] ne "near"} {
+            lappend misses "$corner [dict get $bias corners $corner room] against $room"
+        }
+    }
+    list $misses [expr {[dict get $bias width] == 4*[dict get $bias fingers]}]
+} -result {{} 1}
+
+test size-13.2 {the highest block diode sets the room, for unequal units in both orders} -body {
+    set trial [bias_context 0]
+    set one [::bolsiz::size::bias_block $trial [list $narrow $wide]]
+    set two [::bolsiz::size::bias_block $trial [list $wide $narrow]]
+    set alone [::bolsiz::size::bias_block $trial [list $narrow]]
+    list [expr {[dict get $one corners] eq [dict get $two corners]}] \
+        [expr {[dict get $one corners ss_cold room] == [dict get $alone corners ss_cold room]}]
+} -result {1 1}
+
+test size-13.3 {a margin just above the least room fails and names the corner, just below passes} -body {
+    set bias [::bolsiz::size::bias_block [bias_context 0] [list $narrow]]
+    lassign [::bolsiz::size::worst [dict map {corner entry} [dict get $bias corners] {dict get $entry room}] min] corner least
+    set below [::bolsiz::size::bias_block [bias_context [expr {$least - 1e-4}]] [list $narrow]]
+    set failed [catch {::bolsiz::size::bias_block [bias_context [expr {$least + 1e-4}]] [list $narrow]} message]
+    list $failed [string match "*bias copies*at $corner*" $message] [dict exists $below corners]
+} -result {1 1 1}
+
+proc trim_with {gm gain range} {
+    set trial $::context
+    dict set trial design trim_range $range
+    set core [dict create corners [dict create tt [dict create gain $gain]]]
+    set output [dict create corners [dict create tt [dict create gm $gm]]]
+    return [::bolsiz::size::trim_units $trial $core $output]
+}
+
+test size-13.4 {trim units by hand: 2 x 10 mV x 0.8 x 3 mS is 48 uA, five units} -body {
+    set trim [trim_with 3e-3 0.8 2]
+    list [dict get $trim units] [format %.1f [dict get $trim range_mv]]
+} -result {5 20.8}
+
+test size-13.5 {a need just past five whole units takes six, exactly five takes five} -body {
+    set gm [expr {50e-6/(2*0.01*0.8)}]
+    list [dict get [trim_with [expr {$gm*1.001}] 0.8 2] units] [dict get [trim_with $gm 0.8 2] units] \
+        [dict get [trim_with [expr {$gm*0.999}] 0.8 2] units]
+} -result {6 5 5}
+
+test size-13.6 {the supply sum holds the bias block's four branches of IBIAS} -body {
+    set buffer [dict create current 790e-6 branches [dict create units 17]]
+    set core [dict create current 390e-6]
+    set output [dict create current 390e-6]
+    set with [::bolsiz::size::supply $::context $buffer $core $output 12]
+    set trial $::context
+    dict set trial design bias outputs 0
+    set without [::bolsiz::size::supply $trial $buffer $core $output 12]
+    set duty [expr {2.4/5.0}]
+    set hand [expr {2*790e-6 + 2*390e-6 + 2*12*10e-6*$duty + 2*390e-6 + 2*17*10e-6 + 4*20e-6}]
+    list [format %.1f [expr {($with - $without)*1e6}]] [near $with $hand 1e-9]
+} -result {60.0 near}
+
+test size-13.7 {a design without the bias entry fails} -body {
+    set trial $::context
+    dict unset trial design bias
+    ::bolsiz::size::bias_block $trial [list $wide]
+} -returnCodes error -match glob -result {*bias*}
+
 cleanupTests
