@@ -1,10 +1,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib bolsiz sizes.tcl]
 source [file join $root layout common.tcl]
 
 namespace eval ::bolsiz::top {
     namespace import ::bolsiz::layout::*
-    variable blocks {tha_inbuf tha_sampler}
+    variable blocks {tha_inbuf tha_sampler tha_outbuf tha_bias}
     variable wire 80
     variable strap 320
 }
@@ -87,6 +86,25 @@ proc ::bolsiz::top::tap {level px py x} {
     hline m4 $py [expr {min($px, $x) - $wire / 2}] [expr {max($px, $x) + $wire / 2}] $wire
 }
 
+# metal3 from a port at px py straight down to y
+proc ::bolsiz::top::drop {level px py y {joined 1}} {
+    variable wire
+    climb $level 3 $px $py
+    vline m3 $px [expr {$y - $wire / 2}] [expr {$py + $wire / 2}] $wire
+    if {$joined} {
+        via 3 $px $y
+    }
+    return $px
+}
+
+# metal3 column at x between two metal4 runs
+proc ::bolsiz::top::column {x y1 y2} {
+    variable wire
+    vline m3 $x [expr {min($y1, $y2) - $wire / 2}] [expr {max($y1, $y2) + $wire / 2}] $wire
+    via 3 $x $y1
+    via 3 $x $y2
+}
+
 # metal5 riser at x between two metal4 runs
 proc ::bolsiz::top::riser {x y1 y2} {
     variable strap
@@ -95,98 +113,218 @@ proc ::bolsiz::top::riser {x y1 y2} {
     via 4 $x $y2
 }
 
-proc ::bolsiz::top::draw {sizes blocks} {
+proc ::bolsiz::top::draw {blocks} {
     set um ::bolsiz::layout::units
     variable wire
     variable strap
-
-    # sampler in the middle, input buffer above it, mirrored so that its
-    # outputs face the sampler inputs of the same side
-    lassign [measure tha_sampler {}] box
-    dict set blocks tha_sampler box $box
-    lassign [measure tha_inbuf {}] box
-    dict set blocks tha_inbuf box $box
-    lassign [size [dict get $blocks tha_sampler]] sampler_w sampler_h
-    lassign [size [dict get $blocks tha_inbuf]] inbuf_w inbuf_h
-    set gap [$um 4.0]
-    set sampler [place_block $blocks tha_sampler xsampler [expr {-$sampler_w / 2}] 0 none]
-    set inbuf [place_block $blocks tha_inbuf xinbuf [expr {-$inbuf_w / 2}] [expr {$sampler_h + $gap}] h]
-
-    # risers of the signal path just outside the input buffer
-    set riser_x [expr {$inbuf_w / 2 + [$um 2.5]}]
-    set channel_x [expr {$riser_x + [$um 3.0]}]
-    set edge_x [expr {$channel_x + [$um 6.0]}]
-
-    # buffer outputs down to the sampler inputs, one side each
-    set labels {}
-    foreach side {-1 1} from {OUTP OUTN} to {INP INN} net {BP BN} {
-        set x [expr {$side * $riser_x}]
-        lassign [pad $inbuf $from] level ox oy
-        tap $level $ox $oy $x
-        lassign [pad $sampler $to] level ix iy
-        tap $level $ix $iy $x
-        riser $x $oy $iy
-        dict set labels $net [list m5 $x [expr {($oy + $iy) / 2}]]
+    foreach cell {tha_inbuf tha_sampler tha_outbuf tha_bias} {
+        lassign [measure $cell {}] box
+        dict set blocks $cell box $box
+        lassign [size [dict get $blocks $cell]] width($cell) height($cell)
     }
 
-    # hold nodes leave on the top metal5 straps of the array, both to the right
-    set straps [bars [shapes tha_sampler m5 [file join [pwd] tha_sampler_m5]]]
-    lassign [pad $sampler HP] level hp_x hp_y
-    lassign [pad $sampler HN] level hn_x hn_y
+    # hold straps of the sampler's top capacitor row, in the sampler's own
+    # coordinates; HP and HN both leave to the right
+    set hp_local [dict get $blocks tha_sampler ports HP]
+    set hn_local [dict get $blocks tha_sampler ports HN]
     set hp_strap {}
     set hn_strap {}
-    foreach rect $straps {
-        lassign [map [dict get $sampler instance] [lindex $rect 0] [lindex $rect 1]] x1 y1
-        lassign [map [dict get $sampler instance] [lindex $rect 2] [lindex $rect 3]] x2 y2
-        set rect [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-        if {[lindex $rect 0] < $hp_x && ($hp_strap eq "" || [lindex $rect 1] > [lindex $hp_strap 1])} {
+    foreach rect [bars [shapes tha_sampler m5 [file join [pwd] tha_sampler_m5]]] {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < [lindex $hp_local 1] && ($hp_strap eq "" || $y1 > [lindex $hp_strap 1])} {
             set hp_strap $rect
         }
-        if {[lindex $rect 2] > $hn_x && ($hn_strap eq "" || [lindex $rect 1] > [lindex $hn_strap 1])} {
+        if {$x2 > [lindex $hn_local 3] && ($hn_strap eq "" || $y1 > [lindex $hn_strap 1])} {
             set hn_strap $rect
         }
     }
     if {$hp_strap eq "" || $hn_strap eq ""} {
         fail "tha_sampler has no metal5 strap on HP and HN"
     }
-    set h_end [expr {$sampler_w / 2 + [$um 3.0]}]
-    foreach net {HP HN} rect [list $hp_strap $hn_strap] {
-        lassign $rect x1 y1 x2 y2
-        rect m5 [expr {$x2 - $strap}] $y1 $h_end $y2
-        dict set labels $net [list m5 [expr {$h_end - $strap / 2}] [expr {($y1 + $y2) / 2}]]
+    set sampler_bottom [lindex [dict get $blocks tha_sampler box] 1]
+    set hp_rise [expr {([lindex $hp_strap 1] + [lindex $hp_strap 3]) / 2 - $sampler_bottom}]
+
+    # output buffer beside the sampler with its INP pad level with the HP
+    # strap; the bias block sits under it, above the channel of bias runs
+    lassign [dict get $blocks tha_outbuf ports INP] level x1 y1 x2 y2
+    set outbuf_bottom [lindex [dict get $blocks tha_outbuf box] 1]
+    set inp_rise [expr {($y1 + $y2) / 2 - $outbuf_bottom}]
+    set channel [$um 8.0]
+    set sampler_y [expr {max($channel + [$um 2.0], $channel + $height(tha_bias) + [$um 3.0] + $inp_rise - $hp_rise)}]
+    set gap [$um 4.0]
+    set h_gap [$um 6.0]
+    set inbuf_y [expr {$sampler_y + $height(tha_sampler) + $gap}]
+    set outbuf_x [expr {$width(tha_sampler) / 2 + $h_gap}]
+    set outbuf_y [expr {$sampler_y + $hp_rise - $inp_rise}]
+    set bias_x [expr {$outbuf_x + ($width(tha_outbuf) - $width(tha_bias)) / 2}]
+
+    set sampler [place_block $blocks tha_sampler xsampler [expr {-$width(tha_sampler) / 2}] $sampler_y none]
+    set inbuf [place_block $blocks tha_inbuf xinbuf [expr {-$width(tha_inbuf) / 2}] $inbuf_y h]
+    set outbuf [place_block $blocks tha_outbuf xoutbuf $outbuf_x $outbuf_y none]
+    set bias [place_block $blocks tha_bias xbias $bias_x $channel none]
+    foreach name {IBIAS OFFP OFFN VDDA} {
+        lassign [pad $outbuf $name] level x y
+        if {$x > $bias_x - [$um 1.0] && $x < $bias_x + $width(tha_bias) + [$um 1.0]} {
+            fail "tha_outbuf $name pad lies over the bias block"
+        }
     }
 
-    # sampler ports on its left side, each run at its own height
-    set trunk_left [expr {-$sampler_w / 2}]
-    lassign [pad $sampler PHIT] level phit_x phit_y
-    lassign [pad $sampler IBIAS] level ibias_x ibias_y
-    lassign [pad $sampler VDDA] level vdda_x vdda_y
-    set runs {}
-    lappend runs PHIT [list $level $phit_x $phit_y]
-    lappend runs IB_SAMPLER [list $level $ibias_x [expr {$ibias_y + [$um 6.0]}]]
-    lappend runs VDDA [list $level $vdda_x [expr {$vdda_y - [$um 4.0]}]]
-    lappend runs PHITB [pad $sampler PHITB]
-    lappend runs PHIH [pad $sampler PHIH]
+    # channels beside the blocks
+    set left_vdda [expr {-$width(tha_inbuf) / 2 - [$um 2.0]}]
+    set left_ibias [expr {$left_vdda - [$um 1.2]}]
+    set left_edge [expr {$left_ibias - [$um 2.0]}]
+    set right_ibias [expr {max($outbuf_x + $width(tha_outbuf), $width(tha_inbuf) / 2) + [$um 2.0]}]
+    set right_edge [expr {$right_ibias + [$um 2.0]}]
+    set top [expr {$inbuf_y + $height(tha_inbuf)}]
+    set labels {}
+    set ports {}
+
+    # buffer outputs over the buffer's lower rows and straight down into the
+    # sampler inputs
+    foreach from {OUTP OUTN} to {INP INN} net {BP BN} {
+        lassign [pad $sampler $to] level ix iy
+        lassign [pad $inbuf $from] level ox oy
+        tap $level $ox $oy $ix
+        lassign [pad $sampler $to] level ix iy
+        tap $level $ix $iy $ix
+        riser $ix $oy $iy
+        dict set labels $net [list m5 $ix [expr {$inbuf_y - $gap / 2}]]
+    }
+
+    # hold nodes: strap extensions, then metal4 into the buffer inputs
+    set drop [expr {$width(tha_sampler) / 2 + $h_gap / 2}]
     set ends {}
-    foreach {net point} $runs {
-        lassign $point level x y
-        tap $level $x $y [expr {-$edge_x}]
-        dict set ends $net [list [expr {-$edge_x}] $y]
+    foreach net {HP HN} rect [list $hp_strap $hn_strap] {
+        lassign [map [dict get $sampler instance] [lindex $rect 2] [lindex $rect 1]] x2 y1
+        lassign [map [dict get $sampler instance] [lindex $rect 2] [lindex $rect 3]] x2 y2
+        rect m5 [expr {$x2 - $strap}] $y1 [expr {$drop + $strap / 2}] $y2
+        via 4 $drop [expr {($y1 + $y2) / 2}]
+        dict set ends $net [expr {($y1 + $y2) / 2}]
+        dict set labels $net [list m5 [expr {($x2 + $drop) / 2}] [expr {($y1 + $y2) / 2}]]
     }
+    lassign [pad $outbuf INP] level x y
+    tap $level $x $y $drop
+    lassign [pad $outbuf INN] level x y
+    set hn_y [dict get $ends HN]
+    climb $level 4 $x $y
+    vline m4 $x [expr {$y - $wire / 2}] [expr {$hn_y + $wire / 2}] $wire
+    hline m4 $hn_y $drop [expr {$x + $wire / 2}] $wire
 
-    # input buffer ports: inputs and controls to the edges
-    foreach name {INP INN COMPEN VDDA IBIAS} {
+    # sampler controls and the buffers' inputs leave at the edges
+    lassign [pad $sampler PHIT] level x y
+    tap $level $x $y $left_edge
+    dict set ports PHIT [list m4 $left_edge $y]
+    foreach name {PHITB PHIH} {
+        lassign [pad $sampler $name] level x y
+        tap $level $x $y $left_edge
+        dict set ports $name [list m4 $left_edge $y]
+    }
+    foreach name {INP INN COMPEN} {
         lassign [pad $inbuf $name] level x y
-        set end [expr {$x < 0 ? -$edge_x : $edge_x}]
-        tap $level $x $y $end
-        dict set ends [expr {$name eq "IBIAS" ? "IB_INBUF" : "$name"}] [list $end $y]
+        set edge [expr {$x < 0 ? $left_edge : $right_edge}]
+        tap $level $x $y $edge
+        dict set ports $name [list m4 $edge $y]
+    }
+    foreach name {OUTP OUTN} {
+        lassign [pad $outbuf $name] level x y
+        tap $level $x $y $right_edge
+        dict set ports $name [list m4 $right_edge $y]
     }
 
-    return [list $ends $labels [list [expr {-$edge_x}] 0 $edge_x [expr {$sampler_h + $gap + $inbuf_h}]]]
+    # bias channel under the bias block and the output buffer
+    set tracks {IB_OUTBUF IB_SAMPLER IB_INBUF VDDA}
+    set bottom [expr {$channel - ([llength $tracks] + 2) * [$um 1.2]}]
+    foreach net $tracks {
+        set track($net) [expr {$channel - ([lsearch $tracks $net] + 1) * [$um 1.2]}]
+        set reach($net) {}
+    }
+    foreach name {IB_OUTBUF IB_SAMPLER IB_INBUF VDDA} {
+        lassign [pad $bias $name] level x y
+        lappend reach($name) [drop $level $x $y $track($name)]
+    }
+    foreach name {IBIAS VDDA} net {IB_OUTBUF VDDA} {
+        lassign [pad $outbuf $name] level x y
+        lappend reach($net) [drop $level $x $y $track($net)]
+    }
+    foreach name {OFFP OFFN} {
+        lassign [pad $outbuf $name] level x y
+        drop $level $x $y $bottom 0
+        dict set ports $name [list m3 $x $bottom]
+    }
+    lassign [pad $bias IBIAS] level x y
+    drop $level $x $y $bottom 0
+    dict set ports IBIAS [list m3 $x $bottom]
+
+    # risers from the channel: bias of the sampler and supply on the left,
+    # bias of the input buffer on the right
+    lassign [pad $sampler IBIAS] level x y
+    set y [expr {$y + [$um 6.0]}]
+    tap $level $x $y $left_ibias
+    column $left_ibias $track(IB_SAMPLER) $y
+    lappend reach(IB_SAMPLER) $left_ibias
+
+    lassign [pad $inbuf IBIAS] level x y
+    tap $level $x $y $right_ibias
+    column $right_ibias $track(IB_INBUF) $y
+    lappend reach(IB_INBUF) $right_ibias
+
+    lassign [pad $sampler VDDA] level x y
+    set y [expr {$y - [$um 4.0]}]
+    tap $level $x $y $left_vdda
+    lassign [pad $inbuf VDDA] level x inbuf_vdda
+    tap $level $x $inbuf_vdda $left_vdda
+    column $left_vdda $track(VDDA) $inbuf_vdda
+    via 3 $left_vdda $y
+    lappend reach(VDDA) $left_vdda
+    dict set ports VDDA [list m4 [expr {$left_vdda + [$um 1.0]}] $inbuf_vdda]
+
+    foreach net $tracks {
+        set xs $reach($net)
+        hline m4 $track($net) [expr {[tcl::mathfunc::min {*}$xs] - $wire / 2}] [expr {[tcl::mathfunc::max {*}$xs] + $wire / 2}] $wire
+        if {$net ne "VDDA"} {
+            dict set labels $net [list m4 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}] $track($net)]
+        }
+    }
+
+    # outer ring, and every block's own ring strapped to it on metal1
+    set ring_width [$um 1.0]
+    set x1 [expr {$left_edge - [$um 2.0] - $ring_width}]
+    set x2 [expr {$right_edge + [$um 2.0] + $ring_width}]
+    set y1 [expr {$bottom - [$um 2.0] - $ring_width}]
+    set y2 [expr {$top + [$um 2.0] + $ring_width}]
+    guard_ring $x1 $y1 $x2 $y2 $ring_width
+    set inner_left [expr {$x1 + $ring_width / 2}]
+    set inner_right [expr {$x2 - $ring_width / 2}]
+    foreach block [list $sampler $inbuf] {
+        lassign [outline [dict get $block instance]] bx1 by1 bx2 by2
+        set y [expr {($by1 + $by2) / 2}]
+        hline m1 $y $inner_left [expr {$bx1 + $ring_width / 2}] $ring_width
+    }
+    lassign [outline [dict get $outbuf instance]] bx1 by1 bx2 by2
+    hline m1 [expr {($by1 + $by2) / 2}] [expr {$bx2 - $ring_width / 2}] $inner_right $ring_width
+    lassign [outline [dict get $bias instance]] bx1 by1 bx2 by2
+    vline m1 [expr {($bx1 + $bx2) / 2}] [expr {$y1 + $ring_width / 2}] [expr {$by1 + $ring_width / 2}] $ring_width
+
+    # ports in schematic order, then names of the inner nets
+    set index 0
+    foreach name {VDDA VSS INP INN OUTP OUTN PHIT PHITB PHIH COMPEN IBIAS OFFP OFFN} {
+        incr index
+        if {$name eq "VSS"} {
+            pin VSS m1 $x1 $y1 [expr {$x1 + $ring_width}] [expr {$y1 + $ring_width}] $index
+            continue
+        }
+        lassign [dict get $ports $name] layer x y
+        pin $name $layer [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}] $index
+    }
+    dict for {net place} $labels {
+        lassign $place layer x y
+        box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+        label $net c $layer
+    }
+    return [list $x1 $y1 $x2 $y2]
 }
 
 if {[catch {
-    set sizes [::bolsiz::sizes::load [::bolsiz::sizes::path $root]]
     set folder [pwd]
     if {[info exists env(BOLSIZ_LAYOUTS)]} {
         set folder $env(BOLSIZ_LAYOUTS)
@@ -197,8 +335,7 @@ if {[catch {
     cellname create tha
     load tha
     set ::bolsiz::layout::top tha
-    lassign [::bolsiz::top::draw $sizes $blocks] ends labels area
-    lassign $area x1 y1 x2 y2
+    lassign [::bolsiz::top::draw $blocks] x1 y1 x2 y2
     gds write tha
     puts "tha: [expr {($x2 - $x1) / 200.0}] um x [expr {($y2 - $y1) / 200.0}] um"
 } message]} {
