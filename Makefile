@@ -20,7 +20,7 @@ sizes: build/sizes/tha.tcl
 
 netlist: $(NETLISTS:%=build/netlist/%.spice)
 
-layout: $(CELLS:%=build/layout/%.gds)
+layout: $(CELLS:%=build/layout/%.gds) build/layout/tha.gds
 
 build/tables/done: $(TOOL) lib/bolsiz/tables.tcl lib/bolsiz/passives.tcl
 	@rm -f $@
@@ -44,6 +44,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES) lib/bolsiz/sizes.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ && grep -q '^$*: [0-9.]* um x [0-9.]* um$$' $(@D)/$*.magic.log || { tail -20 $(@D)/$*.magic.log; rm -f $@; echo "layout of $* not written"; exit 1; }
+
+# the top cell reads the block layouts from its own folder
+build/layout/tha.gds: build/layout/tha_inbuf.gds build/layout/tha_sampler.gds build/layout/tha_outbuf.gds build/layout/tha_bias.gds
 
 # Magic exits 0 when it cannot source a script, so the summary line is
 # required as well as the exit status

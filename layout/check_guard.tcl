@@ -29,15 +29,17 @@ proc ::bolsiz::guard::microns {units} {
     return [format %.2f [expr {$units / 200.0}]]
 }
 
-# cells of the list, one a line with what the ring guards after the name
-proc ::bolsiz::guard::cells {path} {
+# entries of the list, one a line: the cell name, then rings=A,B,... where
+# the cell holds blocks that each need a ring of their own, then what the
+# rings guard; returns a dict of cell -> blocks
+proc ::bolsiz::guard::entries {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read the list $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set cells {}
+    set entries [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -46,15 +48,30 @@ proc ::bolsiz::guard::cells {path} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)(\s|$)} $line -> cell]} {
             fail "line $number of $path does not start with a cell name"
         }
-        if {$cell in $cells} {
+        if {[dict exists $entries $cell]} {
             fail "$cell is listed twice in $path"
         }
-        lappend cells $cell
+        set blocks {}
+        set rest [string trim [string range $line [string length $cell] end]]
+        if {[string match rings* $rest]} {
+            if {![regexp {^rings=([A-Za-z_][A-Za-z0-9_]*(?:,[A-Za-z_][A-Za-z0-9_]*)*)(\s|$)} $rest -> names]} {
+                fail "line $number of $path has a garbled ring list"
+            }
+            set blocks [split $names ,]
+            if {[llength [lsort -unique $blocks]] != [llength $blocks] || $cell in $blocks} {
+                fail "line $number of $path has a garbled ring list"
+            }
+        }
+        dict set entries $cell $blocks
     }
-    if {![llength $cells]} {
+    if {![dict size $entries]} {
         fail "$path lists no cell"
     }
-    return $cells
+    return $entries
+}
+
+proc ::bolsiz::guard::cells {path} {
+    return [dict keys [entries $path]]
 }
 
 # geometry
@@ -363,6 +380,138 @@ proc ::bolsiz::guard::judge {tap licon mcon devices} {
     return [list $problems $ring]
 }
 
+# the smallest closed p+ shape, other than skip, around every device of
+# inside and none of outside, with its grid; an open shape around inside
+# alone is a broken ring
+proc ::bolsiz::guard::around {shapes inside outside {skip {}}} {
+    lassign [bbox $inside] dx1 dy1 dx2 dy2
+    set ring {}
+    set grid {}
+    set least -1
+    set broken 0
+    foreach shape $shapes {
+        if {$shape eq $skip} continue
+        lassign [bbox $shape] x1 y1 x2 y2
+        if {$x1 > $dx1 || $y1 > $dy1 || $x2 < $dx2 || $y2 < $dy2} continue
+        set area [expr {wide($x2 - $x1) * ($y2 - $y1)}]
+        if {$least >= 0 && $area >= $least} continue
+        set opening [opening $shape]
+        if {2 ni [dict get $opening cells]} {
+            set alone 1
+            foreach device $outside {
+                lassign $device a b c d
+                if {$a >= $x1 && $b >= $y1 && $c <= $x2 && $d <= $y2} {
+                    set alone 0
+                    break
+                }
+            }
+            if {$alone} {
+                set broken 1
+            }
+            continue
+        }
+        set fits 1
+        foreach device $inside {
+            if {[under $opening $device] ne "2"} {
+                set fits 0
+                break
+            }
+        }
+        foreach device $outside {
+            if {!$fits} break
+            if {[under $opening $device] eq "2"} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            set ring $shape
+            set grid $opening
+            set least $area
+        }
+    }
+    if {![llength $ring]} {
+        return [list [expr {$broken ? "gap in the ring" : "no ring"}] {} {}]
+    }
+    return [list {} $ring $grid]
+}
+
+# contacts of a ring's sides
+proc ::bolsiz::guard::contacts {grid licon mcon} {
+    set kinds [dict create licon {} mcon {}]
+    foreach kind {licon mcon} rects [list $licon $mcon] {
+        foreach rect $rects {
+            if {[under $grid $rect] eq "1"} {
+                dict lappend kinds $kind $rect
+            }
+        }
+    }
+    return [sides [bbox [enclosed $grid]] $kinds]
+}
+
+# problems of a cell that holds blocks with rings of their own: one ring
+# around the whole, and around each block's devices a ring that holds no
+# device of another block; places maps each block to its instances' boxes
+proc ::bolsiz::guard::nested {tap licon mcon devices places} {
+    if {![llength $devices]} {
+        fail "no device found"
+    }
+    set shapes [components [merge $tap]]
+    set devices [merge $devices]
+    set problems {}
+    set rings {}
+
+    set whole {}
+    lassign [around $shapes $devices {}] problem whole grid
+    if {$problem ne ""} {
+        lappend problems "$problem around the whole cell"
+    } else {
+        lappend problems {*}[contacts $grid $licon $mcon]
+        lappend rings whole $whole
+    }
+
+    set owned {}
+    dict for {block boxes} $places {
+        foreach box $boxes {
+            lassign $box bx1 by1 bx2 by2
+            set inside {}
+            foreach device $devices {
+                lassign $device x1 y1 x2 y2
+                if {$x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} {
+                    lappend inside $device
+                }
+            }
+            lappend owned [list $block $inside]
+        }
+    }
+    foreach item $owned {
+        lassign $item block inside
+        if {![llength $inside]} {
+            lappend problems "no device in $block"
+            continue
+        }
+        set mine [dict create]
+        foreach device $inside {
+            dict set mine $device 1
+        }
+        set outside {}
+        foreach device $devices {
+            if {![dict exists $mine $device]} {
+                lappend outside $device
+            }
+        }
+        lassign [around $shapes $inside $outside $whole] problem ring grid
+        if {$problem ne ""} {
+            lappend problems "$problem around $block"
+            continue
+        }
+        foreach side [contacts $grid $licon $mcon] {
+            lappend problems "$block ring: $side"
+        }
+        lappend rings $block $ring
+    }
+    return [list $problems $rings]
+}
+
 # Magic reads what it can of a damaged stream and goes on, so the records
 # are walked first: HEADER, then a chain of whole records up to ENDLIB
 proc ::bolsiz::guard::stream {path} {
@@ -457,7 +606,44 @@ proc ::bolsiz::guard::purge {} {
     }
 }
 
-proc ::bolsiz::guard::check {cell gds scratch} {
+# instances of some cells placed in the loaded cell: cell -> boxes
+proc ::bolsiz::guard::places {area blocks} {
+    box values {*}$area
+    select clear
+    select area
+    set uses [lindex [what -list] 2]
+    select clear
+    set places [dict create]
+    foreach block $blocks {
+        set boxes {}
+        foreach use $uses {
+            lassign $use instance child
+            if {$child ne $block} continue
+            select clear
+            select cell $instance
+            lappend boxes [select bbox]
+            select clear
+        }
+        dict set places $block $boxes
+    }
+    return $places
+}
+
+# a ring is tied when its net reaches a VSS label of the cell itself; the
+# labels of subcells come out of the flattening with the instance's name
+proc ::bolsiz::guard::tied {ring} {
+    variable tap
+    lassign [lindex $ring 0] sx1 sy1 sx2 sy2
+    set x [expr {($sx1 + $sx2) / 2}]
+    set y [expr {($sy1 + $sy2) / 2}]
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    select net [join $tap ,]
+    set names [lmap label [lindex [what -list] 1] {lindex $label 0}]
+    select clear
+    return [expr {"VSS" in $names}]
+}
+
+proc ::bolsiz::guard::check {cell gds scratch {blocks {}}} {
     variable devices
     variable tap
     variable licon
@@ -477,9 +663,24 @@ proc ::bolsiz::guard::check {cell gds scratch} {
         fail "cannot read the layout"
     }
 
+    # blocks are found before flattening, by their instances
+    load $cell
+    select top cell
+    set area [box values]
+    select clear
+    set missing {}
+    if {[llength $blocks]} {
+        set places [places $area $blocks]
+        dict for {block boxes} $places {
+            if {![llength $boxes]} {
+                lappend missing "no $block placed"
+                dict unset places $block
+            }
+        }
+    }
+
     # every device of the subcells is checked, so the cell is flattened
     set flat ${cell}_guard_flat
-    load $cell
     flatten $flat
     load $flat
     select top cell
@@ -495,8 +696,14 @@ proc ::bolsiz::guard::check {cell gds scratch} {
         dict set found $name [paint $types $area ${base}_$name]
     }
 
-    lassign [judge [dict get $found tap] [dict get $found licon] [dict get $found mcon] [dict get $found devices]] problems ring
-    if {![llength $ring]} {
+    if {[llength $blocks]} {
+        lassign [nested [dict get $found tap] [dict get $found licon] [dict get $found mcon] [dict get $found devices] $places] problems rings
+        set problems [concat $missing $problems]
+    } else {
+        lassign [judge [dict get $found tap] [dict get $found licon] [dict get $found mcon] [dict get $found devices]] problems ring
+        set rings [expr {[llength $ring] ? [list whole $ring] : {}}]
+    }
+    if {![llength $rings]} {
         return $problems
     }
 
@@ -511,16 +718,11 @@ proc ::bolsiz::guard::check {cell gds scratch} {
     select clear
     if {"VSS" ni $names} {
         lappend problems "no VSS label"
-    } else {
-        lassign [lindex $ring 0] sx1 sy1 sx2 sy2
-        set x [expr {($sx1 + $sx2) / 2}]
-        set y [expr {($sy1 + $sy2) / 2}]
-        box values $x $y [expr {$x + 1}] [expr {$y + 1}]
-        select net [join $tap ,]
-        set names [lmap label [lindex [what -list] 1] {lindex $label 0}]
-        select clear
-        if {"VSS" ni $names} {
-            lappend problems "not tied to VSS"
+        return $problems
+    }
+    foreach {owner ring} $rings {
+        if {![tied $ring]} {
+            lappend problems [expr {$owner eq "whole" ? "not tied to VSS" : "ring around $owner not tied to VSS"}]
         }
     }
     return $problems
@@ -540,7 +742,7 @@ set status [catch {
     if {[info exists env(BOLSIZ_GUARD_LAYOUTS)]} {
         set folder $env(BOLSIZ_GUARD_LAYOUTS)
     }
-    set cells [::bolsiz::guard::cells $list]
+    set entries [::bolsiz::guard::entries $list]
     drc off
     snap internal
     ::bolsiz::guard::types
@@ -549,8 +751,8 @@ set status [catch {
 
     set passed 0
     set failed 0
-    foreach cell $cells {
-        if {[catch {::bolsiz::guard::check $cell [file join $folder $cell.gds] $scratch} problems]} {
+    dict for {cell blocks} $entries {
+        if {[catch {::bolsiz::guard::check $cell [file join $folder $cell.gds] $scratch $blocks} problems]} {
             set problems [list $problems]
         }
         if {[llength $problems]} {
