@@ -39,9 +39,9 @@ proc check {folder cells {list {}}} {
     return [list $status [lsearch -all -inline -regexp [split $output \n] {^(PASS|FAIL|guard:) }]]
 }
 
-proc line {cell} {
-    global results
-    return [lsearch -inline -regexp [lindex $results 1] "^(PASS|FAIL) ${cell}(:|\$)"]
+proc line {cell {run results}} {
+    upvar #0 $run lines
+    return [lsearch -inline -regexp [lindex $lines 1] "^(PASS|FAIL) ${cell}(:|\$)"]
 }
 
 proc folder {name} {
@@ -119,11 +119,60 @@ test guard-1.11 {list: a cell listed twice fails} -body {
     ::bolsiz::guard::cells [write [file join $work twice.txt] "tha_sampler\ntha_sampler\n"]
 } -returnCodes error -match glob -result {tha_sampler is listed twice in *}
 
+test guard-1.12 {list: a ring list names the blocks of a cell} -body {
+    ::bolsiz::guard::entries [write [file join $work rings.txt] \
+        "tha_inbuf  the pair\ntha rings=tha_inbuf,tha_sampler  the whole\n"]
+} -result {tha_inbuf {} tha {tha_inbuf tha_sampler}}
+
+test guard-1.13 {list: a ring list with an empty name fails} -body {
+    ::bolsiz::guard::entries [write [file join $work rings_empty.txt] "tha rings=tha_inbuf,,tha_sampler\n"]
+} -returnCodes error -match glob -result {line 1 of *rings_empty.txt has a garbled ring list}
+
+test guard-1.14 {list: a ring list without names fails} -body {
+    ::bolsiz::guard::entries [write [file join $work rings_none.txt] "tha_sampler\ntha rings= the whole\n"]
+} -returnCodes error -match glob -result {line 2 of *rings_none.txt has a garbled ring list}
+
+test guard-1.15 {list: a block named twice or the cell itself fails} -body {
+    set twice [catch {::bolsiz::guard::entries [write [file join $work rings_twice.txt] "tha rings=a,b,a\n"]} first]
+    set self [catch {::bolsiz::guard::entries [write [file join $work rings_self.txt] "tha rings=a,tha\n"]} second]
+    list $twice [string match {*garbled ring list} $first] $self [string match {*garbled ring list} $second]
+} -result {1 1 1 1}
+
+test guard-1.16 {the smaller of two closed rings around a block is taken in either order} -body {
+    set small [::bolsiz::guard::merge [frame 400 400 1600 1600 100]]
+    set large [::bolsiz::guard::merge [frame 200 200 1800 1800 100]]
+    set inside {{900 900 1100 1100}}
+    lmap shapes [list [list $small $large] [list $large $small]] {
+        ::bolsiz::guard::bbox [lindex [::bolsiz::guard::around $shapes $inside {}] 1]
+    }
+} -result {{400 400 1600 1600} {400 400 1600 1600}}
+
+test guard-1.17 {a ring that also holds a device of another block is not taken} -body {
+    set shapes [list [::bolsiz::guard::merge [frame 0 0 3000 1000 100]]]
+    list [lindex [::bolsiz::guard::around $shapes {{400 400 500 500}} {{2400 400 2500 500}}] 0] \
+        [lindex [::bolsiz::guard::around $shapes {{400 400 500 500}} {{3400 400 3500 500}}] 0]
+} -result {{no ring} {}}
+
+test guard-1.18 {an open frame is a gap around its own block only} -body {
+    set rects [frame 0 0 1000 1000 100]
+    lset rects 2 {0 100 100 400}
+    set shapes [list [::bolsiz::guard::merge $rects]]
+    list [lindex [::bolsiz::guard::around $shapes {{400 400 500 500}} {}] 0] \
+        [lindex [::bolsiz::guard::around $shapes {{400 400 500 500}} {{700 700 800 800}}] 0]
+} -result {{gap in the ring} {no ring}}
+
+test guard-1.19 {the outer ring is never taken for a block} -body {
+    set outer [::bolsiz::guard::merge [frame 0 0 2000 2000 100]]
+    lindex [::bolsiz::guard::around [list $outer] {{900 900 1000 1000}} {} $outer] 0
+} -result {no ring}
+
 # every case in one Magic run, and the check in one more
 set cases [folder cases]
 set drawn [magic $cases [file join $root tests cases guard draw.tcl]]
 set names [lmap file [glob -directory [file join $root tests cases guard] *.tcl] {file rootname [file tail $file]}]
 set names [lsort [lsearch -all -inline -not -regexp $names {^(base|draw)$}]]
+set tops [lsearch -all -inline -regexp $names {^top_}]
+set names [lsearch -all -inline -not -regexp $names {^top_}]
 write [file join $cases garbled.gds] "not a GDS stream\n"
 set channel [open [file join $cases good.gds] rb]
 set stream [read $channel]
@@ -134,8 +183,8 @@ close $channel
 set results [check $cases [concat $names missing garbled truncated]]
 
 test guard-2.1 {every case is drawn} -body {
-    list [lindex $drawn 0] [llength [regexp -all -inline -line {^drawn \S+$} [lindex $drawn 1]]] [llength $names]
-} -result {0 14 14}
+    list [lindex $drawn 0] [llength [regexp -all -inline -line {^drawn \S+$} [lindex $drawn 1]]] [llength $names] [llength $tops]
+} -result {0 19 14 5}
 
 test guard-2.2 {a closed, contacted ring tied to VSS passes} -body {
     line good
@@ -225,19 +274,83 @@ test guard-2.23 {a missing list makes the run fail} -body {
     check $cases {} [file join $work no_such_list.txt]
 } -match glob -result {1 {{guard: cannot read the list *no_such_list.txt}}}
 
+# blocks in rings of their own, judged with a list that names them
+set nested_list [write [file join $cases nested.txt] [join [lmap top $tops {string cat $top " rings=${top}_a,${top}_b"}] \n]\n]
+set nested [check $cases {} $nested_list]
+
+test guard-4.1 {a top with every ring passes} -body {
+    line top_good nested
+} -result {PASS top_good}
+
+test guard-4.2 {a block without its own ring fails} -body {
+    line top_no_inner nested
+} -result {FAIL top_no_inner: no ring around top_no_inner_b}
+
+test guard-4.3 {blocks in their rings with no ring around the whole fail} -body {
+    line top_no_outer nested
+} -result {FAIL top_no_outer: no ring around the whole cell}
+
+test guard-4.4 {a gap of one contact pitch in a block's ring fails} -body {
+    line top_gap nested
+} -result {FAIL top_gap: gap in the ring around top_gap_b}
+
+test guard-4.5 {a block's ring tied only to its own VSS label fails} -body {
+    line top_untied nested
+} -result {FAIL top_untied: ring around top_untied_b not tied to VSS}
+
+test guard-4.6 {the run counts the nested cases} -body {
+    list [lindex $nested 0] [lindex $nested 1 end]
+} -result {1 {guard: 1 passed, 4 failed}}
+
+test guard-4.7 {a listed block that is not placed fails} -body {
+    check $cases {} [write [file join $cases absent.txt] "top_good rings=top_good_a,top_good_b,top_good_c\n"]
+} -result {1 {{FAIL top_good: no top_good_c placed} {guard: 0 passed, 1 failed}}}
+
+test guard-4.8 {the same top judged as one ring passes, so the blocks' rings are what the list adds} -body {
+    check $cases {top_no_inner}
+} -result {0 {{PASS top_no_inner} {guard: 1 passed, 0 failed}}}
+
+test guard-4.9 {a garbled ring list makes the run fail} -body {
+    check $cases {} [write [file join $cases garbled_rings.txt] "top_good rings=top_good_a,\n"]
+} -match glob -result {1 {{guard: line 1 of *garbled_rings.txt has a garbled ring list}}}
+
 # the listed cells, drawn from the committed sizes
 set listed [::bolsiz::guard::cells [file join $root layout guard.txt]]
+
+# the top cell reads its blocks from the folder it is drawn in, so every
+# generator is run, the top last
+set generators [lsort [glob -directory [file join $root layout] tha_*.tcl]]
+lappend generators [file join $root layout tha.tcl]
 
 test guard-3.1 {every listed cell passes} -body {
     set built [folder built]
     set drawn {}
-    foreach cell $listed {
-        lassign [magic $built [file join $root layout $cell.tcl] BOLSIZ_SIZES=[file join $root sizes tha.tcl]] status output
+    foreach generator $generators {
+        lassign [magic $built $generator BOLSIZ_SIZES=[file join $root sizes tha.tcl]] status output
         lappend drawn $status
     }
     lassign [check $built $listed [file join $root layout guard.txt]] status lines
     list $drawn $status $lines
-} -result [list [lrepeat [llength $listed] 0] 0 \
+} -result [list [lrepeat [llength $generators] 0] 0 \
     [concat [lmap cell $listed {string cat "PASS " $cell}] [list "guard: [llength $listed] passed, 0 failed"]]]
+
+test guard-3.2 {with the input buffer's ring deleted, the buffer and the top both fail} -body {
+    set fault [folder fault]
+    foreach path {layout/tha_inbuf.tcl layout/common.tcl lib/bolsiz/sizes.tcl} {
+        file mkdir [file join $fault source [file dirname $path]]
+        file copy -force [file join $root $path] [file join $fault source $path]
+    }
+    exec patch -s -p1 -d [file join $fault source] < [file join $root tests faults guard_ring_deleted.patch]
+    foreach cell {tha_sampler tha_outbuf tha_bias} {
+        file copy -force [file join $work built $cell.gds] [file join $fault $cell.gds]
+    }
+    set drawn {}
+    foreach generator [list [file join $fault source layout tha_inbuf.tcl] [file join $root layout tha.tcl]] {
+        lappend drawn [lindex [magic $fault $generator BOLSIZ_SIZES=[file join $root sizes tha.tcl]] 0]
+    }
+    lassign [check $fault {tha_inbuf tha} [write [file join $fault list.txt] \
+        "tha_inbuf\ntha rings=tha_inbuf,tha_sampler,tha_outbuf\n"]] status lines
+    list $drawn $status $lines
+} -result {{0 0} 1 {{FAIL tha_inbuf: no ring around the devices} {FAIL tha: no ring around tha_inbuf} {guard: 0 passed, 2 failed}}}
 
 cleanupTests

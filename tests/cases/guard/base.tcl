@@ -62,3 +62,53 @@ proc ::guardcase::cuts {x long from} {
         set gap $space
     }
 }
+
+# a block of its own with one transistor, ringed unless told bare, and with
+# a gap of one contact pitch in the left band when told gap; its VSS label
+# stays inside it
+proc ::guardcase::block {name args} {
+    set parent $::bolsiz::layout::top
+    cellname create $name
+    load $name
+    set ::bolsiz::layout::top $name
+    device 0 0
+    if {"bare" ni $args} {
+        ring
+    }
+    if {"gap" in $args} {
+        clear psd,psc -800 300 -600 368
+    }
+    label VSS -800 -800 -600 -600
+    load $parent
+    set ::bolsiz::layout::top $parent
+}
+
+proc ::guardcase::put {name instance x y} {
+    box values $x $y $x $y
+    getcell $name
+    identify $instance
+    select clear
+}
+
+# two blocks side by side, xa from 0 to 9 um and xb from 13 um to 22 um,
+# in an outer ring from -4 um to 26 um across and -4 um to 13.5 um up
+proc ::guardcase::pair {case args} {
+    block ${case}_a
+    block ${case}_b {*}$args
+    put ${case}_a xa 0 0
+    put ${case}_b xb 2600 0
+}
+
+proc ::guardcase::outer {} {
+    ::bolsiz::layout::guard_ring -800 -800 5200 2700 200
+    label VSS -800 -800 -600 -600
+}
+
+# metal1 from the outer ring's band to a block's ring
+proc ::guardcase::strap {side} {
+    if {$side eq "a"} {
+        ::bolsiz::layout::hline m1 950 -700 100 200
+    } else {
+        ::bolsiz::layout::hline m1 950 4300 5100 200
+    }
+}
