@@ -1659,8 +1659,11 @@ proc ::bolsiz::size::sizes_text {context result source} {
         "    trim_units [dict get $result trim units]" "\}"
     set bias [dict get $result bias]
     set unit [dict get $buffer unit]
+    # the bias diode and its copy are the tail unit drawn longer at the
+    # same W/L, because their drains sit 0.35 V apart
+    set stretch [expr {[choice $context bias sink_length]/double([dict get $unit l])}]
     lappend lines "bias \{" \
-        "    sink   [mos [dict get $unit model] [dict get $unit w] [dict get $unit l]]" \
+        "    sink   [mos [dict get $unit model] [number [expr {[dict get $unit w]*$stretch}]] [number [expr {[dict get $unit l]*$stretch}]]]" \
         "    sink_units [expr {int(round([target $context ibias]/[target $context unit]))}]" \
         "    source [mos [dict get $bias model] [dict get $bias finger] [dict get $bias length] [dict get $bias fingers]]" "\}"
 

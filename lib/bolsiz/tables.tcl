@@ -6,7 +6,7 @@ namespace eval ::bolsiz::tables {
     variable vds 0.6
     variable devices {
         nfet_01v8_lvt {0.15 0.35 0.5 1}
-        pfet_01v8_lvt {0.35 0.5 1}
+        pfet_01v8_lvt {0.35 0.5 1 4}
         nfet_03v3_nvt {0.5 0.9}
         nfet_01v8     {0.15 1}
     }
