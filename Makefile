@@ -3,7 +3,7 @@ SIZES ?= build/sizes/tha.tcl
 JOBS ?= 2
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
-CELLS = tha_sampler tha_inbuf
+CELLS = tha_sampler tha_inbuf tha_outbuf tha_bias
 GUARDED = $(shell awk '!/^[[:space:]]*\#/ && NF {print $$1}' layout/guard.txt)
 TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 

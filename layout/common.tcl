@@ -379,3 +379,119 @@ proc ::bolsiz::layout::extent {islands} {
     set last [lindex $islands end]
     return [list [dict get $first x] [expr {[dict get $last x] + [dict get $last width]}]]
 }
+
+# p-channel devices
+
+# transistor like mosfet, measured on its p diffusion, with the top of its
+# own n-well above the diffusion edge as well
+proc ::bolsiz::layout::pmosfet {model w l nf} {
+    variable devices
+    set key [list $model $w $l $nf]
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+    set parameters [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 min_allc 0]
+    if {$l < 0.26} {
+        lappend parameters min_effl 0.26
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$parameters]
+    lassign [measure $name {pdiff m1 nwell}] whole drawn diff metal well
+    lassign $diff x1 y1 x2 y2
+    set span [expr {$x2 - $x1 - 58}]
+    if {$span % $nf != 0} {
+        fail "$model fingers of l = $l do not fall on the grid"
+    }
+    set device [dict create name $name model $model bbox $whole diff $diff \
+        pitch [expr {$span / $nf}] pad [expr {[lindex $metal 3] - $y1}] height [expr {$y2 - $y1}] \
+        well [expr {[lindex $well 3] - $y1}]]
+    dict set devices $key $device
+    return $device
+}
+
+proc ::bolsiz::layout::pisland {model w l pattern} {
+    lassign $pattern stripes gates
+    set device [pmosfet $model $w $l [llength $gates]]
+    return [dict create device $device stripes $stripes gates $gates \
+        width [expr {[lindex [dict get $device diff] 2] - [lindex [dict get $device diff] 0]}]]
+}
+
+# row of p-channel islands in one n-well, wired as by row; the n-tap runs
+# along the stripe edge and is tied at both ends to the VDDA stripe lane
+proc ::bolsiz::layout::well_row {islands y dir padlanes stripelanes} {
+    variable lane_width
+    variable lane_pitch
+    variable lane_clearance
+    lassign [reach $islands $padlanes $stripelanes] pad
+    set taps {}
+    set well_top 0
+
+    foreach island $islands {
+        set device [dict get $island device]
+        set x [dict get $island x]
+        set pitch [dict get $device pitch]
+        set well_top [expr {max($well_top, [dict get $device well])}]
+        place $device $x $y $dir
+
+        set k 0
+        foreach net [dict get $island stripes] {
+            set sx [expr {$x + 29 + $k * $pitch}]
+            set index [lane_index $stripelanes $net]
+            set ly [expr {$y - $dir * ($lane_clearance + $index * $lane_pitch)}]
+            rect m1 [expr {$sx - 23}] [expr {$y + $dir * 10}] [expr {$sx + 23}] [expr {$ly - $dir * 26}]
+            via 1 $sx $ly
+            dict lappend taps [list stripe $net] [list $ly $sx]
+            incr k
+        }
+
+        set k 0
+        set contact [expr {[dict get $device pad] - 46}]
+        foreach net [dict get $island gates] {
+            set gx [expr {$x + 29 + $k * $pitch + $pitch / 2}]
+            set index [lane_index $padlanes $net]
+            set ly [expr {$y + $dir * ($pad + $lane_clearance + $index * $lane_pitch)}]
+            rect m1 [expr {$gx - 26}] [expr {$y + $dir * $contact}] [expr {$gx + 26}] [expr {$ly + $dir * 26}]
+            via 1 $gx $ly
+            dict lappend taps [list gate $net] [list $ly $gx]
+            incr k
+        }
+    }
+
+    # n-tap and the well over the row and the tap
+    lassign [extent $islands] left right
+    set inner [expr {$y - $dir * 80}]
+    set outer [expr {$y - $dir * 180}]
+    set middle [expr {($inner + $outer) / 2}]
+    rect nsd [expr {$left - 100}] $inner [expr {$right + 100}] $outer
+    rect li [expr {$left - 100}] $inner [expr {$right + 100}] $outer
+    rect nsc [expr {$left - 80}] [expr {$middle - 17}] [expr {$right + 80}] [expr {$middle + 17}]
+    rect nwell [expr {$left - 140}] [expr {$outer - $dir * 40}] [expr {$right + 140}] [expr {$y + $dir * $well_top}]
+    set index [lane_index $stripelanes VDDA]
+    set ly [expr {$y - $dir * ($lane_clearance + $index * $lane_pitch)}]
+    rect li [expr {$left - 260}] $inner [expr {$right + 260}] $outer
+    foreach x [list [expr {$left - 200}] [expr {$right + 200}]] {
+        box values [expr {$x - 17}] [expr {$middle - 17}] [expr {$x + 17}] [expr {$middle + 17}]
+        sky130::mcon_draw
+        rect m1 [expr {$x - 23}] $middle [expr {$x + 23}] [expr {$ly - $dir * 26}]
+        via 1 $x $ly
+        dict lappend taps [list stripe VDDA] [list $ly $x]
+    }
+
+    set lanes {}
+    dict for {key points} $taps {
+        set xs [lmap point $points {lindex $point 1}]
+        set ly [lindex $points 0 0]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+        hline m2 $ly $x1 $x2 $lane_width
+        dict set lanes $key [list $ly $x1 $x2]
+    }
+    return $lanes
+}
+
+# m3 pad on the ring's metal1 at x y, through a metal2 bridge, for a VSS port
+proc ::bolsiz::layout::ring_tap {x y} {
+    via 1 [expr {$x - 60}] $y
+    rect m2 [expr {$x - 100}] [expr {$y - 40}] [expr {$x + 100}] [expr {$y + 40}]
+    via 2 [expr {$x + 60}] $y
+    rect m3 $x [expr {$y - 60}] [expr {$x + 120}] [expr {$y + 60}]
+}
