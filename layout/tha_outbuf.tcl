@@ -12,7 +12,8 @@ proc ::bolsiz::outbuf::size {sizes args} {
     return [::bolsiz::sizes::get $sizes outbuf {*}$args]
 }
 
-proc ::bolsiz::outbuf::pick {sizes name pattern} {
+# model, w, l and finger pattern of one island
+proc ::bolsiz::outbuf::part {sizes name pattern} {
     set model [::bolsiz::sizes::mosfet $sizes [list outbuf $name] 0]
     if {$name eq "follower"} {
         if {$model ne "nfet_03v3_nvt"} {
@@ -21,19 +22,44 @@ proc ::bolsiz::outbuf::pick {sizes name pattern} {
     } elseif {![string match nfet_01v8* $model]} {
         fail "outbuf $name model: only thin-oxide n-channel devices are drawn in the sink rows, not $model"
     }
-    return [island $model [size $sizes $name w] [size $sizes $name l] $pattern]
+    return [list $model [size $sizes $name w] [size $sizes $name l] $pattern]
 }
 
 # one finger with every terminal on VSS
 proc ::bolsiz::outbuf::dummy {sizes name} {
-    return [pick $sizes $name [fingers VSS [list [list VSS VSS 1]]]]
+    return [part $sizes $name [fingers VSS [list [list VSS VSS 1]]]]
 }
 
-# widen a lane segment so that it reaches x
-proc ::bolsiz::outbuf::stretch {lanes key x} {
-    lassign [dict get $lanes $key] y x1 x2
-    hline m2 $y [expr {min($x1, $x - 40)}] [expr {max($x2, $x + 40)}] $::bolsiz::layout::lane_width
-    return $y
+# device rows from the bottom up: islands, gaps between them, and the gate
+# and stripe lanes
+proc ::bolsiz::outbuf::device_rows {sizes} {
+    set um ::bolsiz::layout::units
+    set follower_m [::bolsiz::sizes::count $sizes {outbuf follower m} 1 256]
+    set sink_units [::bolsiz::sizes::count $sizes {outbuf sink_units} 2 256]
+    set bias_units [::bolsiz::sizes::count $sizes {outbuf bias_units} 1 64]
+    set trim_units [::bolsiz::sizes::count $sizes {outbuf trim_units} 1 64]
+    set rows {}
+
+    # row 1: half the sinks, interleaved, and the bias diode
+    set sink_high [expr {($sink_units + 1) / 2}]
+    set sink_low [expr {$sink_units - $sink_high}]
+    set sinks [part $sizes sink [fingers VSS [list [list OUTP IBIAS $sink_high] [list OUTN IBIAS $sink_high]]]]
+    set diode [part $sizes sink [fingers VSS [list [list IBIAS IBIAS $bias_units]]]]
+    lappend rows [dict create parts [list [dummy $sizes sink] $sinks $diode [dummy $sizes sink]] \
+        gaps [list [$um 0.6] [$um 1.2] [$um 0.6]] pad {IBIAS VSS} stripe {VSS OUTP OUTN IBIAS}]
+
+    # row 2: the other sinks, the trim outputs and the trim diodes
+    set sinks [part $sizes sink [fingers VSS [list [list OUTP IBIAS $sink_low] [list OUTN IBIAS $sink_low]]]]
+    set trims [part $sizes sink [fingers VSS [list [list OUTP OFFP $trim_units] [list OUTN OFFN $trim_units]]]]
+    set trim_diodes [part $sizes sink [fingers VSS [list [list OFFP OFFP $bias_units] [list OFFN OFFN $bias_units]]]]
+    lappend rows [dict create parts [list [dummy $sizes sink] $sinks $trims $trim_diodes [dummy $sizes sink]] \
+        gaps [list [$um 0.6] [$um 1.2] [$um 1.2] [$um 0.6]] pad {IBIAS OFFP OFFN VSS} stripe {VSS OUTP OUTN OFFP OFFN}]
+
+    # row 3: followers interleaved, thick oxide
+    set followers [part $sizes follower [fingers VDDA [list [list OUTP INP $follower_m] [list OUTN INN $follower_m]]]]
+    lappend rows [dict create parts [list [dummy $sizes follower] $followers [dummy $sizes follower]] \
+        gaps [list [$um 0.6] [$um 0.6]] pad {INP INN VSS} stripe {VSS VDDA OUTP OUTN}]
+    return $rows
 }
 
 proc ::bolsiz::outbuf::draw {sizes} {
@@ -42,10 +68,6 @@ proc ::bolsiz::outbuf::draw {sizes} {
     variable trunk_width
 
     # sizes
-    set follower_m [::bolsiz::sizes::count $sizes {outbuf follower m} 1 256]
-    set sink_units [::bolsiz::sizes::count $sizes {outbuf sink_units} 2 256]
-    set bias_units [::bolsiz::sizes::count $sizes {outbuf bias_units} 1 64]
-    set trim_units [::bolsiz::sizes::count $sizes {outbuf trim_units} 1 64]
     set cap_model [size $sizes load_cap model]
     if {$cap_model ne "cap_mim_m3_1"} {
         fail "outbuf load_cap model: only cap_mim_m3_1 is drawn, not $cap_model"
@@ -54,26 +76,12 @@ proc ::bolsiz::outbuf::draw {sizes} {
     set cap_l [::bolsiz::sizes::number $sizes {outbuf load_cap l} 2 30]
     set cap_m [::bolsiz::sizes::count $sizes {outbuf load_cap m} 1 64]
 
-    # row 1: half the sinks, interleaved, and the bias diode
-    set sink_high [expr {($sink_units + 1) / 2}]
-    set sink_low [expr {$sink_units - $sink_high}]
-    set sinks [pick $sizes sink [fingers VSS [list [list OUTP IBIAS $sink_high] [list OUTN IBIAS $sink_high]]]]
-    set diode [pick $sizes sink [fingers VSS [list [list IBIAS IBIAS $bias_units]]]]
     set rows {}
-    lappend rows [dict create islands [spread [list [dummy $sizes sink] $sinks $diode [dummy $sizes sink]] [list [$um 0.6] [$um 1.2] [$um 0.6]]] \
-        pad {IBIAS VSS} stripe {VSS OUTP OUTN IBIAS}]
-
-    # row 2: the other sinks, the trim outputs and the trim diodes
-    set sinks [pick $sizes sink [fingers VSS [list [list OUTP IBIAS $sink_low] [list OUTN IBIAS $sink_low]]]]
-    set trims [pick $sizes sink [fingers VSS [list [list OUTP OFFP $trim_units] [list OUTN OFFN $trim_units]]]]
-    set trim_diodes [pick $sizes sink [fingers VSS [list [list OFFP OFFP $bias_units] [list OFFN OFFN $bias_units]]]]
-    lappend rows [dict create islands [spread [list [dummy $sizes sink] $sinks $trims $trim_diodes [dummy $sizes sink]] [list [$um 0.6] [$um 1.2] [$um 1.2] [$um 0.6]]] \
-        pad {IBIAS OFFP OFFN VSS} stripe {VSS OUTP OUTN OFFP OFFN}]
-
-    # row 3: followers interleaved, thick oxide
-    set followers [pick $sizes follower [fingers VDDA [list [list OUTP INP $follower_m] [list OUTN INN $follower_m]]]]
-    lappend rows [dict create islands [spread [list [dummy $sizes follower] $followers [dummy $sizes follower]] [list [$um 0.6] [$um 0.6]]] \
-        pad {INP INN VSS} stripe {VSS VDDA OUTP OUTN}]
+    foreach row [device_rows $sizes] {
+        set islands [lmap part [dict get $row parts] {island {*}$part}]
+        lappend rows [dict create islands [spread $islands [dict get $row gaps]] \
+            pad [dict get $row pad] stripe [dict get $row stripe]]
+    }
 
     # capacitor unit; the top plate contact leaves a 2 um band of each unit
     # free, because Magic refuses a via4 that overlaps the contact of another cell
@@ -259,6 +267,11 @@ proc ::bolsiz::outbuf::draw {sizes} {
     }
 
     return [list [expr {$x2 - $x1}] [expr {$top + $ring_width}]]
+}
+
+# outside Magic the file only defines the procedures above
+if {![llength [info commands ::magic::gds]]} {
+    return
 }
 
 if {[catch {
