@@ -35,27 +35,39 @@ proc ::bolsiz::outbuf::dummy {sizes name} {
 proc ::bolsiz::outbuf::device_rows {sizes} {
     set um ::bolsiz::layout::units
     set follower_m [::bolsiz::sizes::count $sizes {outbuf follower m} 1 256]
-    set sink_units [::bolsiz::sizes::count $sizes {outbuf sink_units} 2 256]
+    set sink_units [::bolsiz::sizes::count $sizes {outbuf sink_units} 3 256]
     set bias_units [::bolsiz::sizes::count $sizes {outbuf bias_units} 1 64]
-    set trim_units [::bolsiz::sizes::count $sizes {outbuf trim_units} 1 64]
+    set trim_units [::bolsiz::sizes::count $sizes {outbuf trim_units} 2 64]
     set rows {}
 
-    # row 1: half the sinks, interleaved, and the bias diode
-    set sink_high [expr {($sink_units + 1) / 2}]
-    set sink_low [expr {$sink_units - $sink_high}]
-    set sinks [part $sizes sink [fingers VSS [list [list OUTP IBIAS $sink_high] [list OUTN IBIAS $sink_high]]]]
-    set diode [part $sizes sink [fingers VSS [list [list IBIAS IBIAS $bias_units]]]]
-    lappend rows [dict create parts [list [dummy $sizes sink] $sinks $diode [dummy $sizes sink]] \
-        gaps [list [$um 0.6] [$um 1.2] [$um 0.6]] pad {IBIAS VSS} stripe {VSS OUTP OUTN IBIAS}]
+    # rows 1 to 3: a third of the sinks each, interleaved; the trim outputs
+    # split over rows 1 and 2, the bias diode in row 2, the trim diodes in row 3
+    set thirds [list [expr {($sink_units + 2) / 3}] [expr {($sink_units + 1) / 3}] [expr {$sink_units / 3}]]
+    set halves [list [expr {($trim_units + 1) / 2}] [expr {$trim_units / 2}]]
+    foreach count $thirds index {0 1 2} {
+        set parts [list [dummy $sizes sink] [part $sizes sink [fingers VSS [list [list OUTP IBIAS $count] [list OUTN IBIAS $count]]]]]
+        set pad {IBIAS VSS}
+        set stripe {VSS OUTP OUTN}
+        if {$index < 2} {
+            set half [lindex $halves $index]
+            lappend parts [part $sizes sink [fingers VSS [list [list OUTP OFFP $half] [list OUTN OFFN $half]]]]
+            set pad {IBIAS OFFP OFFN VSS}
+        }
+        if {$index == 1} {
+            lappend parts [part $sizes sink [fingers VSS [list [list IBIAS IBIAS $bias_units]]]]
+            lappend stripe IBIAS
+        }
+        if {$index == 2} {
+            lappend parts [part $sizes sink [fingers VSS [list [list OFFP OFFP $bias_units] [list OFFN OFFN $bias_units]]]]
+            set pad {IBIAS OFFP OFFN VSS}
+            lappend stripe OFFP OFFN
+        }
+        lappend parts [dummy $sizes sink]
+        set gaps [concat [list [$um 0.6]] [lrepeat [expr {[llength $parts] - 3}] [$um 1.2]] [list [$um 0.6]]]
+        lappend rows [dict create parts $parts gaps $gaps pad $pad stripe $stripe]
+    }
 
-    # row 2: the other sinks, the trim outputs and the trim diodes
-    set sinks [part $sizes sink [fingers VSS [list [list OUTP IBIAS $sink_low] [list OUTN IBIAS $sink_low]]]]
-    set trims [part $sizes sink [fingers VSS [list [list OUTP OFFP $trim_units] [list OUTN OFFN $trim_units]]]]
-    set trim_diodes [part $sizes sink [fingers VSS [list [list OFFP OFFP $bias_units] [list OFFN OFFN $bias_units]]]]
-    lappend rows [dict create parts [list [dummy $sizes sink] $sinks $trims $trim_diodes [dummy $sizes sink]] \
-        gaps [list [$um 0.6] [$um 1.2] [$um 1.2] [$um 0.6]] pad {IBIAS OFFP OFFN VSS} stripe {VSS OUTP OUTN OFFP OFFN}]
-
-    # row 3: followers interleaved, thick oxide
+    # row 4: followers interleaved, thick oxide
     set followers [part $sizes follower [fingers VDDA [list [list OUTP INP $follower_m] [list OUTN INN $follower_m]]]]
     lappend rows [dict create parts [list [dummy $sizes follower] $followers [dummy $sizes follower]] \
         gaps [list [$um 0.6] [$um 0.6]] pad {INP INN VSS} stripe {VSS VDDA OUTP OUTN}]

@@ -118,12 +118,20 @@ test outbuf-layout-1.3 {each row has a VSS dummy at both ends} -body {
         set parts [dict get $row parts]
         list [lindex $parts 0 3] [lindex $parts end 3]
     }
-} -result [lrepeat 3 [list {{VSS VSS} VSS} {{VSS VSS} VSS}]]
+} -result [lrepeat 4 [list {{VSS VSS} VSS} {{VSS VSS} VSS}]]
 
 test outbuf-layout-1.4 {the islands take w and l from the sizes} -body {
     set sizes [changed set {outbuf sink w} 2.5 {outbuf follower l} 0.6]
     lsort -unique [lmap key [dict keys [census $sizes]] {lrange $key 0 2}]
 } -result [lsort [list [list nfet_01v8 2.5 1] [list nfet_03v3_nvt 4 0.6]]]
+
+test outbuf-layout-1.5 {two sink units cannot fill the three sink rows} -body {
+    census [changed set {outbuf sink_units} 2]
+} -returnCodes error -result {sizes: outbuf sink_units = 2 lies outside 3 to 256}
+
+test outbuf-layout-1.6 {one trim unit cannot be split over two rows} -body {
+    census [changed set {outbuf trim_units} 1]
+} -returnCodes error -result {sizes: outbuf trim_units = 1 lies outside 2 to 64}
 
 test outbuf-layout-2.1 {the committed sizes give a layout and its size} -body {
     lassign [generate [file join $root sizes tha.tcl]] status output written
