@@ -1,0 +1,119 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy
+
+import wrdata
+
+
+# a fitted input tone below 1 uV is taken as none, because the fit of a flat
+# record returns rounding noise rather than zero
+LEAST_INPUT = 1e-6
+
+COLUMNS = ["time", "v(outp)", "v(outn)", "v(phit)", "v(inp)", "v(inn)"]
+
+
+def fail(message):
+    print(f"feedthrough_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_record(path):
+    try:
+        columns = wrdata.read_columns(path, COLUMNS, 16)
+    except wrdata.RecordError as error:
+        fail(str(error))
+    if numpy.any(numpy.diff(columns["time"]) <= 0):
+        fail(f"{path} has a time that does not rise")
+    return columns
+
+
+# the one falling crossing of the track phase through half its swing
+def sampling_instant(path, time, phase):
+    if phase.max() - phase.min() < 0.5:
+        fail(f"the track phase in {path} never switches")
+    threshold = 0.5 * (phase.max() + phase.min())
+    above = phase > threshold
+    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) != 1:
+        fail(f"the track phase in {path} falls {len(falls)} times, not once")
+    index = falls[0]
+    fraction = (phase[index] - threshold) / (phase[index] - phase[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# amplitude at the input frequency by least squares, with a quadratic drift
+# fitted alongside and left out
+def tone(path, time, signal, frequency, start, stop):
+    if start < time[0] or stop > time[-1]:
+        fail(f"window {start:.4g} to {stop:.4g} s lies outside the run in {path}")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 64:
+        fail(f"window {start:.4g} to {stop:.4g} s holds {inside.sum()} points in {path}")
+    t = time[inside] - start
+    basis = numpy.column_stack([
+        numpy.ones_like(t), t, t * t,
+        numpy.sin(2 * math.pi * frequency * t), numpy.cos(2 * math.pi * frequency * t)])
+    solution, *_ = numpy.linalg.lstsq(basis, signal[inside], rcond=None)
+    return math.hypot(solution[3], solution[4])
+
+
+def measure(path, arguments):
+    columns = read_record(path)
+    time = columns["time"]
+    output = columns["v(outp)"] - columns["v(outn)"]
+    source = columns["v(inp)"] - columns["v(inn)"]
+    instant = sampling_instant(path, time, columns["v(phit)"])
+    span = arguments.cycles / arguments.fin
+
+    start = instant - arguments.track_guard - span
+    track = tone(path, time, output, arguments.fin, start, start + span)
+    track_input = tone(path, time, source, arguments.fin, start, start + span)
+    start = instant + arguments.hold_guard
+    hold = tone(path, time, output, arguments.fin, start, start + span)
+
+    if track_input < LEAST_INPUT:
+        fail(f"no tone at fin on the inputs in track in {path}")
+    if track <= 0:
+        fail(f"no tone at fin on the output in track in {path}")
+    if hold <= 0:
+        fail(f"no tone at fin on the output in hold in {path}")
+    return {"track": track, "hold": hold, "gain": track / track_input}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fin", type=float, required=True)
+    parser.add_argument("--cycles", type=int, default=2)
+    parser.add_argument("--track-guard", type=float, default=1e-9)
+    parser.add_argument("--hold-guard", type=float, default=3e-9)
+    parser.add_argument("--common-modes", nargs="+", required=True)
+    parser.add_argument("--folder", default=None)
+    arguments = parser.parse_args()
+
+    folder = arguments.folder
+    if folder is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            fail("SIGNOFF_DIR is not set")
+
+    # the common mode with the larger hold tone relative to track is reported
+    worst = None
+    for common_mode in arguments.common_modes:
+        result = measure(os.path.join(folder, f"feedthrough_{common_mode}.txt"), arguments)
+        result["ratio"] = result["hold"] / result["track"]
+        result["common_mode"] = common_mode
+        if worst is None or result["ratio"] > worst["ratio"]:
+            worst = result
+
+    print(f"track_tone_mv = {1000 * worst['track']:.6g}")
+    print(f"hold_tone_mv = {1000 * worst['hold']:.6g}")
+    print(f"track_gain = {worst['gain']:.6g}")
+    print(f"feedthrough_cm_v = {float(worst['common_mode']):.6g}")
+    print(f"feedthrough_db = {20 * math.log10(worst['ratio']):.6g}")
+
+
+if __name__ == "__main__":
+    main()
