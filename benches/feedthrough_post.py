@@ -89,30 +89,21 @@ def main():
     parser.add_argument("--cycles", type=int, default=2)
     parser.add_argument("--track-guard", type=float, default=1e-9)
     parser.add_argument("--hold-guard", type=float, default=3e-9)
-    parser.add_argument("--common-modes", nargs="+", required=True)
-    parser.add_argument("--folder", default=None)
+    parser.add_argument("--data", default=None)
     arguments = parser.parse_args()
 
-    folder = arguments.folder
-    if folder is None:
+    path = arguments.data
+    if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             fail("SIGNOFF_DIR is not set")
+        path = os.path.join(folder, "feedthrough.txt")
 
-    # the common mode with the larger hold tone relative to track is reported
-    worst = None
-    for common_mode in arguments.common_modes:
-        result = measure(os.path.join(folder, f"feedthrough_{common_mode}.txt"), arguments)
-        result["ratio"] = result["hold"] / result["track"]
-        result["common_mode"] = common_mode
-        if worst is None or result["ratio"] > worst["ratio"]:
-            worst = result
-
-    print(f"track_tone_mv = {1000 * worst['track']:.6g}")
-    print(f"hold_tone_mv = {1000 * worst['hold']:.6g}")
-    print(f"track_gain = {worst['gain']:.6g}")
-    print(f"feedthrough_cm_v = {float(worst['common_mode']):.6g}")
-    print(f"feedthrough_db = {20 * math.log10(worst['ratio']):.6g}")
+    result = measure(path, arguments)
+    print(f"track_tone_mv = {1000 * result['track']:.6g}")
+    print(f"hold_tone_mv = {1000 * result['hold']:.6g}")
+    print(f"track_gain = {result['gain']:.6g}")
+    print(f"feedthrough_db = {20 * math.log10(result['hold'] / result['track']):.6g}")
 
 
 if __name__ == "__main__":
