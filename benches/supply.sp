@@ -30,8 +30,9 @@ CLN outn 0 {cload}
 .control
 set num_threads=1
 tran 10p $&stop 0 10p
-meas tran idda avg i(vdda) from=$&start to=$&stop
-let idda_ma = -1000*idda
+let drawn = -i(vdda)
+meas tran idda_a avg drawn from=$&start to=$&stop
+let idda_ma = 1000*idda_a
 print idda_ma
 .endc
 
