@@ -187,4 +187,15 @@ test supply-3.3 {a log without the figure fails} -body {
     measured $path
 } -returnCodes error -match glob -result {*holds 0 idda_ma lines, not one}
 
+# the deck against the plan
+
+test supply-4.1 {deck amplitude is half the per-side swing and the bias current is the plan's} -body {
+    list [expr {[dict get $params amp] == [dict get $sizes plan swing_pp] / 2.0}] \
+        [expr {[string trimright [dict get $params ibias] u] == [dict get $sizes plan ibias]}]
+} -result {1 1}
+
+test supply-4.2 {the average spans four whole clock periods after eight} -body {
+    list [dict get $params settle] [dict get $params periods] [regexp {start=\{settle\*tclk\} stop=\{\(settle\+periods\)\*tclk\}} [read_text $deck]]
+} -result {8 4 1}
+
 cleanupTests
