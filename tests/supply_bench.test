@@ -142,6 +142,7 @@ proc agrees {measured terms} {
 
 set sizes [::bolsiz::sizes::load [file join $root sizes tha.tcl]]
 set terms [hand $sizes $duty]
+# run log of signoff sim signoff/tha.toml supply --schematic --corner tt at commit c4f9a73
 set recorded [file join $root tests cases supply_tha_tt.txt]
 
 test supply-2.1 {hand sum of the sizes is 3675 uA} -body {
