@@ -145,18 +145,24 @@ proc ::bolsiz::top::draw {blocks} {
     set hp_rise [expr {([lindex $hp_strap 1] + [lindex $hp_strap 3]) / 2 - $sampler_bottom}]
 
     # output buffer beside the sampler with its INP pad level with the HP
-    # strap; the bias block sits under it, above the channel of bias runs
+    # strap; the bias block sits under both, above the channel of bias runs,
+    # and ends short of the output buffer's pads, which drop past it
     lassign [dict get $blocks tha_outbuf ports INP] level x1 y1 x2 y2
-    set outbuf_bottom [lindex [dict get $blocks tha_outbuf box] 1]
+    lassign [dict get $blocks tha_outbuf box] outbuf_left outbuf_bottom
     set inp_rise [expr {($y1 + $y2) / 2 - $outbuf_bottom}]
+    set pad_offset $width(tha_outbuf)
+    foreach name {IBIAS OFFP OFFN} {
+        lassign [dict get $blocks tha_outbuf ports $name] level x1 y1 x2 y2
+        set pad_offset [expr {min($pad_offset, $x1 - $outbuf_left)}]
+    }
     set channel [$um 8.0]
-    set sampler_y [expr {max($channel + [$um 2.0], $channel + $height(tha_bias) + [$um 3.0] + $inp_rise - $hp_rise)}]
     set gap [$um 4.0]
     set h_gap [$um 6.0]
+    set sampler_y [expr {$channel + $height(tha_bias) + [$um 3.0] + max(0, $inp_rise - $hp_rise)}]
     set inbuf_y [expr {$sampler_y + $height(tha_sampler) + $gap}]
     set outbuf_x [expr {$width(tha_sampler) / 2 + $h_gap}]
     set outbuf_y [expr {$sampler_y + $hp_rise - $inp_rise}]
-    set bias_x [expr {$outbuf_x + ($width(tha_outbuf) - $width(tha_bias)) / 2}]
+    set bias_x [expr {$outbuf_x + $pad_offset - [$um 2.0] - $width(tha_bias)}]
 
     set sampler [place_block $blocks tha_sampler xsampler [expr {-$width(tha_sampler) / 2}] $sampler_y none]
     set inbuf [place_block $blocks tha_inbuf xinbuf [expr {-$width(tha_inbuf) / 2}] $inbuf_y h]
@@ -170,7 +176,7 @@ proc ::bolsiz::top::draw {blocks} {
     }
 
     # channels beside the blocks
-    set left_vdda [expr {-$width(tha_inbuf) / 2 - [$um 2.0]}]
+    set left_vdda [expr {min(-$width(tha_inbuf) / 2, $bias_x) - [$um 2.0]}]
     set left_ibias [expr {$left_vdda - [$um 1.2]}]
     set left_edge [expr {$left_ibias - [$um 2.0]}]
     set right_ibias [expr {max($outbuf_x + $width(tha_outbuf), $width(tha_inbuf) / 2) + [$um 2.0]}]
