@@ -208,10 +208,34 @@ proc ::bolsiz::top::draw {blocks} {
         dict set ends $net [expr {($y1 + $y2) / 2}]
         dict set labels $net [list m5 [expr {($x2 + $drop) / 2}] [expr {($y1 + $y2) / 2}]]
     }
+
+    # the hold straps cross the sampler's clock trunk on its right side, so
+    # a metal4 plate tied to the sampler's ring lies between them; the trunk
+    # mirrors the labelled one on the left
+    lassign [pad $sampler PHIT] level phit_x phit_y
+    set trunk_x [expr {-$phit_x}]
+    set hp_y [dict get $ends HP]
+    set hn_y [dict get $ends HN]
+    set found 0
+    foreach rect [shapes tha_sampler m3 [file join [pwd] tha_sampler_m3]] {
+        lassign [map [dict get $sampler instance] [lindex $rect 0] [lindex $rect 1]] x1 y1
+        lassign [map [dict get $sampler instance] [lindex $rect 2] [lindex $rect 3]] x2 y2
+        if {$x1 <= $trunk_x && $x2 >= $trunk_x && $y1 <= min($hp_y, $hn_y) && $y2 >= max($hp_y, $hn_y)} {
+            set found 1
+        }
+    }
+    if {!$found} {
+        fail "tha_sampler has no PHIT trunk under the hold straps on its right side"
+    }
+    set edge [expr {$width(tha_sampler) / 2}]
+    rect m4 [expr {$trunk_x - [$um 0.6]}] [expr {min($hp_y, $hn_y) - [$um 1.2]}] $edge [expr {max($hp_y, $hn_y) + [$um 1.2]}]
+    set middle [expr {($hp_y + $hn_y) / 2}]
+    climb 1 4 [expr {$edge - 100}] $middle
+    rect m3 [expr {$edge - 150}] [expr {$middle - 50}] [expr {$edge - 50}] [expr {$middle + 50}]
+
     lassign [pad $outbuf INP] level x y
     tap $level $x $y $drop
     lassign [pad $outbuf INN] level x y
-    set hn_y [dict get $ends HN]
     climb $level 4 $x $y
     vline m4 $x [expr {$y - $wire / 2}] [expr {$hn_y + $wire / 2}] $wire
     hline m4 $hn_y $drop [expr {$x + $wire / 2}] $wire
