@@ -3,15 +3,17 @@ source [file join $root layout common.tcl]
 
 namespace eval ::bolsiz::top {
     namespace import ::bolsiz::layout::*
-    variable blocks {tha_inbuf tha_sampler tha_outbuf tha_bias}
+    variable cells {tha_inbuf tha_sampler tha_outbuf tha_bias}
     variable wire 80
     variable strap 320
 }
 
+# the kit names a generated device after its parameters, so a device cell
+# that two blocks share is read once and kept
 proc ::bolsiz::top::read_blocks {folder} {
-    variable blocks
+    variable cells
     set found {}
-    foreach cell $blocks {
+    foreach cell $cells {
         set path [file join $folder $cell.gds]
         if {![file readable $path]} {
             fail "no layout $path"
@@ -21,7 +23,7 @@ proc ::bolsiz::top::read_blocks {folder} {
             fail "$path holds no cell $cell"
         }
     }
-    foreach cell $blocks {
+    foreach cell $cells {
         dict set found $cell [dict create ports [ports $cell]]
     }
     return $found
@@ -117,7 +119,8 @@ proc ::bolsiz::top::draw {blocks} {
     set um ::bolsiz::layout::units
     variable wire
     variable strap
-    foreach cell {tha_inbuf tha_sampler tha_outbuf tha_bias} {
+    variable cells
+    foreach cell $cells {
         lassign [measure $cell {}] box
         dict set blocks $cell box $box
         lassign [size [dict get $blocks $cell]] width($cell) height($cell)
@@ -189,10 +192,9 @@ proc ::bolsiz::top::draw {blocks} {
     # sampler inputs
     foreach from {OUTP OUTN} to {INP INN} net {BP BN} {
         lassign [pad $sampler $to] level ix iy
+        tap $level $ix $iy $ix
         lassign [pad $inbuf $from] level ox oy
         tap $level $ox $oy $ix
-        lassign [pad $sampler $to] level ix iy
-        tap $level $ix $iy $ix
         riser $ix $oy $iy
         dict set labels $net [list m5 $ix [expr {$inbuf_y - $gap / 2}]]
     }
@@ -212,7 +214,7 @@ proc ::bolsiz::top::draw {blocks} {
     # the hold straps cross the sampler's clock trunk on its right side, so
     # a metal4 plate tied to the sampler's ring lies between them; the trunk
     # mirrors the labelled one on the left
-    lassign [pad $sampler PHIT] level phit_x phit_y
+    lassign [pad $sampler PHIT] level phit_x
     set trunk_x [expr {-$phit_x}]
     set hp_y [dict get $ends HP]
     set hn_y [dict get $ends HN]
@@ -355,13 +357,9 @@ proc ::bolsiz::top::draw {blocks} {
 }
 
 if {[catch {
-    set folder [pwd]
-    if {[info exists env(BOLSIZ_LAYOUTS)]} {
-        set folder $env(BOLSIZ_LAYOUTS)
-    }
     drc off
     snap internal
-    set blocks [::bolsiz::top::read_blocks $folder]
+    set blocks [::bolsiz::top::read_blocks [pwd]]
     cellname create tha
     load tha
     set ::bolsiz::layout::top tha
