@@ -13,7 +13,7 @@ proc ::bolsiz::bias::size {sizes args} {
 }
 
 proc ::bolsiz::bias::sink {sizes pattern} {
-    set model [::bolsiz::sizes::mosfet $sizes {bias sink} 0]
+    set model [::bolsiz::sizes::mosfet $sizes {bias sink}]
     if {![string match nfet_01v8* $model]} {
         fail "bias sink model: only thin-oxide n-channel devices are drawn in the sink row, not $model"
     }
@@ -34,7 +34,7 @@ proc ::bolsiz::bias::draw {sizes} {
     variable trunk_width
 
     # sizes
-    set sink_units [::bolsiz::sizes::count $sizes {bias sink_units} 1 64]
+    set sink_units [::bolsiz::sizes::count $sizes {bias sink m} 1 64]
     set source_m [::bolsiz::sizes::count $sizes {bias source m} 1 64]
 
     # n row: diode and mirror interleaved between dummies
@@ -44,29 +44,35 @@ proc ::bolsiz::bias::draw {sizes} {
     set n_pad {IBIAS VSS}
     set n_stripe {VSS IBIAS PB}
 
-    # p row: the diode with the input buffer's output, the sampler's with
-    # the output buffer's, between dummies
+    # p rows: the diode with the input buffer's output, the sampler's with
+    # the output buffer's, each between dummies; two rows keep the long
+    # devices within a compact cell
     set dummy [source $sizes [fingers VDDA [list [list VDDA VDDA 1]]]]
     set first [source $sizes [fingers VDDA [list [list PB PB $source_m] [list IB_INBUF PB $source_m]]]]
     set second [source $sizes [fingers VDDA [list [list IB_SAMPLER PB $source_m] [list IB_OUTBUF PB $source_m]]]]
-    set p_row [spread [list $dummy $first $second $dummy] [list [$um 0.6] [$um 0.6] [$um 0.6]]]
+    set p_row [spread [list $dummy $first $dummy] [list [$um 0.6] [$um 0.6]]]
+    set q_row [spread [list $dummy $second $dummy] [list [$um 0.6] [$um 0.6]]]
     set p_pad {PB VDDA}
-    set p_stripe {VDDA PB IB_INBUF IB_SAMPLER IB_OUTBUF}
+    set p_stripe {VDDA PB IB_INBUF}
+    set q_stripe {VDDA IB_SAMPLER IB_OUTBUF}
 
-    # heights; the n-well of the p row starts 1 um above the n row's lanes
+    # heights; each n-well starts 1.6 um above the lanes below it
     lassign [reach $n_row $n_pad $n_stripe] n_pad_height n_above n_below
     lassign [reach $p_row $p_pad $p_stripe] p_pad_height p_above p_below
+    lassign [reach $q_row $p_pad $q_stripe] q_pad_height q_above q_below
     set n_y [expr {[$um 2.0] + $n_below}]
     set p_y [expr {$n_y + $n_above + [$um 1.6] + $p_below}]
-    set top [expr {$p_y + $p_above + [$um 1.2]}]
+    set q_y [expr {$p_y + $p_above + [$um 1.6] + $q_below}]
+    set top [expr {$q_y + $q_above + [$um 1.2]}]
 
     set n_lanes [row $n_row $n_y 1 $n_pad $n_stripe]
     set p_lanes [well_row $p_row $p_y 1 $p_pad $p_stripe]
+    set q_lanes [well_row $q_row $q_y 1 $p_pad $q_stripe]
 
     # side channels: the reference and the mirror node on the left, the
     # supply and the outputs on the right
     set core 0
-    foreach islands [list $n_row $p_row] {
+    foreach islands [list $n_row $p_row $q_row] {
         lassign [extent $islands] left right
         set core [expr {max($core, -$left + [$um 1.2], $right + [$um 1.2])}]
     }
@@ -87,7 +93,7 @@ proc ::bolsiz::bias::draw {sizes} {
 
     # lanes reach their trunks
     set spans {}
-    foreach lanes [list $n_lanes $p_lanes] {
+    foreach lanes [list $n_lanes $p_lanes $q_lanes] {
         dict for {key value} $lanes {
             lassign $key kind net
             if {$net eq "VSS"} continue

@@ -47,9 +47,8 @@ outbuf {
     trim_units 9
 }
 bias {
-    sink   {model nfet_01v8 w 16 l 4}
-    sink_units 2
-    source {model pfet_01v8_lvt w 16 l 4 m 8}
+    sink   {model nfet_01v8 w 8 l 4 m 4}
+    source {model pfet_01v8_lvt w 8 l 4 m 16}
 }
 predicted {
     level {tt 0.87 ss_cold 0.836 ss_hot 0.804 ff_cold 0.925 ff_hot 0.901}

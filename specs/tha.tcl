@@ -53,7 +53,7 @@ design {
     capacitor {model cap_mim_m3_1 side 11}
     hold_cap_units {2 4}
     load_cap_units {0 1 2 3 4}
-    bias {model pfet_01v8_lvt l 4 finger 16 gmid 10 outputs 3 margin 0.05 sink_length 4}
+    bias {model pfet_01v8_lvt l 4 finger 8 gmid 10 outputs 3 margin 0.05 sink_length 4}
     trim_range 2
     gate_wiring_ff 40
     hold_wiring_ff 240

@@ -9,7 +9,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN
 W="tcleval([size bias sink w])"
 L="tcleval([size bias sink l])"
 nf=1
-mult="tcleval([size bias sink_units])"
+mult="tcleval([size bias sink m])"
 model="tcleval([size bias sink model])"
 spiceprefix=X
 }
@@ -21,7 +21,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 160 200 0 0 {name=MM
 W="tcleval([size bias sink w])"
 L="tcleval([size bias sink l])"
 nf=1
-mult="tcleval([size bias sink_units])"
+mult="tcleval([size bias sink m])"
 model="tcleval([size bias sink model])"
 spiceprefix=X
 }

@@ -1660,11 +1660,14 @@ proc ::bolsiz::size::sizes_text {context result source} {
     set bias [dict get $result bias]
     set unit [dict get $buffer unit]
     # the bias diode and its copy are the tail unit drawn longer at the
-    # same W/L, because their drains sit 0.35 V apart
+    # same W/L, because their drains sit 0.35 V apart; fingers of the source
+    # row's width keep every diffusion within reach of its row's tap
     set stretch [expr {[choice $context bias sink_length]/double([dict get $unit l])}]
+    set finger [dict get $bias finger]
+    set units [expr {int(round([target $context ibias]/[target $context unit]))}]
+    set count [expr {int(ceil($units*[dict get $unit w]*$stretch/$finger - 1e-9))}]
     lappend lines "bias \{" \
-        "    sink   [mos [dict get $unit model] [number [expr {[dict get $unit w]*$stretch}]] [number [expr {[dict get $unit l]*$stretch}]]]" \
-        "    sink_units [expr {int(round([target $context ibias]/[target $context unit]))}]" \
+        "    sink   [mos [dict get $unit model] $finger [number [expr {[dict get $unit l]*$stretch}]] $count]" \
         "    source [mos [dict get $bias model] [dict get $bias finger] [dict get $bias length] [dict get $bias fingers]]" "\}"
 
     # predicted figures the benches measure, by corner
