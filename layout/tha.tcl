@@ -77,14 +77,19 @@ proc ::bolsiz::top::size {block} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# metal4 run from a port at px py to x, climbing from the port's level
-proc ::bolsiz::top::tap {level px py x} {
-    variable wire
+# vias from a port's level up to metal4
+proc ::bolsiz::top::lift {level px py} {
     climb $level 4 $px $py
     # a via2 under a via3 leaves less metal3 than the minimum area
     if {$level < 3} {
         rect m3 [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
     }
+}
+
+# metal4 run from a port at px py to x
+proc ::bolsiz::top::tap {level px py x} {
+    variable wire
+    lift $level $px $py
     hline m4 $py [expr {min($px, $x) - $wire / 2}] [expr {max($px, $x) + $wire / 2}] $wire
 }
 
@@ -246,11 +251,18 @@ proc ::bolsiz::top::draw {blocks} {
     lassign [pad $sampler PHIT] level x y
     tap $level $x $y $left_edge
     dict set ports PHIT [list m4 $left_edge $y]
-    foreach name {PHITB PHIH} {
-        lassign [pad $sampler $name] level x y
-        tap $level $x $y $left_edge
-        dict set ports $name [list m4 $left_edge $y]
-    }
+    lassign [pad $sampler PHITB] level x y
+    tap $level $x $y $left_edge
+    dict set ports PHITB [list m4 $left_edge $y]
+
+    # PHIH rises over the sampler's top row and leaves through the gap under
+    # the input buffer, so it passes over neither hold resistor
+    lassign [pad $sampler PHIH] level x y
+    set above [expr {$inbuf_y - $gap / 2}]
+    lift $level $x $y
+    vline m4 $x [expr {$y - $wire / 2}] [expr {$above + $wire / 2}] $wire
+    hline m4 $above $left_edge [expr {$x + $wire / 2}] $wire
+    dict set ports PHIH [list m4 $left_edge $above]
     foreach name {INP INN COMPEN} {
         lassign [pad $inbuf $name] level x y
         set edge [expr {$x < 0 ? $left_edge : $right_edge}]
