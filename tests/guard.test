@@ -184,7 +184,7 @@ set results [check $cases [concat $names missing garbled truncated]]
 
 test guard-2.1 {every case is drawn} -body {
     list [lindex $drawn 0] [llength [regexp -all -inline -line {^drawn \S+$} [lindex $drawn 1]]] [llength $names] [llength $tops]
-} -result {0 19 14 5}
+} -result {0 21 14 7}
 
 test guard-2.2 {a closed, contacted ring tied to VSS passes} -body {
     line good
@@ -298,19 +298,27 @@ test guard-4.5 {a block's ring tied only to its own VSS label fails} -body {
     line top_untied nested
 } -result {FAIL top_untied: ring around top_untied_b not tied to VSS}
 
-test guard-4.6 {the run counts the nested cases} -body {
-    list [lindex $nested 0] [lindex $nested 1 end]
-} -result {1 {guard: 1 passed, 4 failed}}
+test guard-4.6 {1.05 um without a tap contact on a side of a block's ring fails} -body {
+    line top_sparse nested
+} -result {FAIL top_sparse: top_sparse_b ring: licon more than 1 um apart on the left side}
 
-test guard-4.7 {a listed block that is not placed fails} -body {
+test guard-4.7 {0.95 um without a tap contact on a side of a block's ring passes} -body {
+    line top_dense nested
+} -result {PASS top_dense}
+
+test guard-4.8 {the run counts the nested cases} -body {
+    list [lindex $nested 0] [lindex $nested 1 end]
+} -result {1 {guard: 2 passed, 5 failed}}
+
+test guard-4.9 {a listed block that is not placed fails} -body {
     check $cases {} [write [file join $cases absent.txt] "top_good rings=top_good_a,top_good_b,top_good_c\n"]
 } -result {1 {{FAIL top_good: no top_good_c placed} {guard: 0 passed, 1 failed}}}
 
-test guard-4.8 {the same top judged as one ring passes, so the blocks' rings are what the list adds} -body {
+test guard-4.10 {the same top judged as one ring passes, so the blocks' rings are what the list adds} -body {
     check $cases {top_no_inner}
 } -result {0 {{PASS top_no_inner} {guard: 1 passed, 0 failed}}}
 
-test guard-4.9 {a garbled ring list makes the run fail} -body {
+test guard-4.11 {a garbled ring list makes the run fail} -body {
     check $cases {} [write [file join $cases garbled_rings.txt] "top_good rings=top_good_a,\n"]
 } -match glob -result {1 {{guard: line 1 of *garbled_rings.txt has a garbled ring list}}}
 

@@ -63,9 +63,10 @@ proc ::guardcase::cuts {x long from} {
     }
 }
 
-# a block of its own with one transistor, ringed unless told bare, and with
-# a gap of one contact pitch in the left band when told gap; its VSS label
-# stays inside it
+# a block of its own with one transistor, ringed unless told bare, with a
+# gap of one contact pitch in the left band when told gap, and with 1.05 um
+# (sparse) or 0.95 um (dense) without a tap contact low on the left side;
+# its VSS label stays inside it
 proc ::guardcase::block {name args} {
     set parent $::bolsiz::layout::top
     cellname create $name
@@ -77,6 +78,13 @@ proc ::guardcase::block {name args} {
     }
     if {"gap" in $args} {
         clear psd,psc -800 300 -600 368
+    }
+    foreach spacing {sparse dense} long {210 190} {
+        if {$spacing in $args} {
+            clear psc -800 -800 -600 1100
+            fill psd,li -800 -800 -600 1100
+            cuts -740 $long bottom
+        }
     }
     label VSS -800 -800 -600 -600
     load $parent
