@@ -274,6 +274,45 @@ test guard-2.23 {a missing list makes the run fail} -body {
     check $cases {} [file join $work no_such_list.txt]
 } -match glob -result {1 {{guard: cannot read the list *no_such_list.txt}}}
 
+# the listed cells, drawn from the committed sizes
+set listed [::bolsiz::guard::cells [file join $root layout guard.txt]]
+
+# the top cell reads its blocks from the folder it is drawn in, so every
+# generator is run, the top last
+set generators [lsort [glob -directory [file join $root layout] tha_*.tcl]]
+lappend generators [file join $root layout tha.tcl]
+
+test guard-3.1 {every listed cell passes} -body {
+    set built [folder built]
+    set drawn {}
+    foreach generator $generators {
+        lassign [magic $built $generator BOLSIZ_SIZES=[file join $root sizes tha.tcl]] status output
+        lappend drawn $status
+    }
+    lassign [check $built $listed [file join $root layout guard.txt]] status lines
+    list $drawn $status $lines
+} -result [list [lrepeat [llength $generators] 0] 0 \
+    [concat [lmap cell $listed {string cat "PASS " $cell}] [list "guard: [llength $listed] passed, 0 failed"]]]
+
+test guard-3.2 {with the input buffer's ring deleted, the buffer and the top both fail} -body {
+    set fault [folder fault]
+    foreach path {layout/tha_inbuf.tcl layout/common.tcl lib/bolsiz/sizes.tcl} {
+        file mkdir [file join $fault source [file dirname $path]]
+        file copy -force [file join $root $path] [file join $fault source $path]
+    }
+    exec patch -s -p1 -d [file join $fault source] < [file join $root tests faults guard_ring_deleted.patch]
+    foreach cell {tha_sampler tha_outbuf tha_bias} {
+        file copy -force [file join $work built $cell.gds] [file join $fault $cell.gds]
+    }
+    set drawn {}
+    foreach generator [list [file join $fault source layout tha_inbuf.tcl] [file join $root layout tha.tcl]] {
+        lappend drawn [lindex [magic $fault $generator BOLSIZ_SIZES=[file join $root sizes tha.tcl]] 0]
+    }
+    lassign [check $fault {tha_inbuf tha} [write [file join $fault list.txt] \
+        "tha_inbuf\ntha rings=tha_inbuf,tha_sampler,tha_outbuf\n"]] status lines
+    list $drawn $status $lines
+} -result {{0 0} 1 {{FAIL tha_inbuf: no ring around the devices} {FAIL tha: no ring around tha_inbuf} {guard: 0 passed, 2 failed}}}
+
 # blocks in rings of their own, judged with a list that names them
 set nested_list [write [file join $cases nested.txt] [join [lmap top $tops {string cat $top " rings=${top}_a,${top}_b"}] \n]\n]
 set nested [check $cases {} $nested_list]
@@ -321,44 +360,5 @@ test guard-4.10 {the same top judged as one ring passes, so the blocks' rings ar
 test guard-4.11 {a garbled ring list makes the run fail} -body {
     check $cases {} [write [file join $cases garbled_rings.txt] "top_good rings=top_good_a,\n"]
 } -match glob -result {1 {{guard: line 1 of *garbled_rings.txt has a garbled ring list}}}
-
-# the listed cells, drawn from the committed sizes
-set listed [::bolsiz::guard::cells [file join $root layout guard.txt]]
-
-# the top cell reads its blocks from the folder it is drawn in, so every
-# generator is run, the top last
-set generators [lsort [glob -directory [file join $root layout] tha_*.tcl]]
-lappend generators [file join $root layout tha.tcl]
-
-test guard-3.1 {every listed cell passes} -body {
-    set built [folder built]
-    set drawn {}
-    foreach generator $generators {
-        lassign [magic $built $generator BOLSIZ_SIZES=[file join $root sizes tha.tcl]] status output
-        lappend drawn $status
-    }
-    lassign [check $built $listed [file join $root layout guard.txt]] status lines
-    list $drawn $status $lines
-} -result [list [lrepeat [llength $generators] 0] 0 \
-    [concat [lmap cell $listed {string cat "PASS " $cell}] [list "guard: [llength $listed] passed, 0 failed"]]]
-
-test guard-3.2 {with the input buffer's ring deleted, the buffer and the top both fail} -body {
-    set fault [folder fault]
-    foreach path {layout/tha_inbuf.tcl layout/common.tcl lib/bolsiz/sizes.tcl} {
-        file mkdir [file join $fault source [file dirname $path]]
-        file copy -force [file join $root $path] [file join $fault source $path]
-    }
-    exec patch -s -p1 -d [file join $fault source] < [file join $root tests faults guard_ring_deleted.patch]
-    foreach cell {tha_sampler tha_outbuf tha_bias} {
-        file copy -force [file join $work built $cell.gds] [file join $fault $cell.gds]
-    }
-    set drawn {}
-    foreach generator [list [file join $fault source layout tha_inbuf.tcl] [file join $root layout tha.tcl]] {
-        lappend drawn [lindex [magic $fault $generator BOLSIZ_SIZES=[file join $root sizes tha.tcl]] 0]
-    }
-    lassign [check $fault {tha_inbuf tha} [write [file join $fault list.txt] \
-        "tha_inbuf\ntha rings=tha_inbuf,tha_sampler,tha_outbuf\n"]] status lines
-    list $drawn $status $lines
-} -result {{0 0} 1 {{FAIL tha_inbuf: no ring around the devices} {FAIL tha: no ring around tha_inbuf} {guard: 0 passed, 2 failed}}}
 
 cleanupTests
