@@ -629,18 +629,68 @@ proc ::bolsiz::guard::places {area blocks} {
     return $places
 }
 
-# a ring is tied when its net reaches a VSS label of the cell itself; the
-# labels of subcells come out of the flattening with the instance's name
-proc ::bolsiz::guard::tied {ring} {
+# rectangles of some sections of a file that Magic saved, in internal units
+proc ::bolsiz::guard::sections {file names} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    if {![string match "*<< end >>*" $text]} {
+        fail "the saved net in $file is incomplete"
+    }
+    set scale 2
+    set section {}
+    set rects {}
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        } elseif {$section in $names && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend rects [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $rects
+}
+
+# owner -> 1 for each ring whose net reaches a VSS label of the cell itself;
+# the labels of subcells come out of the flattening with the instance's name
+#
+# tracing VSS through a flattened top takes seconds, so each net is traced
+# once and saved, and every other ring whose first strip lies in its tap
+# paint takes the same verdict
+proc ::bolsiz::guard::ties {rings file} {
     variable tap
-    lassign [lindex $ring 0] sx1 sy1 sx2 sy2
-    set x [expr {($sx1 + $sx2) / 2}]
-    set y [expr {($sy1 + $sy2) / 2}]
-    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
-    select net [join $tap ,]
-    set names [lmap label [lindex [what -list] 1] {lindex $label 0}]
-    select clear
-    return [expr {"VSS" in $names}]
+    set verdicts [dict create]
+    foreach {owner ring} $rings {
+        if {[dict exists $verdicts $owner]} continue
+        lassign [lindex $ring 0] sx1 sy1 sx2 sy2
+        set x [expr {($sx1 + $sx2) / 2}]
+        set y [expr {($sy1 + $sy2) / 2}]
+        box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+        select net [join $tap ,]
+        set names [lmap label [lindex [what -list] 1] {lindex $label 0}]
+        select save $file
+        select clear
+        set tied [expr {"VSS" in $names}]
+        set paint [sections $file.mag {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}]
+        foreach {other shape} $rings {
+            if {[dict exists $verdicts $other]} continue
+            lassign [lindex $shape 0] sx1 sy1 sx2 sy2
+            set px [expr {($sx1 + $sx2) / 2}]
+            set py [expr {($sy1 + $sy2) / 2}]
+            foreach rect $paint {
+                lassign $rect x1 y1 x2 y2
+                if {$px >= $x1 && $px < $x2 && $py >= $y1 && $py < $y2} {
+                    dict set verdicts $other $tied
+                    break
+                }
+            }
+        }
+        if {![dict exists $verdicts $owner]} {
+            fail "the traced net of the $owner ring does not hold the ring"
+        }
+    }
+    return $verdicts
 }
 
 proc ::bolsiz::guard::check {cell gds scratch {blocks {}}} {
@@ -720,8 +770,9 @@ proc ::bolsiz::guard::check {cell gds scratch {blocks {}}} {
         lappend problems "no VSS label"
         return $problems
     }
+    set verdicts [ties $rings ${base}_net]
     foreach {owner ring} $rings {
-        if {![tied $ring]} {
+        if {![dict get $verdicts $owner]} {
             lappend problems [expr {$owner eq "whole" ? "not tied to VSS" : "ring around $owner not tied to VSS"}]
         }
     }

@@ -166,6 +166,15 @@ test guard-1.19 {the outer ring is never taken for a block} -body {
     lindex [::bolsiz::guard::around [list $outer] {{900 900 1000 1000}} {} $outer] 0
 } -result {no ring}
 
+test guard-1.20 {a saved net is read in internal units from the named sections only} -body {
+    ::bolsiz::guard::sections [write [file join $work net.mag] \
+        "magic\ntech sky130A\nmagscale 1 2\n<< psubdiff >>\nrect 0 0 10 4\n<< metal1 >>\nrect 0 0 50 50\n<< end >>\n"] {psubdiff}
+} -result {{0 0 10 4}}
+
+test guard-1.21 {a saved net cut short fails} -body {
+    ::bolsiz::guard::sections [write [file join $work net_cut.mag] "magic\n<< psubdiff >>\nrect 0 0 10 4\n"] {psubdiff}
+} -returnCodes error -match glob -result {the saved net in *net_cut.mag is incomplete}
+
 # every case in one Magic run, and the check in one more
 set cases [folder cases]
 set drawn [magic $cases [file join $root tests cases guard draw.tcl]]
