@@ -450,6 +450,34 @@ proc ::bolsiz::layout::shapes {cell layer file} {
     return $rects
 }
 
+# bounding boxes of groups of touching rectangles
+proc ::bolsiz::layout::joined {rects} {
+    set groups $rects
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set next {}
+        foreach rect $groups {
+            lassign $rect x1 y1 x2 y2
+            set merged 0
+            for {set k 0} {$k < [llength $next]} {incr k} {
+                lassign [lindex $next $k] a b c d
+                if {$x1 <= $c && $a <= $x2 && $y1 <= $d && $b <= $y2} {
+                    lset next $k [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+                    set merged 1
+                    set changed 1
+                    break
+                }
+            }
+            if {!$merged} {
+                lappend next $rect
+            }
+        }
+        set groups $next
+    }
+    return $groups
+}
+
 # instance of a cell whose box's lower left lands on x y, mirrored left to
 # right when flip is h; returns what is needed to map the cell's points
 proc ::bolsiz::layout::instance {name cell x y flip} {

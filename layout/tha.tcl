@@ -35,34 +35,6 @@ proc ::bolsiz::top::place_block {blocks cell name x y flip} {
     return $block
 }
 
-# bounding boxes of groups of touching rectangles
-proc ::bolsiz::top::bars {rects} {
-    set groups $rects
-    set joined 1
-    while {$joined} {
-        set joined 0
-        set next {}
-        foreach rect $groups {
-            lassign $rect x1 y1 x2 y2
-            set merged 0
-            for {set k 0} {$k < [llength $next]} {incr k} {
-                lassign [lindex $next $k] a b c d
-                if {$x1 <= $c && $a <= $x2 && $y1 <= $d && $b <= $y2} {
-                    lset next $k [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-                    set merged 1
-                    set joined 1
-                    break
-                }
-            }
-            if {!$merged} {
-                lappend next $rect
-            }
-        }
-        set groups $next
-    }
-    return $groups
-}
-
 # a block's port label, mapped into the top cell: {level x y}
 proc ::bolsiz::top::pad {block name} {
     if {![dict exists $block ports $name]} {
@@ -94,11 +66,11 @@ proc ::bolsiz::top::tap {level px py x} {
 }
 
 # metal3 from a port at px py straight down to y
-proc ::bolsiz::top::drop {level px py y {joined 1}} {
+proc ::bolsiz::top::drop {level px py y {landed 1}} {
     variable wire
     climb $level 3 $px $py
     vline m3 $px [expr {$y - $wire / 2}] [expr {$py + $wire / 2}] $wire
-    if {$joined} {
+    if {$landed} {
         via 3 $px $y
     }
     return $px
@@ -137,7 +109,7 @@ proc ::bolsiz::top::draw {blocks} {
     set hn_local [dict get $blocks tha_sampler ports HN]
     set hp_strap {}
     set hn_strap {}
-    foreach rect [bars [shapes tha_sampler m5 [file join [pwd] tha_sampler_m5]]] {
+    foreach rect [joined [shapes tha_sampler m5 [file join [pwd] tha_sampler_m5]]] {
         lassign $rect x1 y1 x2 y2
         if {$x1 < [lindex $hp_local 1] && ($hp_strap eq "" || $y1 > [lindex $hp_strap 1])} {
             set hp_strap $rect
