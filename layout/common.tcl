@@ -478,28 +478,32 @@ proc ::bolsiz::layout::joined {rects} {
     return $groups
 }
 
-# instance of a cell whose box's lower left lands on x y, mirrored left to
-# right when flip is h; returns what is needed to map the cell's points
-proc ::bolsiz::layout::instance {name cell x y flip} {
+# instance of a cell whose box's lower left lands on x y; orient is none,
+# h (mirrored left to right) or 90h (turned so that the cell's bottom edge
+# faces right and its left edge faces up); returns what is needed to map the
+# cell's points
+proc ::bolsiz::layout::instance {name cell x y orient} {
     lassign [measure $cell {}] box
     box values $x $y $x $y
-    if {$flip eq "h"} {
-        getcell $cell h
-    } else {
-        getcell $cell
+    switch -- $orient {
+        none {getcell $cell}
+        h - 90h {getcell $cell $orient}
+        default {fail "no orientation $orient"}
     }
     identify $name
     select clear
-    return [dict create cell $cell box $box x $x y $y flip $flip]
+    return [dict create cell $cell box $box x $x y $y flip $orient]
 }
 
 proc ::bolsiz::layout::map {instance px py} {
     lassign [dict get $instance box] bx1 by1 bx2 by2
-    set y [expr {$py - $by1 + [dict get $instance y]}]
-    if {[dict get $instance flip] eq "h"} {
-        return [list [expr {$bx2 - $px + [dict get $instance x]}] $y]
+    set x [dict get $instance x]
+    set y [dict get $instance y]
+    switch -- [dict get $instance flip] {
+        h {return [list [expr {$bx2 - $px + $x}] [expr {$py - $by1 + $y}]]}
+        90h {return [list [expr {$by2 - $py + $x}] [expr {$bx2 - $px + $y}]]}
     }
-    return [list [expr {$px - $bx1 + [dict get $instance x]}] $y]
+    return [list [expr {$px - $bx1 + $x}] [expr {$py - $by1 + $y}]]
 }
 
 # outline of a placed instance in the parent's coordinates
@@ -507,6 +511,9 @@ proc ::bolsiz::layout::outline {instance} {
     lassign [dict get $instance box] bx1 by1 bx2 by2
     set x [dict get $instance x]
     set y [dict get $instance y]
+    if {[dict get $instance flip] eq "90h"} {
+        return [list $x $y [expr {$x + $by2 - $by1}] [expr {$y + $bx2 - $bx1}]]
+    }
     return [list $x $y [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
 }
 

@@ -125,43 +125,43 @@ proc ::bolsiz::top::draw {blocks} {
     set hp_rise [expr {([lindex $hp_strap 1] + [lindex $hp_strap 3]) / 2 - $sampler_bottom}]
 
     # output buffer beside the sampler with its INP pad level with the HP
-    # strap; the bias block sits under both, above the channel of bias runs,
-    # and ends short of the output buffer's pads, which drop past it
+    # strap, both above the channel of bias runs
     lassign [dict get $blocks tha_outbuf ports INP] level x1 y1 x2 y2
-    lassign [dict get $blocks tha_outbuf box] outbuf_left outbuf_bottom
+    set outbuf_bottom [lindex [dict get $blocks tha_outbuf box] 1]
     set inp_rise [expr {($y1 + $y2) / 2 - $outbuf_bottom}]
-    set pad_offset $width(tha_outbuf)
-    foreach name {IBIAS OFFP OFFN} {
-        lassign [dict get $blocks tha_outbuf ports $name] level x1 y1 x2 y2
-        set pad_offset [expr {min($pad_offset, $x1 - $outbuf_left)}]
-    }
-    set channel [$um 8.0]
+    set channel [$um 6.0]
     set gap [$um 4.0]
     set h_gap [$um 6.0]
-    set sampler_y [expr {$channel + $height(tha_bias) + [$um 3.0] + max(0, $inp_rise - $hp_rise)}]
+    set sampler_y [expr {$channel + [$um 2.0] + max(0, $inp_rise - $hp_rise)}]
     set inbuf_y [expr {$sampler_y + $height(tha_sampler) + $gap}]
     set outbuf_x [expr {$width(tha_sampler) / 2 + $h_gap}]
     set outbuf_y [expr {$sampler_y + $hp_rise - $inp_rise}]
-    set bias_x [expr {$outbuf_x + $pad_offset - [$um 2.0] - $width(tha_bias)}]
 
     set sampler [place_block $blocks tha_sampler xsampler [expr {-$width(tha_sampler) / 2}] $sampler_y none]
     set inbuf [place_block $blocks tha_inbuf xinbuf [expr {-$width(tha_inbuf) / 2}] $inbuf_y h]
     set outbuf [place_block $blocks tha_outbuf xoutbuf $outbuf_x $outbuf_y none]
-    set bias [place_block $blocks tha_bias xbias $bias_x $channel none]
-    foreach name {IBIAS OFFP OFFN VDDA} {
-        lassign [pad $outbuf $name] level x y
-        if {$x > $bias_x - [$um 1.0] && $x < $bias_x + $width(tha_bias) + [$um 1.0]} {
-            fail "tha_outbuf $name pad lies over the bias block"
-        }
+
+    # bias block turned upright beside the input buffer, above the buffer's
+    # runs to the right edge, with its pads facing right
+    set low $inbuf_y
+    foreach name {INP IBIAS} {
+        lassign [pad $inbuf $name] level x y
+        set low [expr {max($low, $y)}]
     }
+    set bias [place_block $blocks tha_bias xbias [expr {$width(tha_inbuf) / 2 + [$um 4.0]}] [expr {$low + [$um 3.0]}] 90h]
+    lassign [outline [dict get $bias instance]] bias_x1 bias_y1 bias_x2 bias_y2
 
     # channels beside the blocks
-    set left_vdda [expr {min(-$width(tha_inbuf) / 2, $bias_x) - [$um 2.0]}]
+    set left_vdda [expr {-$width(tha_inbuf) / 2 - [$um 2.0]}]
     set left_ibias [expr {$left_vdda - [$um 1.2]}]
     set left_edge [expr {$left_ibias - [$um 2.0]}]
-    set right_ibias [expr {max($outbuf_x + $width(tha_outbuf), $width(tha_inbuf) / 2) + [$um 2.0]}]
-    set right_edge [expr {$right_ibias + [$um 2.0]}]
-    set top [expr {$inbuf_y + $height(tha_inbuf)}]
+    set columns {IB_INBUF IB_SAMPLER IB_OUTBUF VDDA}
+    set right_column [expr {max($outbuf_x + $width(tha_outbuf), $bias_x2) + [$um 2.0]}]
+    foreach net $columns {
+        set column($net) [expr {$right_column + [lsearch $columns $net] * [$um 1.2]}]
+    }
+    set right_edge [expr {$column([lindex $columns end]) + [$um 2.0]}]
+    set top [expr {max($inbuf_y + $height(tha_inbuf), $bias_y2)}]
     set labels {}
     set ports {}
 
@@ -247,16 +247,23 @@ proc ::bolsiz::top::draw {blocks} {
         dict set ports $name [list m4 $right_edge $y]
     }
 
-    # bias channel under the bias block and the output buffer
-    set tracks {IB_OUTBUF IB_SAMPLER IB_INBUF VDDA}
+    # bias pads run right to their columns, which come down beside the
+    # output buffer into the channel under it
+    foreach net $columns {
+        lassign [pad $bias $net] level x y
+        tap $level $x $y $column($net)
+        set start($net) $y
+    }
+    lassign [pad $bias IBIAS] level x y
+    tap $level $x $y $right_edge
+    dict set ports IBIAS [list m4 $right_edge $y]
+
+    set tracks {IB_OUTBUF IB_SAMPLER VDDA}
     set bottom [expr {$channel - ([llength $tracks] + 2) * [$um 1.2]}]
     foreach net $tracks {
         set track($net) [expr {$channel - ([lsearch $tracks $net] + 1) * [$um 1.2]}]
-        set reach($net) {}
-    }
-    foreach name {IB_OUTBUF IB_SAMPLER IB_INBUF VDDA} {
-        lassign [pad $bias $name] level x y
-        lappend reach($name) [drop $level $x $y $track($name)]
+        column $column($net) $start($net) $track($net)
+        set reach($net) [list $column($net)]
     }
     foreach name {IBIAS VDDA} net {IB_OUTBUF VDDA} {
         lassign [pad $outbuf $name] level x y
@@ -267,12 +274,8 @@ proc ::bolsiz::top::draw {blocks} {
         drop $level $x $y $bottom 0
         dict set ports $name [list m3 $x $bottom]
     }
-    lassign [pad $bias IBIAS] level x y
-    drop $level $x $y $bottom 0
-    dict set ports IBIAS [list m3 $x $bottom]
 
-    # risers from the channel: bias of the sampler and supply on the left,
-    # bias of the input buffer on the right
+    # the sampler's bias and the supply rise on the left
     lassign [pad $sampler IBIAS] level x y
     set y [expr {$y + [$um 6.0]}]
     tap $level $x $y $left_ibias
@@ -280,9 +283,9 @@ proc ::bolsiz::top::draw {blocks} {
     lappend reach(IB_SAMPLER) $left_ibias
 
     lassign [pad $inbuf IBIAS] level x y
-    tap $level $x $y $right_ibias
-    column $right_ibias $track(IB_INBUF) $y
-    lappend reach(IB_INBUF) $right_ibias
+    tap $level $x $y $column(IB_INBUF)
+    column $column(IB_INBUF) $start(IB_INBUF) $y
+    dict set labels IB_INBUF [list m3 $column(IB_INBUF) [expr {($y + $start(IB_INBUF)) / 2}]]
 
     lassign [pad $sampler VDDA] level x y
     set y [expr {$y - [$um 4.0]}]
@@ -318,8 +321,7 @@ proc ::bolsiz::top::draw {blocks} {
     }
     lassign [outline [dict get $outbuf instance]] bx1 by1 bx2 by2
     hline m1 [expr {($by1 + $by2) / 2}] [expr {$bx2 - $ring_width / 2}] $inner_right $ring_width
-    lassign [outline [dict get $bias instance]] bx1 by1 bx2 by2
-    vline m1 [expr {($bx1 + $bx2) / 2}] [expr {$y1 + $ring_width / 2}] [expr {$by1 + $ring_width / 2}] $ring_width
+    hline m1 [expr {($bias_y1 + $bias_y2) / 2}] [expr {$bias_x2 - $ring_width / 2}] $inner_right $ring_width
 
     # ports in schematic order, then names of the inner nets
     set index 0
