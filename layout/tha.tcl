@@ -177,22 +177,23 @@ proc ::bolsiz::top::draw {blocks} {
     }
 
     # hold nodes: strap extensions, then metal4 into the buffer inputs
-    set drop [expr {$width(tha_sampler) / 2 + $h_gap / 2}]
+    set hold_x [expr {$width(tha_sampler) / 2 + $h_gap / 2}]
     set ends {}
     foreach net {HP HN} rect [list $hp_strap $hn_strap] {
         lassign [map [dict get $sampler instance] [lindex $rect 2] [lindex $rect 1]] x2 y1
         lassign [map [dict get $sampler instance] [lindex $rect 2] [lindex $rect 3]] x2 y2
-        rect m5 [expr {$x2 - $strap}] $y1 [expr {$drop + $strap / 2}] $y2
-        via 4 $drop [expr {($y1 + $y2) / 2}]
+        rect m5 [expr {$x2 - $strap}] $y1 [expr {$hold_x + $strap / 2}] $y2
+        via 4 $hold_x [expr {($y1 + $y2) / 2}]
         dict set ends $net [expr {($y1 + $y2) / 2}]
-        dict set labels $net [list m5 [expr {($x2 + $drop) / 2}] [expr {($y1 + $y2) / 2}]]
+        dict set labels $net [list m5 [expr {($x2 + $hold_x) / 2}] [expr {($y1 + $y2) / 2}]]
     }
 
     # the hold straps cross the sampler's clock trunk on its right side, so
     # a metal4 plate tied to the sampler's ring lies between them; the trunk
     # mirrors the labelled one on the left
     lassign [pad $sampler PHIT] level phit_x
-    set trunk_x [expr {-$phit_x}]
+    lassign [outline [dict get $sampler instance]] sx1 sy1 sx2 sy2
+    set trunk_x [expr {$sx1 + $sx2 - $phit_x}]
     set hp_y [dict get $ends HP]
     set hn_y [dict get $ends HN]
     set found 0
@@ -206,20 +207,19 @@ proc ::bolsiz::top::draw {blocks} {
     if {!$found} {
         fail "tha_sampler has no PHIT trunk under the hold straps on its right side"
     }
-    set edge [expr {$width(tha_sampler) / 2}]
-    rect m4 [expr {$trunk_x - [$um 0.6]}] [expr {min($hp_y, $hn_y) - [$um 1.2]}] $edge [expr {max($hp_y, $hn_y) + [$um 1.2]}]
+    rect m4 [expr {$trunk_x - [$um 0.6]}] [expr {min($hp_y, $hn_y) - [$um 1.2]}] $sx2 [expr {max($hp_y, $hn_y) + [$um 1.2]}]
     set middle [expr {($hp_y + $hn_y) / 2}]
-    climb 1 4 [expr {$edge - 100}] $middle
-    rect m3 [expr {$edge - 150}] [expr {$middle - 50}] [expr {$edge - 50}] [expr {$middle + 50}]
+    climb 1 4 [expr {$sx2 - 100}] $middle
+    rect m3 [expr {$sx2 - 150}] [expr {$middle - 50}] [expr {$sx2 - 50}] [expr {$middle + 50}]
 
     lassign [pad $outbuf INP] level x y
-    tap $level $x $y $drop
+    tap $level $x $y $hold_x
     lassign [pad $outbuf INN] level x y
     climb $level 4 $x $y
     vline m4 $x [expr {$y - $wire / 2}] [expr {$hn_y + $wire / 2}] $wire
-    hline m4 $hn_y $drop [expr {$x + $wire / 2}] $wire
+    hline m4 $hn_y $hold_x [expr {$x + $wire / 2}] $wire
 
-    # sampler controls and the buffers' inputs leave at the edges
+    # sampler clocks leave at the left edge
     lassign [pad $sampler PHIT] level x y
     tap $level $x $y $left_edge
     dict set ports PHIT [list m4 $left_edge $y]
@@ -235,6 +235,8 @@ proc ::bolsiz::top::draw {blocks} {
     vline m4 $x [expr {$y - $wire / 2}] [expr {$above + $wire / 2}] $wire
     hline m4 $above $left_edge [expr {$x + $wire / 2}] $wire
     dict set ports PHIH [list m4 $left_edge $above]
+
+    # buffer inputs, control and outputs
     foreach name {INP INN COMPEN} {
         lassign [pad $inbuf $name] level x y
         set edge [expr {$x < 0 ? $left_edge : $right_edge}]
