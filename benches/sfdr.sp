@@ -3,16 +3,16 @@ tha testbench: SFDR of the held output, coherent 64-point record, and settling o
 .param ibias=20u swing=0.1 amp={swing} cload=200f
 .csparam swing_cs={swing}
 .param fin=96.875e6 tclk=5n gap=100p edge=50p
-.param settle=8 samples=64 tmax=200p
+.param settle=8 samples=64 tmax=100p
 
 * the record starts at the end of the hold phase after the settling periods,
 * one sample a clock period, each just before PHIT rises
 .csparam start={settle*tclk+gap} stop={(settle+samples-1)*tclk+gap} period={tclk} step={tmax}
 .csparam tone={floor(fin*samples*tclk+0.5)}
 
-* settling runs: a few periods, judged as PHIT begins its last fall; the
-* residue is the tail of a decay of about 0.3 ns, which the record's step
-* would understate by a fifth
+* settling runs: a few periods, judged as PHIT begins its last fall, at a
+* step of 20 ps because a coarser step understates the tail of the buffer
+* output's recovery (about 0.3 ns)
 .param periods=4 settle_step=20p
 .csparam track_end={(periods-1)*tclk+tclk/2} track_stop={periods*tclk} fine={settle_step}
 
@@ -38,9 +38,11 @@ XDUT vdda vss inp inn outp outn phit phitb phih compen ibias offp offn tha
 CLP outp 0 {cload}
 CLN outn 0 {cload}
 
-.save v(phit) v(inp) v(inn) v(outp) v(outn) v(xdut.bp) v(xdut.bn)
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.bp) v(xdut.bn)
 
-.options reltol=1e-4 vntol=1e-8 abstol=1e-13 method=gear
+* reltol 1e-4, as in the input buffer bench, moves this SFDR by up to
+* 0.7 dB against a 20 ps step at 1e-6, so the deck runs at 1e-5
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
 set num_threads=1

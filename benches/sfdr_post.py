@@ -13,7 +13,8 @@ import wrdata
 # spur in its record comes from the record itself
 LEAST_INPUT_PURITY_DB = 80.0
 
-# relative tolerance on the sample spacing; wrdata writes ten digits
+# relative tolerance on the sample spacing, far above the ten digits that
+# wrdata writes
 SPACING_TOLERANCE = 1e-6
 
 COLUMNS = ["time", "input", "output"]

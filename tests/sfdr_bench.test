@@ -9,15 +9,15 @@ file mkdir $work
 set post [list python3 [file join $root benches sfdr_post.py] --fin 96.875e6 --fclk 200e6 \
     --samples 64 --common-modes 0.95 1.05]
 
-# hand values of the ideal stand-in; the output is x + c x^3 with x a
-# 0.2 V sine, so the fundamental is 0.2 + 0.006 c and the third 0.002 c
+# the ideal output is x + c x^3 for a sine x of 0.2 V, whose fundamental is
+# 0.2 + 0.006 c and whose third harmonic is 0.002 c
 proc sfdr_by_hand {cube} {
     expr {20*log10((0.2 + 0.006*$cube)/(0.002*$cube))}
 }
 
-# BP is pulled by the hold phase through an RC of time constant tau and
-# recovers in track; at the fourth PHIT fall (17.5 ns) what is left of the
-# three pulls is the sum of their ramps' decays
+# BP follows each hold-phase pull through an RC of time constant tau, and at
+# the fourth PHIT fall (17.5 ns) the residue is the sum of the decays of the
+# three pulls' edges
 proc settle_by_hand {pull tau} {
     set edge 0.05e-9
     set gain [expr {$tau/$edge*(1 - exp(-$edge/$tau))}]

@@ -32,9 +32,9 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance ? "within" : "$value, not $expected"}
 }
 
-# one common mode as the deck writes it: the samples, each at the end of a
-# hold phase, and the deck's own figure; harmonic is the third over the
-# fundamental, and ngspice the figure written for the deck's FFT
+# one common mode as the deck writes it, with the samples taken at the end of
+# each hold phase and the figure of the deck's own FFT (by default the hand
+# value of the harmonic, which is the third over the fundamental)
 proc record {folder label options} {
     set defaults {samples 64 cycles 31 input_cycles {} harmonic 0.001 spacing 5e-9 ngspice {}}
     set option [dict merge $defaults $options]

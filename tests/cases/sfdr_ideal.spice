@@ -1,7 +1,6 @@
-* ideal stand-in for tha in the sfdr bench tests: a cubic output whose
-* coefficient depends on the input common mode, and a buffer output BP that
-* the hold phase pulls by an amount that depends on the input sign and that
-* recovers through an RC in track
+* ideal tha for the bench tests, with a cubic output whose coefficient
+* follows the input common mode, and a pull on BP in each hold phase, set by
+* the input sign, that recovers through an RC in track
 
 .subckt tha VDDA VSS INP INN OUTP OUTN PHIT PHITB PHIH COMPEN IBIAS OFFP OFFN
 BOP OUTP 0 v = 0.6 + 0.5*(v(INP)-v(INN)) + 0.5*cube(v(INP),v(INN))
