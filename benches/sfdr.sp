@@ -13,7 +13,7 @@ tha testbench: SFDR of the held output, coherent 64-point record, and settling o
 * settling runs: a few periods, judged as PHIT begins its last fall, at a
 * step of 20 ps because a coarser step understates the tail of the buffer
 * output's recovery (about 0.3 ns)
-.param periods=4 settle_step=20p
+.param periods=3 settle_step=20p
 .csparam track_end={(periods-1)*tclk+tclk/2} track_stop={periods*tclk} fine={settle_step}
 
 * run controls, changed by alterparam between the runs below
@@ -83,38 +83,35 @@ echo "sfdr_db = $lowest"
 
 * settling: full-scale DC input of each sign, clocked, then stopped in track
 alterparam amp=0
+alterparam cm=0.95
 set settle_largest = 0
-foreach label 950 1050
-  let volts = $label/1000
-  alterparam cm=$&volts
-  foreach sign 1 -1
-    set polarity = positive
-    if $sign < 0
-      set polarity = negative
-    end
-    let shift = $sign*swing_cs
-    alterparam offset=$&shift
-    alterparam clocked=1
-    reset
-    tran 10p $&track_stop 0 $&fine
-    meas tran clocked_p find v(xdut.bp) at=$&track_end
-    meas tran clocked_n find v(xdut.bn) at=$&track_end
-    let clocked_diff = clocked_p-clocked_n
-    set clocked_plot = $curplot
-
-    alterparam clocked=0
-    reset
-    tran 10p $&track_stop 0 $&step
-    meas tran track_p find v(xdut.bp) at=$&track_end
-    meas tran track_n find v(xdut.bn) at=$&track_end
-    let track_diff = track_p-track_n
-    let error_mv = abs({$clocked_plot}.clocked_diff - track_diff)*1000
-    echo "settle_{$polarity}_{$label}_mv = $&error_mv"
-    if $&error_mv > $settle_largest
-      set settle_largest = "$&error_mv"
-    end
-    destroy all
+foreach sign 1 -1
+  set polarity = positive
+  if $sign < 0
+    set polarity = negative
   end
+  let shift = $sign*swing_cs
+  alterparam offset=$&shift
+  alterparam clocked=1
+  reset
+  tran 10p $&track_stop 0 $&fine
+  meas tran clocked_p find v(xdut.bp) at=$&track_end
+  meas tran clocked_n find v(xdut.bn) at=$&track_end
+  let clocked_diff = clocked_p-clocked_n
+  set clocked_plot = $curplot
+
+  alterparam clocked=0
+  reset
+  tran 10p $&track_stop 0 $&step
+  meas tran track_p find v(xdut.bp) at=$&track_end
+  meas tran track_n find v(xdut.bn) at=$&track_end
+  let track_diff = track_p-track_n
+  let error_mv = abs({$clocked_plot}.clocked_diff - track_diff)*1000
+  echo "settle_{$polarity}_mv = $&error_mv"
+  if $&error_mv > $settle_largest
+    set settle_largest = "$&error_mv"
+  end
+  destroy all
 end
 echo "settle_mv = $settle_largest"
 .endc

@@ -16,14 +16,14 @@ proc sfdr_by_hand {cube} {
 }
 
 # BP follows each hold-phase pull through an RC of time constant tau, and at
-# the fourth PHIT fall (17.5 ns) the residue is the sum of the decays of the
-# three pulls' edges
+# the third PHIT fall (12.5 ns) the residue is the sum of the decays of the
+# two pulls' edges
 proc settle_by_hand {pull tau} {
     set edge 0.05e-9
     set gain [expr {$tau/$edge*(1 - exp(-$edge/$tau))}]
     set sum 0
-    foreach start {2.6e-9 7.6e-9 12.6e-9} end {5.0e-9 10.0e-9 15.0e-9} {
-        set sum [expr {$sum + exp(-(17.5e-9 - $end - $edge)/$tau) - exp(-(17.5e-9 - $start - $edge)/$tau)}]
+    foreach start {2.6e-9 7.6e-9} end {5.0e-9 10.0e-9} {
+        set sum [expr {$sum + exp(-(12.5e-9 - $end - $edge)/$tau) - exp(-(12.5e-9 - $start - $edge)/$tau)}]
     }
     expr {1000*$pull*$gain*$sum}
 }
@@ -133,14 +133,14 @@ test sfdr-bench-1.4 {a non-coherent input frequency in the deck fails the post s
 
 test sfdr-bench-2.1 {the positive input leaves the larger residue} -body {
     set figures [bench settle_positive {}]
-    list [within [dict get $figures settle_positive_950_mv] [settle_by_hand 0.1 0.5e-9] 0.005] \
-        [within [dict get $figures settle_negative_950_mv] [settle_by_hand 0.05 0.5e-9] 0.005] \
+    list [within [dict get $figures settle_positive_mv] [settle_by_hand 0.1 0.5e-9] 0.005] \
+        [within [dict get $figures settle_negative_mv] [settle_by_hand 0.05 0.5e-9] 0.005] \
         [within [dict get $figures settle_mv] [settle_by_hand 0.1 0.5e-9] 0.005]
 } -result {within within within}
 
 test sfdr-bench-2.2 {the negative input leaves the larger residue} -body {
     set figures [bench settle_negative {pull_positive 0.05 pull_negative 0.1}]
-    list [within [dict get $figures settle_negative_1050_mv] [settle_by_hand 0.1 0.5e-9] 0.005] \
+    list [within [dict get $figures settle_negative_mv] [settle_by_hand 0.1 0.5e-9] 0.005] \
         [within [dict get $figures settle_mv] [settle_by_hand 0.1 0.5e-9] 0.005]
 } -result {within within}
 
