@@ -29,7 +29,7 @@ def tone_bin(frequency, clock, count):
     cycles = frequency * count / clock
     tone = round(cycles)
     if abs(cycles - tone) > 1e-9:
-        fail(f"{count} samples hold {cycles:.6g} input cycles, not a whole number")
+        fail(f"{count} samples hold {cycles:.12g} input cycles, not a whole number")
     if tone < 1 or 2 * tone >= count or math.gcd(tone, count) != 1:
         fail(f"bin {tone} of {count} samples is not coherent")
     return tone

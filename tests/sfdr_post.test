@@ -36,7 +36,7 @@ proc within {value expected tolerance} {
 # each hold phase and the figure of the deck's own FFT (by default the hand
 # value of the harmonic, which is the third over the fundamental)
 proc record {folder label options} {
-    set defaults {samples 64 cycles 31 input_cycles {} harmonic 0.001 spacing 5e-9 ngspice {}}
+    set defaults {samples 64 cycles 31 input_cycles {} input_spur 0 harmonic 0.001 spacing 5e-9 ngspice {}}
     set option [dict merge $defaults $options]
     set cycles [dict get $option cycles]
     set input_cycles [dict get $option input_cycles]
@@ -47,7 +47,7 @@ proc record {folder label options} {
     for {set index 0} {$index < [dict get $option samples]} {incr index} {
         set time [expr {40.1e-9 + $index*[dict get $option spacing]}]
         set phase [expr {2*acos(-1)*$index/64.0}]
-        set input [expr {0.2*sin($input_cycles*$phase)}]
+        set input [expr {0.2*(sin($input_cycles*$phase) + [dict get $option input_spur]*sin(3*$input_cycles*$phase))}]
         set output [expr {0.15*(sin($cycles*$phase) + [dict get $option harmonic]*sin(3*$cycles*$phase))}]
         lappend lines [format "%.10e %.10e %.10e" $time $input $output]
     }
@@ -172,27 +172,47 @@ test sfdr-post-3.5 {an input off its bin fails} -body {
     post [runs noncoherent {} {input_cycles 31.2}]
 } -returnCodes error -match glob -result {*the input in *sfdr_1050.txt is * dB pure, less than 80 dB}
 
-test sfdr-post-3.6 {a frequency that is not a whole number of cycles fails} -body {
+test sfdr-post-3.6 {an input spur at -79 dB fails} -body {
+    post [runs spur_over [list input_spur [decibels 79]]]
+} -returnCodes error -match glob -result {*the input in *sfdr_950.txt is 79 dB pure, less than 80 dB}
+
+test sfdr-post-3.7 {an input spur at -81 dB passes} -body {
+    format %.1f [dict get [post [runs spur_under [list input_spur [decibels 81]]]] numpy_sfdr_db]
+} -result 60.0
+
+test sfdr-post-3.8 {samples 5.00001 ns apart fail} -body {
+    post [runs spacing_over {} {spacing 5.00001e-9}]
+} -returnCodes error -match glob -result {*sfdr_1050.txt has a sample spacing of 5.00001e-09 s, not 5e-09 s}
+
+test sfdr-post-3.9 {samples 5.0000025 ns apart pass} -body {
+    format %.1f [dict get [post [runs spacing_under {} {spacing 5.0000025e-9}]] numpy_sfdr_db]
+} -result 60.0
+
+test sfdr-post-3.10 {a frequency 2e-9 cycles off a whole number fails} -body {
+    post [runs fin_near] --fin 96875000.00625
+} -returnCodes error -match glob -result {*64 samples hold 31.000000002 input cycles, not a whole number}
+
+test sfdr-post-3.11 {a frequency that is not a whole number of cycles fails} -body {
     post [runs fin] --fin 97e6
 } -returnCodes error -match glob -result {*64 samples hold 31.04 input cycles, not a whole number}
 
-test sfdr-post-3.7 {an input and output on another bin fail} -body {
+test sfdr-post-3.12 {an input and output on another bin fail} -body {
     post [runs other_bin {cycles 29}]
 } -returnCodes error -match glob -result {*the input tone in *sfdr_950.txt is on bin 29, not 31}
 
-test sfdr-post-3.8 {a missing sample file fails} -body {
+test sfdr-post-3.13 {a missing sample file fails} -body {
     set folder [runs missing]
     file delete [file join $folder sfdr_1050.txt]
     post $folder
 } -returnCodes error -match glob -result {*no data file *sfdr_1050.txt}
 
-test sfdr-post-3.9 {a missing ngspice figure fails} -body {
+test sfdr-post-3.14 {a missing ngspice figure fails} -body {
     set folder [runs missing_figure]
     file delete [file join $folder sfdr_ngspice_950.txt]
     post $folder
 } -returnCodes error -match glob -result {*no ngspice figure file *sfdr_ngspice_950.txt}
 
-test sfdr-post-3.10 {a garbled sample line fails} -body {
+test sfdr-post-3.15 {a garbled sample line fails} -body {
     set folder [runs garbled]
     rewrite [file join $folder sfdr_950.txt] {
         lset lines 30 [string map {e- x-} [lindex $lines 30]]
@@ -201,7 +221,7 @@ test sfdr-post-3.10 {a garbled sample line fails} -body {
     post $folder
 } -returnCodes error -match glob -result {*sfdr_950.txt line 31 is not numeric}
 
-test sfdr-post-3.11 {a cut sample line fails} -body {
+test sfdr-post-3.16 {a cut sample line fails} -body {
     set folder [runs cut]
     rewrite [file join $folder sfdr_1050.txt] {
         lset lines 12 [lrange [lindex $lines 12] 0 1]
@@ -210,7 +230,7 @@ test sfdr-post-3.11 {a cut sample line fails} -body {
     post $folder
 } -returnCodes error -match glob -result {*sfdr_1050.txt line 13 has 2 fields, not 3}
 
-test sfdr-post-3.12 {a garbled ngspice figure fails} -body {
+test sfdr-post-3.17 {a garbled ngspice figure fails} -body {
     set folder [runs garbled_figure]
     rewrite [file join $folder sfdr_ngspice_1050.txt] {
         return [list "sfdr_db = 6.2e+0l"]
@@ -218,7 +238,7 @@ test sfdr-post-3.12 {a garbled ngspice figure fails} -body {
     post $folder
 } -returnCodes error -match glob -result {*sfdr_ngspice_1050.txt holds '6.2e+0l', not a number}
 
-test sfdr-post-3.13 {an ngspice figure under another name fails} -body {
+test sfdr-post-3.18 {an ngspice figure under another name fails} -body {
     set folder [runs renamed_figure]
     rewrite [file join $folder sfdr_ngspice_950.txt] {
         return [list "fundamental = 1.5e-01"]
@@ -226,13 +246,13 @@ test sfdr-post-3.13 {an ngspice figure under another name fails} -body {
     post $folder
 } -returnCodes error -match glob -result {*sfdr_ngspice_950.txt does not read 'sfdr_db = VALUE'}
 
-test sfdr-post-3.14 {an empty ngspice figure file fails} -body {
+test sfdr-post-3.19 {an empty ngspice figure file fails} -body {
     set folder [runs empty_figure]
     close [open [file join $folder sfdr_ngspice_950.txt] w]
     post $folder
 } -returnCodes error -match glob -result {*sfdr_ngspice_950.txt holds 0 lines, not one}
 
-test sfdr-post-3.15 {a run folder that is not given fails} -body {
+test sfdr-post-3.20 {a run folder that is not given fails} -body {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
     set code [catch {exec python3 [file join $::root benches sfdr_post.py] --fin $::fin --fclk $::fclk \
