@@ -145,7 +145,7 @@ test sfdr-post-2.6 {the lower numpy SFDR is at 1.05 V} -body {
     format %.3f [dict get $figures numpy_sfdr_db]
 } -result 55.000
 
-# records that must be refused
+# records that must be refused, and those just inside each tolerance
 
 test sfdr-post-3.1 {63 samples fail} -body {
     post [runs short {} {samples 63}]
