@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 10p $&stop 0 10p
+tran 10p $&stop 0 50p
 linearize v(outp) v(outn) v(phit) v(inp) v(inn)
 wrdata feedthrough.txt v(outp) v(outn) v(phit) v(inp) v(inn)
 .endc

@@ -29,7 +29,7 @@ CLN outn 0 {cload}
 
 .control
 set num_threads=1
-tran 10p $&stop 0 10p
+tran 10p $&stop 0 100p
 let drawn = -i(vdda)
 meas tran idda_a avg drawn from=$&start to=$&stop
 let idda_ma = 1000*idda_a
