@@ -2,7 +2,7 @@
 
 Bolsiz sizes, draws and signs off a low-noise open-loop track-and-hold and its sampling-clock driver on SKY130 at 1.2 V, for the front end of an 8-bit, 200 MS/s converter. From a specification it builds gm/ID tables with ngspice, solves the design equations, writes the sizes into xschem schematics, draws the layouts with Magic Tcl and signs them off after extraction over corners and mismatch. When the specification moves, the flow is run again.
 
-The design is described in doc/tha.rst and the sizing step in doc/sizing.rst. The cells built so far are the input buffer `tha_inbuf` and the sampler `tha_sampler`. The output buffer, the bias block, the clock driver and the top cell `tha` are not built yet. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
+The design is described in doc/tha.rst and the sizing step in doc/sizing.rst. The cells built so far are the bias block `tha_bias`, the input buffer `tha_inbuf`, the sampler `tha_sampler`, the output buffer `tha_outbuf` and the top cell `tha`, which takes the sampling phases as ports until the clock driver is built. The open items of the specification, the cells not built yet and the faults not planted yet are listed in signoff/pending.
 
 ## Tools
 
