@@ -5,6 +5,7 @@ import sys
 
 import numpy
 
+import tones
 import wrdata
 
 
@@ -30,34 +31,18 @@ def read_record(path):
     return columns
 
 
-# the one falling crossing of the track phase through half its swing
 def sampling_instant(path, time, phase):
-    if phase.max() - phase.min() < 0.5:
-        fail(f"the track phase in {path} never switches")
-    threshold = 0.5 * (phase.max() + phase.min())
-    above = phase > threshold
-    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    if len(falls) != 1:
-        fail(f"the track phase in {path} falls {len(falls)} times, not once")
-    index = falls[0]
-    fraction = (phase[index] - threshold) / (phase[index] - phase[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return tones.one_fall(time, phase, f" in {path}")
+    except tones.ToneError as error:
+        fail(str(error))
 
 
-# amplitude at the input frequency by least squares, with a quadratic drift
-# fitted alongside and left out
 def tone(path, time, signal, frequency, start, stop):
-    if start < time[0] or stop > time[-1]:
-        fail(f"window {start:.4g} to {stop:.4g} s lies outside the run in {path}")
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 64:
-        fail(f"window {start:.4g} to {stop:.4g} s holds {inside.sum()} points in {path}")
-    t = time[inside] - start
-    basis = numpy.column_stack([
-        numpy.ones_like(t), t, t * t,
-        numpy.sin(2 * math.pi * frequency * t), numpy.cos(2 * math.pi * frequency * t)])
-    solution, *_ = numpy.linalg.lstsq(basis, signal[inside], rcond=None)
-    return math.hypot(solution[3], solution[4])
+    try:
+        return abs(tones.phasor(time, signal, frequency, start, stop, f" in {path}"))
+    except tones.ToneError as error:
+        fail(str(error))
 
 
 def measure(path, arguments):

@@ -1,10 +1,10 @@
 import argparse
-import math
 import os
 import sys
 
 import numpy
 
+import tones
 import wrdata
 
 
@@ -23,6 +23,20 @@ def fail(message):
     sys.exit(1)
 
 
+def tone_bin(frequency, clock, count):
+    try:
+        return tones.tone_bin(frequency, clock, count)
+    except tones.ToneError as error:
+        fail(str(error))
+
+
+def spurious_free(path, what, amplitudes, tone):
+    try:
+        return tones.spurious_free(amplitudes, tone, what, f" in {path}")
+    except tones.ToneError as error:
+        fail(str(error))
+
+
 def read_record(path):
     try:
         columns = wrdata.read_columns(path, COLUMNS, 2)
@@ -33,46 +47,11 @@ def read_record(path):
     return columns
 
 
-# falling crossings of the track phase through half its swing
 def sampling_instants(path, time, phase):
-    if phase.max() - phase.min() < 0.5:
-        fail(f"the track phase in {path} never switches")
-    threshold = 0.5 * (phase.max() + phase.min())
-    above = phase > threshold
-    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (phase[falls] - threshold) / (phase[falls] - phase[falls + 1])
-    return time[falls] + fraction * (time[falls + 1] - time[falls])
-
-
-# amplitude of each bin from DC to half the sample rate
-def spectrum(samples):
-    count = len(samples)
-    amplitudes = 2 * numpy.abs(numpy.fft.rfft(samples)) / count
-    amplitudes[0] /= 2
-    amplitudes[-1] /= 2
-    return amplitudes
-
-
-# fundamental over the largest other bin, DC left out
-def spurious_free(path, what, amplitudes, tone):
-    peak = int(numpy.argmax(amplitudes[1:])) + 1
-    if peak != tone:
-        fail(f"the {what} tone in {path} is on bin {peak}, not {tone}")
-    others = numpy.delete(amplitudes, [0, tone])
-    spur = others.max()
-    if spur <= 0:
-        fail(f"the {what} spectrum in {path} holds no spur")
-    return 20 * math.log10(amplitudes[tone] / spur)
-
-
-def tone_bin(frequency, clock, count):
-    cycles = frequency * count / clock
-    tone = round(cycles)
-    if abs(cycles - tone) > 1e-9:
-        fail(f"{count} samples hold {cycles:.6g} input cycles, not a whole number")
-    if tone < 1 or 2 * tone >= count or math.gcd(tone, count) != 1:
-        fail(f"bin {tone} of {count} samples is not coherent")
-    return tone
+    try:
+        return tones.falling_crossings(time, phase, f" in {path}")
+    except tones.ToneError as error:
+        fail(str(error))
 
 
 def analyse(path, tone, samples, periods):
@@ -87,13 +66,13 @@ def analyse(path, tone, samples, periods):
     # the figures come from the last window, and the first must agree with it
     figures = []
     for window in (instants[-samples:], instants[:samples]):
-        source = spectrum(sampled("v(inp)", window) - sampled("v(inn)", window))
+        source = tones.spectrum(sampled("v(inp)", window) - sampled("v(inn)", window))
         purity = spurious_free(path, "input", source, tone)
         if purity < LEAST_INPUT_PURITY_DB:
             fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
         positive = sampled("v(outp)", window)
         negative = sampled("v(outn)", window)
-        output = spectrum(positive - negative)
+        output = tones.spectrum(positive - negative)
         figures.append({
             "sfdr": spurious_free(path, "output", output, tone),
             "gain": output[tone] / source[tone],

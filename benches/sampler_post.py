@@ -4,8 +4,7 @@ import math
 import os
 import sys
 
-import numpy
-
+import tones
 import wrdata
 
 
@@ -26,34 +25,18 @@ def read_columns(path, names):
         fail(str(error))
 
 
-# last falling crossing of the track phase through half its high level
 def sampling_instant(time, phase):
-    threshold = 0.5 * (phase.max() + phase.min())
-    if phase.max() - phase.min() < 0.5:
-        fail("the track phase never switches")
-    above = phase > threshold
-    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    if len(falls) != 1:
-        fail(f"the track phase falls {len(falls)} times, not once")
-    index = falls[0]
-    fraction = (phase[index] - threshold) / (phase[index] - phase[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return tones.one_fall(time, phase)
+    except tones.ToneError as error:
+        fail(str(error))
 
 
-# phasor at fin after removing a quadratic drift, by least squares: its modulus
-# is the amplitude and its angle the phase of a sine started at the window
 def tone(time, signal, frequency, start, stop):
-    if start < time[0] or stop > time[-1]:
-        fail(f"window {start:.4g} to {stop:.4g} s lies outside the run")
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 64:
-        fail(f"window {start:.4g} to {stop:.4g} s holds {inside.sum()} points")
-    t = time[inside] - start
-    basis = numpy.column_stack([
-        numpy.ones_like(t), t, t * t,
-        numpy.sin(2 * math.pi * frequency * t), numpy.cos(2 * math.pi * frequency * t)])
-    solution, *_ = numpy.linalg.lstsq(basis, signal[inside], rcond=None)
-    return complex(solution[3], solution[4])
+    try:
+        return tones.phasor(time, signal, frequency, start, stop)
+    except tones.ToneError as error:
+        fail(str(error))
 
 
 def main():

@@ -6,6 +6,7 @@ import sys
 
 import numpy
 
+import tones
 import wrdata
 
 
@@ -26,33 +27,17 @@ def fail(message):
 
 
 def tone_bin(frequency, clock, count):
-    cycles = frequency * count / clock
-    tone = round(cycles)
-    if abs(cycles - tone) > 1e-9:
-        fail(f"{count} samples hold {cycles:.12g} input cycles, not a whole number")
-    if tone < 1 or 2 * tone >= count or math.gcd(tone, count) != 1:
-        fail(f"bin {tone} of {count} samples is not coherent")
-    return tone
+    try:
+        return tones.tone_bin(frequency, clock, count)
+    except tones.ToneError as error:
+        fail(str(error))
 
 
-# amplitude of each bin from DC to half the sample rate
-def spectrum(samples):
-    count = len(samples)
-    amplitudes = 2 * numpy.abs(numpy.fft.rfft(samples)) / count
-    amplitudes[0] /= 2
-    amplitudes[-1] /= 2
-    return amplitudes
-
-
-# fundamental over the largest other bin, DC left out
 def spurious_free(path, what, amplitudes, tone):
-    peak = int(numpy.argmax(amplitudes[1:])) + 1
-    if peak != tone:
-        fail(f"the {what} tone in {path} is on bin {peak}, not {tone}")
-    spur = numpy.delete(amplitudes, [0, tone]).max()
-    if spur <= 0:
-        fail(f"the {what} spectrum in {path} holds no spur")
-    return 20 * math.log10(amplitudes[tone] / spur)
+    try:
+        return tones.spurious_free(amplitudes, tone, what, f" in {path}")
+    except tones.ToneError as error:
+        fail(str(error))
 
 
 def read_samples(path, count, clock):
@@ -94,10 +79,10 @@ def read_ngspice(path):
 def analyse(folder, label, tone, count, clock):
     path = os.path.join(folder, f"sfdr_{label}.txt")
     columns = read_samples(path, count, clock)
-    purity = spurious_free(path, "input", spectrum(columns["input"]), tone)
+    purity = spurious_free(path, "input", tones.spectrum(columns["input"]), tone)
     if purity < LEAST_INPUT_PURITY_DB:
         fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
-    output = spectrum(columns["output"])
+    output = tones.spectrum(columns["output"])
     numpy_sfdr = spurious_free(path, "output", output, tone)
     ngspice_sfdr = read_ngspice(os.path.join(folder, f"sfdr_ngspice_{label}.txt"))
     return {"numpy": numpy_sfdr, "ngspice": ngspice_sfdr, "difference": abs(ngspice_sfdr - numpy_sfdr)}

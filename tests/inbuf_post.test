@@ -250,7 +250,7 @@ test inbuf-4.7 {an input frequency 2e-9 cycles past a whole number fails} -body 
     } finally {
         set ::fin 96.875e6
     }
-} -returnCodes error -match glob -result {*64 samples hold 31 input cycles, not a whole number*}
+} -returnCodes error -match glob -result {*64 samples hold 31.000000002 input cycles, not a whole number*}
 
 test inbuf-4.8 {an input frequency 0.5e-9 cycles past a whole number is taken as whole} -body {
     set ::fin [expr {(31 + 0.5e-9)*$fclk/64}]
