@@ -10,7 +10,7 @@ TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 
 export BOLSIZ_SIZES := $(abspath $(SIZES))
 
-.PHONY: all tables sizes netlist layout check-guard signoff test clean study study-inbuf
+.PHONY: all tables sizes netlist layout check-guard signoff test clean study study-inbuf study-wiring
 
 all: sizes netlist layout check-guard signoff
 
@@ -65,7 +65,7 @@ test: tables
 clean:
 	rm -rf build
 
-STUDY = $(filter-out benches/study/inbuf_%,$(wildcard benches/study/*.sp))
+STUDY = $(filter-out benches/study/inbuf_% benches/study/wiring.sp,$(wildcard benches/study/*.sp))
 INBUF_NETLIST ?= build/netlist/tha_inbuf.spice
 
 study: netlist layout study-inbuf
@@ -83,3 +83,20 @@ study-inbuf: netlist
 	worst=$$(tclsh benches/study/worst_corner.tcl build/study/inbuf_sfdr/inbuf_sfdr.txt on_sfdr_db min) && \
 	bin/bolsiz study benches/study/inbuf_limits.sp --corner tt --corner $$worst
 	python3 benches/study/alpha_plot.py build/study/inbuf_alpha/inbuf_alpha.txt build/study/inbuf_alpha/sfdr_alpha.svg
+
+# wiring resistance of the top cell at tt: the extracted tha with and without
+# resistance side by side; the netlist of build/extracted is extracted again
+# with capacitance alone at the end, as the sign-off uses it
+WIRING = build/study/wiring
+
+study-wiring: layout
+	@mkdir -p $(WIRING)
+	awk '{print} /^layout = "build\/layout\/tha.gds"$$/ {print "parasitics = \"rc\""}' signoff/tha.toml > $(WIRING)/tha_rc.toml
+	@grep -q '^parasitics = "rc"$$' $(WIRING)/tha_rc.toml || { echo "no tha cell to extract with resistance"; exit 1; }
+	signoff extract $(WIRING)/tha_rc.toml tha
+	sed 's/^\.subckt tha /.subckt tha_rc /; s/^\.ends tha$$/.ends tha_rc/' build/extracted/tha.spice > $(WIRING)/tha_rc.spice
+	@grep -q '^R' $(WIRING)/tha_rc.spice || { echo "the rc netlist holds no resistor"; exit 1; }
+	signoff extract signoff/tha.toml tha
+	sed 's/^\.subckt tha /.subckt tha_c /; s/^\.ends tha$$/.ends tha_c/' build/extracted/tha.spice > $(WIRING)/tha_c.spice
+	@! grep -q '^R' $(WIRING)/tha_c.spice || { echo "the c netlist holds resistors"; exit 1; }
+	bin/bolsiz study benches/study/wiring.sp --corner tt
