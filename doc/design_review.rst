@@ -53,7 +53,7 @@ First review
      - A MIM C_FF cannot track the follower's hold capacitance over corners.
      - serious
      - C_FF is a native replica of the follower in the same hold bias, gate on the opposite G.
-     - Sampler row ``sampler_feedthrough`` at every corner. The fault ``ff_cap_removed`` is planted but not caught (S-4). ``spec:feedthrough`` on the tha is not built yet.
+     - Sampler row ``sampler_feedthrough`` and the row ``feedthrough`` on the extracted tha, both at every corner. The faults ``ff_cap_removed`` and ``ff_cap_removed_tha`` plant the same patch against each row, and neither is caught (S-4, doc/tha.rst).
    * - DR-8
      - Interpolator edges at twice the span give steps of 0.6 to 2.2 times span/32.
      - serious
@@ -78,12 +78,12 @@ First review
      - A non-overlap gap on the I_S steering pair lets the tail collapse.
      - minor
      - The steering pair takes PHIT and PHITB, which cross without a gap.
-     - The sampler bench drives the pair with complementary phases. The ``sfdr`` and ``offset`` benches are not built yet.
+     - The sampler bench and the tha's ``sfdr`` bench drive the pair with complementary phases (row ``sfdr`` at every corner). The ``offset`` bench is not built yet.
    * - DR-13
      - The native follower does not cut off with a 0.45 V drop at ff hot.
      - serious
      - The hold drop I_H (R2 + R_G) exceeds the buffer level, so G rests on the hold sink's floor (S-3).
-     - Sampler rows ``sampler_hold_step`` and ``sampler_hold_droop``. ``sfdr`` at ff hot is not built yet.
+     - Sampler rows ``sampler_hold_step`` and ``sampler_hold_droop``, and row ``sfdr`` at ff hot on the extracted tha.
 
 Second review
 -------------
@@ -101,12 +101,12 @@ Second review
      - An ``.ac`` or ``.noise`` run with the clock stopped in hold floats H to its leakage balance instead of its held level. On the sampler schematic (``bolsiz study benches/study/feedthrough_method.sp``) the operating point puts H at 0.30 to 0.69 V, and ``.ac`` reads the feedthrough 1.5 to 2.9 dB lower than a transient after a real sampling edge with the replica, and 1.1 to 3.9 dB lower without it (-55.1 against -51.5 dB at ff hot). The case holds, with a few dB of error here rather than 20 dB, because the follower's hold coupling is mostly overlap capacitance (S-1) and G rests on the sink's floor (S-3).
      - serious
      - The sampler bench measures feedthrough in a transient after a real sampling edge, with the clock then stopped in hold.
-     - Sampler row ``sampler_feedthrough``. The tha ``feedthrough`` and ``noise`` benches, not built yet, must use the same method. Their pending rows say so.
+     - Sampler row ``sampler_feedthrough`` and row ``feedthrough`` of the tha, whose bench holds H by a real sampling edge with the output buffer in the path. The ``noise`` bench, not built yet, must use the same method, and its pending row says so.
    * - R2-2
      - No bench covers the input common-mode range of 0.95 to 1.05 V. Not simulated, because the input buffer is not built.
      - serious
-     - The ``sfdr`` bench will run at 0.95 V and 1.05 V common mode at every corner and report the lower SFDR.
-     - The ``inbuf`` bench runs both common modes at every corner and reports the lower SFDR and the smaller margins (rows ``inbuf_sfdr``, ``inbuf_m1_margin``, ``inbuf_tail_margin``). The pending row of ``spec:sfdr`` carries the rule for the tha.
+     - The ``sfdr`` bench runs at 0.95 V and 1.05 V common mode at every corner and reports the lower SFDR.
+     - The ``inbuf`` bench runs both common modes at every corner and reports the lower SFDR and the smaller margins (rows ``inbuf_sfdr``, ``inbuf_m1_margin``, ``inbuf_tail_margin``). Row ``sfdr`` of the tha, from the ``sfdr`` bench at both common modes.
    * - R2-3
      - Choosing the largest NT that matches the static noise can drop the noise above 1/(2 NT), which a clocked edge still sees. Not simulated, because the clock driver is not built.
      - serious
@@ -202,12 +202,12 @@ Review of the sampler plan
      - With the pair at 0.875 mA a side, the supply budget sums to about 3.54 mA nominal and 3.84 mA at ff hot, against the 4 mA row.
      - minor
      - The same choice as SR-4. R2 = 0.54 kOhm at 0.65 mA keeps the noise within the row (about 226 uV by the reviewer's sum) and frees 0.45 mA.
-     - The sizing step's supply budget, 3.57 mA with ideal mirrors (doc/sizing.rst). The ``supply`` bench is not built yet.
+     - The sizing step's supply budget, 3.68 mA with ideal mirrors and the bias block (doc/sizing.rst), and row ``supply_current`` on the extracted tha at every corner.
    * - SR-6
      - The sampler's SFDR was shown only on the schematic.
      - minor
      - Run on the extracted cell: 57.5 to 65.9 dB with 1.8 V phases (``bolsiz study benches/study/sampler_sfdr.sp`` after ``signoff extract``).
-     - The study deck. ``spec:sfdr`` on the tha is not built yet.
+     - The study deck, and row ``sfdr`` on the extracted tha.
    * - SR-7
      - Every figure assumes an ideal 100 ps gap between PHIT falling and PHIH rising. With no gap, the 100 uA hold sink pulls through S_G before it opens, 3.5 to 12 mV a side at ss cold, depending on the signal.
      - minor
@@ -369,7 +369,7 @@ A reviewer who read only the requirements (the architecture, the earlier design 
      - The buffer and branches drew 1.92 mA, and the switch devices were not named.
      - minor
      - At half alpha the branches draw 0.34 mA. The switches are ``nfet_01v8`` in the sizes.
-     - The ``supply`` bench (issue 8).
+     - Row ``supply_current`` (the ``supply`` bench on the extracted tha).
    * - R7-11
      - The resistor row was not interdigitated, the capacitor groups lie one to a row, and an odd count of branch fingers cannot be centred.
      - minor
@@ -381,3 +381,72 @@ A reviewer who read only the requirements (the architecture, the earlier design 
      - Corrected in doc/tha.rst, with the level at every corner.
      - doc/tha.rst.
 
+Output buffer, bias and top review
+----------------------------------
+
+A reviewer who read only the requirements (the architecture) and the plan of the output buffer, the bias block, the top cell and its benches found the cases below. The reviewer worked by hand calculation and single-device runs on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Case and what the reviewer's runs showed
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - The bias copies of L = 1 um see 0.35 to 0.45 V of drain voltage against their diode's 0.6 to 0.8 V, and the n-channel copy MM has 0.41 V against MN's 0.77 V. A copy into a 1.5/1 um block diode delivers 17.5 uA at ss cold (-12.6%) and 18.9 uA at tt (-5.5%). The bias bench on the first layout read the same (12.6% at ss cold).
+     - serious
+     - Both mirrors are 4 um long at the sink unit's W/L (pfet 16 x 8 um, nfet 4 x 8 um). The copies are then within 1.0 to 4.3% at every corner on the extracted cell. The reviewer's self-cascode (-4.8% at ss cold) was not taken, because it raises the IBIAS pin and gives no better figure.
+     - Row ``bias_error`` (at most 5%, every corner, both ramp orders).
+   * - R8-2
+     - ngspice's ``fft`` windows its input unless ``specwindow`` is none, and labels bin 31 as 98.4 MHz. A Hann window with a two-bin exclusion reads a -50 dBc third harmonic (bin 29) as 63.8 dB, so a broken design would pass, and the numpy recomputation would agree with whatever the deck does.
+     - serious
+     - The deck sets ``specwindow=none``, picks the tone and the spurs by bin index, and excludes only DC and bin 31. The post step checks its own window independently of the deck.
+     - tests/sfdr_bench.test (a known third harmonic through the deck and the post step against its hand value, 60.03 dB), tests/sfdr_post.test.
+   * - R8-3
+     - A check that asks for any closed ring around the input pair is met by the outer ring of the top cell, so deleting the input buffer's own ring would pass.
+     - serious
+     - The check of a cell with several rings requires for each named block a ring of its own that encloses that block's devices inside the outer ring.
+     - tests/guard.test (the top without an inner ring fails), the fault ``guard_ring_deleted`` seen in the check of ``tha``.
+   * - R8-4
+     - The cell signed off as ``tha`` lacks VDDC, VDDH, CLK, TRIM and the clock driver, so its rows are judged on a different cell from the specification's, with ideal phases whose edges and gap are the bench's.
+     - serious
+     - None in this issue, which places the phases on ports until the clock driver exists. The figures are stated as taken with ideal 1.8 V phases (50 ps edges, 100 ps gap). The pending row of the cell ``tha`` carries what remains.
+     - The pending rows ``cell:tha`` and ``cell:clkdrv``.
+   * - R8-5
+     - The offset is listed as unmet (10.6 mV predicted against 10 mV) while device area could still fix it. Thirty tt_mm seeds of the output followers and their sinks give 1.22 mV sigma at the output.
+     - serious
+     - Issue 9 measures the offset over 40 samples and corrects the sizing step where the measured figure differs from the budget by more than 20%.
+     - The pending row of ``spec:offset``.
+   * - R8-6
+     - The sizing step's output follower term, gamma kT/C_L, leaves out the sink's own channel noise. ``.noise`` of one side gives 81 uV at tt and 97 uV at ff hot against 59 and 68 uV for kT/C.
+     - serious
+     - Issue 9 measures the hold noise and corrects the model at its cause.
+     - The pending row of ``spec:hold_noise``.
+   * - R8-7
+     - A feedthrough read over a window that is not a whole number of input periods, or that includes the hold settling, reads a -70 dB tone as -28 dB.
+     - minor
+     - The post step fits the tone over two whole input periods with a quadratic drift removed, starting 3 ns after the clock stops in hold.
+     - tests/feedthrough_bench.test (a linear stand-in against its hand value).
+   * - R8-8
+     - The offset trim is never exercised, so a dead or swapped trim device would pass. The follower's gm is 5.0 mS at tt, not the plan's 3 mS.
+     - minor
+     - The trim bench belongs to issue 9, which measures the trim range. The sizing step uses the follower's gm from the tables (22.1 mV at the input at tt in build/sizes/tha.report), so only the plan's figure was wrong.
+     - The pending row of ``spec:offset``.
+   * - R8-9
+     - The supply of 3.68 mA leaves little room for the mirrors' mismatch, the tolerance of IBIAS and the trim currents.
+     - minor
+     - The measured supply is given at every corner. The tolerance of IBIAS is left to the datasheet.
+     - Row ``supply_current`` at every corner, the pending row of ``view:datasheet``.
+   * - R8-10
+     - With an ideal reference and no capacitor, the start-up bench cannot fail, and the copy error is judged only at corners, without mismatch.
+     - minor
+     - The bench runs both orders of supply and reference. Mismatch of the copies is left to the offset samples of issue 9.
+     - Rows ``bias_start`` and ``bias_error``.
+   * - R8-11
+     - The output level runs from about 0.41 V (ss cold) to 0.70 V (ff hot), against the architecture's figures near the hold node.
+     - minor
+     - The datasheet will give the level at every corner.
+     - The pending row of ``view:datasheet``.

@@ -1,23 +1,78 @@
 Run times
 =========
 
-CI must finish within 60 minutes on a machine that may have two cores. With the input buffer, .ci/run took 1299 s (21 min 39 s) on commit fd5cc7b, in a fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``) on a machine shared with other work. Each ngspice run uses one thread.
+CI must finish within 60 minutes on a machine that may have two cores. With the whole track-and-hold (bias block, input buffer, sampler, output buffer and the top cell ``tha``), .ci/run took 1758 s (29 min 18 s) on commit f504e39, in a fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``) on an 8-core machine shared with other work. Each ngspice run uses one thread.
 
-.. list-table:: Sign-off checks on commit fd5cc7b, two cores
+.. list-table:: Sign-off checks on commit f504e39, two cores
    :header-rows: 1
 
    * - Check
      - Time (s)
      - Holds
    * - ``drc``, ``lvs``, ``pex``
-     - 12, 3, 2
-     - both cells
+     - 16, 15, 15
+     - five cells, ``tha`` among them
    * - ``spec``
-     - 487
-     - the sampler and input buffer benches at five corners
+     - 1045
+     - the benches below at five corners, two at a time
    * - ``faults``
-     - 678
-     - five faults, of which ``comp_quartered`` rebuilds the sizes and the layouts and runs the buffer bench again
+     - 557
+     - six faults, of which ``comp_quartered`` (435 s) rebuilds the sizes and layouts and runs the buffer bench again
+   * - the rest of .ci/run
+     - about 110
+     - packages, device tables, ``make test`` (579 tests), sizes, netlists, layouts and ``make check-guard``
+
+.. list-table:: Bench time per corner on commit f504e39 (s, one thread, extracted cells, from the CI run's folders)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``sfdr`` (two runs of 72 periods, four settling runs)
+     - 268
+     - 264
+     - 248
+     - 267
+     - 256
+   * - ``inbuf``
+     - 107
+     - 106
+     - 106
+     - 112
+     - 108
+   * - ``supply``
+     - 16
+     - 19
+     - 17
+     - 16
+     - 15
+   * - ``feedthrough``
+     - 10
+     - 9
+     - 9
+     - 9
+     - 9
+   * - ``sampler``
+     - 10
+     - 10
+     - 10
+     - 10
+     - 11
+   * - ``bias``
+     - 2
+     - 2
+     - 3
+     - 2
+     - 2
+
+The ``sfdr`` bench takes two thirds of the spec check. It runs at ``reltol`` 1e-5. At 1e-4 it took 174 s at tt instead of 294 s (pinned to one core) and read 0.35 dB and 0.55 dB higher at tt and ss hot (commit 657c268). The ``supply`` and ``feedthrough`` decks first ran with a step of at most 10 ps and took 65 s and 47 s at tt. At 100 ps and 50 ps they take a third of that, and their figures moved by at most 0.03% and 0.02 dB at tt and ss hot. The fault ``ff_cap_removed_tha`` rebuilds the netlists and layouts and runs the feedthrough bench again, 62 s. ``make check-guard`` on the four listed cells takes about 16 s, of which the top cell takes 8 s. The top generator takes about 4 s.
+
+Extracting ``tha`` with wiring resistance (``parasitics = "rc"``) gives a netlist of about 74,000 resistors. The ``feedthrough`` bench on it had not finished after 30 minutes at tt, against 10 s with capacitance alone, so the sign-off extracts ``tha`` with capacitance alone and ``make study-wiring`` compares the two by an ``.ac`` run (doc/tha.rst, Wiring resistance).
+
+With the input buffer alone, .ci/run took 1299 s on commit fd5cc7b with the same pinning, of which ``spec`` took 487 s and ``faults`` 678 s.
 
 The times below were measured earlier, on commit 64e8aaa in a fresh clone with an empty HOME, with every command pinned to two cores (``taskset -c 0,1``) on an 8-core machine with nothing else running. Each ngspice run uses one thread.
 

@@ -84,8 +84,8 @@ specs/tha.tcl holds the targets that are not limits and the design choices that 
      - Value
      - Use
    * - ``noise_share``, ``offset_share``, ``supply_share``
-     - 0.84, 0.84, 0.9
-     - design targets as shares of the limits
+     - 0.84, 0.84, 0.92
+     - design targets as shares of the limits; the supply share was 0.9 until the bias block's 80 uA entered the sum, and was raised so that the sizes of the built blocks stand
    * - ``sfdr_margin_db``
      - 6
      - design target above the SFDR limit
@@ -113,13 +113,19 @@ specs/tha.tcl holds the targets that are not limits and the design choices that 
    * - ``resistor_offset_mv``
      - 0.5
      - resistor term of the offset budget, not tabled
+   * - ``bias``
+     - ``pfet_01v8_lvt``, L = 4 um, 8 um fingers, gm/ID 10, 3 outputs, 50 mV margin, n-channel length 4 um
+     - the bias block's copies and its n-channel diode (Output buffer and bias, below)
+   * - ``trim_range``
+     - 2
+     - the output buffer's trim range at 20 uA into a trim pin, in offset limits referred to the input
 
 Solving order
 -------------
 
 The step searches, for a fixed buffer level, every count of hold and load capacitor units. For each it sizes the sampler core, the output buffer and the input buffer, and keeps the design with the least supply current that meets the noise target. The level and the offset widening are then adjusted, and the search is repeated until neither moves. The sampler's switches and hold sink follow from the chosen buffer. The report prints the blocks in the order input buffer, compensation branches, sampler, output buffer and budgets.
 
-*Targets.* The input frequency is f_in = 31/64 f_s, the track and hold phases last t = 1/(2 f_s) - gap = 2.4 ns, and the per-side amplitude at the buffer output is a = 0.1 V. The design targets are 210 uV of hold noise, 8.4 mV of 3-sigma offset, 54 dB of SFDR and 3.6 mA of supply current.
+*Targets.* The input frequency is f_in = 31/64 f_s, the track and hold phases last t = 1/(2 f_s) - gap = 2.4 ns, and the per-side amplitude at the buffer output is a = 0.1 V. The design targets are 210 uV of hold noise, 8.4 mV of 3-sigma offset, 54 dB of SFDR and 3.68 mA of supply current.
 
 *Sampler core.* C_H is a count of MIM units. The track sink takes the least whole number of 10 uA units for which the follower's bandwidth at the slowest corner, f_H = gm / (2 pi A C_load) with A = 1/(1 + dVgs/dVsb + gds/gm) and C_load = C_H + replica channel + ``hold_wiring_ff``, clears ln(1/memory)/(2 pi t) times 1.1, and for which the time to slew H down by a full-swing step, C_load 2aA / I_S, is at most a quarter of the track phase. The follower's width is the sink current over ID/W at its design gm/ID (6.5 at tt), in 4 um devices. H is solved at every corner from H = G - Vgs(I_S/W, Vsb = H). The track sink's unit is the tails' unit (gm/ID 12.5 at tt, 4 um x 1 um per 10 uA), because the same unit pulls G down in hold.
 
@@ -151,12 +157,14 @@ The coupling nodes take their DC level from the input through xhigh-poly resisto
 
 *Steering and hold switches.* Their width keeps I R_on below 50 mV at the lowest source level, from the switch table at a 1.8 V gate.
 
+*Bias block and trim.* Each p-channel copy carries IBIAS at gm/ID 10 (tt) with L = 4 um, in fingers of 8 um. The step checks at every corner that VDDA less the highest block diode voltage (the sink units at their density) leaves the copy at least 50 mV over its Vdsat, and stops naming the corner when it does not (205 to 248 mV of room on the committed sizes). The n-channel diode and its copy are the tail unit at four times its length and width, in fingers of the same width. The supply sum adds four times IBIAS for the bias block (its n-channel copy and three p-channel copies). The output buffer's trim copy takes the least units whose current at IBIAS into the pin, divided by the output follower's gm at tt and by the gain from the input to H, is at least ``trim_range`` times the offset limit (9 units, 22.1 mV at the input).
+
 *Budgets and faults.* The SFDR estimate adds the magnitudes of the buffer's compensated third harmonic, the switch's, the follower's static and bandwidth terms and the output follower's. The buffer's share of the SFDR limit (``buffer_sfdr_share_db`` in the predicted block) is the third harmonic that the limit leaves once the other stages take theirs at the corner where they take the most, and it is the bound of the buffer bench's SFDR row. The feedthrough estimate is the share of the input on G times the largest replica residual over C_H. The same equations predict the faults: without the replica (``ff_cap_removed``), with a quartered branch (``comp_quartered``), and with S_G at a 1.2 V gate in parallel with R_G (``level_shifter_bypassed``).
 
 Budget of the committed sizes
 -----------------------------
 
-From ``bolsiz size specs/tha.tcl`` on commit 3f5aff9 (build/sizes/tha.report), with the input buffer's compensation branches in their built form. The supply current is the same at every corner, because the mirrors are taken as ideal.
+From ``bolsiz size specs/tha.tcl`` on commit a3a7a64 (build/sizes/tha.report), with the input buffer's compensation branches in their built form and the bias block in the supply sum. The supply current is the same at every corner, because the mirrors are taken as ideal. The extracted tha draws 3.33 to 3.63 mA (row ``supply_current``, doc/tha.rst), because its sinks run below their diodes' drain voltage and the hold sinks leave saturation in hold.
 
 .. list-table:: Budget rows
    :header-rows: 1
@@ -172,10 +180,10 @@ From ``bolsiz size specs/tha.tcl`` on commit 3f5aff9 (build/sizes/tha.report), w
      - at most 250 uV
      - missed by 47 uV (listed)
    * - ``supply_current``
-     - 3.60 mA
+     - 3.68 mA
      - every corner
      - at most 4 mA
-     - 0.40 mA
+     - 0.32 mA
    * - ``offset``
      - 10.62 mV
      - tt
@@ -204,7 +212,7 @@ From ``bolsiz size specs/tha.tcl`` on commit 3f5aff9 (build/sizes/tha.report), w
 
 Before the branches took their built form (commit f6fec43), the same step predicted 313 uV, 3.57 mA, 10.96 mV, 54.7 dB and -80.7 dB, with the branches sized as one pair at g = alpha. The built form needs g = 2 alpha/A_V, and it is built at half that (``alpha_share``), so the branches draw 0.34 mA against 0.32 mA before. R1 and R2 became eight strips, the tail margin rule 40 mV, and the level 0.87 V.
 
-The hold noise is missed with every count of hold and load capacitor units and any tail current within the 3.6 mA supply target. Three attempts (before the branches' built form) were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
+The hold noise is missed with every count of hold and load capacitor units and any tail current within the supply target (3.6 mA at the time, 3.68 mA since the bias block entered the sum). Three attempts (before the branches' built form) were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
 
 .. list-table:: Attempts at the hold noise
    :header-rows: 1

@@ -1,7 +1,7 @@
 Track-and-hold
 ==============
 
-The track-and-hold ``tha`` is the open-loop front end of an 8-bit, 200 MS/s converter, after the track-and-hold of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology" (section 3.1. Track-and-Hold Amplifier), translated to CMOS at a 1.2 V analog supply. Its input buffer ``tha_inbuf`` drives the sampler ``tha_sampler``, whose held output is buffered by ``tha_outbuf``. This document covers the sampler and the input buffer, the blocks built so far.
+The track-and-hold ``tha`` is the open-loop front end of an 8-bit, 200 MS/s converter, after the track-and-hold of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology" (section 3.1. Track-and-Hold Amplifier), translated to CMOS at a 1.2 V analog supply. Its input buffer ``tha_inbuf`` drives the sampler ``tha_sampler``, whose held output is buffered by ``tha_outbuf``. The bias block ``tha_bias`` mirrors the reference current into each block. This document covers every block and the assembled cell. The clock driver is not built yet, so the cell takes its sampling phases as ports.
 
 Figures below name the run that made them. ``bolsiz study DECK`` runs a deck of benches/study at the five corners of the specification and writes build/study/NAME/NAME.txt. Figures of the sampler bench come from ``signoff run signoff/tha.toml`` on the extracted layout.
 
@@ -1738,6 +1738,446 @@ The input buffer moved the sampler's sizes twice. When the compensation branches
 
 In the sign-off run of commit 4e30c97 the faults ``track_sink_halved`` and ``follower_narrowed`` are still caught by ``sampler_track_bandwidth``, and ``ff_cap_removed`` is still missed, with the feedthrough at -62.7, -66.3, -62.3, -62.1 and -58.3 dB (tt, ss cold, ss hot, ff cold, ff hot) against -50 dB.
 
+Output buffer
+-------------
+
+Each side of ``tha_outbuf`` is a native source follower (MFP, MFN, ``nfet_03v3_nvt`` with L = 0.5 um) whose gate is the sampler's hold node and whose drain is on VDDA. Its sink (MSP, MSN) is mirrored from the block's own diode MB, which takes 20 uA from the bias block on ``IBIAS``. Each output carries MIM load capacitors (CLP, CLN) to VSS besides the external 200 fF. The follower's share of the hold noise is gamma kT over that load whatever its current, so the sizing step chooses the load from the noise budget and then the follower's current and width from its settling in hold.
+
+A current into ``OFFP`` flows in the diode MOP, and its copy MTP lies in parallel with the P side's sink. The extra sink current raises MFP's Vgs and lowers ``OUTP``. ``OFFN`` lowers ``OUTN`` in the same way, so the two pins trim an offset of either sign. With the pins open the trim diodes carry no current and their copies are off. The trim DAC of phase 2 drives these pins.
+
+.. list-table:: Ports of ``tha_outbuf``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``VDDA``, ``VSS``
+     - supply
+     - 1.2 V and ground
+   * - ``INP``, ``INN``
+     - input
+     - the sampler's hold nodes HP and HN
+   * - ``OUTP``, ``OUTN``
+     - output
+     - the held output, 200 fF external load a side
+   * - ``IBIAS``
+     - input
+     - 20 uA into the block's diode
+   * - ``OFFP``, ``OFFN``
+     - input
+     - offset trim currents, open in phase 1
+
+.. list-table:: Sizes of ``tha_outbuf`` (sizes/tha.tcl)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Basis
+   * - MFP, MFN
+     - 17 x 4 um, L = 0.5 um
+     - a time constant with the load of at most the hold time over ln(2^9), 143 to 284 ps over corners against 385 ps
+   * - MSP, MSN
+     - 39 units of 1.5/1 um (390 uA)
+     - the current of that time constant, on the lowest gm/ID whose Vdsat keeps the sink's margin
+   * - MB, MOP, MON
+     - 2 units
+     - 20 uA into the diode
+   * - MTP, MTN
+     - 9 units
+     - at 20 uA into a trim pin, twice the offset limit referred to the input (``trim_range`` in specs/tha.tcl), 22.1 mV at tt in build/sizes/tha.report
+   * - CLP, CLN
+     - 4 units of 11 x 11 um MIM
+     - the noise budget, 1.07 to 1.33 pF a side with the external load
+
+The layout places the two followers interleaved in one thick-oxide row with a dummy at each end, and the sinks, the diode and the trim devices in three interleaved rows with dummies. The load capacitors form a common-centroid array of two rows (ABBA over BAAB) on a VSS sheet of metal3, with the top plates strapped on metal5. The inputs enter on the side that faces the sampler and the outputs leave on the opposite side.
+
+Bias
+----
+
+``tha_bias`` copies the reference current into the diode of each block, and every sink of the track-and-hold is a mirror of one of those diodes. ``IBIAS`` (20 uA into the pin) flows in the n-channel diode MN. Its copy MM draws 20 uA from the p-channel diode MP on VDDA, and the copies MPI, MPS and MPO source 20 uA each into ``IB_INBUF``, ``IB_SAMPLER`` and ``IB_OUTBUF``. The block adds 80 uA to the supply.
+
+A copy's drain sits at VDDA less its block's diode voltage, 0.35 to 0.45 V below VDDA, while its diode's drain sits at Vsg. The mirrors are therefore 4 um long at the W/L of the sink unit. With L = 1 um the outputs were 12.6% low at ss cold and 5.5% low at tt (bias bench on the extracted cell, commit ad17059), and at L = 4 um they lie within 4.3% at every corner (below). The sizing step checks that each copy keeps at least 50 mV over its Vdsat above the highest block diode at every corner, and prints that room in build/sizes/tha.report (205 to 248 mV).
+
+The block mirrors an external current, so it has no self-biased loop and no zero-current state, and no start-up circuit is drawn. The bias bench shows the start-up.
+
+.. list-table:: Ports of ``tha_bias``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``VDDA``, ``VSS``
+     - supply
+     - 1.2 V and ground
+   * - ``IBIAS``
+     - input
+     - 20 uA into the pin
+   * - ``IB_INBUF``, ``IB_SAMPLER``, ``IB_OUTBUF``
+     - output
+     - 20 uA into the diode of the input buffer, the sampler and the output buffer
+
+.. list-table:: Sizes of ``tha_bias`` (sizes/tha.tcl)
+   :header-rows: 1
+
+   * - Device
+     - Size
+   * - MN, MM
+     - ``nfet_01v8``, 4 x 8 um, L = 4 um
+   * - MP, MPI, MPS, MPO
+     - ``pfet_01v8_lvt``, 16 x 8 um, L = 4 um, gm/ID 10 at tt
+
+The n-channel pair lies in one row between dummies. The p-channel devices lie in two rows in n-wells tied to VDDA, MP interleaved with MPI and MPS with MPO, each row between dummies. The fingers are 8 um wide so that every diffusion lies within the latch-up reach of its row's tap.
+
+Bias bench
+~~~~~~~~~~
+
+The bench ``bias`` (benches/bias.sp, post-processed by benches/bias_post.py) ramps VDDA from 0 to 1.2 V in 1 us twice, once with ``IBIAS`` on before the ramp and once with ``IBIAS`` switched on 1 us after it. Each output feeds a diode-connected copy of its block's diode. ``start_us`` is the time, after both the supply and the reference are on, at which every output is within 1% of its final value, the later of the two runs. ``error_pct`` is the largest error of a settled output against 20 uA. The rows ``bias_start`` (at most 1 us) and ``bias_error`` (at most 5%) are the project's own and are judged at every corner. Their figures are given with the assembled cell's results below.
+
+Assembled track-and-hold
+------------------------
+
+The top cell ``tha`` contains the bias block, the input buffer, the sampler and the output buffer. Until the clock driver is built, the sampling phases are ports, and the benches drive them with ideal 1.8 V pulses (50 ps edges, a 100 ps gap between PHIT falling and PHIH rising, PHITB crossing PHIT with no gap). The clock driver will later be placed inside the cell and replace them with ``CLK`` and ``TRIM``.
+
+.. list-table:: Ports of ``tha``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - ``VDDA``, ``VSS``
+     - supply
+     - 1.2 V, 0 V
+     - analog supply and ground
+   * - ``INP``, ``INN``
+     - input
+     - 0.95 to 1.05 V common mode, 0.4 Vpp differential
+     - analog input
+   * - ``OUTP``, ``OUTN``
+     - output
+     - about 0.4 to 0.7 V over corners (design review R8-11)
+     - held output, 200 fF external load a side
+   * - ``PHIT``, ``PHITB``
+     - input
+     - 0 to 1.8 V
+     - track phase (high in track) and its complement
+   * - ``PHIH``
+     - input
+     - 0 to 1.8 V
+     - hold phase, high in hold after the gap
+   * - ``COMPEN``
+     - input
+     - 0 to 1.2 V
+     - compensation branches on when high
+   * - ``IBIAS``
+     - input
+     - 20 uA into the pin
+     - reference current
+   * - ``OFFP``, ``OFFN``
+     - input
+     - current
+     - offset trim of the output buffer, open in phase 1
+
+The inner nets ``BP`` and ``BN`` (input buffer outputs), ``HP`` and ``HN`` (hold nodes) and ``IB_INBUF``, ``IB_SAMPLER`` and ``IB_OUTBUF`` (bias currents) are labelled in the layout, so the extracted netlist keeps their names for the benches' probes.
+
+Floor plan
+~~~~~~~~~~
+
+layout/tha.tcl reads the four block layouts and places them as instances. The sampler lies in the middle with the input buffer above it, mirrored so that its outputs face the sampler's inputs. BP and BN drop straight down on metal5 into the sampler. The output buffer stands to the sampler's right with its inputs level with the hold straps, and HP and HN run on extensions of the sampler's metal5 straps and on metal4 into it. The bias block stands upright to the right of the input buffer, and its currents and VDDA come down a channel on the right and run under the sampler and the output buffer. The three phases leave the sampler to the left. PHIH passes through the gap under the input buffer, clear of both hold resistors, and a metal4 plate tied to the sampler's ring separates the hold straps from the sampler's right-hand PHIT trunk where they cross. Every block keeps its own p+ ring, and a p+ ring tied to VSS surrounds the whole cell, strapped on metal1 to each block's ring. Every generator position comes from the blocks' port labels and straps, so the floor plan follows the sizes.
+
+The layout is 239.1 um by 351.5 um (84168 um2) and adds 3652 fF of wiring capacitance (``signoff run signoff/tha.toml --only drc,lvs,pex`` on commit 657c268).
+
+The guard-ring check confirms, for ``tha``, the ring around the whole cell and a ring of its own around each of the input buffer, the sampler and the output buffer, each of which must hold no other block's devices (layout/guard.txt, design review R8-3). The bias block carries a ring too, which the check does not judge.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+``tha`` is extracted with capacitance alone (``parasitics = "c"``). With wiring resistance (``"rc"``) the extracted netlist holds about 74,000 resistors, and the ``feedthrough`` bench on it did not finish within the 30 minutes that ``signoff`` allows a run, against 10 s with capacitance alone. ``make study-wiring`` therefore extracts the cell both ways and drives the two netlists side by side in an ``.ac`` run at 96.875 MHz and 1.05 V of common mode (benches/study/wiring.sp), with the clock stopped in track and then in hold. The hold run starts from the operating point, where H floats to its leakage balance (design review R2-1), so only the difference between the netlists is read from it.
+
+.. list-table:: Capacitance alone against wiring resistance, tt (``make study-wiring`` on commit 95cc14c)
+   :header-rows: 1
+
+   * - Figure
+     - ``"c"``
+     - ``"rc"``
+     - Difference
+   * - track transfer, input to output (dB)
+     - -6.67
+     - -6.89
+     - -0.22
+   * - track phase (degrees)
+     -
+     -
+     - -3.8
+   * - hold coupling over track (dB)
+     - -76.8
+     - -76.4
+     - +0.39
+
+The wiring resistance lowers the track transfer by 2.5% and adds a lag of 3.8 degrees, about a pole near 1.5 GHz in the signal path. It moves the hold coupling by 0.4 dB against a margin of 24 dB on ``feedthrough``. A linear gain and phase do not move the SFDR, and a transient with resistance is too slow to measure it directly, so the sign-off keeps capacitance alone. The 2.5% of gain matters to the model rows, whose limit is 1%, and their pending row says so.
+
+Benches
+~~~~~~~
+
+Every bench of the tha drives the extracted cell from ideal sources: 20 uA into ``IBIAS`` from its own supply, ``COMPEN`` at 1.2 V, ``OFFP`` and ``OFFN`` open, 200 fF on each output, and a sine of 0.1 V amplitude on each input in antiphase (0.4 Vpp differential) at 96.875 MHz, 31/64 of the 200 MHz clock. Each ngspice run uses one thread.
+
+*sfdr* (benches/sfdr.sp, benches/sfdr_post.py). Each of two runs, at 0.95 V and at 1.05 V of input common mode, starts from the operating point, settles for eight clock periods and records OUTP - OUTN at the end of each of the next 64 hold phases, as PHIT begins to rise. ngspice's own ``fft`` in the control script, with ``specwindow`` set to none, gives the SFDR as the fundamental (bin 31) over the largest other bin with DC left out, and ``sfdr_db`` is the lower of the two runs. The post step reads the same 64 samples, checks that the record holds exactly 64 samples 5 ns apart and that the input tone lies on bin 31, and recomputes the SFDR with numpy. ``fft_diff_db`` is the larger difference of the two computations over the common modes. The deck runs at ``reltol`` 1e-5 with a step of at most 100 ps, because at 1e-4 and 200 ps the SFDR read 0.65 dB high on the schematic, while a finer step moves it by at most 0.09 dB.
+
+The same deck measures the settling of the input buffer. After each hold phase S_G reconnects G from the hold sink's floor, and the buffer output BP - BN jumps by about 30 mV and recovers with a time constant near 0.3 ns. With a full-scale DC input of either sign at 0.95 V, BP - BN at the start of the third PHIT fall is compared with the same instant in a run whose clock stays in track. ``settle_mv`` is the larger difference, judged against half an LSB (0.8 mV) by the project's row ``settle``.
+
+*feedthrough* (benches/feedthrough.sp, benches/feedthrough_post.py). PHIT falls once at 27 ns and the clock then stays in hold, so H is held by a real sampling edge (design review R2-1). The post step fits the differential output tone at the input frequency, with a quadratic drift removed, over the two input periods that end 1 ns before the edge (track) and the two that start 3 ns after it (hold). ``feedthrough_db`` is the hold tone over the track tone. The figure moves by less than 0.05 dB between 0.95 and 1.05 V of common mode (schematic, commit ccf8aaa), so the bench runs at 1.0 V.
+
+*supply* (benches/supply.sp). With the clock and the full-scale input running, the current drawn from VDDA is averaged over four whole clock periods after eight. IBIAS comes from its own source and is not counted.
+
+Results
+~~~~~~~
+
+The figures below come from the sign-off run of ``.ci/run`` on commit f504e39 (``signoff run signoff/tha.toml`` on the extracted cells, in a fresh clone pinned to two cores). Every row of the tha that a bench of this issue judges is met at every corner.
+
+.. list-table:: ``tha`` after extraction, CI run of commit f504e39
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Row
+   * - ``sfdr_db`` (the lower common mode)
+     - 59.2
+     - 60.3
+     - 56.5
+     - 58.2
+     - 57.0
+     - ``sfdr``, at least 48 dB
+   * - SFDR at 0.95 V (dB)
+     - 67.8
+     - 71.2
+     - 73.9
+     - 60.5
+     - 60.6
+     -
+   * - fundamental at 1.05 V (mV, differential peak)
+     - 100.6
+     - 107.7
+     - 89.4
+     - 107.2
+     - 89.9
+     -
+   * - ``fft_diff_db``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``fft_agreement``, at most 0.1 dB
+   * - ``feedthrough_db``
+     - -77.0
+     - -79.7
+     - -77.9
+     - -75.7
+     - -73.9
+     - ``feedthrough``, at most -50 dB
+   * - track gain (feedthrough bench)
+     - 0.466
+     - 0.505
+     - 0.428
+     - 0.489
+     - 0.414
+     -
+   * - ``idda_ma``
+     - 3.48
+     - 3.33
+     - 3.50
+     - 3.47
+     - 3.63
+     - ``supply_current``, at most 4 mA
+   * - ``settle_mv``
+     - 0.010
+     - 0.016
+     - 0.018
+     - 0.001
+     - 0.007
+     - ``settle``, at most 0.8 mV
+   * - bias ``start_us``
+     - 0.33
+     - 0.33
+     - 0.35
+     - 0.32
+     - 0.34
+     - ``bias_start``, at most 1 us
+   * - bias ``error_pct``
+     - 1.7
+     - 4.3
+     - 1.0
+     - 2.1
+     - 1.7
+     - ``bias_error``, at most 5%
+
+The lower SFDR is at 1.05 V of common mode at every corner, where the input pair's margin is smallest and the compensation study found the quadrature term of the dummy pairs (Input buffer, Compensation study). Its largest spur is the third harmonic (bin 29). The numpy recomputation agrees to the last printed digit, as it must on the same 64 samples with no window, so ``fft_diff_db`` guards the bin choice, the scaling and the window of the control script rather than the simulation. The gain to the held output is 0.41 to 0.50, the product of the buffer (0.69 to 0.77), the sampler's track gain (0.73 to 0.80) and the output follower.
+
+SFDR budget by stage
+~~~~~~~~~~~~~~~~~~~~
+
+The sizing step adds the magnitudes of the third harmonics that it predicts for each stage (build/sizes/tha.report of the committed sizes). The table sets them beside the input buffer's own bench and the measured SFDR of the whole cell (same CI run).
+
+.. list-table:: Third harmonic by stage (dB below the fundamental) and SFDR (dB)
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input buffer, compensated, predicted
+     - -74.3
+     - -71.4
+     - -74.5
+     - -68.4
+     - -67.3
+   * - track switch S_G, predicted
+     - -70.0
+     - -64.3
+     - -74.8
+     - -65.2
+     - -74.9
+   * - sampler follower, static, predicted
+     - -75.4
+     - -61.3
+     - -65.8
+     - -70.1
+     - -77.0
+   * - sampler follower, bandwidth, predicted
+     - -80.5
+     - -73.1
+     - -71.0
+     - -85.6
+     - -87.1
+   * - output follower, predicted
+     - -70.0
+     - -73.9
+     - -79.3
+     - -71.1
+     - -72.2
+   * - SFDR estimate of the sum
+     - 59.3
+     - 53.3
+     - 57.9
+     - 56.1
+     - 59.7
+   * - input buffer alone, ``inbuf`` bench (lower common mode)
+     - 58.5
+     - 55.2
+     - 55.5
+     - 59.2
+     - 55.7
+   * - ``tha``, ``sfdr`` bench
+     - 59.2
+     - 60.3
+     - 56.5
+     - 58.2
+     - 57.0
+
+The estimate lies within 2.7 dB of the measured figure at tt, ss hot, ff cold and ff hot. At ss cold it is 7 dB low, because the sampler follower's static curvature there (-61.3 dB) is the step's largest term and the whole cell shows no term that large. The buffer alone measures 55.2 to 59.2 dB, 9 to 19 dB below its prediction, because the prediction leaves out the tails' curvature and the capacitance at the sources (Compensation study). In the whole cell the SFDR at the lower common mode lies 1.0 dB below to 5.1 dB above the buffer's own figure. The ``inbuf`` bench samples the buffer output as PHIT falls, with an ideal hold-sink pulse and a fixed load, while the tha samples the held output, so the two are not expected to agree, and the cause of the 5.1 dB rise at ss cold was not simulated. Note also that the ``inbuf`` bench runs at ``reltol`` 1e-4, at which the ``sfdr`` deck read up to 0.7 dB high on the schematic.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The sum of the designed currents in sizes/tha.tcl is 3.675 mA: the input tails 1.58 mA, the branch tails 0.34 mA, the track sinks 0.78 mA, the hold sinks 0.115 mA (two of 120 uA for the 48% hold duty), the output sinks 0.78 mA and the bias block 0.08 mA. The ``supply`` bench reads 3.48 mA at tt, 5.4% less. Each block on its own source (``bolsiz study benches/study/supply_split.sp --corner tt`` on the schematic, commit 95cc14c) draws the following.
+
+.. list-table:: Supply current by block at tt (uA)
+   :header-rows: 1
+
+   * - Block
+     - Designed
+     - Schematic
+   * - bias
+     - 80
+     - 79
+   * - input buffer
+     - 1920
+     - 1869
+   * - sampler
+     - 895
+     - 768
+   * - output buffer
+     - 780
+     - 748
+   * - total
+     - 3675
+     - 3465
+
+The sampler's hold sinks leave saturation once G reaches its floor, so they draw far less than their 120 uA in hold (Hold drop and cut-off). The other blocks lose 1 to 4%, because each sink runs at a lower drain voltage than its block's diode and the bias copies are 1.7% low at tt. tests/supply_bench.test holds the bench's figure within 10% of the designed sum. The extracted cell draws 3.33 to 3.63 mA over the corners, the most at ff hot.
+
+Size mutations on the tha benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two size mutations that once passed every sampler row (Size mutations, above) are caught by ``sampler_track_bandwidth`` as the faults ``track_sink_halved`` and ``follower_narrowed``. They were run again on the tha benches, each in a clone of commit 657c268 with its patch applied, by ``signoff sim signoff/tha.toml BENCH --corner NAME`` on the extracted cell. Both still pass every row of the tha. The halved track sink takes the SFDR to 48.0 dB at ss cold, 0.01 dB above the row, and it stays caught by the sampler's row.
+
+.. list-table:: Size mutations on the extracted tha
+   :header-rows: 1
+
+   * - Mutation
+     - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``track_sink_halved``
+     - ``sfdr_db``
+     - 51.9
+     - 48.0
+     - 48.8
+     - 55.3
+     - 53.7
+   * -
+     - ``feedthrough_db``
+     - -76.8
+     - -79.7
+     - -77.5
+     - -75.5
+     - -73.6
+   * -
+     - ``idda_ma``
+     - 3.09
+     - 2.96
+     - 3.11
+     - 3.08
+     - 3.22
+   * - ``follower_narrowed``
+     - ``sfdr_db``
+     - 61.4
+     - 62.2
+     - 58.6
+     - 60.5
+     - 59.2
+   * -
+     - ``feedthrough_db``
+     - -69.2
+     - -74.0
+     - -64.2
+     - -69.9
+     - -62.4
+   * -
+     - ``idda_ma``
+     - 3.46
+     - 3.31
+     - 3.47
+     - 3.45
+     - 3.60
+
+Faults
+~~~~~~
+
+*C_FF removed* against ``spec:feedthrough`` (``ff_cap_removed_tha``, the patch of ``ff_cap_removed``). Without the replica the extracted tha reads -63.0, -66.3, -62.4, -62.0 and -58.9 dB (tt, ss cold, ss hot, ff cold, ff hot, CI run of commit f504e39) against -50 dB, so the fault is missed, as it is against the sampler's own row (-58.3 dB at ff hot in the same run). G carries 3 to 5% of the input in hold, so the follower's coupling without the replica stays 9 dB inside the row. The replica still gains 13 to 15 dB, and the design is not made weaker to make the fault visible. Both entries stand in signoff/pending.
+
+*Guard ring deleted.* With the patch, ``make check-guard`` fails both ``tha_inbuf`` (``no ring around the devices``) and ``tha`` (``no ring around tha_inbuf``), because the top's check requires a ring of the input buffer's own inside the outer one.
+
+The fault ``comp_quartered`` still runs against the buffer's row ``inbuf_sfdr`` and is missed (Faults, above). It is not pointed at ``spec:sfdr`` as well, because a second build and five more SFDR runs of the whole cell would add about 13 minutes to CI on two cores, and the buffer's row already shows that the quartered pair raises the SFDR.
+
 Layout
 ------
 
@@ -1769,4 +2209,4 @@ Extraction cannot see a ring, so ``make check-guard`` runs layout/check_guard.tc
 
 The check prints one line a cell, ``PASS CELL`` or ``FAIL CELL:`` followed by every broken rule, and ends with ``guard: N passed, M failed``. It exits non-zero when a cell fails, when a listed layout is missing (``layout missing``) or is not a complete GDS stream (``cannot read the layout``), when a cell holds no device, and when the list cannot be read. Magic exits with 0 when it cannot source a script, so make requires the summary line as well. The environment variables ``BOLSIZ_GUARD_LIST`` and ``BOLSIZ_GUARD_LAYOUTS`` point the check at another list and layout folder.
 
-Only one ring is judged in each cell. A cell whose devices sit in several rings, such as the top cell ``tha``, needs the check extended before it is listed.
+A line may name, after the cell, the blocks placed in it (``rings=tha_inbuf,tha_sampler,tha_outbuf`` for ``tha``). The check then requires the ring around the whole cell and, for each named block, a closed, contacted ring tied to VSS that encloses that block's devices and no other block's, so the outer ring cannot stand in for a deleted inner one. Only the top cell's own VSS label counts as a tie, and each ring's net is traced once. The bias block's ring is drawn but not listed.
