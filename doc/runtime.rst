@@ -72,6 +72,8 @@ The ``sfdr`` bench takes two thirds of the spec check. It runs at ``reltol`` 1e-
 
 Extracting ``tha`` with wiring resistance (``parasitics = "rc"``) gives a netlist of about 74,000 resistors. The ``feedthrough`` bench on it had not finished after 30 minutes at tt, against 10 s with capacitance alone, so the sign-off extracts ``tha`` with capacitance alone and ``make study-wiring`` compares the two by an ``.ac`` run (doc/tha.rst, Wiring resistance).
 
+The next run, .ci/run on commit c9a0a6c with the same pinning an hour later, took 2556 s (42 min 36 s): ``spec`` 1500 s, ``faults`` 858 s, and the ``sfdr`` bench 330 to 410 s a corner, with the same figures to every printed digit. The machine is shared, and the same benches ran 1.3 to 1.5 times slower. The limit of 60 minutes leaves about 40% over the slower run.
+
 With the input buffer alone, .ci/run took 1299 s on commit fd5cc7b with the same pinning, of which ``spec`` took 487 s and ``faults`` 678 s.
 
 The times below were measured earlier, on commit 64e8aaa in a fresh clone with an empty HOME, with every command pinned to two cores (``taskset -c 0,1``) on an 8-core machine with nothing else running. Each ngspice run uses one thread.
