@@ -8,7 +8,7 @@ A specification that cannot be met stops the step with a non-zero status, a mess
 Device tables
 -------------
 
-Each corner is one ngspice run of one thread that loads the kit's combined library once (``.lib sky130.lib.spice tt``, ``ss`` or ``ff``) and sweeps every device below at W = 5 um, nf = 1, with |Vds| = 0.6 V and |Vgs| in 10 mV steps. The corners run in parallel up to ``--jobs`` (2 in ``make``).
+Each corner is one ngspice run of one thread that loads the kit's combined library once (``.lib sky130.lib.spice tt``, ``ss`` or ``ff``) and sweeps every device below at W = 5 um, nf = 1, with a drain-source voltage of 0.6 V in magnitude and the gate-source voltage in 10 mV steps. The corners run in parallel up to ``--jobs`` (2 in ``make``).
 
 .. list-table:: Swept devices
    :header-rows: 1
@@ -145,7 +145,7 @@ with G_1 = 1/R1, because a tail sink's and R1's noise current splits between M1 
 
 *Compensation branches.* alpha = A_V g_m with 2 alpha = 1/R1 (Equation (2) of section 3.1 of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology"). Each branch is an ``nfet_01v8_lvt`` pair (L = 0.5 um, 4 um devices, gm/ID 18 at tt) whose differential current g vd is drawn from both outputs, so one branch gives alpha = A_V g/2 and the condition is g A_V = 1/R1 (``::bolsiz::size::alpha``). A_V = C_C/(C_C + C_G) is the division of the coupling capacitor C_C (``sense_units`` of the MIM unit) by the branch device's gate capacitance (width times cgg - cgs from the table, plus ``wiring_ff``), and the branch is sized for g, then A_V found again, six times (``::bolsiz::size::branch_for``). Only cgg - cgs loads the coupling, because the pair's common source follows its two gates. The branches are built at ``alpha_share`` of that g (0.5, near the optimum of the compensation study over corners, doc/tha.rst), with an even finger count. The input side of the branch is divided further by a shunt of whole units (``::bolsiz::size::branch_shunt``) so that beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of M1's Vgs drift at tt (``::bolsiz::size::drift_slope``). The buffer's linear gain is then (R2/R1) beta/A_V with the branches on or off.
 
-The drift dVgs(i) is the Vgs difference of the pair at I_0 + i and I_0 - i with each source moved by R1 i, so the body effect of the moving source is part of it (``::bolsiz::size::drift``). Its odd cubic at half and full current swing gives k1 and k3, and the buffer's third harmonic is HD3 = |k3|/B^2 |alpha/(1 + alpha k1) - 1/B| A^2/4 with B = 2 R1 + k1, which is zero when 2 alpha = 1/R1. The branch pair adds its own third order, (g d/2)(x^2/12) over the signal current, with d its drive (the cubic of the drift plus what the shunt leaves of the linear part) and x = d (gm/ID)/2. The uncompensated, compensated and quartered figures are printed at every corner. The quartered branch runs at four times the density with a quarter of the gate on its coupling.
+The drift dVgs(i) is the Vgs difference of the pair at I_0 + i and I_0 - i with each source moved by R1 i, so the body effect of the moving source is part of it (``::bolsiz::size::drift``). Its odd cubic at half and full current swing gives k1 and k3, and the buffer's third harmonic is ``HD3 = |k3|/B^2 |alpha/(1 + alpha k1) - 1/B| A^2/4`` with B = 2 R1 + k1, which is zero when 2 alpha = 1/R1. The branch pair adds its own third order, (g d/2)(x^2/12) over the signal current, with d its drive (the cubic of the drift plus what the shunt leaves of the linear part) and x = d (gm/ID)/2. The uncompensated, compensated and quartered figures are printed at every corner. The quartered branch runs at four times the density with a quarter of the gate on its coupling.
 
 The coupling nodes take their DC level from the input through xhigh-poly resistors, whose noise lies below the track band. Each gate carries kT/(C_C + C_G), or kT over the coupling, gate and shunt on the input side, so 2 (g R2)^2 kT (1/C_source + 1/C_input) is added to the differential buffer noise before the track gain (``::bolsiz::size::sense_noise``).
 
