@@ -303,9 +303,17 @@ test size-9.1 {an unmet row that is not listed is an error naming it} -body {
     ::bolsiz::size::verdict $failing {tha:spec:offset} tha
 } -returnCodes error -result {size: infeasible, row hold_noise binds: predicted 284 uV at ff_hot against max 250}
 
-test size-9.2 {an unmet row that is listed is returned} -body {
-    lindex [::bolsiz::size::verdict $failing {tha:spec:hold_noise} tha] 0
-} -result hold_noise
+test size-9.2 {an unmet row that is listed is returned with its key} -body {
+    ::bolsiz::size::verdict $failing {tha:spec:hold_noise} tha
+} -result {hold_noise {predicted 284 uV at ff_hot against max 250} tha:spec:hold_noise}
+
+test size-9.4 {a row that only the model misses is returned with its key} -body {
+    lindex [::bolsiz::size::verdict $failing {bolsiz:prediction:hold_noise} tha] 2
+} -result bolsiz:prediction:hold_noise
+
+test size-9.5 {a prediction row of another row does not cover this one} -body {
+    ::bolsiz::size::verdict $failing {bolsiz:prediction:offset tha:spec:sfdr} tha
+} -returnCodes error -result {size: infeasible, row hold_noise binds: predicted 284 uV at ff_hot against max 250}
 
 test size-9.3 {a missing pending list fails} -body {
     ::bolsiz::size::pending [file join $cases sizing nothing]

@@ -864,7 +864,7 @@ proc ::bolsiz::size::noise_terms {context corner density core output {sense 0}} 
     set sink [unit_point $context $corner [dict get $core unit]]
     set sink_gm [expr {[dict get $sink gmid]*[dict get $core current]}]
     set conductance [expr {[dict get $state gm]/$gain}]
-    set hold [expr {2*$boltzmann*$kelvin/[dict get $core capacitors $corner]*([dict get $state point gamma]*$gain + [dict get $sink gamma]*$sink_gm/$conductance)}]
+    set hold [expr {2*$boltzmann*$kelvin/[dict get $state load]*([dict get $state point gamma]*$gain + [dict get $sink gamma]*$sink_gm/$conductance)}]
     set stage [dict get $output corners $corner]
     set follow [dict get $stage gain]
     set sink [unit_point $context $corner [dict get $output unit]]
@@ -1545,15 +1545,25 @@ proc ::bolsiz::size::run {context} {
 
 # a budget row that misses its limit is an error naming it, unless the row
 # stands in the project's pending list as unmet; those rows are returned
+# a predicted miss stands when the row is unmet in the sign-off too
+# (NAME:spec:ROW), or when the sign-off meets it and only the step's model
+# misses it (bolsiz:prediction:ROW)
 proc ::bolsiz::size::verdict {result pending name} {
     set listed {}
     foreach row [dict get $result rows] {
         if {[dict get $row met]} continue
         set message "predicted [format %.4g [dict get $row value]] [dict get $row unit] at [dict get $row corner] against [dict get $row sense] [dict get $row bound]"
-        if {"$name:spec:[dict get $row row]" ni $pending} {
+        set key ""
+        foreach candidate [list "$name:spec:[dict get $row row]" "bolsiz:prediction:[dict get $row row]"] {
+            if {$candidate in $pending} {
+                set key $candidate
+                break
+            }
+        }
+        if {$key eq ""} {
             infeasible [dict get $row row] $message
         }
-        lappend listed [dict get $row row] $message
+        lappend listed [dict get $row row] $message $key
     }
     return $listed
 }
