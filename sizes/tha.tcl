@@ -62,7 +62,7 @@ predicted {
     buffer_step_mv {tt 14.4 ss_cold 14.3 ss_hot 13.6 ff_cold 14.9 ff_hot 14.3}
     buffer_sfdr_db {tt 74.3 ss_cold 71.4 ss_hot 74.5 ff_cold 68.4 ff_hot 67.3}
     buffer_sfdr_share_db 53.6
-    noise_uv 297
+    noise_uv 279
     supply_ma 3.68
     offset_mv 10.6
     sfdr_db 53.3

@@ -106,15 +106,15 @@ test size-4.2 {a drop too small to leave saturation ends at the overdrive} -body
     near [::bolsiz::size::hold_floor 0.85 100 100e-6 0.13] 0.13 1e-6
 } -result near
 
-# kT/C of the hold capacitor by hand: sqrt(2 k T / C) with the follower's
-# gamma and gain at one and no sink, buffer or output term
+# kT/C of the hold node by hand: sqrt(2 k T / C) over the node's whole load,
+# with the follower's gamma and gain at one and no sink, buffer or output term
 
 proc stub_noise {corner kelvin} {
     set stub $::context
     dict set stub corners $corner $kelvin
     set unit [dict create model nfet_01v8 w 4 l 1 current 10e-6]
     set core [dict create capacitors [list $corner 1e-12] current 0 unit $unit \
-        corners [list $corner [dict create gain 1.0 gm 1e-3 bandwidth 1e9 point {gamma 1.0}]]]
+        corners [list $corner [dict create gain 1.0 gm 1e-3 bandwidth 1e9 load 1e-12 point {gamma 1.0}]]]
     set output [dict create loads [list $corner 1e30] current 0 unit $unit \
         corners [list $corner [dict create gain 1.0 gm 1e-3 point {gamma 1.0}]]]
     return [::bolsiz::size::noise_terms $stub $corner 0 $core $output]
