@@ -141,7 +141,7 @@ The step searches, for a fixed buffer level, every count of hold and load capaci
 
   S = 4kT R2 + R2^2 [4kT gamma_1 gm_1 (G_1/(gm_1 + G_1))^2 + (4kT gamma_t gm_t + 4kT G_1)(gm_1/(gm_1 + G_1))^2 + 2 4kT gamma_b gm_b]
 
-with G_1 = 1/R1, because a tail sink's and R1's noise current splits between M1 and R1 while M1's own is degenerated. It is sampled on H through the follower's bandwidth, 2 S A^2 (pi/2) f_H. The follower and its sink add 2kT/C_H (gamma_F A + gamma_S gm_S A/gm_F), the output follower and its sink the same on their load, and the total passes the output follower's gain.
+with G_1 = 1/R1, because a tail sink's and R1's noise current splits between M1 and R1 while M1's own is degenerated. It is sampled on H through the follower's bandwidth, 2 S A^2 (pi/2) f_H. The follower and its sink add 2kT/C (gamma_F A + gamma_S gm_S A/gm_F), where C is the whole load at H (C_H, the replica's channel and ``hold_wiring_ff``), the output follower and its sink the same on their load, and the total passes the output follower's gain. Up to commit a0fc92c the step took C_H alone, which put the sampler's term 14% high (Noise against the bench, below).
 
 *Compensation branches.* alpha = A_V g_m with 2 alpha = 1/R1 (Equation (2) of section 3.1 of "A 5GS/s 8-bit ADC with Self-Calibration in 0.18 um SiGe BiCMOS Technology"). Each branch is an ``nfet_01v8_lvt`` pair (L = 0.5 um, 4 um devices, gm/ID 18 at tt) whose differential current g vd is drawn from both outputs, so one branch gives alpha = A_V g/2 and the condition is g A_V = 1/R1 (``::bolsiz::size::alpha``). A_V = C_C/(C_C + C_G) is the division of the coupling capacitor C_C (``sense_units`` of the MIM unit) by the branch device's gate capacitance (width times cgg - cgs from the table, plus ``wiring_ff``), and the branch is sized for g, then A_V found again, six times (``::bolsiz::size::branch_for``). Only cgg - cgs loads the coupling, because the pair's common source follows its two gates. The branches are built at ``alpha_share`` of that g (0.5, near the optimum of the compensation study over corners, doc/tha.rst), with an even finger count. The input side of the branch is divided further by a shunt of whole units (``::bolsiz::size::branch_shunt``) so that beta/A_V = 1/(1 + epsilon), where epsilon R1 i is the linear part of M1's Vgs drift at tt (``::bolsiz::size::drift_slope``). The buffer's linear gain is then (R2/R1) beta/A_V with the branches on or off.
 
@@ -164,7 +164,7 @@ The coupling nodes take their DC level from the input through xhigh-poly resisto
 Budget of the committed sizes
 -----------------------------
 
-From ``bolsiz size specs/tha.tcl`` on commit a3a7a64 (build/sizes/tha.report), with the input buffer's compensation branches in their built form and the bias block in the supply sum. The supply current is the same at every corner, because the mirrors are taken as ideal. The extracted tha draws 3.33 to 3.63 mA (row ``supply_current``, doc/tha.rst), because its sinks run below their diodes' drain voltage and the hold sinks leave saturation in hold.
+From ``bolsiz size specs/tha.tcl`` on commit a3a7a64 (build/sizes/tha.report), and for the hold noise on commit a324d49, after the sampler's kT/C term took the whole load at H. The sizes are the same in both. The step works with the input buffer's compensation branches in their built form and the bias block in the supply sum. The supply current is the same at every corner, because the mirrors are taken as ideal. The extracted tha draws 3.33 to 3.63 mA (row ``supply_current``, doc/tha.rst), because its sinks run below their diodes' drain voltage and the hold sinks leave saturation in hold.
 
 .. list-table:: Budget rows
    :header-rows: 1
@@ -175,10 +175,10 @@ From ``bolsiz size specs/tha.tcl`` on commit a3a7a64 (build/sizes/tha.report), w
      - Limit
      - Margin
    * - ``hold_noise``
-     - 297 uV
+     - 279 uV
      - ff_hot
      - at most 250 uV
-     - missed by 47 uV (listed)
+     - missed by 29 uV in the model, met by the bench (listed as a prediction miss)
    * - ``supply_current``
      - 3.68 mA
      - every corner
@@ -206,13 +206,13 @@ From ``bolsiz size specs/tha.tcl`` on commit a3a7a64 (build/sizes/tha.report), w
    * - Row
      - Terms
    * - hold noise at ff_hot (uV)
-     - buffer 152 (the branches' coupling nodes 26 of it), follower and sink 208, output follower 147
+     - buffer 152 (the branches' coupling nodes 26 of it), follower and sink 181, output follower 147
    * - offset sigma at tt (mV)
      - pair 1.03, tails 0.87, branches 0.99, resistors 0.50, follower 2.03, its sinks 0.88, output follower 2.06, its sinks 0.57
 
 Before the branches took their built form (commit f6fec43), the same step predicted 313 uV, 3.57 mA, 10.96 mV, 54.7 dB and -80.7 dB, with the branches sized as one pair at g = alpha. The built form needs g = 2 alpha/A_V, and it is built at half that (``alpha_share``), so the branches draw 0.34 mA against 0.32 mA before. R1 and R2 became eight strips, the tail margin rule 40 mV, and the level 0.87 V.
 
-The hold noise is missed with every count of hold and load capacitor units and any tail current within the supply target (3.6 mA at the time, 3.68 mA since the bias block entered the sum). Three attempts (before the branches' built form) were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
+The step's model misses the hold noise with every count of hold and load capacitor units and any tail current within the supply target (3.6 mA at the time, 3.68 mA since the bias block entered the sum), and it is 12 to 14% above the noise bench (next section), which meets the row on the extracted tha. Three attempts (before the branches' built form) were run through layout, extraction and the sampler bench (``signoff run signoff/tha.toml --only drc,lvs,pex,spec`` on intermediate states of this step before commit f6fec43):
 
 .. list-table:: Attempts at the hold noise
    :header-rows: 1
@@ -235,6 +235,52 @@ The hold noise is missed with every count of hold and load capacitor units and a
      - every sampler row that was met stays met
 
 The sinks' noise factor of about 2 in the kit's models is what the plan's budget left out, and a quieter sampler sink, or a larger C_H with its larger follower, loses the follower's cut-off when the input steps at the start of hold. The offset is missed by 10% because the native followers' mismatch is 2.5 to 3.3 times the plan's per-area value.
+
+Noise against the bench
+-----------------------
+
+The noise bench (doc/tha.rst, Hold noise) measures 244.5 uV at ff hot and 238.9 uV at ss hot on the extracted tha (``signoff sim signoff/tha.toml noise`` on commit 4212c72), against the step's 297 and 290 uV at the time. The step's terms were set beside the bench's by splitting the bench's two ``.noise`` runs into each device's integrated contribution (``python3 benches/study/noise_split.py RUN OUT`` on a run folder of the bench, commit a324d49). The table gives each term at the output, the sampled ones through the measured hold gain (0.817 at ss hot, 0.808 at ff hot).
+
+.. list-table:: Hold noise by term (uV at the output, differential)
+   :header-rows: 1
+
+   * - Term
+     - Step, ss_hot
+     - Schematic, ss_hot
+     - Extracted, ss_hot
+     - Step, ff_hot
+     - Schematic, ff_hot
+     - Extracted, ff_hot
+   * - input buffer and branches
+     - 177
+     - 156
+     - 136
+     - 152
+     - 136
+     - 118
+   * - sampler follower and track sink
+     - 166
+     - 167
+     - 152
+     - 181
+     - 184
+     - 165
+   * - output follower and sink
+     - 136
+     - 133
+     - 123
+     - 147
+     - 147
+     - 135
+   * - total
+     - 278
+     - 265
+     - 239
+     - 279
+     - 273
+     - 245
+
+Two causes stood out. The step took kT over C_H alone for the sampler's follower and sink, while the noise is shared over the whole load at H, so that term read 14% high (208 uV at ff hot). The step now takes the whole load, and that term agrees with the schematic within 2%. The buffer term, a single pole at the follower's bandwidth, stays 12 to 13% above the schematic, because the buffer output's own pole narrows the band further. The extracted tha lies 10 to 13% below the schematic in every term, because the layout adds capacitance at H (134 fF of wiring on each hold node), at the buffer outputs (185 fF on each) and at the outputs (157 fF on each, which the step's loads leave out). The step now predicts 279 uV at ff hot, 14% above the bench. Because the bench meets the row and the step's model misses it, the row stands in signoff/pending as ``bolsiz:prediction:hold_noise``, which lets the step write its sizes. The output wiring would change the search's choice of load units by a fraction of a microvolt (278.3 against 277.9 uV), so it was left out of this change and stays with the step's wiring estimates for the next sizing work.
 
 Comparisons
 -----------
