@@ -33,7 +33,7 @@ First review
      - The noise budget lay below the physical floor at 125 degrees C.
      - serious
      - Lower R, 0.5 pF of output capacitance, a 0.45 GHz track bandwidth, noise and current solved together by the sizing step.
-     - The sizing step solves noise and current together (doc/sizing.rst) and predicts 313 uV at 3.57 mA, so the row stands unmet and listed (Z-1). The kT/C comparison is tests/size.test (size-5), and the infeasible specification tests/cases/sizing/noise200.tcl (size-11.1). The track bandwidth is now sized from a 5% memory floor, and the row ``sampler_track_bandwidth`` holds it. The ``noise`` bench is not built yet.
+     - Row ``hold_noise`` from the ``noise`` bench on the extracted tha at every corner: met, 196 to 245 uV (``signoff sim signoff/tha.toml noise`` on commit 4212c72, doc/tha.rst, Hold noise). The sizing step solves noise and current together (doc/sizing.rst) and predicts 279 uV at 3.68 mA, 14% above the bench, which stands in signoff/pending as a prediction miss (N9-2). The kT/C comparisons are tests/noise_bench.test (the bench on an RC stand-in, within 1%) and tests/size.test (size-5), and the infeasible specification tests/cases/sizing/noise200.tcl (size-11.1). The track bandwidth is sized from a 5% memory floor, and the row ``sampler_track_bandwidth`` holds it.
    * - DR-4
      - Short native followers ran out of headroom at ff hot.
      - serious
@@ -101,7 +101,7 @@ Second review
      - An ``.ac`` or ``.noise`` run with the clock stopped in hold floats H to its leakage balance instead of its held level. On the sampler schematic (``bolsiz study benches/study/feedthrough_method.sp``) the operating point puts H at 0.30 to 0.69 V, and ``.ac`` reads the feedthrough 1.5 to 2.9 dB lower than a transient after a real sampling edge with the replica, and 1.1 to 3.9 dB lower without it (-55.1 against -51.5 dB at ff hot). The case holds, with a few dB of error here rather than 20 dB, because the follower's hold coupling is mostly overlap capacitance (S-1) and G rests on the sink's floor (S-3).
      - serious
      - The sampler bench measures feedthrough in a transient after a real sampling edge, with the clock then stopped in hold.
-     - Sampler row ``sampler_feedthrough`` and row ``feedthrough`` of the tha, whose bench holds H by a real sampling edge with the output buffer in the path. The ``noise`` bench, not built yet, must use the same method, and its pending row says so.
+     - Sampler row ``sampler_feedthrough`` and row ``feedthrough`` of the tha, whose bench holds H by a real sampling edge with the output buffer in the path. Row ``hold_noise``: the ``noise`` bench takes the held levels from a clocked transient and pins H there, by noiseless resistors, for its hold-mode ``.noise`` run.
    * - R2-2
      - No bench covers the input common-mode range of 0.95 to 1.05 V. Not simulated, because the input buffer is not built.
      - serious
@@ -115,8 +115,8 @@ Second review
    * - R2-4
      - The noise frozen on G when S_G opens is missed by ``.noise`` in track and in hold. On the sampler schematic a charge step on G near the opening edge reaches the held difference with a transfer of 2.9 to 6.9%, and G holds 112 to 126 fF (``bolsiz study benches/study/gate_charge.sp``). With sqrt(kT/C_G) on each side the term is at most 22 uV differential (ff hot), against a budget of 250 uV. The case does not hold for this sampler, because C_G is four times the plan's 30 fF and the follower's sink is steered away at nearly the same edge.
      - minor
-     - None needed at these sizes. The ``noise`` bench will still measure the transfer with the same charge step and add the term.
-     - The pending row of ``spec:hold_noise`` carries the rule.
+     - None needed at these sizes. The ``noise`` bench measures the transfer with the same charge step on the extracted tha and adds the term.
+     - Row ``hold_noise``. On the extracted tha C_G is 174 to 181 fF, the transfer 2.4 to 4.6%, and the term 4 to 9 uV at the output (doc/tha.rst, Hold noise). tests/noise_bench.test checks C_G and the transfer on a stand-in by hand.
    * - R2-5
      - The trim row passes whatever the span is. Not simulated, because the clock driver is not built.
      - serious
@@ -353,8 +353,8 @@ A reviewer who read only the requirements (the architecture, the earlier design 
    * - R7-7
      - The bias resistors' noise at the buffer output is 92 to 102 uV, and a noise bench that starts at 1 MHz misses most of it.
      - minor
-     - At half alpha the term falls with g. The ``noise`` bench must integrate from 1 kHz or lower.
-     - The pending row of ``hold_noise`` carries the rule.
+     - At half alpha the term falls with g. The ``noise`` bench integrates from 1 kHz, and its post step fails a spectrum that starts higher.
+     - Row ``hold_noise``, tests/noise_post.test (noise-post-4.6).
    * - R7-8
      - Switching COMPEN inside a run leaves the branch gates unsettled for microseconds.
      - minor
@@ -423,8 +423,8 @@ A reviewer who read only the requirements (the architecture) and the plan of the
    * - R8-6
      - The sizing step's output follower term, gamma kT/C_L, leaves out the sink's own channel noise. ``.noise`` of one side gives 81 uV at tt and 97 uV at ff hot against 59 and 68 uV for kT/C.
      - serious
-     - Issue 9 measures the hold noise and corrects the model at its cause.
-     - The pending row of ``spec:hold_noise``.
+     - The step's output term already carried the sink's noise. The ``noise`` bench measures the output buffer in hold at every corner, 86 to 135 uV on the extracted tha, and the step's output term agrees with the schematic within 3% (doc/sizing.rst, Noise against the bench).
+     - Row ``hold_noise``.
    * - R8-7
      - A feedthrough read over a window that is not a whole number of input periods, or that includes the hold settling, reads a -70 dB tone as -28 dB.
      - minor

@@ -239,7 +239,7 @@ The sinks' noise factor of about 2 in the kit's models is what the plan's budget
 Noise against the bench
 -----------------------
 
-The noise bench (doc/tha.rst, Hold noise) measures 244.5 uV at ff hot and 238.9 uV at ss hot on the extracted tha (``signoff sim signoff/tha.toml noise`` on commit 4212c72), against the step's 297 and 290 uV at the time. The step's terms were set beside the bench's by splitting the bench's two ``.noise`` runs into each device's integrated contribution (``python3 benches/study/noise_split.py RUN OUT`` on a run folder of the bench, commit a324d49). The table gives each term at the output, the sampled ones through the measured hold gain (0.817 at ss hot, 0.808 at ff hot).
+The noise bench (doc/tha.rst, Hold noise) measures 244.5 uV at ff hot and 238.9 uV at ss hot on the extracted tha (``signoff sim signoff/tha.toml noise`` on commit 4212c72), against the step's 297 and 290 uV at the time. The step's terms were set beside the bench's by splitting the bench's two ``.noise`` runs into each device's integrated contribution (``python3 benches/study/noise_split.py RUN OUT`` on a run folder of the bench at each corner, commit 54cb8e1). The table gives each term at the output, the sampled ones through the measured hold gain (0.817 at ss hot, 0.808 at ff hot).
 
 .. list-table:: Hold noise by term (uV at the output, differential)
    :header-rows: 1

@@ -2111,6 +2111,95 @@ The sum of the designed currents in sizes/tha.tcl is 3.675 mA: the input tails 1
 
 The sampler's hold sinks leave saturation once G reaches its floor, so they draw far less than their 120 uA in hold (Hold drop and cut-off). The other blocks lose 1 to 4%, because each sink runs at a lower drain voltage than its block's diode and the bias copies are 1.7% low at tt. tests/supply_bench.test holds the bench's figure within 10% of the designed sum. The extracted cell draws 3.33 to 3.63 mA over the corners, the most at ff hot.
 
+Hold noise
+~~~~~~~~~~
+
+The row ``hold_noise`` takes the noise of the held differential output, as the next stage sees it at the end of a hold phase. Three terms add in power.
+
+* The noise sampled on the hold capacitors as the track phase ends. This is the track-mode noise of v(HP) - v(HN) from ``.noise`` with the clock stopped in track, integrated over its whole band, and it reaches the output through the output buffer's gain in hold.
+* The output buffer's own noise in hold. This is ``.noise`` of v(OUTP) - v(OUTN) with the clock stopped in hold and each hold node pinned at its held level by a noiseless 1 mOhm resistor to an ideal source, so that the held charge stays fixed and the output follower runs at its true operating point.
+* The charge frozen on G as S_G opens (design review R2-4), which the sampler carries to H before the follower is cut off. It is the gate's 2kT/C_G times the transfer from G to the held difference.
+
+Both ``.noise`` runs take their operating point with H where the clock leaves it. In track the follower drives H, so the DC point is the tracking one. In hold H would float to its leakage balance (design review R2-1), so a clocked transient of four periods from the operating point gives the held levels, and the pins hold H there. The noise is integrated from 1 kHz, below the corner of the compensation branches' coupling nodes (design review R7-7), to 100 GHz.
+
+*noise* (benches/noise.sp, benches/noise_post.py). The deck runs the clocked transient twice at 1.0 V of input common mode with no signal, once as it is and once with 0.2 fC put on GP by a 10 ps current pulse as PHIT ends its fall in the last period. The two runs give the held levels, the step on GP (so C_G = Q/dV_G) and the step it leaves in HP - HN late in that hold phase. An ``.ac`` run at 96.875 MHz with the clock in track gives the gain from the input to H, and one at 1 MHz in hold the gain from H to the output. The deck then writes the two noise spectra, at 20 points a decade. The post step integrates each spectrum with the density taken as a power of frequency between points. It fails when a spectrum starts above 1 kHz or ends below 100 GHz, when its top decade holds more than 10% of its power (so a pole that carries noise lies too close to the band's end), when its integral differs from ngspice's own ``onoise_total`` by more than 2%, and when the charge step does not raise GP. It prints ``hold_noise_uv``, the three terms and ``input_noise_uv``, which is the held noise over the gain from the input to the held output.
+
+.. list-table:: Hold noise of the extracted tha (``signoff sim signoff/tha.toml noise`` on commit 4212c72)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``hold_noise_uv`` (row ``hold_noise``, at most 250 uV)
+     - 216.4
+     - 196.3
+     - 238.9
+     - 196.3
+     - 244.5
+   * - sampled on H, at the output (uV)
+     - 187.8
+     - 176.4
+     - 204.4
+     - 171.6
+     - 203.5
+   * - output buffer in hold (uV)
+     - 107.3
+     - 86.1
+     - 123.3
+     - 95.2
+     - 135.2
+   * - charge frozen on G, at the output (uV)
+     - 6.3
+     - 4.1
+     - 8.5
+     - 4.0
+     - 9.4
+   * - C_G (fF)
+     - 177.6
+     - 180.0
+     - 181.1
+     - 173.7
+     - 175.2
+   * - transfer from G to the held difference
+     - 0.035
+     - 0.025
+     - 0.042
+     - 0.024
+     - 0.046
+   * - gain from H to the output in hold
+     - 0.841
+     - 0.862
+     - 0.817
+     - 0.860
+     - 0.808
+   * - gain from the input to the held output
+     - 0.473
+     - 0.509
+     - 0.438
+     - 0.495
+     - 0.422
+   * - ``input_noise_uv``
+     - 457
+     - 385
+     - 545
+     - 396
+     - 579
+   * - largest share of power in the top decade (%)
+     - 3.4
+     - 3.8
+     - 2.5
+     - 4.5
+     - 3.1
+
+The row is met at every corner, by 5.5 uV at ff hot. The hot corners are the worst, and there the sampled noise is led by the sampler's track sinks and followers and by the input buffer's tail sinks (doc/sizing.rst, Noise against the bench, from ``benches/study/noise_split.py``). Below 1 MHz lies 1.8% of the sampled noise power and 2.6% of the output buffer's at tt (same run), most of it flicker noise. The charge frozen on G adds 0.15% of the power at worst (ff hot), as design review R2-4 found on the sampler alone, and the G of the extracted cell holds 174 to 181 fF. The gain from the input to the held output agrees with the track gain of the ``feedthrough`` bench (0.466 at tt and 0.414 at ff hot) within 2%.
+
+The schematic gives 241, 265 and 273 uV at tt, ss hot and ff hot (the same bench with ``--schematic``, commit a324d49). The layout adds capacitance at H, at the buffer outputs and at the outputs, and lowers the noise by 10 to 13% in every term.
+
+The deck and the post step are checked on an ideal stand-in (tests/cases/noise_standin.spice, tests/noise_bench.test). Its hold nodes are RC networks of 1 kohm and 1 pF with a gate of 100 fF coupled by 10 fF, and its outputs RC networks of 1 kohm and 0.5 pF. The hold-node noise and the output noise agree with 2kT/C by hand within 1% (90.6 uV and 128.7 uV at 27 degrees C), as do the held noise, the input-referred noise, C_G and the transfer. tests/noise_post.test holds the post step's limits with a case on each side.
+
 Size mutations on the tha benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

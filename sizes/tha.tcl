@@ -64,7 +64,7 @@ predicted {
     buffer_sfdr_share_db 53.6
     noise_uv 279
     supply_ma 3.68
-    offset_mv 10.6
+    offset_mv 13.7
     sfdr_db 53.3
     feedthrough_db -78.4
 }

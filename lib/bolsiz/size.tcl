@@ -1423,7 +1423,16 @@ proc ::bolsiz::size::pelgrom {context model length} {
     return [::bolsiz::tables::pelgrom $tables $model]
 }
 
-# input-referred offset, 3 sigma, from the Pelgrom coefficients at tt
+# the buffer's linear gain at tt with the branches' coupling, either COMPEN
+proc ::bolsiz::size::buffer_gain {buffer} {
+    set resistors [dict get $buffer resistors corners tt]
+    set sense [dict get $buffer branches sense]
+    return [expr {[dict get $resistors load]/[dict get $resistors degeneration]*[dict get $sense input]/[dict get $sense gain]}]
+}
+
+# input-referred offset, 3 sigma, from the Pelgrom coefficients at tt; the
+# followers' terms reach the input through the buffer's own gain, which the
+# branches' coupling holds below R2/R1
 proc ::bolsiz::size::offset {context best} {
     set tables [dict get $context tables]
     set core [dict get $best core]
@@ -1431,7 +1440,7 @@ proc ::bolsiz::size::offset {context best} {
     set buffer [dict get $best buffer]
     set branches [dict get $buffer branches]
     set pair [choice $context pair]
-    set gain [target $context gain]
+    set gain [buffer_gain $buffer]
     set state [dict get $core corners tt]
     set stage [dict get $output corners tt]
     set terms {}
@@ -1751,7 +1760,7 @@ proc ::bolsiz::size::report_text {context result source} {
     lappend lines "  built share of alpha       [dict get $branches share], branch g [format %.3f [expr {[dict get $branches share]*[dict get $branches gm]*1e3}]] mS at tt"
     lappend lines "  branch pair                [dict get $branches width] um a device, [dict get $branches units] tail units"
     lappend lines "  coupling                   C_C [format %.0f [expr {[dict get $sense coupling]*1e15}]] fF, gate [format %.0f [expr {[dict get $sense gate]*1e15}]] fF, shunt [dict get $branches shunt] units, input side [format %.3f [dict get $sense input]], epsilon [format %.3f [dict get $branches epsilon]]"
-    lappend lines "  gain, either COMPEN        [format %.3f [expr {[dict get $resistors corners tt load]/[dict get $resistors corners tt degeneration]*[dict get $sense input]/[dict get $sense gain]}]] at tt, R2/R1 times input side over A_V"
+    lappend lines "  gain, either COMPEN        [format %.3f [buffer_gain $buffer]] at tt, R2/R1 times input side over A_V"
     foreach key {buffer_off buffer_on buffer_quarter} label {{HD3 off (dB)} {HD3 on (dB)} {HD3 quartered (dB)}} {
         set cells {}
         dict for {corner entry} $corners {
