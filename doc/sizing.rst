@@ -368,7 +368,7 @@ Three specifications under tests/cases/sizing are run by tests/size.test against
      - stops: row ``sfdr`` binds, a 60 um track switch leaves -63.7 dB at ss cold with the buffer at 0.86 V
    * - noise330.tcl
      - hold noise 330 uV and offset 12 mV, no open rows
-     - new sizes that meet every row: 43 tail units, 31 branch tail units, 2 load capacitor units
+     - stops: row ``offset`` binds, predicted 13.6 mV, once the followers' terms are referred through the buffer's own gain (the noise alone reaches its design target of 277 uV with 82 tail units)
 
 Limits of the models
 --------------------

@@ -533,7 +533,7 @@ test size-11.2 {a sample rate of 250 MS/s names sfdr at the track switch} -body 
     outcome rate250
 } -result {}
 
-test size-11.3 {limits of 330 uV and 12 mV give new sizes that meet every row} -body {
+test size-11.3 {limits of 330 uV and 12 mV stop on the offset row} -body {
     outcome noise330
 } -result {}
 
