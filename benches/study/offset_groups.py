@@ -98,9 +98,9 @@ def deck_text(deck):
     """The sample's deck with the loud copies before its cells and the zero-input run alone."""
     if deck.count(".include cells.spice") != 1:
         raise StudyError("the sample's deck does not include cells.spice once")
-    head, control = deck.split(".control", 1)
-    if ".endc" not in control:
+    if not re.search(r"^\.control\b.*^\.endc\b", deck, re.M | re.S):
         raise StudyError("the sample's deck has no control block")
+    head, control = deck.split(".control", 1)
     head = head.replace(".include cells.spice", ".include loud_models.spice\n.include cells.spice")
     return head + CONTROL + control.split(".endc", 1)[1]
 
@@ -121,7 +121,10 @@ def figure(text, name, where):
     found = re.findall(rf"^{name} = (\S+)$", text, re.M)
     if len(found) != 1:
         raise StudyError(f"{where} holds {len(found)} lines of {name}, not one")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise StudyError(f"{where} has {name} = {found[0]}") from None
 
 
 def study(runs, samples, jobs, out):
