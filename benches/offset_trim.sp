@@ -86,9 +86,9 @@ if gain_before < least_gain
 end
 set gain_plot = $curplot
 
-* trim shifts with the clock stopped in track, where they are static; a
-* clocked run after a trim step settles with a time constant of about a
-* period, and its held shift at tt lies within 2% of this (doc/tha.rst)
+* trim shifts with the clock stopped in track, where they are static; with
+* the trim on, the clocked extracted cell took about five periods to settle
+* from the operating point
 alterparam shift=0
 alterparam clocked=0
 reset

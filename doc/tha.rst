@@ -2111,6 +2111,137 @@ The sum of the designed currents in sizes/tha.tcl is 3.675 mA: the input tails 1
 
 The sampler's hold sinks leave saturation once G reaches its floor, so they draw far less than their 120 uA in hold (Hold drop and cut-off). The other blocks lose 1 to 4%, because each sink runs at a lower drain voltage than its block's diode and the bias copies are 1.7% low at tt. tests/supply_bench.test holds the bench's figure within 10% of the designed sum. The extracted cell draws 3.33 to 3.63 mA over the corners, the most at ff hot.
 
+Offset and trim
+~~~~~~~~~~~~~~~
+
+*offset* (benches/offset.sp). Each mismatch sample runs two clocked transients of six periods from the operating point, at a differential DC input of 0 and of 0.1 V about a common mode of 1.0 V. The input level is set before each operating point, because the coupling nodes of the compensation branches would take microseconds to follow a step. The bench reads OUTP - OUTN as PHIT begins to rise at the end of the last hold phase, the instant at which the ``sfdr`` bench samples. ``gain`` is the change of that held output over the 0.1 V step, ``output_mv`` is the held output at zero input, and ``offset_mv`` is ``output_mv`` over ``gain``, signed. The same reading at the end of the hold phase before must give an offset within 0.002 mV, and the gain must be at least 0.1, or the run stops with an error and prints no offset. Over the 40 samples below the offset moved by at most 0.0014 mV between the last two hold phases. The bench also reads BP - BN and HP - HN at the same instant and prints the offset referred to the input up to each block's output, which splits ``offset_mv`` into the shares of the input buffer (``inbuf_mv``), the sampler (``sampler_mv``) and the output buffer (``outbuf_mv``).
+
+*offset_trim* (benches/offset_trim.sp), at every corner without mismatch. Two clocked runs of four periods give the gain to the held output as above, and the gain to H (``hold_gain``). The clock then stops in track, and three operating points give OUTP - OUTN with the trim pins open, with 20 uA into OFFP and with 20 uA into OFFN, each current from its own 1.8 V source. ``trim_p_mv`` is the fall of the output with OFFP driven, ``trim_n_mv`` its rise with OFFN driven, each over the gain, so both read positive in the designed sense and a swapped trim device reads negative. ``range_mv`` is the smaller of the two, and the project's row ``offset_trim`` requires at least 20 mV, ``trim_range`` (specs/tha.tcl) times the limit of ``offset``. tests/offset_bench.test holds that bound to both files. The stopped clock needs no settling. On the schematic at tt, the clocked shift after 14 periods and the stopped shift at the output are 14.170 and 14.169 mV (``bolsiz study benches/study/trim_hand.sp --corner tt`` on commit 8de3355).
+
+.. list-table:: Offset of the extracted ``tha`` at tt, 40 samples (``signoff sim signoff/tha.toml offset --corner tt --samples 40`` on commit 966f17e)
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - 3 sigma
+   * - ``offset_mv``
+     - -2.05
+     - 7.45
+     - 22.36
+   * - ``output_mv``
+     - -1.07
+     - 3.87
+     - 11.62
+   * - ``gain``
+     - 0.520
+     - 0.0016
+     -
+   * - gain to B, gain to H
+     - 0.698, 0.618
+     -
+     -
+   * - ``inbuf_mv``
+     - -1.28
+     - 2.06
+     -
+   * - ``sampler_mv``
+     - -0.43
+     - 4.12
+     -
+   * - ``outbuf_mv``
+     - -0.35
+     - 4.37
+     -
+
+The samples lie between -15.3 and 12.6 mV. Mean + 3 sigma is 20.3 mV and mean - 3 sigma is -24.4 mV, so the row ``offset`` (at most 10 mV) is missed by a factor of 2.4 and stands in signoff/pending. signoff reports the upper end, 20.3 mV, as the row's figure. The mean lies within two standard errors (1.2 mV) of zero.
+
+.. list-table:: Offset trim of the extracted ``tha`` (``signoff sim signoff/tha.toml offset_trim`` on commit 966f17e)
+   :header-rows: 1
+
+   * - Corner
+     - ``trim_p_mv``, ``trim_n_mv``
+     - ``range_mv``
+     - ``gain``
+     - gain to H
+   * - tt
+     - 27.24
+     - 27.24
+     - 0.520
+     - 0.618
+   * - ss_cold
+     - 20.11
+     - 20.11
+     - 0.562
+     - 0.652
+   * - ss_hot
+     - 36.50
+     - 36.50
+     - 0.488
+     - 0.597
+   * - ff_cold
+     - 21.25
+     - 21.25
+     - 0.540
+     - 0.628
+   * - ff_hot
+     - 37.18
+     - 37.18
+     - 0.463
+     - 0.573
+
+The two trim pins agree to 0.001 mV, because the stopped clock leaves only the DC circuit, whose two sides are drawn alike. The row ``offset_trim`` is met at every corner. The range is least at the cold corners, with 0.1 mV to spare at ss cold. Note that the trim is sized against the offset limit, and the measured mean - 3 sigma of -24.4 mV at tt lies beyond the range of both cold corners.
+
+*Hand figure of the trim.* The trim copy carries 9/2 of the 20 uA pin current, 90 uA, and the input-referred shift is that current over the output follower's gm and the gain from the input to H, because the follower's body effect divides the output shift and the gain alike. At tt the follower's gm is 4.90 mS at 374.7 uA (schematic, clock stopped in track, same study run) and the gain to H is 0.618 (``offset_trim`` above), which gives 29.7 mV. The bench reads 27.24 mV, 8.3% below. The study run finds the copy at 87.8 uA rather than 90 uA, and the follower's gm at 5.58 mS with the trim on. With the copy's current and the mean of the two gm values the hand figure is 27.1 mV, 0.5% from the bench. The sizing step's 22.1 mV took the gain to H as 0.787, the target gain 1 times its predicted track gain.
+
+*Comparison with the sizing step.* The step predicts 3.54 mV of sigma (10.62 mV at 3 sigma, build/sizes/tha.report). It refers the sampler's follower and its sinks to the input by the target gain of 1, and the output follower and its sinks by 0.787, while the input buffer measures 0.69 to 0.77 and the gain to H is 0.618 at tt. Dividing the four follower terms by the buffer's gain alone raises the predicted sigma to 4.36 to 4.79 mV (13.1 to 14.4 mV at 3 sigma), and with the measured gains at tt it is 4.53 mV (13.6 mV). The remaining factor of 1.6 comes from the native followers. benches/study/offset_groups.py runs the first 16 samples again with the mismatch of one group of devices switched off, and takes the change of the offset as that group's share (``python3 benches/study/offset_groups.py build/signoff/tha.sim.offset --samples 16`` on commit e329271, after the 40-sample run). A control run with no group switched off repeats each sample's held output exactly, so the draws of the other devices are kept.
+
+.. list-table:: Offset sigma at tt by term (mV at the input)
+   :header-rows: 1
+
+   * - Term
+     - Sizing step
+     - Step, measured gains
+     - Extracted, by group
+   * - input pair, tails, branches, resistors
+     - 1.75
+     - 1.75
+     - 1.69 (the rest)
+   * - sampler follower
+     - 2.03
+     - 2.91
+     - 4.68
+   * - its track sinks
+     - 0.88
+     - 1.26
+     - 0.90
+   * - output follower
+     - 2.06
+     - 2.62
+     - 4.78
+   * - its sinks
+     - 0.57
+     - 0.73
+     - 0.70
+   * - replica
+     -
+     -
+     - 0.15
+   * - track switch, steering and hold switches, hold sinks
+     -
+     -
+     - 0.03, 0.08, 0.00
+   * - total
+     - 3.54
+     - 4.53
+     - 7.45 (40 samples)
+
+The input buffer and the output sinks agree with the step within the spread of 16 samples (about 18%), and the track sinks give less than the step's term. The two native followers each give 1.6 to 1.8 times the step's term once the gains are measured, and they are the terms that the difference most likely comes from. The step takes the native device's coefficient from single devices 10 and 20 um wide in the mismatch table, while both followers are drawn in 4 um fingers. The cause within the followers was not isolated further.
+
+Note that mismatch cannot be judged on the schematic. The xschem netlists give a device's fingers as ``m``, and the kit scales its mismatch by its own parameter ``mult``, so each device draws a single mismatch for all its fingers. Two samples on the schematic read 11.8 and -17.1 mV with an input-buffer share of -18.3 mV in the first (``signoff sim signoff/tha.toml offset --corner tt --samples 2 --schematic`` on commit 8de3355). The extracted netlist has one device a finger.
+
+One sample takes 21 s of CPU time at tt and the 40 samples 852 s with one job (14 min 21 s). The trim bench takes 98 s for the five corners.
+
 Size mutations on the tha benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

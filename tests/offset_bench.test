@@ -268,4 +268,29 @@ test trim-2.6 {a limits file without the row fails} -body {
     ::bolsiz::limits::bound [::bolsiz::limits::parse "\[\[spec\]\]\nname = \"offset\"\nmax = 10\n"] offset_trim min
 } -returnCodes error -result {limits: no row offset_trim}
 
+# the decks against the specification and the plan
+
+proc deck_params {deck} {
+    set params [dict create]
+    foreach line [split [read_text [file join $::root benches $deck.sp]] \n] {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> body]} continue
+        foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $body] {
+            dict set params $name $value
+        }
+    }
+    return $params
+}
+
+test decks-1.1 {both decks take the input common mode of the specification} -body {
+    set common [::bolsiz::spec::lookup $spec {input common_mode}]
+    list [expr {[dict get [deck_params offset] cm] == $common}] [expr {[dict get [deck_params offset_trim] cm] == $common}]
+} -result {1 1}
+
+test decks-1.2 {the trim current and the bias current are the plan's} -body {
+    set sizes [::bolsiz::sizes::load [file join $root sizes tha.tcl]]
+    set params [deck_params offset_trim]
+    list [expr {[string trimright [dict get $params itrim] u] == [dict get $sizes plan ibias]}] \
+        [expr {[string trimright [dict get $params ibias] u] == [dict get $sizes plan ibias]}]
+} -result {1 1}
+
 cleanupTests
