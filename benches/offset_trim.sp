@@ -5,7 +5,7 @@ tha testbench: offset trim range of the output buffer, referred to the input by 
 
 * gain runs: held output read as PHIT begins to rise at the end of the last
 * two hold phases, as in the offset bench
-.param periods=4
+.param periods=6
 .csparam last={periods*tclk+gap} before={(periods-1)*tclk+gap} stop={periods*tclk+2*gap}
 
 * differential input of the gain run (V) and current into a trim pin (A)

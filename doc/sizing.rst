@@ -116,9 +116,9 @@ specs/tha.tcl holds the targets that are not limits and the design choices that 
    * - ``bias``
      - ``pfet_01v8_lvt``, L = 4 um, 8 um fingers, gm/ID 10, 3 outputs, 50 mV margin, n-channel length 4 um
      - the bias block's copies and its n-channel diode (Output buffer and bias, below)
-   * - ``trim_range``
-     - 2
-     - the output buffer's trim range at 20 uA into a trim pin, in offset limits referred to the input
+   * - ``trim_range``, ``trim_margin``
+     - 3, 0.1
+     - the output buffer's trim range at 20 uA into a trim pin, in offset limits referred to the input, and the share the step adds to it; three limits cover the measured offset of 24.4 mV at tt with a fifth to spare (doc/tha.rst, Offset and trim)
 
 Solving order
 -------------
@@ -149,7 +149,7 @@ The drift dVgs(i) is the Vgs difference of the pair at I_0 + i and I_0 - i with 
 
 The coupling nodes take their DC level from the input through xhigh-poly resistors, whose noise lies below the track band. Each gate carries kT/(C_C + C_G), or kT over the coupling, gate and shunt on the input side, so 2 (g R2)^2 kT (1/C_source + 1/C_input) is added to the differential buffer noise before the track gain (``::bolsiz::size::sense_noise``).
 
-*Offset* (3 sigma, input-referred, tt). The terms are the pair, the tail currents through R1, the branch pairs (each pair's offset reaches the output as g dV, which is dV/A_V at the input), the resistors, the follower and its sinks over the buffer gain, and the output follower and its sinks over the buffer and track gains, each from the Pelgrom coefficient of its length. When the sum exceeds the target, the output follower is widened by half, up to three times its width. The branch pair is not widened, because its drains load the buffer outputs with junction capacitance that sets the buffer's distortion (design review Z-12). The input pair is not widened, because a wider pair lowers M1's margin and raises the level that S_G must pass.
+*Offset* (3 sigma, input-referred, tt). The terms are the pair, the tail currents through R1, the branch pairs (each pair's offset reaches the output as g dV, which is dV/A_V at the input), the resistors, the follower and its sinks over the buffer gain, and the output follower and its sinks over the buffer and track gains, each from the Pelgrom coefficient of its length. The buffer gain is the buffer's own, R2/R1 times the input side of the branches' coupling over A_V (0.732 at tt). Up to commit a0fc92c the step took R2/R1 (1), which put the four follower terms 27% low (doc/tha.rst, Offset and trim). When the sum exceeds the target, the output follower is widened by half, up to three times its width. The branch pair is not widened, because its drains load the buffer outputs with junction capacitance that sets the buffer's distortion (design review Z-12). The input pair is not widened, because a wider pair lowers M1's margin and raises the level that S_G must pass.
 
 *Track switch.* S_G is the narrowest (5 um devices) whose third harmonic omega C_G b/4 stays below -64 dB at every corner, where b = (R(V_L + a) + R(V_L - a))/2 - R(V_L) from the switch table at a 1.8 V gate, and C_G is the follower's gate capacitance less its bootstrapped part, the replica's, half of the switch channel and ``gate_wiring_ff``.
 
@@ -157,7 +157,7 @@ The coupling nodes take their DC level from the input through xhigh-poly resisto
 
 *Steering and hold switches.* Their width keeps I R_on below 50 mV at the lowest source level, from the switch table at a 1.8 V gate.
 
-*Bias block and trim.* Each p-channel copy carries IBIAS at gm/ID 10 (tt) with L = 4 um, in fingers of 8 um. The step checks at every corner that VDDA less the highest block diode voltage (the sink units at their density) leaves the copy at least 50 mV over its Vdsat, and stops naming the corner when it does not (205 to 248 mV of room on the committed sizes). The n-channel diode and its copy are the tail unit at four times its length and width, in fingers of the same width. The supply sum adds four times IBIAS for the bias block (its n-channel copy and three p-channel copies). The output buffer's trim copy takes the least units whose current at IBIAS into the pin, divided by the output follower's gm at tt and by the gain from the input to H, is at least ``trim_range`` times the offset limit (9 units, 22.1 mV at the input).
+*Bias block and trim.* Each p-channel copy carries IBIAS at gm/ID 10 (tt) with L = 4 um, in fingers of 8 um. The step checks at every corner that VDDA less the highest block diode voltage (the sink units at their density) leaves the copy at least 50 mV over its Vdsat, and stops naming the corner when it does not (205 to 248 mV of room on the committed sizes). The n-channel diode and its copy are the tail unit at four times its length and width, in fingers of the same width. The supply sum adds four times IBIAS for the bias block (its n-channel copy and three p-channel copies). The output buffer's trim copy takes the least units whose current at IBIAS into the pin, divided by the output follower's gm and by the gain from the input to H, is at least ``trim_range`` times the offset limit with ``trim_margin`` to spare, at the corner that needs the most. The gain to H is the buffer's own gain times the track gain, and the follower's gm is taken at its current with the copy's added, which raises it by about a tenth. With ``trim_range`` 3 and ``trim_margin`` 0.1 this gives 16 units and 34.8 mV at ff cold. Up to commit a0fc92c the step sized the trim at tt with the gain to H at R2/R1 times the track gain and ``trim_range`` 2, which gave 9 units and a range of 20.1 mV at ss cold on the extracted tha.
 
 *Budgets and faults.* The SFDR estimate adds the magnitudes of the buffer's compensated third harmonic, the switch's, the follower's static and bandwidth terms and the output follower's. The buffer's share of the SFDR limit (``buffer_sfdr_share_db`` in the predicted block) is the third harmonic that the limit leaves once the other stages take theirs at the corner where they take the most, and it is the bound of the buffer bench's SFDR row. The feedthrough estimate is the share of the input on G times the largest replica residual over C_H. The same equations predict the faults: without the replica (``ff_cap_removed``), with a quartered branch (``comp_quartered``), and with S_G at a 1.2 V gate in parallel with R_G (``level_shifter_bypassed``).
 

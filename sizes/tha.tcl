@@ -44,7 +44,7 @@ outbuf {
     sink_units 39
     load_cap  {model cap_mim_m3_1 w 11 l 11 m 4}
     bias_units 2
-    trim_units 9
+    trim_units 16
 }
 bias {
     sink   {model nfet_01v8 w 8 l 4 m 4}

@@ -54,7 +54,8 @@ design {
     hold_cap_units {2 4}
     load_cap_units {0 1 2 3 4}
     bias {model pfet_01v8_lvt l 4 finger 8 gmid 10 outputs 3 margin 0.05 sink_length 4}
-    trim_range 2
+    trim_range 3
+    trim_margin 0.1
     gate_wiring_ff 40
     hold_wiring_ff 240
     resistor_offset_mv 0.5

@@ -198,8 +198,8 @@ test trim-1.7 {an output that does not follow the input fails} -body {
 # a gain that rises by creep a second moves each trim figure between the
 # last two hold phases; creep for a given move, by bisection
 proc creep {drift_mv} {
-    set last 20.1e-9
-    set before 15.1e-9
+    set last 30.1e-9
+    set before 25.1e-9
     set low 0.0
     set high 1e6
     for {set step 0} {$step < 100} {incr step} {
@@ -239,8 +239,8 @@ proc meets {figures} {
 test trim-2.1 {the bound is trim_range times the offset limit} -body {
     set range [::bolsiz::spec::lookup $spec {design trim_range}]
     set limit [::bolsiz::limits::bound $locked offset max]
-    list [::bolsiz::limits::bound $limits offset_trim min] [expr {$range * $limit}]
-} -result {20 20}
+    expr {[::bolsiz::limits::bound $limits offset_trim min] == $range * $limit}
+} -result 1
 
 test trim-2.2 {the row judges the range of the trim bench} -body {
     set row [::bolsiz::limits::row $limits offset_trim]
@@ -252,12 +252,12 @@ proc sense {range_mv} {
     expr {$range_mv * 1e-3 * 0.45 / 0.2}
 }
 
-test trim-2.3 {a range of 19.9 mV misses the row} -body {
-    meets [trim short [list sense_p [sense 19.9] sense_n [sense 25]]]
+test trim-2.3 {a range of 29.9 mV misses the row} -body {
+    meets [trim short [list sense_p [sense 29.9] sense_n [sense 35]]]
 } -result missed
 
-test trim-2.4 {a range of 20.1 mV meets the row} -body {
-    meets [trim long [list sense_p [sense 25] sense_n [sense 20.1]]]
+test trim-2.4 {a range of 30.1 mV meets the row} -body {
+    meets [trim long [list sense_p [sense 35] sense_n [sense 30.1]]]
 } -result met
 
 test trim-2.5 {a swapped device misses the row} -body {

@@ -580,24 +580,40 @@ test size-13.3 {a margin just above the least room fails and names the corner, j
     list $failed [string match "*bias copies*at $corner*" $message] [dict exists $below corners]
 } -result {1 1 1}
 
-proc trim_with {gm gain range} {
+# the trim at 390 uA of follower current; gm rises with the copy's current
+proc trim_with {gms gain range {margin 0}} {
     set trial $::context
     dict set trial design trim_range $range
-    set core [dict create corners [dict create tt [dict create gain $gain]]]
-    set output [dict create corners [dict create tt [dict create gm $gm]]]
-    return [::bolsiz::size::trim_units $trial $core $output]
+    dict set trial design trim_margin $margin
+    set core [dict create corners {}]
+    set output [dict create current 390e-6 corners {}]
+    foreach {corner gm} $gms {
+        dict set core corners $corner [dict create gain $gain]
+        dict set output corners $corner [dict create gm $gm]
+    }
+    return [::bolsiz::size::trim_units $trial $core $output 1]
 }
 
-test size-13.4 {trim units by hand: 2 x 10 mV x 0.8 x 3 mS is 48 uA, five units} -body {
-    set trim [trim_with 3e-3 0.8 2]
-    list [dict get $trim units] [format %.1f [dict get $trim range_mv]]
-} -result {5 20.8}
+test size-13.4 {trim units by hand: 2 x 10 mV x 0.8 x 3 mS x sqrt(450/390) is 51.6 uA, six units} -body {
+    set trim [trim_with {tt 3e-3} 0.8 2]
+    list [dict get $trim units] [format %.2f [dict get $trim range_mv]]
+} -result {6 23.27}
 
 test size-13.5 {a need just past five whole units takes six, exactly five takes five} -body {
-    set gm [expr {50e-6/(2*0.01*0.8)}]
-    list [dict get [trim_with [expr {$gm*1.001}] 0.8 2] units] [dict get [trim_with $gm 0.8 2] units] \
-        [dict get [trim_with [expr {$gm*0.999}] 0.8 2] units]
+    set gm [expr {50e-6/(2*0.01*0.8*sqrt(440/390.0))}]
+    list [dict get [trim_with [list tt [expr {$gm*1.001}]] 0.8 2] units] [dict get [trim_with [list tt $gm] 0.8 2] units] \
+        [dict get [trim_with [list tt [expr {$gm*0.999}]] 0.8 2] units]
 } -result {6 5 5}
+
+test size-13.9 {the corner of the larger gm sizes the trim, in either order} -body {
+    set first [trim_with {tt 3e-3 ss_cold 4e-3} 0.8 2]
+    set second [trim_with {ss_cold 4e-3 tt 3e-3} 0.8 2]
+    list [dict get $first corner] [dict get $second corner] [dict get $first units] [dict get $second units]
+} -result {ss_cold ss_cold 7 7}
+
+test size-13.10 {a margin of 30% raises the need past the next unit} -body {
+    list [dict get [trim_with {tt 3e-3} 0.8 2 0.3] units] [dict get [trim_with {tt 3e-3} 0.8 2 0] units]
+} -result {7 6}
 
 test size-13.6 {the supply sum holds the bias block's four branches of IBIAS} -body {
     set buffer [dict create current 790e-6 branches [dict create units 17]]

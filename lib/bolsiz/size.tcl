@@ -536,15 +536,32 @@ proc ::bolsiz::size::bias_block {context units} {
 # offset trim of the output buffer: a diode of the block's bias units on
 # OFFP or OFFN whose copy adds to that side's sink; at a pin current of
 # IBIAS the copy moves the output by trim_range times the offset limit
-# referred to the input
-proc ::bolsiz::size::trim_units {context core output} {
-    set state [dict get $core corners tt]
-    set stage [dict get $output corners tt]
-    set through [expr {[target $context gain]*[dict get $state gain]}]
-    set needed [expr {[choice $context trim_range]*[target $context offset_limit]*$through*[dict get $stage gm]}]
-    set units [expr {int(ceil($needed/[target $context unit] - 1e-9))}]
-    return [dict create units $units current [expr {$units*[target $context unit]}] \
-        range_mv [expr {1e3*$units*[target $context unit]/[dict get $stage gm]/$through}]]
+# referred to the input, with trim_margin to spare for the model's error, at
+# the corner that needs the most; the follower's gm
+# is taken at its current with the copy's added, because the trim raises it
+# by about a tenth
+proc ::bolsiz::size::trim_units {context core output gain} {
+    set units 1
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set needed 0
+        dict for {corner state} [dict get $core corners] {
+            set stage [dict get $output corners $corner]
+            set through [expr {$gain*[dict get $state gain]}]
+            set current [dict get $output current]
+            set gm [expr {[dict get $stage gm]*sqrt(($current + $units*[target $context unit])/$current)}]
+            set need [expr {[choice $context trim_range]*(1 + [choice $context trim_margin])*[target $context offset_limit]*$through*$gm}]
+            if {$need > $needed} {
+                set needed $need
+                set worst [list $corner [expr {1e3/$gm/$through}]]
+            }
+        }
+        set next [expr {max(1, int(ceil($needed/[target $context unit] - 1e-9)))}]
+        if {$next == $units} break
+        set units $next
+    }
+    lassign $worst corner per_amp
+    return [dict create units $units current [expr {$units*[target $context unit]}] corner $corner \
+        range_mv [expr {$units*[target $context unit]*$per_amp}]]
 }
 
 # input buffer
@@ -1539,7 +1556,7 @@ proc ::bolsiz::size::run {context} {
         dict set noise $corner [expr {[dict get $terms total]*1e6}]
     }
     set bias [bias_block $context [list [dict get $buffer unit] [dict get $core unit] [dict get $output unit]]]
-    set trim [trim_units $context $core $output]
+    set trim [trim_units $context $core $output [buffer_gain $buffer]]
     set supply [supply $context $buffer $core $output [dict get $rest hold_units]]
     set figures [dict create \
         noise_uv $noise \
@@ -1822,7 +1839,7 @@ proc ::bolsiz::size::report_text {context result source} {
     }
     lappend lines "  settling tau (ps)          [join $cells {, }]  (at most [format %.0f [expr {[dict get $output settle]*1e12}]])"
     set trim [dict get $result trim]
-    lappend lines "  offset trim                [dict get $trim units] units on each side, [format %.0f [expr {[dict get $trim current]*1e6}]] uA at [format %.0f [expr {[target $context ibias]*1e6}]] uA into OFFP or OFFN, [format %.1f [dict get $trim range_mv]] mV at the input at tt"
+    lappend lines "  offset trim                [dict get $trim units] units on each side, [format %.0f [expr {[dict get $trim current]*1e6}]] uA at [format %.0f [expr {[target $context ibias]*1e6}]] uA into OFFP or OFFN, [format %.1f [dict get $trim range_mv]] mV at the input at [dict get $trim corner], the corner of the least range"
 
     set bias [dict get $result bias]
     lappend lines "" "bias"

@@ -68,6 +68,8 @@ namespace eval ::bolsiz::spec {
         {design gate_wiring_ff}        {0 1000}
         {design hold_wiring_ff}        {0 5000}
         {design resistor_offset_mv}    {0 10}
+        {design trim_range}            {0.5 10}
+        {design trim_margin}           {0 1}
         {design buffer_step}           {0.001 0.2}
         {design cut_drop}              {0 0.6}
         {design hold_index_ps}         {10 5000}
