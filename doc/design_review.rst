@@ -68,7 +68,7 @@ First review
      - The offset budget left no room for a 40-sample estimate.
      - minor
      - A design target of 8.4 mV.
-     - The Pelgrom comparison is tests/tables_compare.test. The sizing step's offset budget predicts 10.96 mV against the 8.4 mV target and the 10 mV row, so the row stands unmet and listed (Z-2). The ``offset`` bench is not built yet.
+     - Row ``offset`` from the ``offset`` bench, 40 samples of the extracted tha at tt: 22.4 mV at 3 sigma, missed and listed (N9-5). The Pelgrom comparison is tests/tables_compare.test, and the step's terms against the measured groups are in doc/tha.rst (Offset and trim).
    * - DR-11
      - The model was written after the run that judges it.
      - minor
@@ -419,7 +419,7 @@ A reviewer who read only the requirements (the architecture) and the plan of the
      - The offset is listed as unmet (10.6 mV predicted against 10 mV) while device area could still fix it. Thirty tt_mm seeds of the output followers and their sinks give 1.22 mV sigma at the output.
      - serious
      - Issue 9 measures the offset over 40 samples and corrects the sizing step where the measured figure differs from the budget by more than 20%.
-     - The pending row of ``spec:offset``.
+     - Row ``offset`` (40 samples on the extracted tha, 22.4 mV at 3 sigma, listed, N9-5) and the group study of doc/tha.rst, Offset and trim.
    * - R8-6
      - The sizing step's output follower term, gamma kT/C_L, leaves out the sink's own channel noise. ``.noise`` of one side gives 81 uV at tt and 97 uV at ff hot against 59 and 68 uV for kT/C.
      - serious
@@ -433,8 +433,8 @@ A reviewer who read only the requirements (the architecture) and the plan of the
    * - R8-8
      - The offset trim is never exercised, so a dead or swapped trim device would pass. The follower's gm is 5.0 mS at tt, not the plan's 3 mS.
      - minor
-     - The trim bench belongs to issue 9, which measures the trim range. The sizing step uses the follower's gm from the tables (22.1 mV at the input at tt in build/sizes/tha.report), so only the plan's figure was wrong.
-     - The pending row of ``spec:offset``.
+     - The ``offset_trim`` bench measures the range of each pin at every corner, signed so that a swapped device reads negative. The sizing step uses the follower's gm from the tables, so only the plan's figure was wrong.
+     - Row ``offset_trim`` (at least 30 mV, 34.3 mV at ss cold), tests/offset_bench.test (a swapped trim device).
    * - R8-9
      - The supply of 3.68 mA leaves little room for the mirrors' mismatch, the tolerance of IBIAS and the trim currents.
      - minor
@@ -443,10 +443,61 @@ A reviewer who read only the requirements (the architecture) and the plan of the
    * - R8-10
      - With an ideal reference and no capacitor, the start-up bench cannot fail, and the copy error is judged only at corners, without mismatch.
      - minor
-     - The bench runs both orders of supply and reference. Mismatch of the copies is left to the offset samples of issue 9.
+     - The bench runs both orders of supply and reference. Mismatch of the copies reaches the offset samples of the ``offset`` bench, where a copy's error moves both sides of a block together.
      - Rows ``bias_start`` and ``bias_error``.
    * - R8-11
      - The output level runs from about 0.41 V (ss cold) to 0.70 V (ff hot), against the architecture's figures near the hold node.
      - minor
      - The datasheet will give the level at every corner.
      - The pending row of ``view:datasheet``.
+
+Hold noise and offset
+---------------------
+
+Found while building the ``noise``, ``offset`` and ``offset_trim`` benches and comparing them with the sizing step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N9-1
+     - The sizing step took kT over C_H alone for the sampler's follower and sink, while their noise is shared over the whole load at H. The term read 14% high (208 against 181 uV at ff hot), and the whole prediction 21% above the bench (297 against 244 uV).
+     - minor
+     - The step takes the whole load at H (doc/sizing.rst, Noise against the bench). The sizes did not change.
+     - tests/size.test (size-5), the table of terms in doc/sizing.rst.
+   * - N9-2
+     - The step's noise stays 12 to 14% above the extracted tha, because the layout adds capacitance at H, at the buffer outputs and at the outputs that its wiring estimates leave out, and a single pole stands for the buffer's band. The step therefore predicts the row missed (279 uV) where the bench meets it (244 uV), and it would stop.
+     - minor
+     - The miss of the model stands in signoff/pending as ``bolsiz:prediction:hold_noise``, which lets the step write its sizes. The output wiring (157 fF a side) is left out of the loads, because it would move the search's choice of load units on a difference of 0.4 uV.
+     - tests/size.test (size-9.4, size-9.5).
+   * - N9-3
+     - The row ``hold_noise`` is met with 5.5 uV to spare at ff hot (2.2%). A change at H or at the outputs that adds noise can miss it.
+     - minor
+     - None in this issue. The noise is led by the sampler's track sinks and the input buffer's tails (doc/sizing.rst), the levers of the next sizing work.
+     - Row ``hold_noise`` at every corner.
+   * - N9-4
+     - The step referred the followers' offset to the input by R2/R1 (1) while the buffer's gain is 0.69 to 0.77, so the four follower terms read 27% low. The trim was sized at tt through the same gain, and reached 20.1 mV at ss cold against the 22.1 mV predicted at tt.
+     - serious
+     - The step refers the followers through the buffer's own gain (13.7 mV predicted), sizes the trim at the corner that needs the most, with the follower's gm at the trimmed current, to three offset limits with a tenth to spare (16 units).
+     - Rows ``offset`` and ``offset_trim``, tests/size.test (size-13.4 to size-13.10), tests/offset_bench.test (trim-2.1).
+   * - N9-5
+     - The offset is 22.4 mV at 3 sigma (mean -2.05 mV) on the extracted tha against 13.7 mV predicted. The two native followers give 1.6 to 1.8 times the step's terms. Their own pairs at the followers' bias, finger width and source-bulk voltage give 12% (sampler, L = 0.9 um) and 41% (output, L = 0.5 um) more than the table's pairs, and the output offset with the clock stopped in track equals the clocked one within 0.26 mV in ten samples (the bench's sample decks of commit 966f17e with the clock stopped, a run outside the project's benches), so neither the table's geometry nor the sampling edge explains the rest.
+     - serious
+     - None in this issue. The row stands in signoff/pending with its figure. The trim covers the measured offset at every corner.
+     - Row ``offset`` (40 samples), benches/study/offset_groups.py, doc/tha.rst (Offset and trim).
+   * - N9-6
+     - The sampled noise is taken from a stationary ``.noise`` in track, while the track sink is steered away as PHIT falls and the follower cuts off during the gap.
+     - minor
+     - A clocked transient with noise sources on the dominant devices checks the bench at ff hot (doc/tha.rst, Transient noise check).
+     - ``make study-trnoise``.
+   * - N9-7
+     - Mismatch on the schematic is wrong: the xschem netlists give fingers as ``m``, and the kit draws one mismatch for all of them.
+     - minor
+     - Offset is judged only on the extracted tha, which has one device a finger.
+     - Row ``offset`` on the extracted tha.
+

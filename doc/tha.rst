@@ -2205,7 +2205,7 @@ Offset and trim
 
 *offset* (benches/offset.sp). Each mismatch sample runs two clocked transients of six periods from the operating point, at a differential DC input of 0 and of 0.1 V about a common mode of 1.0 V. The input level is set before each operating point, because the coupling nodes of the compensation branches would take microseconds to follow a step. The bench reads OUTP - OUTN as PHIT begins to rise at the end of the last hold phase, the instant at which the ``sfdr`` bench samples. ``gain`` is the change of that held output over the 0.1 V step, ``output_mv`` is the held output at zero input, and ``offset_mv`` is ``output_mv`` over ``gain``, signed. The same reading at the end of the hold phase before must give an offset within 0.002 mV, and the gain must be at least 0.1, or the run stops with an error and prints no offset. Over the 40 samples below the offset moved by at most 0.0014 mV between the last two hold phases. The bench also reads BP - BN and HP - HN at the same instant and prints the offset referred to the input up to each block's output, which splits ``offset_mv`` into the shares of the input buffer (``inbuf_mv``), the sampler (``sampler_mv``) and the output buffer (``outbuf_mv``).
 
-*offset_trim* (benches/offset_trim.sp), at every corner without mismatch. Two clocked runs of four periods give the gain to the held output as above, and the gain to H (``hold_gain``). The clock then stops in track, and three operating points give OUTP - OUTN with the trim pins open, with 20 uA into OFFP and with 20 uA into OFFN, each current from its own 1.8 V source. ``trim_p_mv`` is the fall of the output with OFFP driven, ``trim_n_mv`` its rise with OFFN driven, each over the gain, so both read positive in the designed sense and a swapped trim device reads negative. ``range_mv`` is the smaller of the two, and the project's row ``offset_trim`` requires at least 20 mV, ``trim_range`` (specs/tha.tcl) times the limit of ``offset``. tests/offset_bench.test holds that bound to both files. The stopped clock needs no settling. On the schematic at tt, the clocked shift after 14 periods and the stopped shift at the output are 14.170 and 14.169 mV (``bolsiz study benches/study/trim_hand.sp --corner tt`` on commit 8de3355).
+*offset_trim* (benches/offset_trim.sp), at every corner without mismatch. Two clocked runs of six periods give the gain to the held output as above, and the gain to H (``hold_gain``). The clock then stops in track, and three operating points give OUTP - OUTN with the trim pins open, with 20 uA into OFFP and with 20 uA into OFFN, each current from its own 1.8 V source. ``trim_p_mv`` is the fall of the output with OFFP driven, ``trim_n_mv`` its rise with OFFN driven, each over the gain, so both read positive in the designed sense and a swapped trim device reads negative. ``range_mv`` is the smaller of the two, and the project's row ``offset_trim`` requires at least 30 mV, ``trim_range`` (specs/tha.tcl) times the limit of ``offset``, which covers the measured offset below with a fifth to spare. tests/offset_bench.test holds that bound to both files. The stopped clock needs no settling. On the schematic at tt, the clocked shift after 14 periods and the stopped shift at the output are 14.170 and 14.169 mV (``bolsiz study benches/study/trim_hand.sp --corner tt`` on commit 8de3355).
 
 .. list-table:: Offset of the extracted ``tha`` at tt, 40 samples (``signoff sim signoff/tha.toml offset --corner tt --samples 40`` on commit 966f17e)
    :header-rows: 1
@@ -2245,45 +2245,41 @@ Offset and trim
 
 The samples lie between -15.3 and 12.6 mV. Mean + 3 sigma is 20.3 mV and mean - 3 sigma is -24.4 mV, so the row ``offset`` (at most 10 mV) is missed by a factor of 2.4 and stands in signoff/pending. signoff reports the upper end, 20.3 mV, as the row's figure. The mean lies within two standard errors (1.2 mV) of zero.
 
-.. list-table:: Offset trim of the extracted ``tha`` (``signoff sim signoff/tha.toml offset_trim`` on commit 966f17e)
+The trim was first sized at tt through the target gain, to twice the offset limit (9 units). It reached 27.24, 20.11, 36.50, 21.25 and 37.18 mV (tt, ss cold, ss hot, ff cold, ff hot; ``signoff sim signoff/tha.toml offset_trim`` on commit 966f17e), so the measured mean - 3 sigma of -24.4 mV at tt lay beyond the range of both cold corners. The sizing step now sizes the trim at its worst corner (doc/sizing.rst) to 16 units.
+
+.. list-table:: Offset trim of the extracted ``tha``, 16 units (``signoff sim signoff/tha.toml offset_trim`` on commit fc1513a)
    :header-rows: 1
 
    * - Corner
-     - ``trim_p_mv``, ``trim_n_mv``
-     - ``range_mv``
+     - ``trim_p_mv``, ``trim_n_mv``, ``range_mv``
      - ``gain``
      - gain to H
    * - tt
-     - 27.24
-     - 27.24
+     - 46.29
      - 0.520
      - 0.618
    * - ss_cold
-     - 20.11
-     - 20.11
+     - 34.34
      - 0.562
      - 0.652
    * - ss_hot
-     - 36.50
-     - 36.50
+     - 61.91
      - 0.488
      - 0.597
    * - ff_cold
-     - 21.25
-     - 21.25
+     - 36.22
      - 0.540
      - 0.628
    * - ff_hot
-     - 37.18
-     - 37.18
+     - 63.00
      - 0.463
      - 0.573
 
-The two trim pins agree to 0.001 mV, because the stopped clock leaves only the DC circuit, whose two sides are drawn alike. The row ``offset_trim`` is met at every corner. The range is least at the cold corners, with 0.1 mV to spare at ss cold. Note that the trim is sized against the offset limit, and the measured mean - 3 sigma of -24.4 mV at tt lies beyond the range of both cold corners.
+The two trim pins agree to 0.001 mV, because the stopped clock leaves only the DC circuit, whose two sides are drawn alike. The row ``offset_trim`` is met at every corner with 4.3 mV to spare at ss cold, and the range covers the measured offset at every corner. The step predicted 34.8 mV at ff cold, 4% below the bench there.
 
-*Hand figure of the trim.* The trim copy carries 9/2 of the 20 uA pin current, 90 uA, and the input-referred shift is that current over the output follower's gm and the gain from the input to H, because the follower's body effect divides the output shift and the gain alike. At tt the follower's gm is 4.90 mS at 374.7 uA (schematic, clock stopped in track, same study run) and the gain to H is 0.618 (``offset_trim`` above), which gives 29.7 mV. The bench reads 27.24 mV, 8.3% below. The study run finds the copy at 87.8 uA rather than 90 uA, and the follower's gm at 5.58 mS with the trim on. With the copy's current and the mean of the two gm values the hand figure is 27.1 mV, 0.5% from the bench. The sizing step's 22.1 mV took the gain to H as 0.787, the target gain 1 times its predicted track gain.
+*Hand figure of the trim.* The trim copy carries 9/2 of the 20 uA pin current, 90 uA, and the input-referred shift is that current over the output follower's gm and the gain from the input to H, because the follower's body effect divides the output shift and the gain alike. At tt the follower's gm is 4.90 mS at 374.7 uA (schematic, clock stopped in track, same study run) and the gain to H is 0.618 (``offset_trim`` above), which gives 29.7 mV. The bench read 27.24 mV with those 9 units, 8.3% below. The study run finds the copy at 87.8 uA rather than 90 uA, and the follower's gm at 5.58 mS with the trim on. With the copy's current and the mean of the two gm values the hand figure is 27.1 mV, 0.5% from the bench. The sizing step's 22.1 mV took the gain to H as 0.787, the target gain 1 times its predicted track gain, which the step now replaces by the buffer's own gain and the follower's gm at the trimmed current.
 
-*Comparison with the sizing step.* The step predicts 3.54 mV of sigma (10.62 mV at 3 sigma, build/sizes/tha.report). It refers the sampler's follower and its sinks to the input by the target gain of 1, and the output follower and its sinks by 0.787, while the input buffer measures 0.69 to 0.77 and the gain to H is 0.618 at tt. Dividing the four follower terms by the buffer's gain alone raises the predicted sigma to 4.36 to 4.79 mV (13.1 to 14.4 mV at 3 sigma), and with the measured gains at tt it is 4.53 mV (13.6 mV). The remaining factor of 1.6 comes from the native followers. benches/study/offset_groups.py runs the first 16 samples again with the mismatch of one group of devices switched off, and takes the change of the offset as that group's share (``python3 benches/study/offset_groups.py build/signoff/tha.sim.offset --samples 16`` on commit e329271, after the 40-sample run). A control run with no group switched off repeats each sample's held output exactly, so the draws of the other devices are kept.
+*Comparison with the sizing step.* The step predicted 3.54 mV of sigma (10.62 mV at 3 sigma, build/sizes/tha.report of commit a0fc92c). It referred the sampler's follower and its sinks to the input by the target gain of 1, and the output follower and its sinks by 0.787, while the input buffer measures 0.69 to 0.77 and the gain to H is 0.618 at tt. Dividing the four follower terms by the buffer's gain alone raises the predicted sigma to 4.36 to 4.79 mV (13.1 to 14.4 mV at 3 sigma), and with the measured gains at tt it is 4.53 mV (13.6 mV). The remaining factor of 1.6 comes from the native followers. benches/study/offset_groups.py runs the first 16 samples again with the mismatch of one group of devices switched off, and takes the change of the offset as that group's share (``python3 benches/study/offset_groups.py build/signoff/tha.sim.offset --samples 16`` on commit e329271, after the 40-sample run). A control run with no group switched off repeats each sample's held output exactly, so the draws of the other devices are kept.
 
 .. list-table:: Offset sigma at tt by term (mV at the input)
    :header-rows: 1
@@ -2325,7 +2321,7 @@ The two trim pins agree to 0.001 mV, because the stopped clock leaves only the D
      - 4.53
      - 7.45 (40 samples)
 
-The input buffer and the output sinks agree with the step within the spread of 16 samples (about 18%), and the track sinks give less than the step's term. The two native followers each give 1.6 to 1.8 times the step's term once the gains are measured, and they are the terms that the difference most likely comes from. The step takes the native device's coefficient from single devices 10 and 20 um wide in the mismatch table, while both followers are drawn in 4 um fingers. The cause within the followers was not isolated further.
+The input buffer and the output sinks agree with the step within the spread of 16 samples (about 18%), and the track sinks give less than the step's term. The two native followers each give 1.6 to 1.8 times the step's term once the gains are measured, and they are the terms that the difference most likely comes from. The step takes the native device's coefficient from single devices 10 and 20 um wide in the mismatch table, while both followers are drawn in 4 um fingers. The step now refers the follower terms through the buffer's own gain (0.732 at tt) and predicts 4.55 mV of sigma, 13.7 mV at 3 sigma. The rest of the excess was looked for in two places. Pairs of each follower at its own bias, finger width and source-bulk voltage (forty pairs at tt_mm, a deck outside the project's benches) differ by 1.84 mV (sampler follower, ten 4 um fingers at L = 0.9 um) and 2.01 mV (output follower, seventeen 4 um fingers at L = 0.5 um) at the source. With the followers' gains of 0.81 and 0.85 taken out that is 2.27 and 2.36 mV at the gate, 12% and 41% above the table's pairs of the same area (2.03 and 1.67 mV). Ten of the samples run with the clock stopped in track give the same output offset as the clocked bench within 0.26 mV, so the sampling edge adds nothing. The remaining factor near 1.4 for the sampler follower was not explained.
 
 Note that mismatch cannot be judged on the schematic. The xschem netlists give a device's fingers as ``m``, and the kit scales its mismatch by its own parameter ``mult``, so each device draws a single mismatch for all its fingers. Two samples on the schematic read 11.8 and -17.1 mV with an input-buffer share of -18.3 mV in the first (``signoff sim signoff/tha.toml offset --corner tt --samples 2 --schematic`` on commit 8de3355). The extracted netlist has one device a finger.
 
