@@ -1919,7 +1919,7 @@ The wiring resistance lowers the track transfer by 2.5% and adds a lag of 3.8 de
 Benches
 ~~~~~~~
 
-Every bench of the tha drives the extracted cell from ideal sources: 20 uA into ``IBIAS`` from its own supply, ``COMPEN`` at 1.2 V, ``OFFP`` and ``OFFN`` open, 200 fF on each output, and a sine of 0.1 V amplitude on each input in antiphase (0.4 Vpp differential) at 96.875 MHz, 31/64 of the 200 MHz clock. Each ngspice run uses one thread.
+Every bench of the tha drives the extracted cell from ideal sources: 20 uA into ``IBIAS`` from its own supply, ``COMPEN`` at 1.2 V, ``OFFP`` and ``OFFN`` open (but for the trim runs of ``offset_trim``), 200 fF on each output, and a sine of 0.1 V amplitude on each input in antiphase (0.4 Vpp differential) at 96.875 MHz, 31/64 of the 200 MHz clock. Each ngspice run uses one thread.
 
 *sfdr* (benches/sfdr.sp, benches/sfdr_post.py). Each of two runs, at 0.95 V and at 1.05 V of input common mode, starts from the operating point, settles for eight clock periods and records OUTP - OUTN at the end of each of the next 64 hold phases, as PHIT begins to rise. ngspice's own ``fft`` in the control script, with ``specwindow`` set to none, gives the SFDR as the fundamental (bin 31) over the largest other bin with DC left out, and ``sfdr_db`` is the lower of the two runs. The post step reads the same 64 samples, checks that the record holds exactly 64 samples 5 ns apart and that the input tone lies on bin 31, and recomputes the SFDR with numpy. ``fft_diff_db`` is the larger difference of the two computations over the common modes. The deck runs at ``reltol`` 1e-5 with a step of at most 100 ps, because at 1e-4 and 200 ps the SFDR read 0.65 dB high on the schematic, while a finer step moves it by at most 0.09 dB.
 
