@@ -68,7 +68,7 @@ First review
      - The offset budget left no room for a 40-sample estimate.
      - minor
      - A design target of 8.4 mV.
-     - Row ``offset`` from the ``offset`` bench, 40 samples of the extracted tha at tt: 22.4 mV at 3 sigma, missed and listed (N9-5). The Pelgrom comparison is tests/tables_compare.test, and the step's terms against the measured groups are in doc/tha.rst (Offset and trim).
+     - Row ``offset`` from the ``offset`` bench, 40 samples of the extracted tha at tt: 18.8 mV at 3 sigma (mean - 3 sigma -19.3 mV, sign-off run of commit fc1513a), missed and listed (N9-5). The Pelgrom comparison is tests/tables_compare.test, and the step's terms against the measured groups are in doc/tha.rst (Offset and trim).
    * - DR-11
      - The model was written after the run that judges it.
      - minor
@@ -419,7 +419,7 @@ A reviewer who read only the requirements (the architecture) and the plan of the
      - The offset is listed as unmet (10.6 mV predicted against 10 mV) while device area could still fix it. Thirty tt_mm seeds of the output followers and their sinks give 1.22 mV sigma at the output.
      - serious
      - Issue 9 measures the offset over 40 samples and corrects the sizing step where the measured figure differs from the budget by more than 20%.
-     - Row ``offset`` (40 samples on the extracted tha, 22.4 mV at 3 sigma, listed, N9-5) and the group study of doc/tha.rst, Offset and trim.
+     - Row ``offset`` (40 samples on the extracted tha, 18.8 mV at 3 sigma, listed, N9-5) and the group study of doc/tha.rst, Offset and trim.
    * - R8-6
      - The sizing step's output follower term, gamma kT/C_L, leaves out the sink's own channel noise. ``.noise`` of one side gives 81 uV at tt and 97 uV at ff hot against 59 and 68 uV for kT/C.
      - serious
@@ -476,7 +476,7 @@ Found while building the ``noise``, ``offset`` and ``offset_trim`` benches and c
      - The miss of the model stands in signoff/pending as ``bolsiz:prediction:hold_noise``, which lets the step write its sizes. The output wiring (157 fF a side) is left out of the loads, because it would move the search's choice of load units on a difference of 0.4 uV.
      - tests/size.test (size-9.4, size-9.5).
    * - N9-3
-     - The row ``hold_noise`` is met with 5.5 uV to spare at ff hot (2.2%). A change at H or at the outputs that adds noise can miss it.
+     - The row ``hold_noise`` is met with 6.0 uV to spare at ff hot (2.4%). A change at H or at the outputs that adds noise can miss it.
      - minor
      - None in this issue. The noise is led by the sampler's track sinks and the input buffer's tails (doc/sizing.rst), the levers of the next sizing work.
      - Row ``hold_noise`` at every corner.
@@ -486,7 +486,7 @@ Found while building the ``noise``, ``offset`` and ``offset_trim`` benches and c
      - The step refers the followers through the buffer's own gain (13.7 mV predicted), sizes the trim at the corner that needs the most, with the follower's gm at the trimmed current, to three offset limits with a tenth to spare (16 units).
      - Rows ``offset`` and ``offset_trim``, tests/size.test (size-13.4 to size-13.10), tests/offset_bench.test (trim-2.1).
    * - N9-5
-     - The offset is 22.4 mV at 3 sigma (mean -2.05 mV) on the extracted tha against 13.7 mV predicted. The two native followers give 1.6 to 1.8 times the step's terms. Their own pairs at the followers' bias, finger width and source-bulk voltage give 12% (sampler, L = 0.9 um) and 41% (output, L = 0.5 um) more than the table's pairs, and the output offset with the clock stopped in track equals the clocked one within 0.26 mV in ten samples (the bench's sample decks of commit 966f17e with the clock stopped, a run outside the project's benches), so neither the table's geometry nor the sampling edge explains the rest.
+     - The offset is 18.8 to 22.4 mV at 3 sigma over two draws of 40 samples on the extracted tha (sign-off run of commit fc1513a and ``signoff sim`` on commit 966f17e) against 13.7 mV predicted. The two native followers give 1.6 to 1.8 times the step's terms. Their own pairs at the followers' bias, finger width and source-bulk voltage give 12% (sampler, L = 0.9 um) and 41% (output, L = 0.5 um) more than the table's pairs, and the output offset with the clock stopped in track equals the clocked one within 0.26 mV in ten samples (the bench's sample decks of commit 966f17e with the clock stopped, a run outside the project's benches), so neither the table's geometry nor the sampling edge explains the rest.
      - serious
      - None in this issue. The row stands in signoff/pending with its figure. The trim covers the measured offset at every corner.
      - Row ``offset`` (40 samples), benches/study/offset_groups.py, doc/tha.rst (Offset and trim).

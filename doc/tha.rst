@@ -2124,7 +2124,7 @@ Both ``.noise`` runs take their operating point with H where the clock leaves it
 
 *noise* (benches/noise.sp, benches/noise_post.py). The deck runs the clocked transient twice at 1.0 V of input common mode with no signal, once as it is and once with 0.2 fC put on GP by a 10 ps current pulse as PHIT ends its fall in the last period. The two runs give the held levels, the step on GP (so C_G = Q/dV_G) and the step it leaves in HP - HN late in that hold phase. An ``.ac`` run at 96.875 MHz with the clock in track gives the gain from the input to H, and one at 1 MHz in hold the gain from H to the output. The deck then writes the two noise spectra, at 20 points a decade. The post step integrates each spectrum with the density taken as a power of frequency between points. It fails when a spectrum starts above 1 kHz or ends below 100 GHz, when its top decade holds more than 10% of its power (so a pole that carries noise lies too close to the band's end), when its integral differs from ngspice's own ``onoise_total`` by more than 2%, and when the charge step does not raise GP. It prints ``hold_noise_uv``, the three terms and ``input_noise_uv``, which is the held noise over the gain from the input to the held output.
 
-.. list-table:: Hold noise of the extracted tha (``signoff sim signoff/tha.toml noise`` on commit 4212c72)
+.. list-table:: Hold noise of the extracted tha (sign-off run of ``make`` on a fresh clone of commit fc1513a)
    :header-rows: 1
 
    * - Figure
@@ -2134,23 +2134,23 @@ Both ``.noise`` runs take their operating point with H where the clock leaves it
      - ff_cold
      - ff_hot
    * - ``hold_noise_uv`` (row ``hold_noise``, at most 250 uV)
-     - 216.4
-     - 196.3
-     - 238.9
-     - 196.3
-     - 244.5
+     - 216.0
+     - 196.1
+     - 238.5
+     - 195.9
+     - 244.0
    * - sampled on H, at the output (uV)
-     - 187.8
-     - 176.4
+     - 187.7
+     - 176.3
      - 204.4
-     - 171.6
-     - 203.5
+     - 171.5
+     - 203.4
    * - output buffer in hold (uV)
-     - 107.3
-     - 86.1
-     - 123.3
-     - 95.2
-     - 135.2
+     - 106.7
+     - 85.6
+     - 122.7
+     - 94.6
+     - 134.4
    * - charge frozen on G, at the output (uV)
      - 6.3
      - 4.1
@@ -2184,17 +2184,17 @@ Both ``.noise`` runs take their operating point with H where the clock leaves it
    * - ``input_noise_uv``
      - 457
      - 385
-     - 545
+     - 544
      - 396
-     - 579
+     - 578
    * - largest share of power in the top decade (%)
-     - 3.4
-     - 3.8
-     - 2.5
+     - 3.3
+     - 3.7
+     - 2.4
      - 4.5
      - 3.1
 
-The row is met at every corner, by 5.5 uV at ff hot. The hot corners are the worst, and there the sampled noise is led by the sampler's track sinks and followers and by the input buffer's tail sinks (doc/sizing.rst, Noise against the bench, from ``benches/study/noise_split.py``). Below 1 MHz lies 1.8% of the sampled noise power and 2.6% of the output buffer's at tt (same run), most of it flicker noise. The charge frozen on G adds 0.15% of the power at worst (ff hot), as design review R2-4 found on the sampler alone, and the G of the extracted cell holds 174 to 181 fF. The gain from the input to the held output agrees with the track gain of the ``feedthrough`` bench (0.466 at tt and 0.414 at ff hot) within 2%.
+The row is met at every corner, by 6.0 uV at ff hot. ``signoff sim signoff/tha.toml noise`` on commit 4212c72, before the trim grew from 9 to 16 units, gave the same figures within 0.6 uV. The hot corners are the worst, and there the sampled noise is led by the sampler's track sinks and followers and by the input buffer's tail sinks (doc/sizing.rst, Noise against the bench, from ``benches/study/noise_split.py``). Below 1 MHz lies 1.8% of the sampled noise power and 2.6% of the output buffer's at tt (run of commit 4212c72), most of it flicker noise. The charge frozen on G adds 0.15% of the power at worst (ff hot), as design review R2-4 found on the sampler alone, and the G of the extracted cell holds 174 to 181 fF. The gain from the input to the held output agrees with the track gain of the ``feedthrough`` bench (0.466 at tt and 0.414 at ff hot) within 2%.
 
 The schematic gives 241, 265 and 273 uV at tt, ss hot and ff hot (the same bench with ``--schematic``, commit a324d49). The layout adds capacitance at H, at the buffer outputs and at the outputs, and lowers the noise by 10 to 13% in every term.
 
@@ -2244,6 +2244,8 @@ Offset and trim
      -
 
 The samples lie between -15.3 and 12.6 mV. Mean + 3 sigma is 20.3 mV and mean - 3 sigma is -24.4 mV, so the row ``offset`` (at most 10 mV) is missed by a factor of 2.4 and stands in signoff/pending. signoff reports the upper end, 20.3 mV, as the row's figure. The mean lies within two standard errors (1.2 mV) of zero.
+
+Once the trim grew to 16 units, the output buffer's layout and with it the order of the extracted devices changed, so each sample draws its devices' mismatch afresh. The sign-off run of ``make`` on a fresh clone of commit fc1513a gives a mean of -0.53 mV, a sigma of 6.26 mV, samples from -14.6 to 11.0 mV, and mean + 3 sigma and mean - 3 sigma of 18.2 and -19.3 mV. The two sigmas differ by 16%, within about one and a half standard errors of a sigma taken from 40 samples (11%).
 
 The trim was first sized at tt through the target gain, to twice the offset limit (9 units). It reached 27.24, 20.11, 36.50, 21.25 and 37.18 mV (tt, ss cold, ss hot, ff cold, ff hot; ``signoff sim signoff/tha.toml offset_trim`` on commit 966f17e), so the measured mean - 3 sigma of -24.4 mV at tt lay beyond the range of both cold corners. The sizing step now sizes the trim at its worst corner (doc/sizing.rst) to 16 units.
 
