@@ -132,6 +132,11 @@ The whole of .ci/run, with the package installation, took 2 min 43 s on commit a
 
 ``make study`` is not part of CI. On eight cores its decks took 2 min 19 s together on commit 64e8aaa, when the SFDR deck still ran the schematic. The SFDR deck on the extracted cell (commit 24beea6) takes 9 min 18 s on its own, the five corners one after another.
 
+Noise, offset and trim benches
+------------------------------
+
+The ``noise`` bench (two clocked transients of four periods, two ``.ac`` points and two ``.noise`` sweeps of 161 points) takes 27 to 32 s a corner, the ``offset_trim`` bench (two clocked transients of six periods and three operating points) 19 to 22 s a corner, and one sample of the ``offset`` bench (two clocked transients of six periods) 17 to 25 s, so the 40 samples take 807 s. These are the times of the runs of the sign-off of ``make`` on a fresh clone of commit fc1513a, each ngspice run on one thread, with the sign-off pinned to four cores (``taskset -c 4-7``) of an 8-core machine that two other jobs shared. The whole ``make`` took 3233 s of user time there, against 2386 s for commit a324d49, which had the noise bench but neither the offset nor the trim bench. On two cores the three benches add about 15 minutes of CPU time, about 8 minutes of wall time.
+
 Tables and sizing
 -----------------
 
