@@ -537,9 +537,8 @@ proc ::bolsiz::size::bias_block {context units} {
 # OFFP or OFFN whose copy adds to that side's sink; at a pin current of
 # IBIAS the copy moves the output by trim_range times the offset limit
 # referred to the input, with trim_margin to spare for the model's error, at
-# the corner that needs the most; the follower's gm
-# is taken at its current with the copy's added, because the trim raises it
-# by about a tenth
+# the corner that needs the most; the follower's gm is taken at its current
+# with the copy's added, because the trim raises it by about a tenth
 proc ::bolsiz::size::trim_units {context core output gain} {
     set units 1
     for {set pass 0} {$pass < 20} {incr pass} {
@@ -1569,11 +1568,10 @@ proc ::bolsiz::size::run {context} {
         supply $supply figures $figures rows $rows bias $bias trim $trim]
 }
 
-# a budget row that misses its limit is an error naming it, unless the row
-# stands in the project's pending list as unmet; those rows are returned
-# a predicted miss stands when the row is unmet in the sign-off too
-# (NAME:spec:ROW), or when the sign-off meets it and only the step's model
-# misses it (bolsiz:prediction:ROW)
+# a budget row that misses its limit is an error naming it, unless the
+# pending list holds it as unmet in the sign-off too (NAME:spec:ROW) or as
+# met in the sign-off and missed only by the step's model
+# (bolsiz:prediction:ROW); those rows are returned with their keys
 proc ::bolsiz::size::verdict {result pending name} {
     set listed {}
     foreach row [dict get $result rows] {
