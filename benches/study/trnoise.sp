@@ -136,6 +136,8 @@ noise v(xdut.hp,xdut.hn) vinp lin 1 100meg 100meg 1
 print all > trnoise_track_low.txt
 noise v(xdut.hp,xdut.hn) vinp lin 1 1g 1g 1
 print all > trnoise_track_high.txt
+alter vinp acmag=0
+alter vinn acmag=0
 foreach name $sources
   alter @i.xn{$name}.ia[acmag]=1
   ac dec 1 100meg 1g
@@ -165,6 +167,8 @@ noise v(outp,outn) vpinp lin 1 100meg 100meg 1
 print all > trnoise_hold_low.txt
 noise v(outp,outn) vpinp lin 1 1g 1g 1
 print all > trnoise_hold_high.txt
+alter vpinp acmag=0
+alter vpinn acmag=0
 foreach name $sources
   alter @i.xn{$name}.ia[acmag]=1
   ac dec 1 100meg 1g
