@@ -10,7 +10,7 @@ TOOL = bin/bolsiz lib/bolsiz/corners.tcl
 
 export BOLSIZ_SIZES := $(abspath $(SIZES))
 
-.PHONY: all tables sizes netlist layout check-guard signoff test clean study study-inbuf study-wiring
+.PHONY: all tables sizes netlist layout check-guard signoff test clean study study-inbuf study-wiring study-trnoise
 
 all: sizes netlist layout check-guard signoff
 
@@ -65,7 +65,7 @@ test: tables
 clean:
 	rm -rf build
 
-STUDY = $(filter-out benches/study/inbuf_% benches/study/wiring.sp,$(wildcard benches/study/*.sp))
+STUDY = $(filter-out benches/study/inbuf_% benches/study/wiring.sp benches/study/trnoise.sp,$(wildcard benches/study/*.sp))
 INBUF_NETLIST ?= build/netlist/tha_inbuf.spice
 
 study: netlist layout study-inbuf
@@ -100,3 +100,8 @@ study-wiring: layout
 	sed 's/^\.subckt tha /.subckt tha_c /; s/^\.ends tha$$/.ends tha_c/' build/extracted/tha.spice > $(WIRING)/tha_c.spice
 	@! grep -q '^R' $(WIRING)/tha_c.spice || { echo "the c netlist holds resistors"; exit 1; }
 	bin/bolsiz study benches/study/wiring.sp --corner tt
+
+# transient noise check of the noise bench on the schematic at its worst
+# corner, about 25 minutes on one core
+study-trnoise: netlist
+	bin/bolsiz study benches/study/trnoise.sp --corner ff_hot

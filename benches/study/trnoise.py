@@ -264,8 +264,8 @@ def read_samples(path):
             if not line.strip():
                 continue
             fields = line.split()
-            if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields):
-                raise StudyError(f"{path} line {number} is not 'time output hold': {line.strip()}")
+            if len(fields) != 5 or not all(re.fullmatch(NUMBER, field) for field in fields):
+                raise StudyError(f"{path} line {number} is not 'time output hold track gap': {line.strip()}")
             rows.append([float(field) for field in fields])
     if len(rows) < MINIMUM_SAMPLES:
         raise StudyError(f"{path} holds {len(rows)} samples, fewer than {MINIMUM_SAMPLES}")
@@ -306,6 +306,8 @@ def held(folder, run):
         "ratio_error": ratio * error / deviation if deviation > 0 else float("inf"),
         "white_ratio": 1e6 * deviation / expected["bench_white_uv"],
         "h_uv": 1e6 * spread(hold)[0],
+        "h_track_uv": 1e6 * spread(table[:, 3])[0],
+        "h_gap_uv": 1e6 * spread(table[:, 4])[0],
         "residual_uv": 1e6 * spread(output - expected["hold_gain"] * hold)[0],
         "lag_correlation": lag_correlation(output),
     }

@@ -4,7 +4,8 @@ transient noise of the held output of the tha: white sources on the devices that
 .param ibias=20u cm=1.0 compen=1.2 cload=200f
 .param tclk=5n edge=50p gap=100p
 
-* draws of the noise sources, and the held samples read late in each hold phase
+* draws of the noise sources, and the held samples read late in each hold
+* phase, with H also read as PHIT and PHIH begin to move
 .param step=10p settle=5 samples=200
 .option seed=11
 
@@ -12,7 +13,7 @@ transient noise of the held output of the tha: white sources on the devices that
 * of every source, modulate=1 scales the sampler followers' sources by their gm
 .param fine=0 modulate=1 gmstep=1m gmtrack=1
 
-.csparam tclk_cs={tclk} edge_cs={edge} step_cs={step} vddh_cs={vddh} gmstep_cs={gmstep}
+.csparam tclk_cs={tclk} edge_cs={edge} gap_cs={gap} step_cs={step} vddh_cs={vddh} gmstep_cs={gmstep}
 .csparam settle_cs={settle} samples_cs={samples}
 
 VDDA vdda 0 {vdd}
@@ -219,9 +220,13 @@ foreach run 1 2 3
   let index = 1
   while index <= samples_cs
     let at = (settle_cs+index)*tclk_cs-edge_cs
+    let track_end = (settle_cs+index-0.5)*tclk_cs
+    let gap_end = track_end+gap_cs
     meas tran out_at find out at=$&at > /dev/null
     meas tran held_at find held at=$&at > /dev/null
-    echo "$&at $&out_at $&held_at" >> trnoise_samples_{$label}.txt
+    meas tran track_at find held at=$&track_end > /dev/null
+    meas tran gap_at find held at=$&gap_end > /dev/null
+    echo "$&at $&out_at $&held_at $&track_at $&gap_at" >> trnoise_samples_{$label}.txt
     let index = index+1
   end
   shell python3 $ROOT/benches/study/trnoise.py held --run $label

@@ -25,6 +25,7 @@ The SKY130 process kit (sky130A) must be installed under `PDK_ROOT`. xschem need
     make study    # the design studies of benches/study, the input buffer's compensation study among them
     make check-guard   # the guard rings of the cells in layout/guard.txt (doc/tha.rst)
     make study-wiring  # the top cell extracted with and without wiring resistance, side by side at tt (doc/tha.rst)
+    make study-trnoise # the noise bench checked by a clocked transient with noise sources, schematic at ff hot (doc/tha.rst)
 
 The specification is specs/tha.tcl, which reads its limits from signoff/tha.limits.toml. `bin/bolsiz tables` writes the device tables under build/tables, and `bin/bolsiz size specs/tha.tcl` solves the design equations and writes build/sizes/tha.tcl with its report build/sizes/tha.report (doc/sizing.rst). The netlists and layouts read those sizes (`make SIZES=other.tcl` takes another file). sizes/tha.tcl is the committed copy, held equal to the written one by `signoff`.
 
