@@ -422,12 +422,27 @@ test trnoise-6.2 {a move of 0.17 of the deviation fails, either way} -body {
         [catch {helper [steps_folder under 0.83] steps} message] [string match {*by -17.00 uV*} $message]
 } -result {1 1 1 1}
 
-test trnoise-6.3 {runs with different sample times fail} -body {
+test trnoise-6.3 {a shorter halved run is set against the first samples, the error against them all} -body {
+    set path [held_folder longer 40 100e-6]
+    samples $path fine 20 100e-6 1.05
+    set values [figures [helper $path steps]]
+    set first [expr {100*sqrt(39/40.0)*sqrt(20/19.0)}]
+    list [within [dict get $values step_move_uv] [expr {105 - $first}] 1e-5] \
+        [within [dict get $values step_result_error_uv] [expr {100/sqrt(78)}] 1e-5]
+} -result {within within}
+
+test trnoise-6.4 {a halved run whose sample times are not the first of the chosen step's fails} -body {
     set path [steps_folder shifted 1.0]
     set lines [split [string trim [read_text [file join $path trnoise_samples_fine.txt]]] \n]
     write_lines [file join $path trnoise_samples_fine.txt] [lreplace $lines end end "1e-6 0 0 0 0"]
     helper $path steps
-} -returnCodes error -match glob -result {*hold different sample times*}
+} -returnCodes error -match glob -result {*sample times are not the first of the coarse run's*}
+
+test trnoise-6.5 {a halved run longer than the chosen step's fails} -body {
+    set path [held_folder short 20 100e-6]
+    samples $path fine 22 100e-6
+    helper $path steps
+} -returnCodes error -match glob -result {*sample times are not the first of the coarse run's*}
 
 # the deck against the netlist and the sizes
 

@@ -320,26 +320,29 @@ def held(folder, run):
 
 
 # the move of the result when the step is halved, against the result's own
-# error; the two runs share their coarse draws, so the move's own error comes
-# from resampling the pairs
+# error over every sample; the halved run shares the first draws of the
+# chosen one, so the move is taken over those pairs and its own error comes
+# from resampling them
 def steps(folder, coarse="coarse", fine="fine"):
     first = read_samples(os.path.join(folder, f"trnoise_samples_{coarse}.txt"))
     second = read_samples(os.path.join(folder, f"trnoise_samples_{fine}.txt"))
-    if first.shape != second.shape or not numpy.allclose(first[:, 0], second[:, 0], rtol=0, atol=1e-15):
-        raise StudyError(f"the {coarse} and {fine} runs hold different sample times")
-    deviation, error = spread(first[:, 1])
-    move = spread(second[:, 1])[0] - deviation
+    count = len(second)
+    if count > len(first) or not numpy.allclose(first[:count, 0], second[:, 0], rtol=0, atol=1e-15):
+        raise StudyError(f"the {fine} run's sample times are not the first of the {coarse} run's")
+    error = spread(first[:, 1])[1]
+    paired = first[:count, 1]
+    move = spread(second[:, 1])[0] - spread(paired)[0]
     generator = numpy.random.default_rng(BOOTSTRAP_SEED)
-    count = len(first)
     moves = []
     for _ in range(BOOTSTRAP_DRAWS):
         index = generator.integers(0, count, count)
-        moves.append(numpy.std(second[index, 1], ddof=1) - numpy.std(first[index, 1], ddof=1))
+        moves.append(numpy.std(second[index, 1], ddof=1) - numpy.std(paired[index], ddof=1))
     result = {
+        "step_pairs": count,
         "step_move_uv": 1e6 * move,
         "step_move_error_uv": 1e6 * float(numpy.std(moves, ddof=1)),
         "step_result_error_uv": 1e6 * error,
-        "step_correlation": float(numpy.corrcoef(first[:, 1], second[:, 1])[0, 1]),
+        "step_correlation": float(numpy.corrcoef(paired, second[:, 1])[0, 1]),
     }
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -5,8 +5,9 @@ transient noise of the held output of the tha: white sources on the devices that
 .param tclk=5n edge=50p gap=100p
 
 * draws of the noise sources, and the held samples read late in each hold
-* phase, with H also read as PHIT and PHIH begin to move
-.param step=10p settle=5 samples=200
+* phase, with H also read as PHIT and PHIH begin to move; the runs that check
+* the step and the followers' sources take the first samples only
+.param step=10p settle=5 samples=800 checks=100
 .option seed=11
 
 * run controls, changed by alterparam between the runs: fine=1 halves the step
@@ -14,7 +15,7 @@ transient noise of the held output of the tha: white sources on the devices that
 .param fine=0 modulate=1 gmstep=1m gmtrack=1
 
 .csparam tclk_cs={tclk} edge_cs={edge} gap_cs={gap} step_cs={step} vddh_cs={vddh} gmstep_cs={gmstep}
-.csparam settle_cs={settle} samples_cs={samples}
+.csparam settle_cs={settle} samples_cs={samples} checks_cs={checks}
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0
@@ -185,12 +186,16 @@ shell python3 $ROOT/benches/study/trnoise.py size --step $&step_cs
 load trnoise_amplitudes.raw
 set amplitude_plot = $curplot
 let gm_norm = {$track_plot}.gm_track
-let stop = (settle_cs+samples_cs)*tclk_cs
+let samples_stop = (settle_cs+samples_cs)*tclk_cs
+let checks_stop = (settle_cs+checks_cs)*tclk_cs
 set gm_norm = "$&gm_norm"
-set stop = "$&stop"
+set samples_stop = "$&samples_stop"
+set checks_stop = "$&checks_stop"
+set samples_count = "$&samples_cs"
+set checks_count = "$&checks_cs"
 
-* clocked runs: the chosen step, the halved step, and the followers' sources
-* left on in hold
+* clocked runs: the chosen step, then the halved step and the followers'
+* sources left on in hold
 save v(outp) v(outn) v(xdut.hp) v(xdut.hn)
 foreach run 1 2 3
   foreach name $sources
@@ -201,15 +206,21 @@ foreach run 1 2 3
   alterparam fine=0
   alterparam modulate=1
   set tmax = "$&step_cs"
+  set stop = $samples_stop
+  set count = $samples_count
   set label = coarse
   if $run = 2
     alterparam fine=1
     let half = step_cs/2
     set tmax = "$&half"
+    set stop = $checks_stop
+    set count = $checks_count
     set label = fine
   end
   if $run = 3
     alterparam modulate=0
+    set stop = $checks_stop
+    set count = $checks_count
     set label = stationary
   end
   reset
@@ -218,7 +229,7 @@ foreach run 1 2 3
   let out = v(outp)-v(outn)
   let held = v(xdut.hp)-v(xdut.hn)
   let index = 1
-  while index <= samples_cs
+  while index <= $count
     let at = (settle_cs+index)*tclk_cs-edge_cs
     let track_end = (settle_cs+index-0.5)*tclk_cs
     let gap_end = track_end+gap_cs
