@@ -102,6 +102,6 @@ study-wiring: layout
 	bin/bolsiz study benches/study/wiring.sp --corner tt
 
 # transient noise check of the noise bench on the schematic at its worst
-# corner, about 25 minutes on one core
+# corner, about 20 minutes on one core
 study-trnoise: netlist
 	bin/bolsiz study benches/study/trnoise.sp --corner ff_hot

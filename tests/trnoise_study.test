@@ -329,14 +329,18 @@ test trnoise-4.7 {an empty density file fails} -body {
 
 # held samples
 
-# alternating samples of +-a over an even count have the deviation a sqrt(n/(n-1))
+# H at the end of track alternates as +-a, the end of the gap adds b in the
+# pattern + + - -, and the hold phase scales H by 1.05; with a = b and a count
+# that is a multiple of four the output's deviation is 0.84 sqrt(2) a sqrt(n/(n-1))
 proc samples {path run count deviation {scale 1.0}} {
-    set amplitude [expr {$scale*$deviation*sqrt(($count - 1.0)/$count)}]
+    set amplitude [expr {$scale*$deviation/(0.84*sqrt(2.0))*sqrt(($count - 1.0)/$count)}]
     set lines {}
     for {set index 0} {$index < $count} {incr index} {
-        set sign [expr {$index % 2 ? -1 : 1}]
+        set track [expr {($index % 2 ? -1 : 1)*$amplitude}]
+        set gap [expr {$track + ($index % 4 < 2 ? 1 : -1)*$amplitude}]
+        set hold [expr {1.05*$gap}]
         lappend lines [format "%.6e %.10e %.10e %.10e %.10e" [expr {($index + 6)*5e-9 - 50e-12}] \
-            [expr {$sign*$amplitude}] [expr {$sign*$amplitude/0.8}] [expr {$sign*$amplitude/0.4}] 0]
+            [expr {0.8*$hold}] $hold $track $gap]
     }
     write_lines [file join $path trnoise_samples_$run.txt] $lines
 }
@@ -355,14 +359,17 @@ proc held_folder {name count deviation} {
     return $path
 }
 
-test trnoise-5.1 {deviation, its error over n samples, and the hold node through the gain} -body {
+test trnoise-5.1 {deviation, its error over n samples, and H at the three instants} -body {
     set values [figures [helper [held_folder held 20 100e-6] held --run coarse]]
+    set track [expr {100/(0.84*sqrt(2))}]
     list [within [dict get $values coarse_held_uv] 100 1e-6] \
         [within [dict get $values coarse_error_uv] [expr {100/sqrt(38)}] 1e-5] \
-        [within [dict get $values coarse_h_uv] 125 1e-6] [within [dict get $values coarse_h_track_uv] 250 1e-6] \
-        [dict get $values coarse_h_gap_uv] [expr {abs([dict get $values coarse_residual_uv]) < 1e-3}] \
-        [dict get $values coarse_samples]
-} -result {within within within within 0 1 20}
+        [within [dict get $values coarse_h_uv] 125 1e-5] [within [dict get $values coarse_h_track_uv] $track 1e-5] \
+        [within [dict get $values coarse_h_gap_uv] [expr {125/1.05}] 1e-5] \
+        [within [dict get $values coarse_gap_slope] 1 1e-5] [within [dict get $values coarse_gap_added_uv] $track 1e-5] \
+        [within [dict get $values coarse_hold_slope] 1.05 1e-5] [expr {abs([dict get $values coarse_hold_added_uv]) < 1e-3}] \
+        [expr {abs([dict get $values coarse_residual_uv]) < 1e-3}] [dict get $values coarse_samples]
+} -result {within within within within within within within within 1 1 20}
 
 test trnoise-5.2 {a ratio of 1.19 or 0.81 is within 20%} -body {
     list [string match {*ratio 1.190, within 20%} [helper [held_folder high 20 119e-6] held --run coarse]] \

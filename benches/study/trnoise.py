@@ -284,6 +284,13 @@ def spread(values):
     return deviation, deviation / math.sqrt(2 * (count - 1))
 
 
+# slope of the later reading of H on the earlier one, and the spread that the
+# slope leaves, which is the noise added between the two
+def added(earlier, later):
+    slope = float(numpy.polyfit(earlier, later, 1)[0])
+    return slope, spread(later - slope * earlier)[0]
+
+
 def lag_correlation(values):
     centred = values - numpy.mean(values)
     return float(numpy.sum(centred[1:] * centred[:-1]) / numpy.sum(centred * centred))
@@ -295,8 +302,10 @@ def held(folder, run):
         if name not in expected or expected[name] <= 0:
             raise StudyError(f"trnoise_expected.txt has no positive {name}")
     table = read_samples(os.path.join(folder, f"trnoise_samples_{run}.txt"))
-    output, hold = table[:, 1], table[:, 2]
+    output, hold, track, gap = table[:, 1], table[:, 2], table[:, 3], table[:, 4]
     deviation, error = spread(output)
+    gap_slope, gap_added = added(track, gap)
+    hold_slope, hold_added = added(gap, hold)
     ratio = 1e6 * deviation / expected["bench_held_uv"]
     result = {
         "samples": len(output),
@@ -306,8 +315,12 @@ def held(folder, run):
         "ratio_error": ratio * error / deviation if deviation > 0 else float("inf"),
         "white_ratio": 1e6 * deviation / expected["bench_white_uv"],
         "h_uv": 1e6 * spread(hold)[0],
-        "h_track_uv": 1e6 * spread(table[:, 3])[0],
-        "h_gap_uv": 1e6 * spread(table[:, 4])[0],
+        "h_track_uv": 1e6 * spread(track)[0],
+        "h_gap_uv": 1e6 * spread(gap)[0],
+        "gap_slope": gap_slope,
+        "gap_added_uv": 1e6 * gap_added,
+        "hold_slope": hold_slope,
+        "hold_added_uv": 1e6 * hold_added,
         "residual_uv": 1e6 * spread(output - expected["hold_gain"] * hold)[0],
         "lag_correlation": lag_correlation(output),
     }
