@@ -68,6 +68,7 @@ VUNITY unity 0 1
 .param sign_edge={step/20} sign_delay={fine > 0.5 ? step/4-step/40 : 1}
 VSIGN sign 0 pulse(-1 1 {sign_delay} {sign_edge} {sign_edge} {step/2-sign_edge} {step})
 
+* each source is named BLOCK_DEVICE after the device xdut.xBLOCK.xDEVICE it lies on
 XNsampler_msp xdut.xsampler.xsp vss unity sign drain_noise amplitude={a_sampler_msp}
 XNsampler_msn xdut.xsampler.xsn vss unity sign drain_noise amplitude={a_sampler_msn}
 XNsampler_mfp vdda xdut.hp scale_p sign drain_noise amplitude={a_sampler_mfp}
