@@ -491,10 +491,10 @@ Found while building the ``noise``, ``offset`` and ``offset_trim`` benches and c
      - None in this issue. The row stands in signoff/pending with its figure. The trim covers the measured offset at every corner.
      - Row ``offset`` (40 samples), benches/study/offset_groups.py, doc/tha.rst (Offset and trim).
    * - N9-6
-     - The sampled noise is taken from a stationary ``.noise`` in track, while the track sink is steered away as PHIT falls and the follower cuts off during the gap.
-     - minor
-     - A clocked transient with noise sources on the dominant devices checks the bench at ff hot (doc/tha.rst, Transient noise check).
-     - ``make study-trnoise``.
+     - The sampled noise is taken from a stationary ``.noise`` in track, while the track sink is steered away as PHIT falls and the follower cuts off during the gap. A clocked transient with noise sources on the dominant devices (schematic, ff hot) reads 4.2% above the bench's sum over the same devices, 6.1% without flicker. H gains 57.6 uV in the gap and 34.6 uV in hold that the bench leaves out. With the row met by 6.0 uV (2.4%), the held noise at ff hot may lie above 250 uV.
+     - serious
+     - None in this issue. The bench follows the row's method, ``.noise`` in track and in hold, and agrees with the transient within the 20% that the check allows. The next sizing work must leave the noise row more than 6% of margin, and the gap term can join the bench once its device is traced.
+     - ``make study-trnoise`` (doc/tha.rst, Transient noise check).
    * - N9-7
      - Mismatch on the schematic is wrong: the xschem netlists give fingers as ``m``, and the kit draws one mismatch for all of them.
      - minor

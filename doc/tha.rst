@@ -2194,11 +2194,104 @@ Both ``.noise`` runs take their operating point with H where the clock leaves it
      - 4.5
      - 3.1
 
-The row is met at every corner, by 6.0 uV at ff hot. ``signoff sim signoff/tha.toml noise`` on commit 4212c72, before the trim grew from 9 to 16 units, gave the same figures within 0.6 uV. The hot corners are the worst, and there the sampled noise is led by the sampler's track sinks and followers and by the input buffer's tail sinks (doc/sizing.rst, Noise against the bench, from ``benches/study/noise_split.py``). Below 1 MHz lies 1.8% of the sampled noise power and 2.6% of the output buffer's at tt (run of commit 4212c72), most of it flicker noise. The charge frozen on G adds 0.15% of the power at worst (ff hot), as design review R2-4 found on the sampler alone, and the G of the extracted cell holds 174 to 181 fF. The gain from the input to the held output agrees with the track gain of the ``feedthrough`` bench (0.466 at tt and 0.414 at ff hot) within 2%.
+The row is met at every corner, by 6.0 uV at ff hot. ``signoff sim signoff/tha.toml noise`` on commit 4212c72, before the trim grew from 9 to 16 units, gave the same figures within 0.6 uV. Note that the transient noise check below puts the bench 4 to 6% low on the schematic at ff hot, because it leaves out the noise that the gap and the hold phase add to H. Scaled by that, the held noise at ff hot would lie near 250 uV, so the margin of the row is not known to be positive. The hot corners are the worst, and there the sampled noise is led by the sampler's track sinks and followers and by the input buffer's tail sinks (doc/sizing.rst, Noise against the bench, from ``benches/study/noise_split.py``). Below 1 MHz lies 1.8% of the sampled noise power and 2.6% of the output buffer's at tt (run of commit 4212c72), most of it flicker noise. The charge frozen on G adds 0.15% of the power at worst (ff hot), as design review R2-4 found on the sampler alone, and the G of the extracted cell holds 174 to 181 fF. The gain from the input to the held output agrees with the track gain of the ``feedthrough`` bench (0.466 at tt and 0.414 at ff hot) within 2%.
 
 The schematic gives 241, 265 and 273 uV at tt, ss hot and ff hot (the same bench with ``--schematic``, commit a324d49). The layout adds capacitance at H, at the buffer outputs and at the outputs, and lowers the noise by 10 to 13% in every term.
 
 The deck and the post step are checked on an ideal stand-in (tests/cases/noise_standin.spice, tests/noise_bench.test). Its hold nodes are RC networks of 1 kohm and 1 pF with a gate of 100 fF coupled by 10 fF, and its outputs RC networks of 1 kohm and 0.5 pF. The hold-node noise and the output noise agree with 2kT/C by hand within 1% (90.6 uV and 128.7 uV at 27 degrees C), as do the held noise, the input-referred noise, C_G and the transfer. tests/noise_post.test holds the post step's limits with a case on each side.
+
+Transient noise check
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``noise`` bench takes the track-mode noise on H as frozen whole when PHIT falls, and the output buffer's noise with H pinned as all that the hold phase adds. ``make study-trnoise`` checks that sum against a clocked transient with noise sources, on the schematic at ff hot, where the bench's figure is highest. The deck benches/study/trnoise.sp drives the tha with the bench's sources, 1.8 V phases, a 5 ns clock with 50 ps edges and a 100 ps gap, a DC input of 1.0 V and 200 fF loads. The kit's devices make no noise in a transient, so the only noise in the run comes from the current sources that the deck places from drain to source of the devices below.
+
+The devices are picked by benches/study/trnoise.py from the per-device summary of the bench's two ``.noise`` runs (1 kHz to 100 GHz), largest first, until they carry 90% of the noise power in track and in hold. A device within 0.1% of the last one picked joins it, so both halves of a pair are picked together. Each source is a Gaussian draw held for 10 ps, whose one-sided density is 2 sigma^2 times the step below 1/(2 step). Sigma is set from the device's white drain-current density, which is its output density less its flicker part, divided by the squared transfer of a unit current between its drain and source to the same output. The density is taken at 1 GHz and must agree with the one at 100 MHz within 5%. The sources are ``trrandom`` sources, because the draws of ``trnoise`` change from run to run in ngspice 45 whatever the seed, while those of ``trrandom`` follow ``.option seed`` (11 in the deck).
+
+The sampler followers cut off in hold, and a source of fixed density from VDDA into H would then charge C_H for the whole hold phase. Their sources are therefore scaled by the square root of gm over its value in track, with gm read from two copies of one follower finger whose gate and source follow the follower's. The other picked devices conduct in both phases and keep a fixed density. The transients run at ``reltol`` 1e-5, because at the bench's 1e-6 the solver stalled with 5 ps draws. With the same draws over 25 held samples, ``reltol`` 3e-6 moved the held samples by 0.16 uV rms (a copy of the deck of commit ccf2f6a).
+
+After five settling periods, the differential output is read 50 ps before PHIH falls in each of 800 hold phases. H is read at the same instant, and also as PHIT begins to fall (end of track) and as PHIH begins to rise (end of the gap). The relative error of a standard deviation over n independent Gaussian samples is 1/sqrt(2(n - 1)), 2.5% for 800, and the samples of adjacent periods correlate by 0.05. The transient is compared with the bench's sum over the same devices, sqrt(g^2 P_track + P_hold), where P_track and P_hold are the devices' integrated contributions at H in track and at the output in hold, and g is the hold gain.
+
+.. list-table:: Picked devices and their sources, schematic at ff hot (``make study-trnoise`` on commit be1dc77)
+   :header-rows: 1
+
+   * - Devices
+     - Mode
+     - White drain density, each (A^2/Hz)
+     - Bench contribution, each (uV)
+   * - sampler track sinks MSP, MSN
+     - track
+     - 2.10e-22
+     - 136.7
+   * - input buffer tails MT1, MT2
+     - track
+     - 4.10e-22
+     - 89.6
+   * - sampler followers MFP, MFN
+     - track
+     - 7.35e-23
+     - 81.7
+   * - branch pair MB1, MB2
+     - track
+     - 4.97e-23
+     - 37.6
+   * - branch pair MA1, MA2
+     - track
+     - 4.97e-23
+     - 34.7
+   * - input pair M1, M2
+     - track
+     - 3.99e-22
+     - 21.1
+   * - output buffer sinks MSP, MSN
+     - hold
+     - 1.35e-22
+     - 80.0
+   * - output buffer followers MFP, MFN
+     - hold
+     - 9.39e-23
+     - 66.7
+
+The twelve devices in track carry 90.6% of the noise power at H (283.6 uV in all), and the four in hold carry all of the output noise (147.2 uV). The hold gain is 0.808.
+
+.. list-table:: Bench's sum over the picked devices against the transient, schematic at ff hot (same run)
+   :header-rows: 1
+
+   * - Figure
+     - Bench's sum
+     - Transient
+   * - held output (uV)
+     - 263.2
+     - 274.3 +- 6.9
+   * - transient over bench
+     -
+     - 1.042 +- 0.026
+   * - held output without flicker in the bench's sum (uV)
+     - 258.5
+     -
+   * - H at the end of track (uV)
+     - 270.0 (265.7 without flicker)
+     - 262.3
+   * - H at the end of the gap (uV)
+     -
+     - 269.0
+   * - H late in hold (uV)
+     -
+     - 284.5
+   * - output less g times H late in hold (uV)
+     - 147.2 (144.0 without flicker)
+     - 145.6
+   * - step halved, move of the held output over the first 100 samples (uV)
+     -
+     - +1.7 +- 1.1
+   * - followers' sources at fixed density, held output over the first 100 samples (uV)
+     -
+     - 391.3 +- 27.8
+
+The transient lies 4.2% above the bench's sum, within the 20% of the check, and 6.1% above it once the flicker noise, which the sources leave out, is taken out of the sum. H at the end of track agrees with the white part of the track-mode ``.noise`` within 1.3%. Two terms that the bench leaves out make up the rest. In the gap, while the track sink is steered away and the follower turns off, H keeps its value at the end of track (slope 1.00) and gains 57.6 uV of noise. In hold, H grows by 5.0% on its value at the end of the gap, which is the replica's gain term of Hold-phase movement, and gains another 34.6 uV, which this study does not trace to a device. The gain term scales the signal as well, so it leaves the input-referred noise unchanged. The output buffer's part, read as the output less g times H, agrees with the pinned bench within 1.1%. With every device and the gate term the bench reads 272.5 uV on the same netlist (``signoff sim signoff/tha.toml noise --corner ff_hot --schematic`` on commit 03c8be6).
+
+Halving the step adds a second draw whose sign flips at mid-step, so the halved run keeps the 10 ps run's draws and adds the octave above them. Over the first 100 samples the held output moves by 1.7 uV (1.1 uV from resampling the pairs, which correlate by 0.999), against the result's statistical error of 6.9 uV. With the followers' sources left at their track density in hold, the held output reads 1.49 times the bench's sum, because the source charges C_H as a random walk once the follower is off (H late in hold 455 uV against 219 uV at the end of the gap, 415 uV of it added in hold). A fixed-density source on a device that cuts off is a fault of the check, not of the bench.
+
+The study took 1260 s of CPU time on one thread (21 minutes): 648 s for the 800-sample transient, 510 s for the halved step over 100 samples, 82 s for the fixed-density sources and the rest for the ``.noise`` and transfer runs. It is not part of CI.
 
 Offset and trim
 ~~~~~~~~~~~~~~~
@@ -2395,99 +2488,6 @@ Faults
 *Guard ring deleted.* With the patch, ``make check-guard`` fails both ``tha_inbuf`` (``no ring around the devices``) and ``tha`` (``no ring around tha_inbuf``), because the top's check requires a ring of the input buffer's own inside the outer one.
 
 The fault ``comp_quartered`` still runs against the buffer's row ``inbuf_sfdr`` and is missed (Faults, above). It is not pointed at ``spec:sfdr`` as well, because a second build and five more SFDR runs of the whole cell would add about 13 minutes to CI on two cores, and the buffer's row already shows that the quartered pair raises the SFDR.
-
-Transient noise check
-~~~~~~~~~~~~~~~~~~~~~
-
-The ``noise`` bench takes the track-mode noise on H as frozen whole when PHIT falls, and the output buffer's noise with H pinned as all that the hold phase adds. ``make study-trnoise`` checks that sum against a clocked transient with noise sources, on the schematic at ff hot, where the bench's figure is highest. The deck benches/study/trnoise.sp drives the tha with the bench's sources, 1.8 V phases, a 5 ns clock with 50 ps edges and a 100 ps gap, a DC input of 1.0 V and 200 fF loads. The kit's devices make no noise in a transient, so the only noise in the run comes from the current sources that the deck places from drain to source of the devices below.
-
-The devices are picked by benches/study/trnoise.py from the per-device summary of the bench's two ``.noise`` runs (1 kHz to 100 GHz), largest first, until they carry 90% of the noise power in track and in hold. A device within 0.1% of the last one picked joins it, so both halves of a pair are picked together. Each source is a Gaussian draw held for 10 ps, whose one-sided density is 2 sigma^2 times the step below 1/(2 step). Sigma is set from the device's white drain-current density, which is its output density less its flicker part, divided by the squared transfer of a unit current between its drain and source to the same output. The density is taken at 1 GHz and must agree with the one at 100 MHz within 5%. The sources are ``trrandom`` sources, because the draws of ``trnoise`` change from run to run in ngspice 45 whatever the seed, while those of ``trrandom`` follow ``.option seed`` (11 in the deck).
-
-The sampler followers cut off in hold, and a source of fixed density from VDDA into H would then charge C_H for the whole hold phase. Their sources are therefore scaled by the square root of gm over its value in track, with gm read from two copies of one follower finger whose gate and source follow the follower's. The other picked devices conduct in both phases and keep a fixed density. The transients run at ``reltol`` 1e-5, because at the bench's 1e-6 the solver stalled with 5 ps draws. With the same draws over 25 held samples, ``reltol`` 3e-6 moved the held samples by 0.16 uV rms (a copy of the deck of commit ccf2f6a).
-
-After five settling periods, the differential output is read 50 ps before PHIH falls in each of 800 hold phases. H is read at the same instant, and also as PHIT begins to fall (end of track) and as PHIH begins to rise (end of the gap). The relative error of a standard deviation over n independent Gaussian samples is 1/sqrt(2(n - 1)), 2.5% for 800, and the samples of adjacent periods correlate by 0.05. The transient is compared with the bench's sum over the same devices, sqrt(g^2 P_track + P_hold), where P_track and P_hold are the devices' integrated contributions at H in track and at the output in hold, and g is the hold gain.
-
-.. list-table:: Picked devices and their sources, schematic at ff hot (``make study-trnoise`` on commit be1dc77)
-   :header-rows: 1
-
-   * - Devices
-     - Mode
-     - White drain density, each (A^2/Hz)
-     - Bench contribution, each (uV)
-   * - sampler track sinks MSP, MSN
-     - track
-     - 2.10e-22
-     - 136.7
-   * - input buffer tails MT1, MT2
-     - track
-     - 4.10e-22
-     - 89.6
-   * - sampler followers MFP, MFN
-     - track
-     - 7.35e-23
-     - 81.7
-   * - branch pair MB1, MB2
-     - track
-     - 4.97e-23
-     - 37.6
-   * - branch pair MA1, MA2
-     - track
-     - 4.97e-23
-     - 34.7
-   * - input pair M1, M2
-     - track
-     - 3.99e-22
-     - 21.1
-   * - output buffer sinks MSP, MSN
-     - hold
-     - 1.35e-22
-     - 80.0
-   * - output buffer followers MFP, MFN
-     - hold
-     - 9.39e-23
-     - 66.7
-
-The twelve devices in track carry 90.6% of the noise power at H (283.6 uV in all), and the four in hold carry all of the output noise (147.2 uV). The hold gain is 0.808.
-
-.. list-table:: Bench's sum over the picked devices against the transient, schematic at ff hot (same run)
-   :header-rows: 1
-
-   * - Figure
-     - Bench's sum
-     - Transient
-   * - held output (uV)
-     - 263.2
-     - 274.3 +- 6.9
-   * - transient over bench
-     -
-     - 1.042 +- 0.026
-   * - held output without flicker in the bench's sum (uV)
-     - 258.5
-     -
-   * - H at the end of track (uV)
-     - 270.0 (265.7 without flicker)
-     - 262.3
-   * - H at the end of the gap (uV)
-     -
-     - 269.0
-   * - H late in hold (uV)
-     -
-     - 284.5
-   * - output less g times H late in hold (uV)
-     - 147.2 (144.0 without flicker)
-     - 145.6
-   * - step halved, move of the held output over the first 100 samples (uV)
-     -
-     - +1.7 +- 1.1
-   * - followers' sources at fixed density, held output over the first 100 samples (uV)
-     -
-     - 391.3 +- 27.8
-
-The transient lies 4.2% above the bench's sum, within the 20% of the check, and 6.1% above it once the flicker noise, which the sources leave out, is taken out of the sum. H at the end of track agrees with the white part of the track-mode ``.noise`` within 1.3%. Two terms that the bench leaves out make up the rest. In the gap, while the track sink is steered away and the follower turns off, H keeps its value at the end of track (slope 1.00) and gains 57.6 uV of noise. In hold, H grows by 5.0% on its value at the end of the gap, which is the replica's gain term of Hold-phase movement, and gains another 34.6 uV, which this study does not trace to a device. The gain term scales the signal as well, so it leaves the input-referred noise unchanged. The output buffer's part, read as the output less g times H, agrees with the pinned bench within 1.1%. With every device and the gate term the bench reads 272.5 uV on the same netlist (``signoff sim signoff/tha.toml noise --corner ff_hot --schematic`` on commit 03c8be6).
-
-Halving the step adds a second draw whose sign flips at mid-step, so the halved run keeps the 10 ps run's draws and adds the octave above them. Over the first 100 samples the held output moves by 1.7 uV (1.1 uV from resampling the pairs, which correlate by 0.999), against the result's statistical error of 6.9 uV. With the followers' sources left at their track density in hold, the held output reads 1.49 times the bench's sum, because the source charges C_H as a random walk once the follower is off (H late in hold 455 uV against 219 uV at the end of the gap, 415 uV of it added in hold). A fixed-density source on a device that cuts off is a fault of the check, not of the bench.
-
-The study took 1260 s of CPU time on one thread (21 minutes): 648 s for the 800-sample transient, 510 s for the halved step over 100 samples, 82 s for the fixed-density sources and the rest for the ``.noise`` and transfer runs. It is not part of CI.
 
 Layout
 ------
