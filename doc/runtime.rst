@@ -137,6 +137,8 @@ Noise, offset and trim benches
 
 The ``noise`` bench (two clocked transients of four periods, two ``.ac`` points and two ``.noise`` sweeps of 161 points) takes 27 to 32 s a corner, the ``offset_trim`` bench (two clocked transients of six periods and three operating points) 19 to 22 s a corner, and one sample of the ``offset`` bench (two clocked transients of six periods) 17 to 25 s, so the 40 samples take 807 s. These are the times of the runs of the sign-off of ``make`` on a fresh clone of commit fc1513a, each ngspice run on one thread, with the sign-off pinned to four cores (``taskset -c 4-7``) of an 8-core machine that two other jobs shared. The whole ``make`` took 3233 s of user time there, against 2386 s for commit a324d49, which had the noise bench but neither the offset nor the trim bench. On two cores the three benches add about 15 minutes of CPU time, about 8 minutes of wall time.
 
+.ci/run on a fresh clone of commit 5c3590d with an empty HOME, pinned to two cores (``taskset -c 0,1``) of the same shared machine, took 1759 s (29 min 19 s) and 3052 s of CPU time (user and system): the ``spec`` check 1251 s and the ``faults`` check 376 s, with every figure equal to the run of commit fc1513a above. The ``offset`` samples are the largest new item, about a quarter of the ``spec`` check on two cores.
+
 Tables and sizing
 -----------------
 
