@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy
@@ -21,9 +20,6 @@ INTEGRATION_TOLERANCE = 0.02
 FIGURES = ["kelvin", "held_p", "held_n", "gate_step", "held_step", "gate_charge",
            "track_gain", "track_ngspice", "hold_gain", "hold_ngspice"]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
 class NoiseError(Exception):
     pass
 
@@ -36,20 +32,10 @@ def fail(message):
 def read_figures(path):
     if not os.path.isfile(path):
         raise NoiseError(f"no figures file {path}")
-    figures = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            if not line.strip():
-                continue
-            match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-            if not match:
-                raise NoiseError(f"{path} line {number} is not 'name = number': {line.strip()}")
-            name, value = match[1], float(match[2])
-            if name in figures:
-                raise NoiseError(f"{path} gives {name} twice")
-            if not math.isfinite(value):
-                raise NoiseError(f"{path} gives {name} as {value}")
-            figures[name] = value
+    try:
+        figures = wrdata.read_values(path)
+    except wrdata.RecordError as error:
+        raise NoiseError(str(error))
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise NoiseError(f"{path} has no {' '.join(missing)}")

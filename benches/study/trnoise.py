@@ -6,6 +6,9 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import wrdata
+
 
 MODES = ("track", "hold")
 
@@ -26,7 +29,7 @@ MINIMUM_SAMPLES = 20
 BOOTSTRAP_DRAWS = 2000
 BOOTSTRAP_SEED = 7
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = wrdata.NUMBER
 
 
 class StudyError(Exception):
@@ -34,25 +37,10 @@ class StudyError(Exception):
 
 
 def read_values(path):
-    if not os.path.isfile(path):
-        raise StudyError(f"no file {path}")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            if not line.strip():
-                continue
-            match = re.fullmatch(rf"\s*(\S+)\s*=\s*({NUMBER})\s*", line)
-            if not match:
-                raise StudyError(f"{path} line {number} is not 'name = number': {line.strip()}")
-            name, value = match[1], float(match[2])
-            if name in values:
-                raise StudyError(f"{path} gives {name} twice")
-            if not math.isfinite(value):
-                raise StudyError(f"{path} gives {name} as {value}")
-            values[name] = value
-    if not values:
-        raise StudyError(f"{path} is empty")
-    return values
+    try:
+        return wrdata.read_values(path)
+    except wrdata.RecordError as error:
+        raise StudyError(str(error))
 
 
 # ngspice names each noise generator after its element, and each part of it
