@@ -29,7 +29,7 @@ XDUT vdda vss inp inn outp outn phit phitb phih compen ibias offp offn tha
 CLP outp 0 {cload}
 CLN outn 0 {cload}
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear klu
 
 .control
 set num_threads=1

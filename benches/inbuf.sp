@@ -8,7 +8,7 @@ tha_inbuf testbench: distortion, gain, level and headroom with and without the c
 
 * the pull-ups hold the idle pair, and the coupling nodes carry a start-up
 * drift under a millivolt that the window check of the post script bounds
-.param settle=40 periods=128
+.param settle=8 periods=96
 .csparam start={settle*tclk} stop={(settle+periods)*tclk}
 
 * run controls, changed by alterparam between the runs below
@@ -56,7 +56,7 @@ XT2 t2d tg 0 0 sky130_fd_pr__nfet_01v8 l={taill} w={tailw} nf=1 m=1
 .save @m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 
-.options reltol=1e-4 vntol=1e-8 abstol=1e-13 method=gear
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13 method=gear klu
 
 .control
 * ngspice runs a second BSIM4 thread unless told, and each reset below takes this

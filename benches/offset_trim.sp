@@ -44,7 +44,7 @@ CLN outn 0 {cload}
 
 .save v(outp) v(outn) v(xdut.hp) v(xdut.hn)
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear klu
 
 .control
 set num_threads=1

@@ -41,7 +41,8 @@ CLN outn 0 {cload}
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.bp) v(xdut.bn)
 
 * reltol 1e-4, as in the input buffer bench, moves this SFDR by up to
-* 0.7 dB against a 20 ps step at 1e-6, so the deck runs at 1e-5
+* 0.7 dB against a 20 ps step at 1e-6, so the deck runs at 1e-5; the KLU
+* solver of the other benches moves it by up to 0.33 dB, so it keeps Sparse
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
