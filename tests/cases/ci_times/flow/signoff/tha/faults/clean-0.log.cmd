@@ -1,0 +1,1 @@
+bash -eo pipefail -c 'make check-guard'

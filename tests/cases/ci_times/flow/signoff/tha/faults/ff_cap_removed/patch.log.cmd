@@ -1,0 +1,1 @@
+patch -p1 --batch --forward -i tests/faults/ff_cap_removed.patch

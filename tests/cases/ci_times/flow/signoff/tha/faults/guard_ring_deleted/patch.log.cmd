@@ -1,0 +1,1 @@
+patch -p1 --batch --forward -i tests/faults/guard_ring_deleted.patch

@@ -1,0 +1,1 @@
+stdbuf -oL ngspice -b run.sp
