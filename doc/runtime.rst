@@ -212,3 +212,36 @@ Compensation study
      - tt and ss_cold
      - 331, 305
      - 573, 476
+
+Stage times of .ci/run
+----------------------
+
+.ci/run runs each stage below on its own and appends a line to build/ci/stages.txt for it: the stage's name, then its user, system and wall seconds. The CPU time is the children's line of the shell's ``times``, read before and after the stage, so it covers every process of the stage. The flow stages write their output to build/make.log as ``make`` did before.
+
+.. list-table:: CI stages
+   :header-rows: 1
+
+   * - Stage
+     - Command
+   * - ``packages``
+     - ``apt-get`` and ``pip``
+   * - ``tables``
+     - ``make tables``
+   * - ``tests``
+     - ``make test``
+   * - ``sizes``
+     - ``make sizes``
+   * - ``netlists``
+     - ``make netlist``
+   * - ``layouts``
+     - ``make layout``
+   * - ``guard``
+     - ``make check-guard``
+   * - ``signoff``
+     - ``make signoff``
+
+Once the sign-off has run, bin/ci_times.py prints a table of the stages with their CPU and wall seconds and each stage's share of the CPU time. The table also gives the time of each sign-off check from report.json, the span of each bench's ngspice run and post step at each corner, and the build, the re-run benches and the whole span of each fault. A span runs from the modification time of the step's ``.log.cmd`` file, written as the step starts, to that of its ``.log`` file. The samples of the ``offset`` bench are given as one row with their count, sum and range. A run that did not end, a negative span, a bench folder without a corner folder, a missing file or check and a garbled stage line stop the table with an error, and CI fails.
+
+Each ngspice run uses one thread, so a run's span equals its CPU time only while every run has a core of its own. The table divides the sum of the run spans by the CPU time of the ``signoff`` stage, and a ratio above 1 means that runs waited for a core. Post steps are left out of the ratio, because the post spans of the faults' re-runs read 0.1 to 50 s against 0.1 to 0.2 s in the ``spec`` check (CI run of commit 5e8d121).
+
+``python3 bin/ci_times.py --build DIR`` prints the table of another build folder, and ``--stages FILE`` takes the stage records from another file.
