@@ -8,6 +8,7 @@
 stage() {
     local name=$1 status=0 start end
     shift
+    [ -n "${EPOCHREALTIME:-}" ] || { echo "stage: no EPOCHREALTIME, bash 5 is needed"; return 1; }
     mkdir -p "$(dirname "$stage_file")"
 
     start=${EPOCHREALTIME/[.,]/}

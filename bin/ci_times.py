@@ -51,6 +51,8 @@ def read_checks(path):
             checks = json.load(handle)["checks"]
     except (ValueError, KeyError, TypeError):
         raise TableError(f"{path} is not a sign-off report with checks")
+    if not isinstance(checks, dict):
+        raise TableError(f"{path} is not a sign-off report with checks")
     missing = [name for name in CHECKS if name not in checks]
     if missing:
         raise TableError(f"{path} has no check {' '.join(missing)}")
@@ -177,7 +179,10 @@ def main():
     faults_folder = os.path.join(signoff, "faults")
     if not os.path.isdir(faults_folder):
         raise TableError(f"no fault folder {faults_folder}")
-    names = [item["name"] for item in checks["faults"].get("items", [])]
+    try:
+        names = [item["name"] for item in checks["faults"]["items"]]
+    except (KeyError, TypeError):
+        raise TableError("the faults check of the report names no fault")
     unlisted = [name for name in folders(faults_folder) if name not in names]
     if unlisted:
         raise TableError(f"{faults_folder} holds {' '.join(unlisted)}, which the report does not list")
