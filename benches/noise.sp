@@ -54,6 +54,10 @@ set wr_vecnames
 option numdgt=10
 shell rm -f noise_figures.txt
 
+* the transients run with KLU, which ngspice does not take for .noise, and
+* each reset returns to the Sparse solver of the netlist
+option klu
+
 * held level, and the held move of a charge step on GP as S_G opens
 tran 5p $&stop 0 20p
 meas tran held_p find v(xdut.hp) at=$&held_at
@@ -63,6 +67,7 @@ let kelvin_cs = v(kelvin)[0]
 set reference = $curplot
 alterparam qon=1
 reset
+option klu
 tran 5p $&stop 0 20p
 meas tran step_p find v(xdut.hp) at=$&held_at
 meas tran step_n find v(xdut.hn) at=$&held_at

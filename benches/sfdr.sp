@@ -82,7 +82,9 @@ foreach label 950 1050
 end
 echo "sfdr_db = $lowest"
 
-* settling: full-scale DC input of each sign, clocked, then stopped in track
+* settling: full-scale DC input of each sign, clocked, then stopped in
+* track, where every source is constant and the operating point is the
+* track level; these runs take KLU, which moves them by under 1 uV
 alterparam amp=0
 alterparam cm=0.95
 set settle_largest = 0
@@ -95,6 +97,7 @@ foreach sign 1 -1
   alterparam offset=$&shift
   alterparam clocked=1
   reset
+  option klu
   tran 10p $&track_stop 0 $&fine
   meas tran clocked_p find v(xdut.bp) at=$&track_end
   meas tran clocked_n find v(xdut.bn) at=$&track_end
@@ -103,10 +106,8 @@ foreach sign 1 -1
 
   alterparam clocked=0
   reset
-  tran 10p $&track_stop 0 $&step
-  meas tran track_p find v(xdut.bp) at=$&track_end
-  meas tran track_n find v(xdut.bn) at=$&track_end
-  let track_diff = track_p-track_n
+  op
+  let track_diff = v(xdut.bp)-v(xdut.bn)
   let error_mv = abs({$clocked_plot}.clocked_diff - track_diff)*1000
   echo "settle_{$polarity}_mv = $&error_mv"
   if $&error_mv > $settle_largest
