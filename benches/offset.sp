@@ -5,7 +5,7 @@ tha testbench: input-referred offset from the held output at zero input and at a
 
 * held output read as PHIT begins to rise at the end of the last two hold
 * phases, the instant at which the sfdr bench samples it
-.param periods=5
+.param periods=6
 .csparam last={periods*tclk+gap} before={(periods-1)*tclk+gap} stop={periods*tclk+2*gap}
 
 * differential input of the second run (V)
@@ -47,7 +47,7 @@ set num_threads=1
 * nodes of the compensation branches take microseconds to follow a step
 alterparam shift=0
 reset
-tran 10p $&stop 0 100p
+tran 10p $&stop 0 50p
 let output = v(outp)-v(outn)
 let buffer = v(xdut.bp)-v(xdut.bn)
 let hold = v(xdut.hp)-v(xdut.hn)
@@ -59,7 +59,7 @@ set zero_plot = $curplot
 
 alterparam shift=$&step_v
 reset
-tran 10p $&stop 0 100p
+tran 10p $&stop 0 50p
 let output = v(outp)-v(outn)
 let buffer = v(xdut.bp)-v(xdut.bn)
 let hold = v(xdut.hp)-v(xdut.hn)

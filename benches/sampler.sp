@@ -48,7 +48,7 @@ XDUT vdda vss inp inn hp hn phit phitb phih ibias tha_sampler
 CLP hp 0 20f
 CLN hn 0 20f
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear klu
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
 set wr_singlescale

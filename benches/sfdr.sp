@@ -42,7 +42,7 @@ CLN outn 0 {cload}
 
 * reltol 1e-4, as in the input buffer bench, moves this SFDR by up to
 * 0.7 dB against a 20 ps step at 1e-6, so the deck runs at 1e-5; the KLU
-* solver of the other benches moves it by up to 0.33 dB, so it keeps Sparse
+* solver of the other benches moved it by 0.33 dB at tt, so it keeps Sparse
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
@@ -82,9 +82,7 @@ foreach label 950 1050
 end
 echo "sfdr_db = $lowest"
 
-* settling: full-scale DC input of each sign, clocked, then stopped in
-* track, where every source is constant and the operating point is the
-* track level; these runs take KLU, which moves them by under 1 uV
+* settling: full-scale DC input of each sign, clocked, then stopped in track
 alterparam amp=0
 alterparam cm=0.95
 set settle_largest = 0
@@ -97,7 +95,6 @@ foreach sign 1 -1
   alterparam offset=$&shift
   alterparam clocked=1
   reset
-  option klu
   tran 10p $&track_stop 0 $&fine
   meas tran clocked_p find v(xdut.bp) at=$&track_end
   meas tran clocked_n find v(xdut.bn) at=$&track_end
@@ -106,8 +103,10 @@ foreach sign 1 -1
 
   alterparam clocked=0
   reset
-  op
-  let track_diff = v(xdut.bp)-v(xdut.bn)
+  tran 10p $&track_stop 0 $&step
+  meas tran track_p find v(xdut.bp) at=$&track_end
+  meas tran track_n find v(xdut.bn) at=$&track_end
+  let track_diff = track_p-track_n
   let error_mv = abs({$clocked_plot}.clocked_diff - track_diff)*1000
   echo "settle_{$polarity}_mv = $&error_mv"
   if $&error_mv > $settle_largest
