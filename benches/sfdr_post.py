@@ -26,20 +26,6 @@ def fail(message):
     sys.exit(1)
 
 
-def tone_bin(frequency, clock, count):
-    try:
-        return tones.tone_bin(frequency, clock, count)
-    except tones.ToneError as error:
-        fail(str(error))
-
-
-def spurious_free(path, what, amplitudes, tone):
-    try:
-        return tones.spurious_free(amplitudes, tone, what, f" in {path}")
-    except tones.ToneError as error:
-        fail(str(error))
-
-
 def read_samples(path, count, clock):
     try:
         columns = wrdata.read_columns(path, COLUMNS, 1)
@@ -78,12 +64,13 @@ def read_ngspice(path):
 
 def analyse(folder, label, tone, count, clock):
     path = os.path.join(folder, f"sfdr_{label}.txt")
+    where = f" in {path}"
     columns = read_samples(path, count, clock)
-    purity = spurious_free(path, "input", tones.spectrum(columns["input"]), tone)
+    purity = tones.spurious_free(tones.spectrum(columns["input"]), tone, "input", where)
     if purity < LEAST_INPUT_PURITY_DB:
         fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
     output = tones.spectrum(columns["output"])
-    numpy_sfdr = spurious_free(path, "output", output, tone)
+    numpy_sfdr = tones.spurious_free(output, tone, "output", where)
     ngspice_sfdr = read_ngspice(os.path.join(folder, f"sfdr_ngspice_{label}.txt"))
     return {"numpy": numpy_sfdr, "ngspice": ngspice_sfdr, "difference": abs(ngspice_sfdr - numpy_sfdr)}
 
@@ -102,12 +89,15 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             fail("SIGNOFF_DIR is not set")
-    tone = tone_bin(arguments.fin, arguments.fclk, arguments.samples)
 
-    runs = {}
-    for mode in arguments.common_modes:
-        label = round(1000 * mode)
-        runs[label] = analyse(folder, label, tone, arguments.samples, arguments.fclk)
+    try:
+        tone = tones.tone_bin(arguments.fin, arguments.fclk, arguments.samples)
+        runs = {}
+        for mode in arguments.common_modes:
+            label = round(1000 * mode)
+            runs[label] = analyse(folder, label, tone, arguments.samples, arguments.fclk)
+    except tones.ToneError as error:
+        fail(str(error))
 
     for label, run in runs.items():
         print(f"numpy_sfdr_{label}_db = {run['numpy']:.6f}")
