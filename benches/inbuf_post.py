@@ -23,20 +23,6 @@ def fail(message):
     sys.exit(1)
 
 
-def tone_bin(frequency, clock, count):
-    try:
-        return tones.tone_bin(frequency, clock, count)
-    except tones.ToneError as error:
-        fail(str(error))
-
-
-def spurious_free(path, what, amplitudes, tone):
-    try:
-        return tones.spurious_free(amplitudes, tone, what, f" in {path}")
-    except tones.ToneError as error:
-        fail(str(error))
-
-
 def read_record(path):
     try:
         columns = wrdata.read_columns(path, COLUMNS, 2)
@@ -47,16 +33,10 @@ def read_record(path):
     return columns
 
 
-def sampling_instants(path, time, phase):
-    try:
-        return tones.falling_crossings(time, phase, f" in {path}")
-    except tones.ToneError as error:
-        fail(str(error))
-
-
 def analyse(path, tone, samples, periods):
+    where = f" in {path}"
     columns = read_record(path)
-    instants = sampling_instants(path, columns["time"], columns["v(phit)"])
+    instants = tones.falling_crossings(columns["time"], columns["v(phit)"], where)
     if len(instants) != periods:
         fail(f"{path} holds {len(instants)} sampling instants, not {periods}")
 
@@ -67,14 +47,14 @@ def analyse(path, tone, samples, periods):
     figures = []
     for window in (instants[-samples:], instants[:samples]):
         source = tones.spectrum(sampled("v(inp)", window) - sampled("v(inn)", window))
-        purity = spurious_free(path, "input", source, tone)
+        purity = tones.spurious_free(source, tone, "input", where)
         if purity < LEAST_INPUT_PURITY_DB:
             fail(f"the input in {path} is {purity:.4g} dB pure, less than {LEAST_INPUT_PURITY_DB:g} dB")
         positive = sampled("v(outp)", window)
         negative = sampled("v(outn)", window)
         output = tones.spectrum(positive - negative)
         figures.append({
-            "sfdr": spurious_free(path, "output", output, tone),
+            "sfdr": tones.spurious_free(output, tone, "output", where),
             "gain": output[tone] / source[tone],
             "level": numpy.mean((positive + negative) / 2),
         })
@@ -102,15 +82,18 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             fail("SIGNOFF_DIR is not set")
-    tone = tone_bin(arguments.fin, arguments.fclk, arguments.samples)
-    if arguments.periods <= arguments.samples:
-        fail(f"a record of {arguments.periods} periods leaves no earlier window of {arguments.samples} samples")
 
-    runs = {}
-    for state in ("on", "off"):
-        for mode in arguments.common_modes:
-            path = os.path.join(folder, f"inbuf_{state}_{mode}.txt")
-            runs[state, mode] = analyse(path, tone, arguments.samples, arguments.periods)
+    try:
+        tone = tones.tone_bin(arguments.fin, arguments.fclk, arguments.samples)
+        if arguments.periods <= arguments.samples:
+            fail(f"a record of {arguments.periods} periods leaves no earlier window of {arguments.samples} samples")
+        runs = {}
+        for state in ("on", "off"):
+            for mode in arguments.common_modes:
+                path = os.path.join(folder, f"inbuf_{state}_{mode}.txt")
+                runs[state, mode] = analyse(path, tone, arguments.samples, arguments.periods)
+    except tones.ToneError as error:
+        fail(str(error))
 
     for state in ("on", "off"):
         for mode in arguments.common_modes:
