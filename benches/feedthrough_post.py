@@ -31,33 +31,20 @@ def read_record(path):
     return columns
 
 
-def sampling_instant(path, time, phase):
-    try:
-        return tones.one_fall(time, phase, f" in {path}")
-    except tones.ToneError as error:
-        fail(str(error))
-
-
-def tone(path, time, signal, frequency, start, stop):
-    try:
-        return abs(tones.phasor(time, signal, frequency, start, stop, f" in {path}"))
-    except tones.ToneError as error:
-        fail(str(error))
-
-
 def measure(path, arguments):
     columns = read_record(path)
     time = columns["time"]
     output = columns["v(outp)"] - columns["v(outn)"]
     source = columns["v(inp)"] - columns["v(inn)"]
-    instant = sampling_instant(path, time, columns["v(phit)"])
+    where = f" in {path}"
+    instant = tones.one_fall(time, columns["v(phit)"], where)
     span = arguments.cycles / arguments.fin
 
     start = instant - arguments.track_guard - span
-    track = tone(path, time, output, arguments.fin, start, start + span)
-    track_input = tone(path, time, source, arguments.fin, start, start + span)
+    track = abs(tones.phasor(time, output, arguments.fin, start, start + span, where))
+    track_input = abs(tones.phasor(time, source, arguments.fin, start, start + span, where))
     start = instant + arguments.hold_guard
-    hold = tone(path, time, output, arguments.fin, start, start + span)
+    hold = abs(tones.phasor(time, output, arguments.fin, start, start + span, where))
 
     if track_input < LEAST_INPUT:
         fail(f"no tone at fin on the inputs in track in {path}")
@@ -84,7 +71,11 @@ def main():
             fail("SIGNOFF_DIR is not set")
         path = os.path.join(folder, "feedthrough.txt")
 
-    result = measure(path, arguments)
+    try:
+        result = measure(path, arguments)
+    except tones.ToneError as error:
+        fail(str(error))
+
     print(f"track_tone_mv = {1000 * result['track']:.6g}")
     print(f"hold_tone_mv = {1000 * result['hold']:.6g}")
     print(f"track_gain = {result['gain']:.6g}")
