@@ -25,18 +25,43 @@ def read_columns(path, names):
         fail(str(error))
 
 
-def sampling_instant(time, phase):
-    try:
-        return tones.one_fall(time, phase)
-    except tones.ToneError as error:
-        fail(str(error))
+def measure(columns, arguments):
+    time = columns["time"]
+    held = columns["v(hp)"] - columns["v(hn)"]
+    source = columns["v(inp)"] - columns["v(inn)"]
+    instant = tones.one_fall(time, columns["v(phit)"])
+    span = arguments.cycles / arguments.fin
 
+    # held and input tones in the same track window, then the held tone in hold
+    start = instant - arguments.track_guard - span
+    track = tones.phasor(time, held, arguments.fin, start, start + span)
+    track_input = tones.phasor(time, source, arguments.fin, start, start + span)
+    start = instant + arguments.hold_guard
+    hold = tones.phasor(time, held, arguments.fin, start, start + span)
+    if abs(track) <= 0:
+        fail("no tone at fin in track")
+    if abs(hold) <= 0:
+        fail("no tone at fin in hold")
+    if abs(track_input) < LEAST_INPUT:
+        fail("no tone at fin on the inputs in track")
 
-def tone(time, signal, frequency, start, stop):
-    try:
-        return tones.phasor(time, signal, frequency, start, stop)
-    except tones.ToneError as error:
-        fail(str(error))
+    # one-pole reading of the lag of the held tone behind the input
+    lag = math.degrees(cmath.phase(track_input / track))
+    if lag <= 0:
+        fail(f"the held tone leads the input tone in track by {-lag:.4g} degrees")
+    if lag >= 90:
+        fail(f"the held tone lags the input tone in track by {lag:.4g} degrees, past a one-pole reading")
+    result = {"track": abs(track), "track_input": abs(track_input), "hold": abs(hold),
+              "bandwidth": arguments.fin / math.tan(math.radians(lag))}
+
+    # share of the input that still reaches G with the clock stopped in hold
+    if arguments.gate:
+        gate = tones.phasor(time, columns["v(xdut.gp)"] - columns["v(xdut.gn)"], arguments.fin, start, start + span)
+        hold_input = tones.phasor(time, source, arguments.fin, start, start + span)
+        if abs(hold_input) < LEAST_INPUT:
+            fail("no tone at fin on the inputs in hold")
+        result["gate_ratio"] = abs(gate) / abs(hold_input)
+    return result
 
 
 def main():
@@ -60,46 +85,18 @@ def main():
     if arguments.gate:
         names += ["v(xdut.gp)", "v(xdut.gn)"]
     columns = read_columns(path, names)
-    time = columns["time"]
-    held = columns["v(hp)"] - columns["v(hn)"]
-    source = columns["v(inp)"] - columns["v(inn)"]
-    instant = sampling_instant(time, columns["v(phit)"])
-    span = arguments.cycles / arguments.fin
+    try:
+        result = measure(columns, arguments)
+    except tones.ToneError as error:
+        fail(str(error))
 
-    # held and input tones in the same track window, then the held tone in hold
-    start = instant - arguments.track_guard - span
-    track = tone(time, held, arguments.fin, start, start + span)
-    track_input = tone(time, source, arguments.fin, start, start + span)
-    start = instant + arguments.hold_guard
-    hold = tone(time, held, arguments.fin, start, start + span)
-    if abs(track) <= 0:
-        fail("no tone at fin in track")
-    if abs(hold) <= 0:
-        fail("no tone at fin in hold")
-    if abs(track_input) < LEAST_INPUT:
-        fail("no tone at fin on the inputs in track")
-
-    # one-pole reading of the lag of the held tone behind the input
-    lag = math.degrees(cmath.phase(track_input / track))
-    if lag <= 0:
-        fail(f"the held tone leads the input tone in track by {-lag:.4g} degrees")
-    if lag >= 90:
-        fail(f"the held tone lags the input tone in track by {lag:.4g} degrees, past a one-pole reading")
-    bandwidth = arguments.fin / math.tan(math.radians(lag))
-
-    # share of the input that still reaches G with the clock stopped in hold
     if arguments.gate:
-        gate = tone(time, columns["v(xdut.gp)"] - columns["v(xdut.gn)"], arguments.fin, start, start + span)
-        hold_input = tone(time, source, arguments.fin, start, start + span)
-        if abs(hold_input) < LEAST_INPUT:
-            fail("no tone at fin on the inputs in hold")
-        print(f"hold_gate_ratio = {abs(gate) / abs(hold_input):.6g}")
-
-    print(f"track_tone_mv = {1000 * abs(track):.6g}")
-    print(f"track_gain = {abs(track) / abs(track_input):.6g}")
-    print(f"track_bw_ghz = {bandwidth / 1e9:.6g}")
-    print(f"hold_tone_mv = {1000 * abs(hold):.6g}")
-    print(f"feedthrough_db = {20 * math.log10(abs(hold) / abs(track)):.6g}")
+        print(f"hold_gate_ratio = {result['gate_ratio']:.6g}")
+    print(f"track_tone_mv = {1000 * result['track']:.6g}")
+    print(f"track_gain = {result['track'] / result['track_input']:.6g}")
+    print(f"track_bw_ghz = {result['bandwidth'] / 1e9:.6g}")
+    print(f"hold_tone_mv = {1000 * result['hold']:.6g}")
+    print(f"feedthrough_db = {20 * math.log10(result['hold'] / result['track']):.6g}")
 
 
 if __name__ == "__main__":
