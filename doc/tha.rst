@@ -1932,9 +1932,9 @@ The same deck measures the settling of the input buffer. After each hold phase S
 Results
 ~~~~~~~
 
-The figures below come from the sign-off run of ``.ci/run`` on commit f504e39 (``signoff run signoff/tha.toml`` on the extracted cells, in a fresh clone pinned to two cores). Every row of the tha that a bench of this issue judges is met at every corner.
+The figures below come from the CI run of commit 5e8d121 (``signoff run signoff/tha.toml`` on the extracted cells, run by ``.ci/run``). Its SFDR figures equal those of the sign-off run of commit fc1513a. Every row that these benches judge is met at every corner.
 
-.. list-table:: ``tha`` after extraction, CI run of commit f504e39
+.. list-table:: ``tha`` after extraction, CI run of commit 5e8d121
    :header-rows: 1
 
    * - Figure
@@ -1946,16 +1946,16 @@ The figures below come from the sign-off run of ``.ci/run`` on commit f504e39 (`
      - Row
    * - ``sfdr_db`` (the lower common mode)
      - 59.2
-     - 60.3
-     - 56.5
+     - 60.5
+     - 56.6
      - 58.2
      - 57.0
      - ``sfdr``, at least 48 dB
    * - SFDR at 0.95 V (dB)
-     - 67.8
-     - 71.2
-     - 73.9
-     - 60.5
+     - 67.9
+     - 71.1
+     - 73.6
+     - 60.6
      - 60.6
      -
    * - fundamental at 1.05 V (mV, differential peak)
@@ -1973,15 +1973,15 @@ The figures below come from the sign-off run of ``.ci/run`` on commit f504e39 (`
      - 0
      - ``fft_agreement``, at most 0.1 dB
    * - ``feedthrough_db``
-     - -77.0
-     - -79.7
+     - -76.9
+     - -79.6
      - -77.9
-     - -75.7
-     - -73.9
+     - -75.6
+     - -74.0
      - ``feedthrough``, at most -50 dB
    * - track gain (feedthrough bench)
      - 0.466
-     - 0.505
+     - 0.504
      - 0.428
      - 0.489
      - 0.414
@@ -1991,14 +1991,14 @@ The figures below come from the sign-off run of ``.ci/run`` on commit f504e39 (`
      - 3.33
      - 3.50
      - 3.47
-     - 3.63
+     - 3.62
      - ``supply_current``, at most 4 mA
    * - ``settle_mv``
      - 0.010
      - 0.016
      - 0.018
      - 0.001
-     - 0.007
+     - 0.006
      - ``settle``, at most 0.8 mV
    * - bias ``start_us``
      - 0.33
@@ -2015,12 +2015,12 @@ The figures below come from the sign-off run of ``.ci/run`` on commit f504e39 (`
      - 1.7
      - ``bias_error``, at most 5%
 
-The lower SFDR is at 1.05 V of common mode at every corner, where the input pair's margin is smallest and the compensation study found the quadrature term of the dummy pairs (Input buffer, Compensation study). Its largest spur is the third harmonic (bin 29). The numpy recomputation agrees to the last printed digit, as it must on the same 64 samples with no window, so ``fft_diff_db`` guards the bin choice, the scaling and the window of the control script rather than the simulation. The gain to the held output is 0.41 to 0.50, the product of the buffer (0.69 to 0.77), the sampler's track gain (0.73 to 0.80) and the output follower.
+The lower SFDR is at 1.05 V of common mode at every corner, where the input pair's margin is smallest and the compensation study found the quadrature term of the dummy pairs (Input buffer, Compensation study). Its largest spur is the third harmonic (bin 29), at both common modes (numpy on the samples of the same run). The numpy recomputation agrees to the last printed digit, as it must on the same 64 samples with no window, so ``fft_diff_db`` guards the bin choice, the scaling and the window of the control script rather than the simulation. The gain to the held output is 0.41 to 0.50, the product of the buffer (0.69 to 0.77, ``gain`` of the ``inbuf`` bench), the sampler's track gain (0.73 to 0.80, ``track_gain`` of the ``sampler`` bench) and the output follower, all from the same run.
 
 SFDR budget by stage
 ~~~~~~~~~~~~~~~~~~~~
 
-The sizing step adds the magnitudes of the third harmonics that it predicts for each stage (build/sizes/tha.report of the committed sizes). The table sets them beside the input buffer's own bench and the measured SFDR of the whole cell (same CI run).
+The sizing step adds the magnitudes of the third harmonics that it predicts for each stage (build/sizes/tha.report, written by ``bin/bolsiz size specs/tha.tcl`` on commit 5e8d121). The table sets them beside the input buffer's own bench and the measured SFDR of the whole cell, both from the CI run of commit 5e8d121 (Results, above).
 
 .. list-table:: Third harmonic by stage (dB below the fundamental) and SFDR (dB)
    :header-rows: 1
@@ -2075,12 +2075,12 @@ The sizing step adds the magnitudes of the third harmonics that it predicts for 
      - 55.7
    * - ``tha``, ``sfdr`` bench
      - 59.2
-     - 60.3
-     - 56.5
+     - 60.5
+     - 56.6
      - 58.2
      - 57.0
 
-The estimate lies within 2.7 dB of the measured figure at tt, ss hot, ff cold and ff hot. At ss cold it is 7 dB low, because the sampler follower's static curvature there (-61.3 dB) is the step's largest term and the whole cell shows no term that large. The buffer alone measures 55.2 to 59.2 dB, 9 to 19 dB below its prediction, because the prediction leaves out the tails' curvature and the capacitance at the sources (Compensation study). In the whole cell the SFDR at the lower common mode lies 1.0 dB below to 5.1 dB above the buffer's own figure. The ``inbuf`` bench samples the buffer output as PHIT falls, with an ideal hold-sink pulse and a fixed load, while the tha samples the held output, so the two are not expected to agree, and the cause of the 5.1 dB rise at ss cold was not simulated. Note also that the ``inbuf`` bench runs at ``reltol`` 1e-4, at which the ``sfdr`` deck read up to 0.7 dB high on the schematic.
+The estimate lies within 2.7 dB of the measured figure at tt, ss hot, ff cold and ff hot. At ss cold it is 7.2 dB low, because the sampler follower's static curvature there (-61.3 dB) is the step's largest term and the whole cell shows no term that large. The buffer alone measures 55.2 to 59.2 dB, 9 to 19 dB below its prediction, because the prediction leaves out the tails' curvature and the capacitance at the sources (Compensation study). In the whole cell the SFDR at the lower common mode lies 1.0 dB below to 5.3 dB above the buffer's own figure. The ``inbuf`` bench samples the buffer output as PHIT falls, with an ideal hold-sink pulse and a fixed load, while the tha samples the held output, so the two are not expected to agree, and the cause of the 5.3 dB rise at ss cold was not simulated. Note also that the ``inbuf`` bench runs at ``reltol`` 1e-4, at which the ``sfdr`` deck read up to 0.7 dB high on the schematic against a 20 ps step at 1e-6 (the comparison recorded in benches/sfdr.sp by commit 91e9f73).
 
 Supply current
 ~~~~~~~~~~~~~~
