@@ -2109,7 +2109,7 @@ The sum of the designed currents in sizes/tha.tcl is 3.675 mA: the input tails 1
      - 3675
      - 3465
 
-The sampler's hold sinks leave saturation once G reaches its floor, so they draw far less than their 120 uA in hold (Hold drop and cut-off). The other blocks lose 1 to 4%, because each sink runs at a lower drain voltage than its block's diode and the bias copies are 1.7% low at tt. tests/supply_bench.test holds the bench's figure within 10% of the designed sum. The extracted cell draws 3.33 to 3.63 mA over the corners, the most at ff hot.
+The sampler's hold sinks leave saturation once G reaches its floor, so they draw far less than their 120 uA in hold (Hold drop and cut-off). The other blocks lose 1 to 4%, because each sink runs at a lower drain voltage than its block's diode and the bias copies are 1.7% low at tt. tests/supply_bench.test holds the bench's figure within 10% of the designed sum. The extracted cell draws 3.33 to 3.62 mA over the corners, the most at ff hot (Results, above).
 
 Hold noise
 ~~~~~~~~~~
