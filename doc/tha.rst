@@ -2487,7 +2487,7 @@ Faults
 
 *Guard ring deleted.* With the patch, ``make check-guard`` fails both ``tha_inbuf`` (``no ring around the devices``) and ``tha`` (``no ring around tha_inbuf``), because the top's check requires a ring of the input buffer's own inside the outer one.
 
-The fault ``comp_quartered`` still runs against the buffer's row ``inbuf_sfdr`` and is missed (Faults, above). It is not pointed at ``spec:sfdr`` as well, because a second build and five more SFDR runs of the whole cell would add about 13 minutes to CI on two cores, and the buffer's row already shows that the quartered pair raises the SFDR.
+The fault ``comp_quartered`` still runs against the buffer's row ``inbuf_sfdr`` and is missed (Faults, above). It is not pointed at ``spec:sfdr`` as well, because a second build and five more SFDR runs of the whole cell would add about 13 minutes to CI on two cores (the ``sfdr`` bench took 248 to 268 s a corner in the CI run of commit f504e39), and the buffer's row already shows that the quartered pair raises the SFDR.
 
 Layout
 ------
