@@ -212,3 +212,82 @@ Compensation study
      - tt and ss_cold
      - 331, 305
      - 573, 476
+
+Threads of the sign-off runs
+----------------------------
+
+The ngspice of the sign-off is built with OpenMP, and it evaluates the BSIM4 devices on more than one thread unless ``num_threads`` is set (two threads on the two cores used below). ``signoff`` gives each run a .spiceinit of its own that sets ``num_threads=1``, and every deck but benches/sampler.sp and benches/bias.sp sets it again in its control script. ``signoff`` also sets ``OMP_NUM_THREADS=1``, which alone does not hold ngspice to one thread.
+
+Each bench was run at tt by ``taskset -c 0,1 signoff sim signoff/tha.toml BENCH --corner tt`` on commit 31a4aef, after ``make sizes netlist layout``, one bench after another. Every 0.5 s the ngspice process was read for the ``Threads`` field of its status in /proc and for its user and system time since it started. ``signoff sim`` takes no single mismatch sample, so ``offset`` ran with ``--samples 2``, and its two samples ran as two ngspice processes at once.
+
+.. list-table:: ngspice threads and CPU time at tt, commit 31a4aef (CPU and wall time up to the last reading)
+   :header-rows: 1
+
+   * - Bench
+     - Readings
+     - Most threads
+     - CPU time (s)
+     - Wall time (s)
+     - CPU over wall
+   * - ``sampler``
+     - 12
+     - 1
+     - 5.6
+     - 5.6
+     - 0.99
+   * - ``inbuf``
+     - 119
+     - 1
+     - 59.6
+     - 59.7
+     - 1.00
+   * - ``bias``
+     - 2
+     - 1
+     - 0.8
+     - 0.8
+     - 0.99
+   * - ``feedthrough``
+     - 10
+     - 1
+     - 5.0
+     - 5.0
+     - 0.99
+   * - ``supply``
+     - 18
+     - 1
+     - 8.9
+     - 9.0
+     - 0.99
+   * - ``offset_trim``
+     - 33
+     - 1
+     - 16.5
+     - 16.6
+     - 0.99
+   * - ``sfdr``
+     - 338
+     - 1
+     - 162.2
+     - 169.8
+     - 0.96
+   * - ``noise``
+     - 43
+     - 1
+     - 21.5
+     - 21.5
+     - 1.00
+   * - ``offset``, sample 1
+     - 30
+     - 1
+     - 15.0
+     - 15.1
+     - 0.99
+   * - ``offset``, sample 2
+     - 33
+     - 1
+     - 16.6
+     - 16.6
+     - 1.00
+
+Every run held one thread at every reading, and none used more CPU time than wall time. As a check of the reading, the run deck of the ``sampler`` bench was run by ngspice alone on the same two cores. Without the .spiceinit it showed two threads and 1.76 to 1.77 times as much CPU time as wall time, with or without ``OMP_NUM_THREADS=1``. With the .spiceinit and without the variable it showed one thread.
