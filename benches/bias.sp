@@ -30,6 +30,7 @@ XLO do do vss vss sky130_fd_pr__nfet_01v8 w={outbufw} l={outbufl} m={outbufm}
 .options reltol=1e-4 method=gear
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

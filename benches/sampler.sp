@@ -51,6 +51,7 @@ CLN hn 0 20f
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
