@@ -8,7 +8,7 @@ tha_inbuf testbench: distortion, gain, level and headroom with and without the c
 
 * the pull-ups hold the idle pair, and the coupling nodes carry a start-up
 * drift under a millivolt that the window check of the post script bounds
-.param settle=8 periods=96
+.param settle=24 periods=96
 .csparam start={settle*tclk} stop={(settle+periods)*tclk}
 
 * run controls, changed by alterparam between the runs below
