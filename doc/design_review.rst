@@ -501,3 +501,38 @@ Found while building the ``noise``, ``offset`` and ``offset_trim`` benches and c
      - Offset is judged only on the extracted tha, which has one device a finger.
      - Row ``offset`` on the extracted tha.
 
+
+CI time
+-------
+
+Found while timing the benches and making them cheaper (doc/runtime.rst, Cheaper benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T14-1
+     - The ``sfdr`` bench's SFDR at 0.95 V carries about 0.4 dB of numerical error at tt. A reference run at ``reltol`` 1e-6 and a 50 ps step reads 67.52 and 59.11 dB at 0.95 and 1.05 V, against 67.94 and 59.25 dB as built. The binding figure, at 1.05 V, is 0.13 dB high at tt. Any change of the solver or of the steps moves the figure at 0.95 V by tenths of a dB.
+     - minor
+     - None. The row is met by 8.6 dB at its worst corner, so the error decides nothing today. The bench is kept as it is, because a change that moves its figures by more than 0.1 dB is not taken.
+     - doc/runtime.rst, Cheaper benches (the reference run and the KLU and trapezoidal runs at every corner).
+   * - T14-2
+     - CI can exceed 60 minutes in a slow hour of the shared host. Commit a0fc92c took 1.7 to 3.2 times as long in three earlier hours as in the hour of the budget runs, and the run of commit 620ed1e (20 min 31 s) would take about 66 minutes at the slowest of them.
+     - serious
+     - The benches named in doc/runtime.rst (Cheaper benches) take 13% off the run's CPU time. The target of at most 0.85 of the CPU time of a0fc92c is not met (1.30), and the forecast with the clock driver and phase 2 cannot be kept within 60 minutes without moving a figure (doc/runtime.rst, Plan).
+     - The stage table that .ci/run prints at its end, and doc/runtime.rst.
+   * - T14-3
+     - With 8 periods of settling, the ``inbuf`` bench's window check failed on the runs of the fault ``comp_quartered`` at tt and ss hot (its SFDR with the branches on moved from 80.2 to 79.83 dB over the record), although the built cell's figures moved by at most 0.04 dB. A check that fails on a fault's design turns the fault's listed miss into an error.
+     - minor
+     - The bench settles for 24 periods before its 96-period record. The quartered design then passes the check at every corner and the fault reads the figures of its pending row.
+     - The fault ``comp_quartered`` in every CI run.
+   * - T14-4
+     - benches/sampler.sp and benches/bias.sp did not set ``num_threads=1`` themselves, and ngspice run on them outside ``signoff`` used two threads (1.76 times as much CPU time as wall time), which would have spoiled any timing of those decks alone.
+     - minor
+     - Both decks set it in their control scripts.
+     - doc/runtime.rst, Threads of the sign-off runs.

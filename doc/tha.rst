@@ -898,9 +898,9 @@ Input buffer bench
 
 The bench ``inbuf`` (benches/inbuf.sp, post-processed by benches/inbuf_post.py) drives ``tha_inbuf`` from ideal sources, 20 uA into ``IBIAS`` and a sine of 0.1 V amplitude on each input, in antiphase, at 96.875 MHz (31/64 of 200 MHz). Each output is loaded as the sampler loads it. A capacitor of 150 fF stands for C_G of the sizing report (about 130 fF at tt, which holds half the S_G channel), the other half of the channel and the wire. A current source draws the hold sink's I_H from each output while the sampler's PHIH would be high (2.6 to 5.05 ns of each 5 ns period, with 50 ps edges). I_H is ``hold_units`` of 10 uA (120 uA), and tests/benches.test keeps it, the bias current, the amplitude and the probe sizes equal to sizes/tha.tcl.
 
-Four transients are run at each corner, with the input common mode at 0.95 V and 1.05 V and ``COMPEN`` at 1.2 V (branches on) and 0 V (branches off). Each run settles for 40 clock periods and then records 128. Before the pull-ups were added, the common source of the idle pair floated and drifted for microseconds (D1 fell by 85 mV over about 4.5 us at tt), and this bench settled 1000 periods (commit 762e849). With the pull-ups the only slow node is the coupling network, whose start-up drift is the input amplitude over omega RB C_C, a fraction of a millivolt, and the window check below bounds its effect.
+Four transients are run at each corner, with the input common mode at 0.95 V and 1.05 V and ``COMPEN`` at 1.2 V (branches on) and 0 V (branches off). Each run settles for 24 clock periods and then records 96 (40 and 128 before commit 620ed1e, doc/runtime.rst). Before the pull-ups were added, the common source of the idle pair floated and drifted for microseconds (D1 fell by 85 mV over about 4.5 us at tt), and this bench settled 1000 periods (commit 762e849). With the pull-ups the only slow node is the coupling network, whose start-up drift is the input amplitude over omega RB C_C, a fraction of a millivolt, and the window check below bounds its effect.
 
-OUTP - OUTN and INP - INN are sampled at the middle of each falling edge of an ideal PHIT, the sampler bench's track phase, by linear interpolation between time points. The last 64 samples of a run hold 31 input cycles. Their FFT gives the SFDR, the fundamental over the largest other bin up to half the sample rate with DC left out. The post-processing fails a run that does not hold exactly 128 sampling instants, whose input samples are less than 80 dB pure or whose input or output tone is not on bin 31, or whose first 64 samples give an SFDR more than 0.2 dB from the last 64, which shows a run that has not settled. M1 and M2 and the tail sinks are copied by kit devices of the same width and length whose terminals follow the DUT's nodes through voltage sources (``INP``, ``S1``, ``OUTN`` for M1, and ``S1``, ``IBIAS`` for MT1), because an extracted cell renumbers its devices. Their Vdsat is read at every time point of the record.
+OUTP - OUTN and INP - INN are sampled at the middle of each falling edge of an ideal PHIT, the sampler bench's track phase, by linear interpolation between time points. The last 64 samples of a run hold 31 input cycles. Their FFT gives the SFDR, the fundamental over the largest other bin up to half the sample rate with DC left out. The post-processing fails a run that does not hold exactly 96 sampling instants, whose input samples are less than 80 dB pure or whose input or output tone is not on bin 31, or whose first 64 samples give an SFDR more than 0.2 dB from the last 64, which shows a run that has not settled. The two windows share 32 samples. M1 and M2 and the tail sinks are copied by kit devices of the same width and length whose terminals follow the DUT's nodes through voltage sources (``INP``, ``S1``, ``OUTN`` for M1, and ``S1``, ``IBIAS`` for MT1), because an extracted cell renumbers its devices. Their Vdsat is read at every time point of the record.
 
 The time step is at most 200 ps and ``reltol`` is 1e-4. Against a step of 100 ps and ``reltol`` of 1e-5 (commit 70baa33) this halves the run time, and no SFDR figure moves by more than 0.2 dB on the schematic.
 
@@ -1919,7 +1919,7 @@ The wiring resistance lowers the track transfer by 2.5% and adds a lag of 3.8 de
 Benches
 ~~~~~~~
 
-Every bench of the tha drives the extracted cell from ideal sources: 20 uA into ``IBIAS`` from its own supply, ``COMPEN`` at 1.2 V, ``OFFP`` and ``OFFN`` open (but for the trim runs of ``offset_trim``), 200 fF on each output, and a sine of 0.1 V amplitude on each input in antiphase (0.4 Vpp differential) at 96.875 MHz, 31/64 of the 200 MHz clock. Each ngspice run uses one thread.
+Every bench of the tha drives the extracted cell from ideal sources: 20 uA into ``IBIAS`` from its own supply, ``COMPEN`` at 1.2 V, ``OFFP`` and ``OFFN`` open (but for the trim runs of ``offset_trim``), 200 fF on each output, and a sine of 0.1 V amplitude on each input in antiphase (0.4 Vpp differential) at 96.875 MHz, 31/64 of the 200 MHz clock. Each ngspice run uses one thread. The ``feedthrough``, ``supply``, ``offset`` and ``offset_trim`` benches, the transients of the ``noise`` bench and the ``inbuf`` bench use ngspice's KLU solver, which moved none of their figures by 1% or 0.1 dB. The ``sfdr`` bench keeps the Sparse solver, with which its SFDR at 0.95 V moved by 0.33 dB at tt, and so do the ``sampler`` and ``bias`` benches (doc/runtime.rst, Cheaper benches).
 
 *sfdr* (benches/sfdr.sp, benches/sfdr_post.py). Each of two runs, at 0.95 V and at 1.05 V of input common mode, starts from the operating point, settles for eight clock periods and records OUTP - OUTN at the end of each of the next 64 hold phases, as PHIT begins to rise. ngspice's own ``fft`` in the control script, with ``specwindow`` set to none, gives the SFDR as the fundamental (bin 31) over the largest other bin with DC left out, and ``sfdr_db`` is the lower of the two runs. The post step reads the same 64 samples, checks that the record holds exactly 64 samples 5 ns apart and that the input tone lies on bin 31, and recomputes the SFDR with numpy. ``fft_diff_db`` is the larger difference of the two computations over the common modes. The deck runs at ``reltol`` 1e-5 with a step of at most 100 ps, because at 1e-4 and 200 ps the SFDR read 0.65 dB high on the schematic, while a finer step moves it by at most 0.09 dB.
 
@@ -2296,7 +2296,7 @@ The study took 1260 s of CPU time on one thread (21 minutes): 648 s for the 800-
 Offset and trim
 ~~~~~~~~~~~~~~~
 
-*offset* (benches/offset.sp). Each mismatch sample runs two clocked transients of six periods from the operating point, at a differential DC input of 0 and of 0.1 V about a common mode of 1.0 V. The input level is set before each operating point, because the coupling nodes of the compensation branches would take microseconds to follow a step. The bench reads OUTP - OUTN as PHIT begins to rise at the end of the last hold phase, the instant at which the ``sfdr`` bench samples. ``gain`` is the change of that held output over the 0.1 V step, ``output_mv`` is the held output at zero input, and ``offset_mv`` is ``output_mv`` over ``gain``, signed. The same reading at the end of the hold phase before must give an offset within 0.002 mV, and the gain must be at least 0.1, or the run stops with an error and prints no offset. Over the 40 samples below the offset moved by at most 0.0014 mV between the last two hold phases. The bench also reads BP - BN and HP - HN at the same instant and prints the offset referred to the input up to each block's output, which splits ``offset_mv`` into the shares of the input buffer (``inbuf_mv``), the sampler (``sampler_mv``) and the output buffer (``outbuf_mv``).
+*offset* (benches/offset.sp). Each mismatch sample runs two clocked transients of six periods from the operating point, at a differential DC input of 0 and of 0.1 V about a common mode of 1.0 V. The input level is set before each operating point, because the coupling nodes of the compensation branches would take microseconds to follow a step. The bench reads OUTP - OUTN as PHIT begins to rise at the end of the last hold phase, the instant at which the ``sfdr`` bench samples. ``gain`` is the change of that held output over the 0.1 V step, ``output_mv`` is the held output at zero input, and ``offset_mv`` is ``output_mv`` over ``gain``, signed. The same reading at the end of the hold phase before must give an offset within 0.002 mV, and the gain must be at least 0.1, or the run stops with an error and prints no offset. Over the 40 samples below the offset moved by at most 0.0014 mV between the last two hold phases (0.0013 mV with the KLU solver, CI run of commit 620ed1e). The bench also reads BP - BN and HP - HN at the same instant and prints the offset referred to the input up to each block's output, which splits ``offset_mv`` into the shares of the input buffer (``inbuf_mv``), the sampler (``sampler_mv``) and the output buffer (``outbuf_mv``).
 
 *offset_trim* (benches/offset_trim.sp), at every corner without mismatch. Two clocked runs of six periods give the gain to the held output as above, and the gain to H (``hold_gain``). The clock then stops in track, and three operating points give OUTP - OUTN with the trim pins open, with 20 uA into OFFP and with 20 uA into OFFN, each current from its own 1.8 V source. ``trim_p_mv`` is the fall of the output with OFFP driven, ``trim_n_mv`` its rise with OFFN driven, each over the gain, so both read positive in the designed sense and a swapped trim device reads negative. ``range_mv`` is the smaller of the two, and the project's row ``offset_trim`` requires at least 30 mV, ``trim_range`` (specs/tha.tcl) times the limit of ``offset``, which covers the measured offset below with a fifth to spare. tests/offset_bench.test holds that bound to both files. The stopped clock needs no settling. On the schematic at tt, the clocked shift after 14 periods and the stopped shift at the output are 14.170 and 14.169 mV (``bolsiz study benches/study/trim_hand.sp --corner tt`` on commit 8de3355).
 
