@@ -64,6 +64,31 @@ def read_checks(path):
     return checks
 
 
+# ITEM LOW_S HIGH_S a line, CPU seconds on top of the run; '#' starts a comment
+def read_forecast(path):
+    if not os.path.isfile(path):
+        raise TableError(f"no forecast file {path}")
+    items = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 3:
+                raise TableError(f"{path} line {number} is not 'ITEM LOW_S HIGH_S': {line.strip()}")
+            try:
+                low, high = float(fields[1]), float(fields[2])
+            except ValueError:
+                raise TableError(f"{path} line {number} is not numeric: {line.strip()}")
+            if not (math.isfinite(low) and math.isfinite(high) and 0 <= low <= high):
+                raise TableError(f"{path} line {number} is not a range of seconds from low to high: {line.strip()}")
+            items.append((fields[0], low, high))
+    if not items:
+        raise TableError(f"{path} holds no item")
+    return items
+
+
 def mtime(path):
     return os.stat(path).st_mtime
 
@@ -169,10 +194,14 @@ def main():
     parser.add_argument("--build", default="build", help="the build folder of the run")
     parser.add_argument("--stages", help="stage file (default BUILD/ci/stages.txt)")
     parser.add_argument("--design", default="tha", help="name of the sign-off folder under BUILD/signoff")
+    parser.add_argument("--forecast", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".ci",
+                                                           "forecast.txt"),
+                        help="forecast of the blocks to come (default .ci/forecast.txt)")
     options = parser.parse_args()
     signoff = os.path.join(options.build, "signoff", options.design)
 
     stages = read_stages(options.stages or os.path.join(options.build, "ci", "stages.txt"))
+    forecast = read_forecast(options.forecast)
     checks = read_checks(os.path.join(signoff, "report.json"))
     benches = read_benches(os.path.join(signoff, "spec"))
 
@@ -238,6 +267,17 @@ def main():
             raise TableError("the signoff stage took no CPU time")
         rows.append(["total", "signoff stage", "", cpu, stages["signoff"][2], None, "", ""])
         rows.append(["total", "runs over signoff CPU", "", None, None, None, f"{run_sum / cpu:.2f}", ""])
+
+    # forecast on top of this run, in minutes at this run's CPU over wall
+    for name, low, high in forecast:
+        rows.append(["forecast", name, "", low, None, None, "", f"to {high:.1f}" if high > low else ""])
+    low = total_cpu + sum(item[1] for item in forecast)
+    high = total_cpu + sum(item[2] for item in forecast)
+    rate = total_cpu / total_wall if total_wall > 0 else 0
+    if rate <= 0:
+        raise TableError("the stages took no wall time")
+    rows.append(["forecast", "whole run", "", low, None, None, "",
+                 f"to {high:.1f}, {low / rate / 60:.0f} to {high / rate / 60:.0f} min at this run's CPU over wall"])
 
     print(table(rows))
 

@@ -197,7 +197,7 @@ The tables below come from .ci/run on fresh clones with an empty HOME, each pinn
 Forecast
 --------
 
-The blocks still to come are forecast in CPU seconds at the host speed of the runs above (commit 620ed1e, 2182 CPU seconds), from two measured rates. A clock period of the extracted ``tha`` costs about 1.1 s at ``reltol`` 1e-5 (a transient of the ``sfdr`` bench, 72 periods in 75 to 79 s at tt with 806 transistors, Cheaper benches below), so about 1.4 ms a transistor a period. A transient noise run on the ``tha`` schematic with a noise draw every 10 ps took 1.6 s a period (``make study-trnoise`` on commit 5c3590d, 805 periods at ff hot in about 21 minutes). The clock driver is taken as 300 extracted transistors: 32 unit cells of the interpolator with dummies, the non-overlap generator, three level shifters and three gate drivers drawn in fingers.
+The blocks still to come are forecast in CPU seconds at the host speed of the runs above (commit 620ed1e, 2182 CPU seconds), from two measured rates. .ci/forecast.txt holds the figures of the table below, and the table of .ci/run prints them under the run's own total, with the minutes that the sum takes at the run's CPU over wall time. tests/ci_times.test holds the file equal to this table. A clock period of the extracted ``tha`` costs about 1.1 s at ``reltol`` 1e-5 (a transient of the ``sfdr`` bench, 72 periods in 75 to 79 s at tt with 806 transistors, Cheaper benches below), so about 1.4 ms a transistor a period. A clocked transient with noise sources on the ``tha`` schematic (109 devices) took 648 s for 805 periods with a draw every 10 ps, 0.80 s a period, and 510 s for 105 periods with a draw every 5 ps, 4.9 s a period, because each draw is a breakpoint (``make study-trnoise`` on commit be1dc77, doc/tha.rst, Transient noise check). The clock driver is taken as 300 extracted transistors: 32 unit cells of the interpolator with dummies, the non-overlap generator, three level shifters and three gate drivers drawn in fingers.
 
 .. list-table:: Forecast, CPU seconds on top of the run above
    :header-rows: 1
@@ -209,8 +209,8 @@ The blocks still to come are forecast in CPU seconds at the host speed of the ru
      - 350
      - ``trim`` takes 32 codes of 2 periods after 4 (68 periods), ``edges`` and the currents 12 periods. At 300 transistors and half the step of the ``tha`` benches for sub-picosecond delays, 0.8 s a period, so 55 s and 10 s a corner
    * - ``jitter`` with its static cases (``trnoise_match``), five corners
-     - 900 to 3000
-     - 68 periods with noise sources at NT near 5 ps, whose draws are breakpoints. At the step cost of the extracted ``tha`` scaled to 300 transistors with 1000 steps a period, 1.7 s a period; at the rate of the transient noise study scaled to 300 devices and 5 ps draws, 8.8 s a period. With the run without sources (the floor, 28 s) and eight static stages (40 s), 180 to 600 s a corner
+     - 1100 to 4900
+     - 68 periods with noise sources, whose draws are breakpoints. At the rates of the transient noise study scaled from 109 to 300 devices, 2.2 s a period with NT = 10 ps and 13.4 s with NT = 5 ps. With the run without sources (the floor, 28 s) and eight static stages (40 s), 220 to 980 s a corner
    * - ``clkdrv`` inside ``tha``: every ``tha`` bench on a cell with 300 more transistors
      - 570
      - the ``tha`` benches of the run above (``sfdr``, ``offset``, ``noise``, ``offset_trim``, ``supply``, ``feedthrough``, 1528 s) grow by 300/806, 37%
@@ -224,7 +224,7 @@ The blocks still to come are forecast in CPU seconds at the host speed of the ru
      - 2300
      - ``tha2x`` doubles the channel: an interleaved SFDR bench of two channels at two common modes costs about one ``sfdr`` bench (800 s), its trim benches about 300 s and an SFDR fault 800 s; ``fold`` about one ``inbuf`` bench with its fault, 400 s
    * - whole .ci/run with every item above
-     - 7600 to 9700
+     - 7800 to 11600
      - 2182 CPU seconds of the run of commit 620ed1e plus the items
 
 Plan
@@ -232,14 +232,14 @@ Plan
 
 On two cores the run of commit 620ed1e used 1.77 CPU seconds a second of wall time, so 60 minutes hold about 6400 CPU seconds at the host speed of that hour. Commit a0fc92c took 1.7 to 3.2 times as long in the three earlier hours as in this one, and in such an hour 60 minutes hold 2000 to 3700 CPU seconds of this hour's speed. In the slowest hour seen, the run of commit 620ed1e itself would take about 66 minutes.
 
-The items of the clock driver (the first five rows) bring the run to 5300 to 7400 CPU seconds, 50 to 70 minutes on two cores at this hour's speed. The ``jitter`` bench sets the spread, because its cost depends on how many steps the noise draws force, which no run of this project has measured on the clock driver yet. The plan for these items:
+The items of the clock driver (the first five rows) bring the run to 5500 to 9300 CPU seconds, 52 to 87 minutes on two cores at this hour's speed. The ``jitter`` bench sets the spread, because its cost depends on NT, which sets how many steps the noise draws force, and no run of this project has measured it on the clock driver yet. The plan for these items:
 
 * The ``jitter`` bench is timed at one corner, with its steps counted by ``rusage``, before it enters CI, and its row here is replaced by that figure.
 * It takes the largest NT that meets ``trnoise_match``, and counts the 64 edges of the row, not more.
 * Every new bench runs with KLU wherever its figures stay within 1% or 0.1 dB of Sparse, settles for the fewest periods that its own settling check allows, and shows its time per corner in the CI table from its first commit.
 * The fault ``level_shifter_bypassed`` runs the ``sfdr`` bench, as design review DR-2 requires, so it costs one whole SFDR check. No other fault names an SFDR row.
 
-At the low end of the ``jitter`` row the clock driver fits within 60 minutes at this hour's speed. At the high end, and with phase 2 (7600 to 9700 CPU seconds, 72 to 91 minutes), the forecast cannot be kept within 60 minutes without moving a figure. A larger NT moves the jitter figure. The ``sfdr`` bench, the fault ``level_shifter_bypassed`` and the SFDR fault of phase 2 would take about 3000 CPU seconds, 31 to 40% of the run, and every change found that makes that bench cheaper moves its figures by more than 0.1 dB (Cheaper benches). KLU saves 13 to 19% of it and moves the SFDR at 0.95 V by up to 0.33 dB, trapezoidal integration saves 16% with up to 0.89 dB, and ``reltol`` 1e-4 about 40% with up to 0.7 dB (commit 657c268, Earlier runs). KLU and trapezoidal integration together, if their savings add, would take about 900 CPU seconds off the forecast, not enough for the high end.
+At the low end of the ``jitter`` row the clock driver fits within 60 minutes at this hour's speed. At the high end, and with phase 2 (7800 to 11600 CPU seconds, 73 to 109 minutes), the forecast cannot be kept within 60 minutes without moving a figure. A larger NT than ``trnoise_match`` allows moves the jitter figure. The ``sfdr`` bench, the fault ``level_shifter_bypassed`` and the SFDR fault of phase 2 would take about 3000 CPU seconds, 26 to 38% of the run, and every change found that makes that bench cheaper moves its figures by more than 0.1 dB (Cheaper benches). KLU saves 13 to 19% of it and moves the SFDR at 0.95 V by up to 0.33 dB, trapezoidal integration saves 16% with up to 0.89 dB, and ``reltol`` 1e-4 about 40% with up to 0.7 dB (commit 657c268, Earlier runs). KLU and trapezoidal integration together, if their savings add, would take about 900 CPU seconds off the forecast, not enough for the high end.
 
 The target of issue 14, at most 0.85 of the CPU seconds of commit a0fc92c in the same hour, is not met. Commit 620ed1e took 2182.4 CPU seconds against 1684.4, a ratio of 1.30, down from 1.50 for commit 5e8d121. The benches that a0fc92c lacks (``offset``, ``noise`` and ``offset_trim``) take 674 s of run spans in the run of 620ed1e after the changes below, while the target leaves 253 CPU seconds below a0fc92c. It would need the benches that both commits share to take half their time, and the largest of them, the ``sfdr`` bench (799 s), has no change that keeps its figures.
 
@@ -392,7 +392,7 @@ Once the sign-off has run, bin/ci_times.py prints a table of the stages with the
 
 Each ngspice run uses one thread, so a run's span equals its CPU time only while every run has a core of its own. The table divides the sum of the run spans by the CPU time of the ``signoff`` stage, and a ratio above 1 means that runs waited for a core. Post steps are left out of the ratio, because the post spans of the faults' re-runs read 0.1 to 50 s against 0.1 to 0.2 s in the ``spec`` check (CI run of commit 5e8d121).
 
-``python3 bin/ci_times.py --build DIR`` prints the table of another build folder, and ``--stages FILE`` takes the stage records from another file.
+The table ends with the rows of .ci/forecast.txt (Forecast, above) and their sum with the run's own CPU time, in CPU seconds and in minutes at the run's CPU over wall time. A missing or garbled forecast file stops the table like the other inputs. ``python3 bin/ci_times.py --build DIR`` prints the table of another build folder, ``--stages FILE`` takes the stage records from another file, and ``--forecast FILE`` another forecast.
 
 Threads of the sign-off runs
 ----------------------------

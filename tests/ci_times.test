@@ -46,6 +46,9 @@ proc flow {name} {
 }
 
 proc table {build args} {
+    if {"--forecast" ni $args} {
+        lappend args --forecast [file join $::cases forecast.txt]
+    }
     set status [catch {exec python3 [file join $::root bin ci_times.py] --build $build {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     return [list $status $output]
@@ -72,40 +75,44 @@ proc rename_check {build name} {
 }
 
 # the stages, shares of 500 CPU s; the benches and faults by hand from the
-# times above; 100 s of ngspice runs against 389 CPU s of the sign-off
+# times above; 100 s of ngspice runs against 389 CPU s of the sign-off; the
+# forecast adds 150 to 250 s to the 500, at 500 CPU s in 336 s of wall time
 test ci_times-1.1 {the table of a made-up run} -body {
     table [flow whole]
 } -result [list 0 [string trim {
-part   name                      runs  cpu s  wall s  post s   share  note
-stage  packages                          5.0    20.0            1.0%
-stage  tables                           55.0    30.0           11.0%
-stage  tests                            40.0    25.0            8.0%
-stage  sizes                             5.0     5.0            1.0%
-stage  netlists                          1.0     1.0            0.2%
-stage  layouts                           3.0     3.0            0.6%
-stage  guard                             2.0     2.0            0.4%
-stage  signoff                         389.0   250.0           77.8%
-stage  all                             500.0   336.0          100.0%
-check  lock                                      0.0
-check  drc                                      16.9
-check  lvs                                      14.4
-check  pex                                      14.3
-check  lef                                       0.0
-check  spec                                    200.0
-check  faults                                   60.0
-bench  bias ss_cold                 1            3.0     1.0
-bench  bias tt                      1            2.0     1.0
-bench  offset tt_sample_*           3           62.0                  17.0 to 25.0 s a run
-bench  supply tt                    1           12.0
-fault  ff_cap_removed build         1            4.0
-fault  ff_cap_removed runs          2           21.0     3.0          sampler
-fault  ff_cap_removed                           30.0                  whole fault
-fault  guard_ring_deleted build     1            2.0
-fault  guard_ring_deleted runs      0            0.0
-fault  guard_ring_deleted                        8.0                  whole fault
-total  ngspice runs                 8          100.0     5.0
-total  signoff stage                   389.0   250.0
-total  runs over signoff CPU                                    0.26
+part      name                      runs  cpu s  wall s  post s   share  note
+stage     packages                          5.0    20.0            1.0%
+stage     tables                           55.0    30.0           11.0%
+stage     tests                            40.0    25.0            8.0%
+stage     sizes                             5.0     5.0            1.0%
+stage     netlists                          1.0     1.0            0.2%
+stage     layouts                           3.0     3.0            0.6%
+stage     guard                             2.0     2.0            0.4%
+stage     signoff                         389.0   250.0           77.8%
+stage     all                             500.0   336.0          100.0%
+check     lock                                      0.0
+check     drc                                      16.9
+check     lvs                                      14.4
+check     pex                                      14.3
+check     lef                                       0.0
+check     spec                                    200.0
+check     faults                                   60.0
+bench     bias ss_cold                 1            3.0     1.0
+bench     bias tt                      1            2.0     1.0
+bench     offset tt_sample_*           3           62.0                  17.0 to 25.0 s a run
+bench     supply tt                    1           12.0
+fault     ff_cap_removed build         1            4.0
+fault     ff_cap_removed runs          2           21.0     3.0          sampler
+fault     ff_cap_removed                           30.0                  whole fault
+fault     guard_ring_deleted build     1            2.0
+fault     guard_ring_deleted runs      0            0.0
+fault     guard_ring_deleted                        8.0                  whole fault
+total     ngspice runs                 8          100.0     5.0
+total     signoff stage                   389.0   250.0
+total     runs over signoff CPU                                    0.26
+forecast  alpha                           100.0
+forecast  beta                             50.0                          to 150.0
+forecast  whole run                       650.0                          to 750.0, 7 to 8 min at this run's CPU over wall
 }]]
 
 test ci_times-1.2 {a stage file without the signoff stage gives no ratio} -body {
@@ -233,3 +240,53 @@ test ci_times-3.2 {a failing stage is recorded and returns its status} -setup {
 } -result {1 CHILDSTATUS 3 1}
 
 cleanupTests
+
+# forecast
+
+test ci_times-4.1 {a missing forecast file is refused} -body {
+    refused [flow no_forecast] --forecast [file join $cases no_forecast.txt]
+} -match regexp -result {^1 1 \{ci_times: no forecast file .*no_forecast.txt\}$}
+
+test ci_times-4.2 {a forecast line of two fields is refused} -body {
+    refused [flow forecast_short] --forecast [file join $cases forecast_short.txt]
+} -match regexp -result {^1 1 \{ci_times: .*forecast_short.txt line 1 is not 'ITEM LOW_S HIGH_S': alpha 100\}$}
+
+test ci_times-4.3 {a forecast that is not a number is refused} -body {
+    refused [flow forecast_text] --forecast [file join $cases forecast_text.txt]
+} -match regexp -result {^1 1 \{ci_times: .*forecast_text.txt line 1 is not numeric: alpha 100 ten\}$}
+
+test ci_times-4.4 {a forecast whose low end is above its high end is refused} -body {
+    refused [flow forecast_reversed] --forecast [file join $cases forecast_reversed.txt]
+} -match regexp -result {^1 1 \{ci_times: .*forecast_reversed.txt line 1 is not a range of seconds from low to high: alpha 150 50\}$}
+
+test ci_times-4.5 {a forecast without an item is refused} -body {
+    refused [flow forecast_empty] --forecast [file join $cases forecast_empty.txt]
+} -match regexp -result {^1 1 \{ci_times: .*forecast_empty.txt holds no item\}$}
+
+# the project's forecast against the Forecast table of doc/runtime.rst, row
+# by row, low or 'low to high'
+test ci_times-4.6 {the forecast file holds the figures of the document's table} -body {
+    set channel [open [file join $root doc runtime.rst] r]
+    set text [read $channel]
+    close $channel
+    set start [string first "list-table:: Forecast" $text]
+    if {$start < 0} {
+        error "no Forecast table in doc/runtime.rst"
+    }
+    set rows [string range $text $start [string first "\n\n" $text [string first "   * - " $text $start]]]
+    set figures [regexp -all -inline -line {^     - ([0-9]+(?: to [0-9]+)?)$} $rows]
+    set document {}
+    foreach {line figure} $figures {
+        lappend document $figure
+    }
+    set channel [open [file join $root .ci forecast.txt] r]
+    set file {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} continue
+        lassign $line name low high
+        lappend file [expr {$low == $high ? [format %.0f $low] : [format "%.0f to %.0f" $low $high]}]
+    }
+    close $channel
+    expr {[lrange $document 0 end-1] eq $file ? "equal" : "document $document, file $file"}
+} -result equal
