@@ -29,6 +29,10 @@ The SKY130 process kit (sky130A) must be installed under `PDK_ROOT`. xschem need
 
 The specification is specs/tha.tcl, which reads its limits from signoff/tha.limits.toml. `bin/bolsiz tables` writes the device tables under build/tables, and `bin/bolsiz size specs/tha.tcl` solves the design equations and writes build/sizes/tha.tcl with its report build/sizes/tha.report (doc/sizing.rst). The netlists and layouts read those sizes (`make SIZES=other.tcl` takes another file). sizes/tha.tcl is the committed copy, held equal to the written one by `signoff`.
 
+## CI
+
+`.ci/run` installs the packages, runs `make test`, then the flow of `make` a target at a time, and ends with a table of the CPU and wall seconds of each stage, each sign-off check, each bench at each corner and each fault, followed by the forecast of the blocks still to come (`bin/ci_times.py`, `.ci/forecast.txt`). doc/runtime.rst keeps the budget in CPU seconds.
+
 ## Sign-off
 
 `make` ends with the output of `signoff run signoff/tha.toml`. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which is not a sign-off.
