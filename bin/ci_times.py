@@ -17,27 +17,36 @@ class TableError(Exception):
     pass
 
 
-def read_stages(path):
+# the name and the numbers of each line, in the given layout; with comments,
+# '#' starts one and a blank line is skipped
+def numeric_lines(path, what, layout, comments=False):
     if not os.path.isfile(path):
-        raise TableError(f"no stage file {path}")
-    stages = {}
+        raise TableError(f"no {what} file {path}")
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if len(fields) != 4:
-                raise TableError(f"{path} line {number} is not 'NAME USER_S SYSTEM_S WALL_S': {line.strip()}")
-            name = fields[0]
-            if name not in STAGES:
-                raise TableError(f"{path} line {number} names no stage of CI: {name}")
-            if name in stages:
-                raise TableError(f"{path} gives {name} twice")
+            text = line.split("#", 1)[0].strip() if comments else line.strip()
+            if comments and not text:
+                continue
+            fields = text.split()
+            if len(fields) != len(layout.split()):
+                raise TableError(f"{path} line {number} is not '{layout}': {line.strip()}")
             try:
                 values = [float(field) for field in fields[1:]]
             except ValueError:
                 raise TableError(f"{path} line {number} is not numeric: {line.strip()}")
-            if not all(math.isfinite(value) and value >= 0 for value in values):
-                raise TableError(f"{path} line {number} holds a negative or non-finite time: {line.strip()}")
-            stages[name] = values
+            yield number, line.strip(), fields[0], values
+
+
+def read_stages(path):
+    stages = {}
+    for number, line, name, values in numeric_lines(path, "stage", "NAME USER_S SYSTEM_S WALL_S"):
+        if name not in STAGES:
+            raise TableError(f"{path} line {number} names no stage of CI: {name}")
+        if name in stages:
+            raise TableError(f"{path} gives {name} twice")
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise TableError(f"{path} line {number} holds a negative or non-finite time: {line}")
+        stages[name] = values
     if not stages:
         raise TableError(f"{path} is empty")
     return stages
@@ -64,26 +73,13 @@ def read_checks(path):
     return checks
 
 
-# ITEM LOW_S HIGH_S a line, CPU seconds on top of the run; '#' starts a comment
+# CPU seconds on top of the run, low and high
 def read_forecast(path):
-    if not os.path.isfile(path):
-        raise TableError(f"no forecast file {path}")
     items = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            text = line.split("#", 1)[0].strip()
-            if not text:
-                continue
-            fields = text.split()
-            if len(fields) != 3:
-                raise TableError(f"{path} line {number} is not 'ITEM LOW_S HIGH_S': {line.strip()}")
-            try:
-                low, high = float(fields[1]), float(fields[2])
-            except ValueError:
-                raise TableError(f"{path} line {number} is not numeric: {line.strip()}")
-            if not (math.isfinite(low) and math.isfinite(high) and 0 <= low <= high):
-                raise TableError(f"{path} line {number} is not a range of seconds from low to high: {line.strip()}")
-            items.append((fields[0], low, high))
+    for number, line, name, (low, high) in numeric_lines(path, "forecast", "ITEM LOW_S HIGH_S", comments=True):
+        if not (math.isfinite(low) and math.isfinite(high) and 0 <= low <= high):
+            raise TableError(f"{path} line {number} is not a range of seconds from low to high: {line}")
+        items.append((name, low, high))
     if not items:
         raise TableError(f"{path} holds no item")
     return items
