@@ -536,3 +536,21 @@ Found while timing the benches and making them cheaper (doc/runtime.rst, Cheaper
      - minor
      - Both decks set it in their control scripts.
      - doc/runtime.rst, Threads of the sign-off runs.
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D24-1
+     - The ports of ``tha`` gave no lower bound for the phases' high level, which S_G needs at ss cold.
+     - serious
+     - The ports table bounds it at 1.8 V.
+     - signoff/pending, ``bolsiz:cell:clkdrv``

@@ -1775,7 +1775,7 @@ A current into ``OFFP`` flows in the diode MOP, and its copy MTP lies in paralle
      - Basis
    * - MFP, MFN
      - 17 x 4 um, L = 0.5 um
-     - a time constant with the load of at most the hold time over ln(2^9), 143 to 284 ps over corners against 385 ps
+     - a time constant with the load of at most the hold time over ln(2^9): 143 to 284 ps over corners in the sizing step (build/sizes/tha.report), which takes the load as the capacitor units and the 200 fF and leaves out the layout's wiring and junction capacitance, against 385 ps
    * - MSP, MSN
      - 39 units of 1.5/1 um (390 uA)
      - the current of that time constant, on the lowest gm/ID whose Vdsat keeps the sink's margin
@@ -1783,8 +1783,8 @@ A current into ``OFFP`` flows in the diode MOP, and its copy MTP lies in paralle
      - 2 units
      - 20 uA into the diode
    * - MTP, MTN
-     - 9 units
-     - at 20 uA into a trim pin, twice the offset limit referred to the input (``trim_range`` in specs/tha.tcl), 22.1 mV at tt in build/sizes/tha.report
+     - 16 units
+     - at 20 uA into a trim pin, three offset limits referred to the input (``trim_range`` in specs/tha.tcl) at the corner that needs most, 34.3 to 63.0 mV over corners (Offset and trim)
    * - CLP, CLN
      - 4 units of 11 x 11 um MIM
      - the noise budget, 1.07 to 1.33 pF a side with the external load
@@ -1859,11 +1859,11 @@ The top cell ``tha`` contains the bias block, the input buffer, the sampler and 
      - held output, 200 fF external load a side
    * - ``PHIT``, ``PHITB``
      - input
-     - 0 to 1.8 V
+     - 0 to 1.8 V; the high level must not fall below 1.8 V: PHIT drives S_G, which passes the top of the buffer's swing with little overdrive at ss cold (with its gate at 1.8 V, 43 ohms at the middle of the swing and 117 ohms at its peak, ``bolsiz size specs/tha.tcl`` in build/sizes/tha.report), and the benches drive the phases at no other level
      - track phase (high in track) and its complement
    * - ``PHIH``
      - input
-     - 0 to 1.8 V
+     - 0 to 1.8 V; the high level must not fall below 1.8 V, the only level at which the benches drive it
      - hold phase, high in hold after the gap
    * - ``COMPEN``
      - input
