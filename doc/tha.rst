@@ -1859,11 +1859,11 @@ The top cell ``tha`` contains the bias block, the input buffer, the sampler and 
      - held output, 200 fF external load a side
    * - ``PHIT``, ``PHITB``
      - input
-     - 0 to 1.8 V; the high level must not fall below 1.8 V: PHIT drives S_G, which passes the top of the buffer's swing with little overdrive at ss cold (with its gate at 1.8 V, 43 ohms at the middle of the swing and 117 ohms at its peak, ``bolsiz size specs/tha.tcl`` in build/sizes/tha.report), and the benches drive the phases at no other level
+     - 0 to 1.8 V; the high level must not fall below 1.8 V: PHIT drives S_G, which passes the top of the buffer's swing with little overdrive at ss cold (with its gate at 1.8 V, 43 ohms at the middle of the swing and 117 ohms at its peak, ``bolsiz size specs/tha.tcl`` in build/sizes/tha.report), and the benches of ``tha`` drive the phases at no other level
      - track phase (high in track) and its complement
    * - ``PHIH``
      - input
-     - 0 to 1.8 V; the high level must not fall below 1.8 V, the only level at which the benches drive it
+     - 0 to 1.8 V; the high level must not fall below 1.8 V, the only level at which the benches of ``tha`` drive it
      - hold phase, high in hold after the gap
    * - ``COMPEN``
      - input
